@@ -1,0 +1,49 @@
+PYTHON := build/venv/bin/python
+CONFIG := signoff/hanvern.toml
+RTL := $(sort $(wildcard rtl/*.sv))
+
+.PHONY: all setup rtl test signoff check lock plots clean
+
+all: rtl test
+
+setup: build/venv/.installed
+
+build/venv/.installed: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# logic: d_cosim library with default presets, and a synthesis check
+rtl: build/rtl/verilated.so build/rtl/synth.log
+
+build/rtl/verilated.so: $(RTL)
+	mkdir -p build/rtl
+	rm -rf build/rtl/_obj_dir build/rtl/.so
+	cd build/rtl && ngspice vlnggen -- --top-module hanvern_cosim $(abspath $(RTL)) > vlnggen.log 2>&1
+	mv build/rtl/.so $@
+
+build/rtl/synth.log: $(RTL)
+	mkdir -p build/rtl
+	yosys -q -l $@ -p "read_slang $(RTL) --top hanvern_logic; synth -top hanvern_logic; check -assert; stat"
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup rtl
+	signoff run $(CONFIG)
+
+check: rtl test signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+# tt lock on transistors and its plot
+lock: setup
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) doc/plots/lock_transient.py build/signoff/hanvern.sim.loop/spec/loop/tt/lock_differences.csv doc/lock_transient.png
+
+plots: setup
+	signoff sim $(CONFIG) oscillator --corner tt
+	$(PYTHON) doc/plots/tuning_curve.py build/signoff/hanvern.sim.oscillator/spec/oscillator/tt/tuning.csv doc/tuning_curve.png
+
+clean:
+	rm -rf build/rtl build/signoff build/blocks

@@ -1,0 +1,304 @@
+"""Shared pieces of the command benches: corner, deck assembly, ngspice runs."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import edges  # noqa: E402
+
+OSDI = "{}/asap7/models/osdi/bsimcmg.osdi".format(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+EVEN = [0, 2, 4, 6, 8, 10, 12, 14]
+KICK = 1.2e-9
+
+# frequency runs: power-up window, then one window per code set, measured at its end
+POWER_UP = 3.6e-9
+WINDOW = 1.5e-9
+MEASURE = 1.1e-9
+
+# logic pins of the core, in the order of the code-driver inputs
+CONTROLS = (
+    [f"band{i}" for i in range(4)]
+    + [f"fine{i}" for i in range(6)]
+    + ["dither"]
+    + [f"trim{s}_{k}" for s in range(4) for k in range(6)]
+    + [f"gate{j}" for j in range(8)]
+    + ["chop", "cmp_en"]
+    + [f"rsel{j}" for j in range(8)]
+    + [f"ratio{i}" for i in range(5)]
+    + ["restart"]
+)
+
+CORE_PORTS = (
+    ["ref_pin"]
+    + [name + "_n" for name in CONTROLS]
+    + ["ref_clk", "sd_clk", "stop"]
+    + [f"tdc{i}" for i in range(16)]
+    + [f"cmp{s}" for s in range(4)]
+    + [f"phase{k}" for k in range(16)]
+    + ["vdd", "vss"]
+)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+    cpu_s: float = 0.0
+    runs: list = field(default_factory=list)
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            corner = cls(
+                name=os.environ["SIGNOFF_CORNER"],
+                vdd=float(os.environ["SIGNOFF_VDD"]),
+                header=Path(os.environ["SIGNOFF_HEADER"]),
+                netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                folder=Path(os.environ["SIGNOFF_DIR"]),
+            )
+        except KeyError as missing:
+            raise BenchError(f"environment lacks {missing}, run through signoff") from None
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+        corner.folder.mkdir(parents=True, exist_ok=True)
+        (corner.folder / ".spiceinit").write_text(
+            f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {OSDI}\n"
+        )
+        return corner
+
+    def includes(self):
+        """The corner header, the listed leaf cells and every higher level that the netlist lacks."""
+        defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text()))
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        for path in sorted((ROOT / "analog").glob("*.sp")):
+            names = re.findall(r"(?im)^\.subckt\s+(\S+)", path.read_text())
+            if names and not set(n.lower() for n in names) & set(d.lower() for d in defined):
+                lines.append(f".include {path}")
+        return "\n".join(lines)
+
+    def run(self, name, deck, t_end):
+        """Run one deck in the corner folder; fail on an error, a crash or a run cut short."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        log = self.folder / f"{name}.log"
+        started = time.process_time()
+        wall = time.time()
+        with open(log, "w") as out:
+            process = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=out,
+                                     stderr=subprocess.STDOUT)
+        children = os.times()
+        self.cpu_s = children.children_user + children.children_system
+        self.runs.append((name, time.time() - wall))
+        text = log.read_text(errors="replace")
+        bad = [line for line in text.splitlines()
+               if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line.lower()]
+        if process.returncode != 0 or bad:
+            raise BenchError(f"ngspice run {name} failed ({process.returncode}): "
+                             + (bad[0].strip() if bad else f"see {log}"))
+        return self.folder / f"{name}.txt", t_end
+
+
+def transistor_count(top, files):
+    """Transistors under one subcircuit, expanding the hierarchy of the given files."""
+    bodies = {}
+    for path in files:
+        current = None
+        text = re.sub(r"\n\+", " ", Path(path).read_text())
+        for line in text.splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                current = words[1].lower()
+                bodies[current] = []
+            elif words[0].lower().startswith(".ends"):
+                current = None
+            elif current and words[0][0] in "Nn":
+                bodies[current].append(None)
+            elif current and words[0][0] in "Xx":
+                bodies[current].append(next(w for w in reversed(words) if "=" not in w).lower())
+
+    def count(name, depth=0):
+        if name not in bodies or depth > 20:
+            raise BenchError(f"subcircuit {name} is not defined")
+        return sum(1 if child is None else count(child, depth + 1) for child in bodies[name])
+
+    return count(top.lower())
+
+
+def stepped_controls(windows, vdd):
+    """Control pins stepped through windows of (start, codes): each driver inverts, so a set bit
+    is a low input. Every pin is a PWL source with 10 ps transitions."""
+    lines = []
+    for name in CONTROLS:
+        points = []
+        for index, (start, codes) in enumerate(windows):
+            value = 0.0 if codes.get(name, 0) else vdd
+            if index:
+                points.append(f"{start:.4e} {previous:.4f}")
+            points.append(f"{start + (10e-12 if index else 0):.4e} {value:.4f}")
+            previous = value
+        lines.append(f"v{name} {name}_n 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
+
+
+def measured_frequency(t, v, start, stop):
+    """Mean frequency from the rising zero crossings of a differential node pair in a window."""
+    times = periods(t, v, start, stop)
+    return (len(times) - 1) / (times[-1] - times[0])
+
+
+def control_levels(codes, vdd):
+    """Static levels at the code-driver inputs: each driver inverts, so a set bit is a low input."""
+    return {name: (0.0 if codes.get(name, 0) else vdd) for name in CONTROLS}
+
+
+def codes_for(band=0, fine=32, dither=0, trim=32, gates=0xFF, chop=0, cmp_en=0, rsel=0, ratio=16,
+              restart=0):
+    codes = {}
+    for i in range(4):
+        codes[f"band{i}"] = band >> i & 1
+    for i in range(6):
+        codes[f"fine{i}"] = fine >> i & 1
+    codes["dither"] = dither
+    for s in range(4):
+        for k in range(6):
+            codes[f"trim{s}_{k}"] = trim >> k & 1
+    for j in range(8):
+        codes[f"gate{j}"] = gates >> j & 1
+    codes["chop"], codes["cmp_en"] = chop, cmp_en
+    for j in range(8):
+        codes[f"rsel{j}"] = int(j == rsel)
+    for i in range(5):
+        codes[f"ratio{i}"] = ratio >> i & 1
+    codes["restart"] = restart
+    return codes
+
+
+def start_conditions(vdd, ring="xcore."):
+    """Power-up from zero: the dynamic logic has no DC operating point, so runs use uic under a
+    supply ramp. The replica bias takes about 1.5 ns to come up, so a small charge kick into one
+    ring node after that starts the ring the same way in every run, as noise would."""
+    low, high = vdd - 0.3, vdd
+    levels = {0: high, 2: high, 4: low, 6: low}
+    lines = []
+    for k, value in levels.items():
+        lines.append(f".ic v({ring}ph{k})={value:.3f} v({ring}ph{k + 8})={low + high - value:.3f}")
+    lines.append(f"ikick {ring}ph0 {ring}ph8 pulse(0 20u {KICK:.3e} 5p 5p 20p 1)")
+    return "\n".join(lines)
+
+
+def samplers():
+    """One sense-amplifier flop on every phase output, as the receiver's sampler clock pin, with
+    1 fF of route to it."""
+    lines = ["* receiver samplers, data held just above its threshold",
+             "rdata_top supply data_p {5k*rscale}", "rdata_bottom data_p 0 {5k*rscale}",
+             "rdata_ref_top supply data_n {5.1k*rscale}", "rdata_ref_bottom data_n 0 {4.9k*rscale}"]
+    for k in range(16):
+        lines.append(f"xsampler{k} phase{k} data_p data_n sample{k} sampleb{k} supply 0 sa_flop")
+        lines.append(f"croute{k} phase{k} 0 {{1f*cscale}}")
+    return "\n".join(lines)
+
+
+def reference_source(delay_s, period_s=4e-9, edge_s=15e-12):
+    """Reference with real edges through a source impedance and pin capacitance."""
+    high = period_s / 2 - edge_s
+    return (f"vref ref_source 0 pulse(0 {{vdd}} {delay_s:.6e} {edge_s:.1e} {edge_s:.1e} "
+            f"{high:.6e} {period_s:.6e})\n"
+            "rref ref_source ref_pin {200*rscale}\n"
+            "cref ref_pin 0 {5f*cscale}")
+
+
+CLOCKING_PORTS = (
+    [name + "_n" for name in CONTROLS]
+    + ["sd_clk", "stop", "chop", "cmp_en", "r6", "r8", "r10", "r12", "c6", "c8", "c10", "c12"]
+    + [f"phase{k}" for k in range(16)]
+)
+
+
+def clocking_instance():
+    """Oscillator, sub line, phase paths, divider and retimer, without TDC and comparators."""
+    return "xcore " + " ".join(CLOCKING_PORTS) + " supply 0 clocking"
+
+
+def core_instance():
+    """The core on the bench supply node, which is not named vdd because ngspice's parameter
+    substitution turns a node named like the vdd parameter into a separate node on long lines."""
+    return "xcore " + " ".join(CORE_PORTS[:-2]) + " supply 0 core"
+
+
+def periods(t, v, start, stop):
+    times = edges.crossings(t, v, 0.0, "rise")
+    times = times[(times >= start) & (times <= stop)]
+    if len(times) < 2:
+        raise BenchError(f"oscillator gave {len(times)} edges between {start:.3g} and {stop:.3g} s")
+    return times
+
+
+def build_logic(folder, params, name="hanvern_cosim.so"):
+    """d_cosim library of the logic with these parameters, built through vlnggen in its own folder."""
+    shutil.rmtree(folder / "_obj_dir", ignore_errors=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in (folder / ".so", folder / name):
+        stale.unlink(missing_ok=True)
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    arguments = ["ngspice", "vlnggen", "--", "--top-module", "hanvern_cosim"]
+    arguments += [f"-G{key}={value}" for key, value in params.items()] + sources
+    with open(folder / "build.log", "w") as log:
+        status = subprocess.run(arguments, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+
+    # vlnggen names the library after a .v source, and plain .so when there is none
+    if status != 0 or not (folder / ".so").is_file():
+        raise BenchError(f"logic build failed, see {folder / 'build.log'}")
+    (folder / ".so").rename(folder / name)
+    return folder / name
+
+
+def stepped_deck(corner, title, windows, t_end, data):
+    """The clocking block alone with its codes stepped through windows, for frequency only."""
+    return "\n".join([
+        title,
+        corner.includes(),
+        "vsupply supply 0 pwl(0 0 100p {vdd})",
+        stepped_controls(windows, corner.vdd),
+        clocking_instance(),
+        samplers(),
+        start_conditions(corner.vdd),
+        f".tran 1p {t_end:.4e} 0 5p uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {data} v(xcore.ph0)-v(xcore.ph8)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def frequencies(corner, name, code_list):
+    """Frequency of each code set, held in turn after the power-up window."""
+    starts = [0.0] + [POWER_UP + i * WINDOW for i in range(len(code_list) - 1)]
+    stops = starts[1:] + [POWER_UP + (len(code_list) - 1) * WINDOW]
+    t_end = stops[-1]
+    windows = list(zip(starts, code_list))
+    data, _ = corner.run(name, stepped_deck(corner, name, windows, t_end, f"{name}.txt"), t_end)
+    t, columns = edges.read_wrdata(data, t_end=t_end)
+    v = next(iter(columns.values()))
+    return [measured_frequency(t, v, stop - MEASURE, stop) for stop in stops]

@@ -1,0 +1,51 @@
+module loop_filter #(
+  parameter int unsigned PRESET = 512,
+  parameter int unsigned KP_Q8  = 64,
+  parameter int unsigned KI_Q12 = 64
+) (
+  input  logic              ref_clk,
+  input  logic              reset_n,
+  input  logic signed [5:0] error2,
+  output logic [9:0]        code,
+  output logic              toggle
+);
+
+  // the integrator counts 1/8192 of a fine lsb so that KI_Q12 is kept whole
+  localparam int FRACTION_BITS = 13;
+  localparam int WIDTH         = 24;
+  localparam logic signed [WIDTH-1:0] TOP    = WIDTH'(1023) <<< (FRACTION_BITS - 4);
+  localparam logic signed [WIDTH-1:0] START  = WIDTH'(PRESET) <<< (FRACTION_BITS - 4);
+  localparam logic signed [WIDTH-1:0] HALF   = WIDTH'(1) <<< (FRACTION_BITS - 5);
+  localparam logic signed [WIDTH-1:0] KP     = WIDTH'(KP_Q8);
+  localparam logic signed [WIDTH-1:0] KI     = WIDTH'(KI_Q12);
+
+  logic signed [WIDTH-1:0] integral, integral_next, proportional, sum, error;
+  logic [9:0]              rounded;
+
+  always_comb begin
+    error = WIDTH'(error2);
+
+    integral_next = integral + KI * error;
+    if (integral_next < 0)   integral_next = '0;
+    if (integral_next > TOP) integral_next = TOP;
+
+    proportional = (KP * error) <<< 4;
+    sum          = integral_next + proportional + HALF;
+    if (sum < 0)   sum = '0;
+    if (sum > TOP) sum = TOP;
+    rounded = 10'(sum >>> (FRACTION_BITS - 4));
+  end
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      integral <= START;
+      code     <= 10'(PRESET);
+      toggle   <= 1'b0;
+    end else begin
+      integral <= integral_next;
+      code     <= rounded;
+      if (rounded[3:0] != code[3:0]) toggle <= !toggle;
+    end
+  end
+
+endmodule

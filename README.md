@@ -1,0 +1,53 @@
+# Hanvern
+
+Hanvern is an integer-N all-digital PLL for the ASAP7 predictive kit that delivers sixteen phases of a 3.0 to 4.0 GHz clock spaced at T/16 (15.6 ps at 4.0 GHz) for a 16x-oversampling receiver. A ring of four differential delay cells under replica bias gives the eight even phases at 2T/16 a stage. Four sub cells of the same design, loaded for 3T/16 and driven from the ring, give the eight odd phases. Each sub cell drives a replica cell, and a chopped bang-bang comparator holds the pair at 6T/16 (three ring stages) through a 6-bit trim. A 250 MHz reference, ratios of 12 to 16, a 16-stage inverter TDC with sense-amplifier flops and a proportional-integral filter with a sigma-delta dither close the loop. The supply is 0.7 V plus or minus 5% over -40 to 125 C.
+
+```
+ ref_clk 250 MHz                                    band[3:0] fine[5:0] dither
+ ──►[ref_buffer]──start──►[tdc: 16 inverters,      ┌──────────────────────────┐
+                           16 sa_flops]─tdc[15:0]─►│ logic (SystemVerilog,    │
+              ┌────stop────────────────────────────│ d_cosim with Verilator)  │
+        [retimer, 1 of 8 main phases]◄─┐           │ TDC decode, PI filter,   │
+              ▲                        │           │ sigma-delta at f/4       │
+        [divider, four div23]◄──[clock converters] └──┬─────────┬─────────┬───┘
+        [prescaler ÷4]──f/4──► logic   ▲              │ trim[23:0] │ gate[7:0]
+   [fine_dac + dither]─►[replica_bias]─vbn,vbp        │            │
+   [band_bank]──────►[ring: 4 delay_cells]─p0,2..14──►[sub_cells ×4]─p1,3..15
+                             │                              │
+                             │                  [replica sub_cells ×4]─►[bb_comparators ×4]─cmp[3:0]
+                             └────────────►[16 phase paths: converter, gate, buffer]─►phase[15:0]
+```
+
+## Results
+
+Every figure below names the bench and corner that made it and says whether it comes from the schematic (transistors in ngspice, with 0.15 fF of estimated wire load on every net) or the model. Nothing is drawn on this kit.
+
+RESULTS_TABLE
+
+The rows that are not met, and every part of the specification not built yet, are listed in signoff/pending with their reasons.
+
+## Setting up and running
+
+The project needs the tools of the machine image it was built on: ngspice 45 with OSDI and the ASAP7 models under $PDK_ROOT, Verilator, Yosys with read_slang, Python 3, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list. Python packages are pinned in requirements.txt and installed into a virtual environment under build/.
+
+The main job, the closed transistor loop at the typical corner, which also writes doc/lock_transient.png:
+
+    make lock
+
+The tests, as CI runs them: build the logic from source, run the pytest cases, then `signoff run` on the configuration, and print the pending list:
+
+    make check
+
+`bash .ci/run` installs the system packages that these need and then runs `make check`.
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| analog/ | One subcircuit a file. Leaves are listed in signoff/hanvern.toml; dco, sub_line, sub_cell, phase_path, tdc, bb_comparator, divider, clocking and core are higher levels included by the benches |
+| rtl/ | Synthesisable logic: TDC decode, loop filter, sigma-delta, reset synchronisers, the core and the d_cosim top |
+| benches/ | Command benches (loop, oscillator), the behavioural loop, block benches in benches/blocks, and the edge-time extractor |
+| model/ | Loop gain design |
+| signoff/ | Configuration, the locked limits copy and the pending list |
+| tests/ | pytest cases of the edge-time extractor, with their inputs in tests/cases |
+| doc/ | Design review, design notes and plots |
