@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/hanvern.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup rtl test signoff check lock plots clean
+.PHONY: all setup rtl test signoff check lock plots behavioural clean
 
 all: rtl test
 
@@ -44,6 +44,10 @@ lock: setup
 plots: setup
 	signoff sim $(CONFIG) oscillator --corner tt
 	$(PYTHON) doc/plots/tuning_curve.py build/signoff/hanvern.sim.oscillator/spec/oscillator/tt/tuning.csv doc/tuning_curve.png
+
+# closed loop on behavioural oscillator, divider and TDC around the real logic
+behavioural: setup
+	$(PYTHON) benches/loop_behavioural.py
 
 clean:
 	rm -rf build/rtl build/signoff build/blocks

@@ -46,6 +46,8 @@ Nntap15 tap15 tap14 vss vss nmos_slvt l=20n nfin=4
 * end stage loads tap15 like the other taps
 Nptapend tapend tap15 vdd vdd pmos_slvt l=20n nfin=4
 Nntapend tapend tap15 vss vss nmos_slvt l=20n nfin=4
+* 1 fF: an end stage into bare wire gives a sub-picosecond edge that stalls the closed-loop transient
+Ctapend_load tapend vss {1f*cscale}
 
 Nptapbar0 tapbar0 startbar vdd vdd pmos_slvt l=20n nfin=4
 Nntapbar0 tapbar0 startbar vss vss nmos_slvt l=20n nfin=4
@@ -82,6 +84,7 @@ Nntapbar15 tapbar15 tapbar14 vss vss nmos_slvt l=20n nfin=4
 * end stage loads tapbar15 like the other taps
 Nptapbarend tapbarend tapbar15 vdd vdd pmos_slvt l=20n nfin=4
 Nntapbarend tapbarend tapbar15 vss vss nmos_slvt l=20n nfin=4
+Ctapbarend_load tapbarend vss {1f*cscale}
 
 * tap loads
 * 19 fins: gate capacitance tied to a rail sets the lsb. Each tap carries an nmos when it

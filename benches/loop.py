@@ -93,7 +93,7 @@ def main():
     # timing run: first stop edge and the tdc line, with the loop not yet acting
     gains = dict(KP_Q8=0, KI_Q12=0)
     library = deck.build_logic(corner.folder / "logic", {**codes, **gains}, "timing.so")
-    t_probe = FIRST_STOP_AFTER + 1e-9
+    t_probe = FIRST_STOP_AFTER + REF_PERIOD + 0.5e-9
     probes = ["ref_clk", "stop"] + [f"xcore.xtdc.tap{i}" for i in range(16)]
     data, _ = corner.run("timing", loop_deck(corner, "timing", library, PROBE_EDGE, t_probe, probes), t_probe)
     t, columns = deck.edges.read_wrdata(data, t_end=t_probe)
