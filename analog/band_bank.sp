@@ -8,28 +8,29 @@ Cbase_n outn vss {30f*cscale}
 * each bit is a series switch between two equal caps across the pair, which adds
 * the value of one cap to each output for a differential swing
 * bit 0
-* 2 fins: switch time constant under 1 ps with 3 fF caps
+* 2 fins rvt: about 5 ps with the two caps in series, and firmly off while the
+* inner nodes swing below vss (slvt leaked 140 times more and stalled the transient)
 C0p outp x0 {3.2f*cscale}
 C0n outn y0 {3.2f*cscale}
-Nswitch0 x0 b0 y0 vss nmos_slvt l=20n nfin=2
+Nswitch0 x0 b0 y0 vss nmos_rvt l=20n nfin=2
 
 * bit 1
-* 4 fins: switch time constant under 1 ps
+* 4 fins rvt: same time constant as bit 0
 C1p outp x1 {6.4f*cscale}
 C1n outn y1 {6.4f*cscale}
-Nswitch1 x1 b1 y1 vss nmos_slvt l=20n nfin=4
+Nswitch1 x1 b1 y1 vss nmos_rvt l=20n nfin=4
 
 * bit 2
-* 8 fins: switch time constant under 1 ps
+* 8 fins rvt: same time constant as bit 0
 C2p outp x2 {12.8f*cscale}
 C2n outn y2 {12.8f*cscale}
-Nswitch2 x2 b2 y2 vss nmos_slvt l=20n nfin=8
+Nswitch2 x2 b2 y2 vss nmos_rvt l=20n nfin=8
 
 * bit 3
-* 16 fins: switch time constant under 1 ps
+* 16 fins rvt: same time constant as bit 0
 C3p outp x3 {25.6f*cscale}
 C3n outn y3 {25.6f*cscale}
-Nswitch3 x3 b3 y3 vss nmos_slvt l=20n nfin=16
+Nswitch3 x3 b3 y3 vss nmos_rvt l=20n nfin=16
 
 * The inner nodes are held at vss through high resistors. Left floating they settle
 * wherever leakage puts them, and near the output common mode the switch never turns on.

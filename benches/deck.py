@@ -52,6 +52,16 @@ class BenchError(RuntimeError):
     pass
 
 
+def guarded(name, main):
+    """Run a bench's main; a bench failure exits non-zero with one line that signoff does not
+    read as a simulator error."""
+    try:
+        main()
+    except (BenchError, edges.EdgeError) as failure:
+        print(f"{name}: {failure}", file=sys.stderr)
+        sys.exit(1)
+
+
 @dataclass
 class Corner:
     name: str
@@ -60,6 +70,7 @@ class Corner:
     netlist: Path
     folder: Path
     cpu_s: float = 0.0
+    stalls: int = 0
     runs: list = field(default_factory=list)
 
     @classmethod
@@ -94,24 +105,34 @@ class Corner:
         return "\n".join(lines)
 
     def run(self, name, deck, t_end):
-        """Run one deck in the corner folder; fail on an error, a crash or a run cut short."""
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck)
-        log = self.folder / f"{name}.log"
-        started = time.process_time()
-        wall = time.time()
-        with open(log, "w") as out:
-            process = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=out,
-                                     stderr=subprocess.STDOUT)
-        children = os.times()
-        self.cpu_s = children.children_user + children.children_system
-        self.runs.append((name, time.time() - wall))
-        text = log.read_text(errors="replace")
-        bad = [line for line in text.splitlines()
-               if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line.lower()]
-        if process.returncode != 0 or bad:
-            raise BenchError(f"ngspice run {name} failed ({process.returncode}): "
-                             + (bad[0].strip() if bad else f"see {log}"))
+        """Run one deck in the corner folder; fail on an error, a crash or a run cut short.
+
+        A transient that stalls with "timestep too small" is run once more with its maximum
+        step cut by a fifth. The stall comes from rare states of the compiled device model, and a
+        second stall fails the run. Each rerun is counted in self.stalls."""
+        for attempt in range(2):
+            if attempt:
+                self.stalls += 1
+                deck = re.sub(r"(?m)^(\.tran \S+ \S+ \S+ )(\d+)p", lambda m: f"{m[1]}{int(m[2]) * 0.8:g}p", deck)
+            path = self.folder / f"{name}.sp"
+            path.write_text(deck)
+            log = self.folder / f"{name}.log"
+            wall = time.time()
+            with open(log, "w") as out:
+                process = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=out,
+                                         stderr=subprocess.STDOUT)
+            children = os.times()
+            self.cpu_s = children.children_user + children.children_system
+            self.runs.append((name, time.time() - wall))
+            text = log.read_text(errors="replace")
+            bad = [line for line in text.splitlines()
+                   if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line.lower()]
+            stalled = any("timestep too small" in line.lower() for line in bad)
+            if process.returncode == 0 and not bad:
+                break
+            if not stalled or attempt:
+                raise BenchError(f"ngspice run {name} failed ({process.returncode}): "
+                                 + (bad[0].strip() if bad else f"see {log}"))
         return self.folder / f"{name}.txt", t_end
 
 
@@ -148,13 +169,10 @@ def stepped_controls(windows, vdd):
     is a low input. Every pin is a PWL source with 10 ps transitions."""
     lines = []
     for name in CONTROLS:
-        points = []
-        for index, (start, codes) in enumerate(windows):
-            value = 0.0 if codes.get(name, 0) else vdd
-            if index:
-                points.append(f"{start:.4e} {previous:.4f}")
-            points.append(f"{start + (10e-12 if index else 0):.4e} {value:.4f}")
-            previous = value
+        levels = [0.0 if codes.get(name, 0) else vdd for _, codes in windows]
+        points = [f"0 {levels[0]:.4f}"]
+        for (start, _), before, after in zip(windows[1:], levels, levels[1:]):
+            points += [f"{start:.4e} {before:.4f}", f"{start + 10e-12:.4e} {after:.4f}"]
         lines.append(f"v{name} {name}_n 0 pwl({' '.join(points)})")
     return "\n".join(lines)
 

@@ -15,7 +15,9 @@ REF_PERIOD = 4e-9
 TARGET_HZ = 4.0e9
 RATIO = 16
 RELEASE = 0.2e-9
-START_OFFSET = 45e-12
+# the first stop edge lands this much later than the tdc line's midpoint; the flops decide some
+# 15 to 25 ps after their clock edge, so the lock point is earlier and the start error larger
+START_OFFSET = 30e-12
 T_END = 100e-9
 FIRST_STOP_AFTER = 5e-9
 PROBE_EDGE = 1.5e-9
@@ -100,7 +102,8 @@ def main():
     half = corner.vdd / 2
     stop_edges = deck.edges.crossings(t, columns["v(stop)"], half, "rise")
     start = deck.edges.crossings(t, columns["v(ref_clk)"], half, "rise")
-    taps = [deck.edges.crossings(t, columns[f"v(xcore.xtdc.tap{i})"], half, "both") for i in range(16)]
+    taps = [numpy.sort(numpy.concatenate([deck.edges.crossings(t, columns[f"v(xcore.xtdc.tap{i})"], half, edge)
+                                          for edge in ("rise", "fall")])) for i in range(16)]
     if len(stop_edges) == 0 or len(start) == 0 or any(len(x) == 0 for x in taps):
         raise BenchError("timing run lacks a stop, reference or tap edge")
     tap_times = [x[x >= start[0]][0] for x in taps]
@@ -139,12 +142,9 @@ def main():
     print(f"kp_q8 = {kp_q8}")
     print(f"ki_q12 = {ki_q12}")
     print(f"transistors = {transistors(corner)}")
+    print(f"stalls = {corner.stalls}")
     print(f"cpu_s = {corner.cpu_s:.1f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, deck.edges.EdgeError) as failure:
-        print(f"loop: {failure}", file=sys.stderr)
-        sys.exit(1)
+    deck.guarded("loop", main)

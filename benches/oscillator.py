@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """Tuning range of the transistor DCO with the sub line, phase paths, divider and retimer attached."""
 
-import sys
-
 import deck
-from deck import BenchError, Corner
+from deck import Corner
 
 TARGET_HZ = 4.0e9
 BANDS = range(16)
@@ -39,12 +37,9 @@ def main():
     print(f"kdco_mhz_per_lsb = {step / 1e6:.4f}")
     print(f"fine_lsb_pct = {100 * step / TARGET_HZ:.4f}")
     print(f"fine_span_pct = {100 * (high[band] - low[band]) / low[band]:.3f}")
+    print(f"stalls = {corner.stalls}")
     print(f"cpu_s = {corner.cpu_s:.1f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, deck.edges.EdgeError) as failure:
-        print(f"oscillator: {failure}", file=sys.stderr)
-        sys.exit(1)
+    deck.guarded("oscillator", main)
