@@ -17,10 +17,13 @@ import edges  # noqa: E402
 OSDI = "{}/asap7/models/osdi/bsimcmg.osdi".format(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 EVEN = [0, 2, 4, 6, 8, 10, 12, 14]
-KICK = 1.2e-9
+KICK = 3.0e-9
+
+# maximum transient steps, the first for every run and the rest for reruns after a stall
+STALL_STEPS = ["5p", "3p", "2p"]
 
 # frequency runs: power-up window, then one window per code set, measured at its end
-POWER_UP = 3.6e-9
+POWER_UP = 6.0e-9
 WINDOW = 1.5e-9
 MEASURE = 1.1e-9
 
@@ -107,13 +110,14 @@ class Corner:
     def run(self, name, deck, t_end):
         """Run one deck in the corner folder; fail on an error, a crash or a run cut short.
 
-        A transient that stalls with "timestep too small" is run once more with its maximum
-        step cut by a fifth. The stall comes from rare states of the compiled device model, and a
-        second stall fails the run. Each rerun is counted in self.stalls."""
-        for attempt in range(2):
+        A transient that stalls with "timestep too small" is run again with a smaller maximum
+        step. The stalls come from fast charge sharing in the TSPC and gate nodes while the
+        supply and clocks come up, which the solver cannot follow at 5 ps; each rerun is counted
+        in self.stalls, and a stall at the smallest step fails the run."""
+        for attempt, step in enumerate(STALL_STEPS):
             if attempt:
                 self.stalls += 1
-                deck = re.sub(r"(?m)^(\.tran \S+ \S+ \S+ )(\d+)p", lambda m: f"{m[1]}{int(m[2]) * 0.8:g}p", deck)
+                deck = re.sub(r"(?m)^(\.tran \S+ \S+ \S+ )\S+", lambda m: f"{m[1]}{step}", deck)
             path = self.folder / f"{name}.sp"
             path.write_text(deck)
             log = self.folder / f"{name}.log"
@@ -130,9 +134,10 @@ class Corner:
             stalled = any("timestep too small" in line.lower() for line in bad)
             if process.returncode == 0 and not bad:
                 break
-            if not stalled or attempt:
+            if not stalled or attempt == len(STALL_STEPS) - 1:
                 raise BenchError(f"ngspice run {name} failed ({process.returncode}): "
                                  + (bad[0].strip() if bad else f"see {log}"))
+            log.rename(self.folder / f"{name}.stall{attempt + 1}.log")
         return self.folder / f"{name}.txt", t_end
 
 
@@ -212,8 +217,9 @@ def codes_for(band=0, fine=32, dither=0, trim=32, gates=0xFF, chop=0, cmp_en=0, 
 
 def start_conditions(vdd, ring="xcore."):
     """Power-up from zero: the dynamic logic has no DC operating point, so runs use uic under a
-    supply ramp. The replica bias takes about 1.5 ns to come up, so a small charge kick into one
-    ring node after that starts the ring the same way in every run, as noise would."""
+    supply ramp. The replica bias takes about 1.5 ns to come up at tt and 3 ns at ss, so a small
+    charge kick into one ring node after that starts the ring the same way in every run, as noise
+    would."""
     low, high = vdd - 0.3, vdd
     levels = {0: high, 2: high, 4: low, 6: low}
     lines = []

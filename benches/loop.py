@@ -19,7 +19,7 @@ RELEASE = 0.2e-9
 # 15 to 25 ps after their clock edge, so the lock point is earlier and the start error larger
 START_OFFSET = 30e-12
 T_END = 100e-9
-FIRST_STOP_AFTER = 5e-9
+FIRST_STOP_AFTER = 6e-9
 PROBE_EDGE = 1.5e-9
 SEARCH_BANDS = [0, 5, 10, 15]
 
