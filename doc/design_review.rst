@@ -21,25 +21,25 @@ Plan review
      - Blocks lock rows
      - PI output with 4 fractional bits through a first-order sigma-delta at f/4 into a dither unit of LSB weight, TDC error read as code minus 7.5.
      - Loop bench at every corner. Model sweep of the code fraction at ratios 12 and 16.
-     - Loop bench run. Model sweep not yet built.
+     - Loop bench run: 6.0 ps spread at tt. Not locked at ss, no value at ff (listed). Model sweep not yet built.
    * - O2
      - Fifteen steps of 5% and a 7% fine span cover 2.22 times against about 2.35 needed over ss and ff.
      - Blocks range rows
      - LSB up to 0.2% with the sigma-delta, fine span 12%, 16 bands of about 7%.
      - Oscillator bench over every band at fine 0 and 63 at tt, ss and ff.
-     - Run. Crossings not yet run.
+     - Run: 2.03 to 2.74 GHz lowest, 4.85 to 6.73 GHz highest, overlap at least 33% over tt, ss and ff. Crossings not yet run.
    * - O3
      - A 1.5 times load gives about 2.5T/16, so the trim sits near its end.
      - Blocks spacing_trimmed
      - Sub and replica loads sized by simulation for 3T/16, trim of plus or minus 15%.
      - Sub-line block bench (benches/blocks/sub_line.sp) at 4.0 GHz. Spacing bench.
-     - Block bench run at tt. Spacing bench not yet built.
+     - Block bench run at tt, ss and ff. The trim spans about -4% to +3% and the replica runs slow, both listed in signoff/pending. Spacing bench not yet built.
    * - O4
      - A StrongARM pair with 15 mV sigma per device leaves 3 to 7 ps of offset on every odd phase.
      - Blocks spacing_trimmed
      - Input-swap chopper, binary search in both polarities, mean code kept.
      - Comparator block bench sweeping skew in both chopper settings. Spacing bench with mismatch on the comparators alone.
-     - Block bench run at tt. Seeds and spacing bench not yet built.
+     - Block bench run at tt: thresholds of -27 and +25 ps in the two chopper settings, mean about -1 ps, listed in signoff/pending. Seeds and spacing bench not yet built.
    * - O5
      - Divider and retimer clocked from ring nodes or phase buffers load phase 0 more than the others.
      - Blocks lock or spacing rows
@@ -57,7 +57,7 @@ Plan review
      - Blocks lock_corners at ss
      - Error taken as code minus 7.5 in half-LSB units, so no zero level exists.
      - Loop bench at ss. Model sweep of 32 fractional offsets.
-     - Loop bench run. Model sweep not yet built.
+     - Loop bench run at ss: not locked, the preset leaves the TDC saturated (listed). Model sweep not yet built.
    * - L3
      - Switching the sub line off moves the ring frequency by about 1%, so lock is lost on every mode change.
      - Blocks fallback_lock and relock
@@ -69,7 +69,7 @@ Plan review
      - Blocks range rows
      - As O2, within the 4-bit band bank and 6-bit DAC of the requirement.
      - Oscillator bench, lowest frequency under 2.91 GHz and highest over 4.12 GHz at every corner.
-     - Run.
+     - Run: 2.74 GHz at most and 4.85 GHz at least over tt, ss and ff.
    * - L5
      - A target half a band step from the band centre leaves 3 LSB of fine headroom, and nothing recovers the loop.
      - Blocks relock under drift
@@ -81,13 +81,13 @@ Plan review
      - Blocks spacing rows
      - Offset-cancelled, self-biased, AC-coupled converters, the gate on the CMOS side, a path budget of 0.5 ps sigma.
      - Phase-path block bench with 8 mismatch seeds. Spacing bench with mismatch on the paths alone.
-     - Block bench run at tt. Spacing bench not yet built.
+     - Block bench run at tt, ss and ff with 8 seeds: 0.54 to 0.58 ps sigma against 0.5 ps, listed in signoff/pending. Spacing bench not yet built.
    * - B2
      - The fine LSB sets a wide limit cycle, and relock starts outside the TDC span.
      - Blocks lock rows and relock
      - As O1, gains designed with the one-cycle latency, retimer stepped to the nearest main phase, loss of lock blanked after a restart.
      - Loop bench. Relock sweep over 16 start phases in the model.
-     - Loop bench run. Relock sweep not yet built.
+     - Loop bench run at tt, started 34 ps from lock. Relock sweep not yet built.
    * - B3
      - Comparator offset and load ratio overrun the trim in 99.5% of seed sets.
      - Blocks spacing_trimmed
@@ -98,8 +98,8 @@ Plan review
      - The closed-loop transistor run exceeds 30 minutes a corner.
      - Degrades the CI aim
      - Runs of at most 100 ns and 1,500 transistors, trap at a 5 ps maximum step, CPU seconds printed by every bench.
-     - Loop bench prints cpu_s and its transistor count at every corner.
-     - Run.
+     - Loop bench prints cpu_s, stalls and its transistor count at every corner.
+     - Run. The deck holds about 1,900 devices against 1,500, listed in signoff/pending.
    * - B5
      - The tuning range fails at ss or ff.
      - Blocks range rows
@@ -124,8 +124,8 @@ Second review
      - A single retiming flop clocked by one of eight phases has one select whose clock lands within T/16 of the divider edge, so the stop edge jumps by a period.
      - Blocks lock rows
      - The divider output is retimed first on its own clock phase and the late selects take a second flop half a period later.
-     - Retimer block bench stepping all eight selects.
-     - See the retimer note.
+     - Retimer block bench stepping all eight selects, with the divider edge at two delays.
+     - Fixed in the design. Run at tt and ss (steps of 30.5 to 31.9 ps, one fixed delay, monotonic). Not run at ff.
    * - R2
      - Codes stored cold go stale when warm, so a later ratio change starts too slow and misses the relock time.
      - Blocks relock
@@ -143,7 +143,7 @@ Second review
      - Blocks spacing_trimmed
      - The replica output and the matched main phase pass through identical clock converters, and one edge clocks the flop that samples the other, swapped for chopping. The logic supplies only an enable.
      - Comparator block bench in both chopper settings.
-     - Built. Spacing bench not yet built.
+     - Built. Per-polarity offset listed in signoff/pending. Spacing bench and vernier logic not yet built.
    * - R5
      - A band hop in lock switches a 7% step at once, and the fine step settles through the replica bias, kicking the phase by several spacings.
      - Blocks lock in service

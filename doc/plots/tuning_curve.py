@@ -20,7 +20,7 @@ def main(source, target):
     axis.axhspan(3.0, 4.0, color="grey", alpha=0.15)
     axis.set_xlabel("fine code")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("DCO tuning at tt (schematic, oscillator bench)")
+    axis.set_title("DCO at fine codes 0 and 63, tt (schematic, oscillator bench)")
     axis.legend(title="band", fontsize=6, ncol=4)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()

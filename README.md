@@ -22,7 +22,34 @@ Hanvern is an integer-N all-digital PLL for the ASAP7 predictive kit that delive
 
 Every figure below names the bench and corner that made it and says whether it comes from the schematic (transistors in ngspice, with 0.15 fF of estimated wire load on every net) or the model. Nothing is drawn on this kit.
 
-RESULTS_TABLE
+All figures come from the last full `signoff run signoff/hanvern.toml` on a clean clone of these circuits and benches. Every one is schematic (transistors in ngspice with estimated wire loads). None comes from the model, which is not built yet. The loop bench finds its own band and fine code by short transistor runs, sets its gains from the measured oscillator gain and TDC LSB, and starts at least 30 ps from lock.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| range_low (GHz) | at most 3.0 | 2.083 | 2.026 | 2.737 | oscillator |
+| range_high (GHz) | at least 4.0 | 5.183 | 4.846 | 6.730 | oscillator |
+| band_overlap (%) | at least 10 | 40.5 | 33.2 | 45.9 | oscillator |
+| lock_typical, lock_corners (ps) | at most 10 | 6.04 | 252.8, not locked | no value, solver stall | loop |
+| lock_start_error (ps) | at least 30 | 34.1 | 577.3 | no value, solver stall | loop |
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| Band holding 4.0 GHz | 3 | 3 | 8 | oscillator |
+| Fine LSB there (MHz, % of 4 GHz) | 7.64, 0.191 | 6.08, 0.152 | 8.17, 0.204 | oscillator |
+| Fine span there (%) | 12.9 | 10.5 | 14.0 | oscillator |
+| Preset band and fine code of the loop | 3, 32.625 | 2, 23.125 | not reached | loop |
+| TDC LSB (ps) | 6.32 | 8.25 | not reached | loop |
+| Loop gains KP_Q8, KI_Q12 | 32, 10 | 65, 21 | not reached | loop |
+| Lock time (ns after the first reference edge) | 48 | none | none | loop |
+| Transistors in the loop deck | 1,904 | 1,904 | 1,904 | loop |
+| CPU of the loop bench (min) | 81.0 (3 solver stalls rerun) | 42.7 | stalled at 14.8 ns after 51 min of wall clock | loop |
+| CPU of the oscillator bench (min) | 34.0 | 14.6 | 35.5 | oscillator |
+
+![Lock transient](doc/lock_transient.png)
+
+The plot shows the retimed divider edge against the buffered reference at the TDC inputs, one point a reference cycle, from the loop bench at tt. doc/tuning_curve.png shows the oscillator bench's band table at tt.
+
+The loop at ss does not lock because the preset leaves the oscillator about 0.7% fast and the saturated TDC cannot pull that in within 100 ns, and the ff run stalls in ngspice (doc/notes/loop_pull_in.md and doc/notes/bench_power_up.md).
 
 The rows that are not met, and every part of the specification not built yet, are listed in signoff/pending with their reasons.
 
