@@ -46,7 +46,7 @@ def find_codes(corner):
 def loop_deck(corner, name, library, reference_delay, t_end, probes):
     """The transistor loop: core, samplers, reference, and the logic behind bridges."""
     inputs = ["ref_clk", "sd_clk", "reset_n"] + [f"tdc{i}" for i in range(16)] + [f"cmp{s}" for s in range(4)]
-    outputs = [name + "_n" for name in deck.CONTROLS]
+    outputs = [pin + "_n" for pin in deck.CONTROLS]
     return "\n".join([
         "transistor closed loop",
         corner.includes(),

@@ -43,7 +43,7 @@ def run_deck(folder, values, t_end):
     deck = re.sub(r"^\.param .*$", f".param {parameters}", deck, count=1, flags=re.M)
     deck = re.sub(r"^\.tran .*$", f".tran 1p {t_end:.4e} 0 2p", deck, count=1, flags=re.M)
     (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=12\n")
     (folder / "edges.txt").unlink(missing_ok=True)
     with open(folder / "ngspice.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
@@ -54,6 +54,10 @@ def run_deck(folder, values, t_end):
     data = np.loadtxt(folder / "edges.txt")
     if data.ndim != 2 or data[-1, 0] < 0.999 * t_end:
         raise BenchError(f"run ended early, see {folder / 'ngspice.log'}")
+
+    # an event-driven step can repeat a time point, and the later row holds the settled values
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[keep]
     return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
 
 
