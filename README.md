@@ -20,9 +20,7 @@ Hanvern is an integer-N all-digital PLL for the ASAP7 predictive kit that delive
 
 ## Results
 
-Every figure below names the bench and corner that made it and says whether it comes from the schematic (transistors in ngspice, with 0.15 fF of estimated wire load on every net) or the model. Nothing is drawn on this kit.
-
-All figures come from the last full `signoff run signoff/hanvern.toml` on a clean clone of these circuits and benches. Every one is schematic (transistors in ngspice with estimated wire loads). None comes from the model, which is not built yet. The loop bench finds its own band and fine code by short transistor runs, sets its gains from the measured oscillator gain and TDC LSB, and starts at least 30 ps from lock.
+All figures come from the last full `signoff run signoff/hanvern.toml` on a clean clone of these circuits and benches. Every one is schematic (transistors in ngspice with 0.15 fF of estimated wire load on every net), and each names its bench and corner below. None comes from the model, which is not built yet, and nothing is drawn on this kit. The loop bench finds its own band and fine code by short transistor runs, sets its gains from the measured oscillator gain and TDC LSB, and starts at least 30 ps from lock.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -34,7 +32,7 @@ All figures come from the last full `signoff run signoff/hanvern.toml` on a clea
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Band holding 4.0 GHz | 3 | 3 | 8 | oscillator |
+| Highest band holding 4.0 GHz | 3 | 3 | 8 | oscillator |
 | Fine LSB there (MHz, % of 4 GHz) | 7.64, 0.191 | 6.08, 0.152 | 8.17, 0.204 | oscillator |
 | Fine span there (%) | 12.9 | 10.5 | 14.0 | oscillator |
 | Preset band and fine code of the loop | 3, 32.625 | 2, 23.125 | not reached | loop |
