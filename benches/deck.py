@@ -16,7 +16,6 @@ import edges  # noqa: E402
 
 OSDI = "{}/asap7/models/osdi/bsimcmg.osdi".format(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
-EVEN = [0, 2, 4, 6, 8, 10, 12, 14]
 KICK = 3.0e-9
 
 # maximum transient steps, the first for every run and the rest for reruns after a stall
@@ -186,11 +185,6 @@ def measured_frequency(t, v, start, stop):
     """Mean frequency from the rising zero crossings of a differential node pair in a window."""
     times = periods(t, v, start, stop)
     return (len(times) - 1) / (times[-1] - times[0])
-
-
-def control_levels(codes, vdd):
-    """Static levels at the code-driver inputs: each driver inverts, so a set bit is a low input."""
-    return {name: (0.0 if codes.get(name, 0) else vdd) for name in CONTROLS}
 
 
 def codes_for(band=0, fine=32, dither=0, trim=32, gates=0xFF, chop=0, cmp_en=0, rsel=0, ratio=16,
