@@ -110,9 +110,9 @@ class Corner:
         """Run one deck in the corner folder; fail on an error, a crash or a run cut short.
 
         A transient that stalls with "timestep too small" is run again with a smaller maximum
-        step. The stalls come from fast charge sharing in the TSPC and gate nodes while the
-        supply and clocks come up, which the solver cannot follow at 5 ps; each rerun is counted
-        in self.stalls, and a stall at the smallest step fails the run."""
+        step. Most stalls seen so far came during power-up with the TSPC and gate nodes on slow
+        clocks, and their cause is not known. Each rerun is counted in self.stalls, and a stall
+        at the smallest step fails the run."""
         for attempt, step in enumerate(STALL_STEPS):
             if attempt:
                 self.stalls += 1
