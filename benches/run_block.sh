@@ -25,7 +25,9 @@ cd "$run"
 status=0
 ngspice -b deck.sp > ngspice.log 2>&1 || status=$?
 grep -v '^\s*$' ngspice.log | grep -E '^[a-z_][a-z0-9_]* *= *[-+0-9.eE]+' || true
-if [ $status -ne 0 ] || grep -qiE '^error|timestep too small|simulation interrupted' ngspice.log; then
+# ngspice's own error lines, not measures whose names start with error
+if [ $status -ne 0 ] || grep -viE '^[a-z_][a-z0-9_]* *= *[-+0-9.]' ngspice.log \
+    | grep -qiE '^\s*(error|fatal)([^a-z0-9_]|$)|timestep too small|simulation interrupted'; then
   echo "block bench $name failed at $corner, see $run/ngspice.log" >&2
   exit 1
 fi
