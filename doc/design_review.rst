@@ -97,9 +97,9 @@ Plan review
    * - B4
      - The closed-loop transistor run exceeds 30 minutes a corner.
      - Degrades the CI aim
-     - Runs of at most 100 ns and 1,500 transistors, trap at a 5 ps maximum step, CPU seconds printed by every bench.
-     - Loop bench prints cpu_s, stalls and its transistor count at every corner.
-     - Run. The deck holds about 1,900 devices against 1,500, listed in signoff/pending.
+     - A run budget of simulated time times the measured CPU rate of each deck, a whole run under 60 minutes and 500 CPU minutes on 8 cores, the two-run form where a transistor settle exceeds 30 minutes a corner, and CPU seconds printed by every bench. This budget replaces the first fix's device budget of 1,500 transistors and its 100 ns per run (P2, W1).
+     - Every bench prints cpu_s. The CPU minutes of each bench and corner are tabled in the README.
+     - Run. The device count is still printed by the loop bench (1,904 devices) and is no longer a limit.
    * - B5
      - The tuning range fails at ss or ff.
      - Blocks range rows
@@ -107,8 +107,10 @@ Plan review
      - Oscillator bench.
      - Run.
 
-Second review
--------------
+Second review of the plan
+-------------------------
+
+The cases of this review are named S1 to S5, to keep them apart from the findings on the first loop below.
 
 .. list-table::
    :header-rows: 1
@@ -120,31 +122,31 @@ Second review
      - Fix
      - Covering test or run
      - Status
-   * - R1
+   * - S1
      - A single retiming flop clocked by one of eight phases has one select whose clock lands within T/16 of the divider edge, so the stop edge jumps by a period.
      - Blocks lock rows
      - The divider output is retimed first on its own clock phase and the late selects take a second flop half a period later.
      - Retimer block bench stepping all eight selects, with the divider edge at two delays.
      - Fixed in the design. Run at tt and ss (steps of 30.5 to 31.9 ps, one fixed delay, monotonic). Not run at ff.
-   * - R2
+   * - S2
      - Codes stored cold go stale when warm, so a later ratio change starts too slow and misses the relock time.
      - Blocks relock
      - On a ratio change the target's stored codes are shifted by the drift of the active ratio.
      - Model relock case with the oscillator drifted across a band after calibration.
      - Not yet built.
-   * - R3
+   * - S3
      - The logic samples the TDC on the same reference edge that makes it change, so a hold race mixes old and new bits.
      - Blocks lock rows on silicon
      - The TDC word is captured on the falling edge of the reference and used at the next rising edge.
      - Loop bench with the logic in co-simulation. The flow constraint for this path comes with the flow bench.
      - Fixed in the logic. Flow constraint not yet built.
-   * - R4
+   * - S4
      - The comparators have no strobe aligned to the edges they compare, so a common strobe inverts or biases the decision.
      - Blocks spacing_trimmed
      - The replica output and the matched main phase pass through identical clock converters, and one edge clocks the flop that samples the other, swapped for chopping. The logic supplies only an enable.
      - Comparator block bench in both chopper settings.
      - Built. Per-polarity offset listed in signoff/pending. Spacing bench and vernier logic not yet built.
-   * - R5
+   * - S5
      - A band hop in lock switches a 7% step at once, and the fine step settles through the replica bias, kicking the phase by several spacings.
      - Blocks lock in service
      - Each band change is ramped through small capacitor steps several reference cycles apart while the loop tracks.
