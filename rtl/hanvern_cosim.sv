@@ -1,4 +1,5 @@
 module hanvern_cosim #(
+  parameter int unsigned CALIBRATE = 0,
   parameter int unsigned BAND     = 8,
   parameter int unsigned FINE     = 32,
   parameter int unsigned FRAC     = 0,
@@ -49,15 +50,23 @@ module hanvern_cosim #(
   logic [4:0]  ratio;
   logic        restart;
 
+  // The calibrating sequence needs the stop edge and the register port, which this vector does
+  // not carry yet, so the transistor benches run the logic on its preset codes.
   hanvern_logic #(
-    .BAND(BAND), .FINE(FINE), .FRAC(FRAC), .TRIM(TRIM), .RSEL(RSEL), .RATIO(RATIO),
+    .CALIBRATE(CALIBRATE), .BAND(BAND), .FINE(FINE), .FRAC(FRAC), .TRIM(TRIM), .RSEL(RSEL), .RATIO(RATIO),
     .FALLBACK(FALLBACK), .CHOP(CHOP), .KP_Q8(KP_Q8), .KI_Q12(KI_Q12)
   ) logic_core (
     .ref_clk(in_vec[0]),
     .sd_clk(in_vec[1]),
+    .stop(1'b0),
     .reset_n(in_vec[2]),
     .tdc(in_vec[18:3]),
     .cmp(in_vec[22:19]),
+    .reg_addr(4'd0),
+    .reg_wdata(8'd0),
+    .reg_write(1'b0),
+    .reg_rdata(),
+    .locked(),
     .band, .fine, .dither, .trim, .gate_odd, .chop, .cmp_en, .rsel, .ratio, .restart
   );
 

@@ -1,0 +1,54 @@
+module lock_detect (
+  input  logic              ref_clk,
+  input  logic              reset_n,
+  input  logic              active,
+  input  logic              restart,
+  input  logic signed [5:0] error2,
+  input  logic              saturated,
+  output logic              locked,
+  output logic              lost,
+  output logic              pull_in_failed
+);
+
+  logic [5:0] blank;
+  logic [5:0] settled;
+  logic [2:0] saturated_run;
+  logic       near;
+
+  // settled 2 lsb of the lock point, which lies between codes 7 and 8
+  assign near = error2 >= -6'sd4 && error2 <= 6'sd4;
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      blank          <= '0;
+      settled         <= '0;
+      saturated_run  <= '0;
+      locked         <= 1'b0;
+      lost           <= 1'b0;
+      pull_in_failed <= 1'b0;
+    end else begin
+      lost           <= 1'b0;
+      pull_in_failed <= 1'b0;
+      if (restart || !active) begin
+        blank         <= restart ? 6'd32 : blank;
+        settled        <= '0;
+        saturated_run <= '0;
+        locked        <= 1'b0;
+      end else if (blank != 0) begin
+        blank         <= blank - 1'b1;
+        settled        <= '0;
+        saturated_run <= '0;
+      end else begin
+        settled        <= near ? (settled == 6'd32 ? settled : settled + 1'b1) : '0;
+        saturated_run <= saturated ? (saturated_run == 3'd4 ? saturated_run : saturated_run + 1'b1) : '0;
+        if (!locked && near && settled == 6'd31) locked <= 1'b1;
+        if (saturated && saturated_run == 3'd3) begin
+          locked         <= 1'b0;
+          lost           <= locked;
+          pull_in_failed <= !locked;
+        end
+      end
+    end
+  end
+
+endmodule
