@@ -6,7 +6,7 @@ module band_search #(
   input  logic             reset_n,
   input  logic             start,
   input  logic [2:0]       slot,
-  input  logic [11:0]      count,
+  input  logic [13:0]      count,
   output logic             busy,
   output logic             done,
   output logic [3:0]       band,
@@ -20,13 +20,16 @@ module band_search #(
   output logic [4:0]       stored_valid,
   output logic [4:0][3:0]  stored_band,
   output logic [4:0][9:0]  stored_code,
-  output logic [4:0][7:0]  stored_step,
-  output logic [4:0][7:0]  stored_gain,
+  output logic [4:0][9:0]  stored_step,
+  output logic [4:0][9:0]  stored_gain,
   output logic [4:0][11:0] stored_kp,
   output logic [4:0][11:0] stored_ki
 );
 
-  localparam logic [11:0] WINDOW = 12'(1 << WINDOW_LOG2);
+  // the band bisection counts over WINDOW reference cycles, and the fine and neighbour counts
+  // over four windows, for a quarter of the count error on the fine code and band step
+  localparam logic [13:0] WINDOW = 14'(1 << WINDOW_LOG2);
+  localparam logic [13:0] LONG   = 14'(4 << WINDOW_LOG2);
 
   typedef enum logic [3:0] {
     IDLE, SETTLING, COUNTING, NEXT, DIVIDE_CODE, WAIT_CODE, DIVIDE_STEP, WAIT_STEP, FINISH
@@ -38,14 +41,14 @@ module band_search #(
   measure_t    measure;
   logic [1:0]  bit_index;
   logic [3:0]  result;
-  logic [11:0] timer;
-  logic [11:0] first_count, counts, low_count, high_count, neighbour_count;
+  logic [13:0] timer;
+  logic [13:0] first_count, counts, low_count, high_count, neighbour_count;
   logic [2:0]  active_slot;
 
   logic [3:0]  neighbour;
   logic        count_fast;
-  logic signed [13:0] offset_counts, band_counts;
-  logic [7:0]  gain32;
+  logic signed [15:0] offset_counts, band_counts;
+  logic [9:0]  gain32;
   logic        gain_bad;
 
   logic        divide_start, divide_done;
@@ -53,7 +56,7 @@ module band_search #(
   logic [23:0] divisor;
 
   logic signed [12:0] code_q4;
-  logic [7:0]         step;
+  logic [9:0]         step;
 
   assign neighbour  = (result == 4'd15) ? 4'd14 : result + 4'd1;
   assign count_fast = counts >= WINDOW;
@@ -61,11 +64,11 @@ module band_search #(
   // counts of the chosen band: fine gain over 32 codes, offset of the target from fine 16 and
   // the band step against the neighbour at fine 32 (the mean of fine 16 and 48)
   always_comb begin
-    offset_counts = 14'(WINDOW) - 14'(low_count);
-    band_counts   = 14'(low_count) + 14'(high_count) - 14'(neighbour_count) - 14'(neighbour_count);
+    offset_counts = 16'(LONG) - 16'(low_count);
+    band_counts   = 16'(low_count) + 16'(high_count) - 16'(neighbour_count) - 16'(neighbour_count);
     if (band_counts < 0) band_counts = -band_counts;
-    gain_bad = high_count <= low_count || (high_count - low_count) > 12'd255;
-    gain32   = gain_bad ? 8'd1 : 8'(high_count - low_count);
+    gain_bad = high_count <= low_count || (high_count - low_count) > 14'd1023;
+    gain32   = gain_bad ? 10'd1 : 10'(high_count - low_count);
   end
 
   serial_divide #(.DIVIDEND_WIDTH(32), .DIVISOR_WIDTH(24)) divide (
@@ -76,8 +79,8 @@ module band_search #(
   always_comb begin
     divisor  = 24'(gain32);
     dividend = (state == DIVIDE_STEP || state == WAIT_STEP)
-               ? 32'(band_counts) << 4
-               : 32'(offset_counts < 0 ? 14'(-offset_counts) : offset_counts) << 9;
+               ? 32'(band_counts) << 8
+               : 32'(offset_counts < 0 ? 16'(-offset_counts) : offset_counts) << 9;
   end
 
   // search sequence
@@ -113,7 +116,7 @@ module band_search #(
           result      <= '0;
           band        <= 4'd8;
           fine        <= 6'd32;
-          timer       <= 12'(SETTLE);
+          timer       <= 14'(SETTLE);
           state       <= SETTLING;
         end
 
@@ -121,7 +124,7 @@ module band_search #(
           timer <= timer - 1'b1;
           if (timer == 0) begin
             first_count <= count;
-            timer       <= WINDOW - 1'b1;
+            timer       <= (measure == SAR ? WINDOW : LONG) - 1'b1;
             state       <= COUNTING;
           end
         end
@@ -135,7 +138,7 @@ module band_search #(
         end
 
         NEXT: begin
-          timer <= 12'(SETTLE);
+          timer <= 14'(SETTLE);
           state <= SETTLING;
           case (measure)
             SAR: begin
@@ -188,7 +191,7 @@ module band_search #(
         end
 
         WAIT_STEP: if (divide_done) begin
-          step  <= quotient > 32'd255 ? 8'd255 : quotient[7:0];
+          step  <= quotient > 32'd1023 ? 10'd1023 : quotient[9:0];
           state <= FINISH;
         end
 
@@ -210,9 +213,9 @@ module band_search #(
   logic               final_valid;
 
   always_comb begin
-    move       = result != 4'd15 && 14'(code_q4) < 14'sd512 - 14'(signed'({6'd0, step}) * 8);
+    move       = result != 4'd15 && 14'(code_q4) < 14'sd512 - signed'(14'(step >> 1));
     final_band = move ? result + 4'd1 : result;
-    final_code = move ? 14'(code_q4) + 14'(signed'({6'd0, step}) * 16) : 14'(code_q4);
+    final_code = move ? 14'(code_q4) + signed'(14'(step)) : 14'(code_q4);
     final_valid = !gain_bad && final_code >= 0 && final_code <= 14'sd1008;
   end
 

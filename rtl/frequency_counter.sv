@@ -1,5 +1,5 @@
 module frequency_counter #(
-  parameter int WIDTH = 12
+  parameter int WIDTH = 14
 ) (
   input  logic             stop,
   input  logic             ref_clk,

@@ -51,7 +51,7 @@ module hanvern_logic #(
   logic [11:0]       kp, ki;
   logic              filter_hold, filter_load;
   logic [9:0]        load_code;
-  logic              lock_active, lock_restart, lost, pull_in_failed;
+  logic              lock_active, lock_restart, lost, pull_in_failed, hop;
 
   reset_sync ref_reset (.clk(ref_clk), .reset_n, .sync_reset_n(ref_reset_n));
   reset_sync sd_reset  (.clk(sd_clk),  .reset_n, .sync_reset_n(sd_reset_n));
@@ -76,7 +76,7 @@ module hanvern_logic #(
   );
 
   lock_detect lock (
-    .ref_clk, .reset_n(ref_reset_n), .active(lock_active), .restart(lock_restart), .error2,
+    .ref_clk, .reset_n(ref_reset_n), .active(lock_active), .restart(lock_restart), .hop, .error2,
     .saturated, .locked, .lost, .pull_in_failed
   );
 
@@ -89,7 +89,7 @@ module hanvern_logic #(
   logic        slot_valid;
   logic [3:0]  slot_band;
   logic [9:0]  slot_code;
-  logic [7:0]  slot_step, slot_gain;
+  logic [9:0]  slot_step, slot_gain;
   logic [11:0] slot_kp, slot_ki;
   logic [13:0] tdc_scale;
   logic [3:0][5:0] vernier_code;
@@ -103,7 +103,7 @@ module hanvern_logic #(
   );
 
   if (CALIBRATE != 0) begin : calibrated
-    logic [11:0]       count;
+    logic [13:0]       count;
     logic [2:0]        phase, phase_retimed;
     logic              running, vernier_enable, cmp_enable;
     logic signed [5:0] error_offset;
@@ -117,7 +117,7 @@ module hanvern_logic #(
       .WINDOW_LOG2(WINDOW_LOG2)
     ) control (
       .ref_clk, .reset_n(ref_reset_n), .enable, .ratio_request, .count,
-      .error2, .saturated, .locked, .lost, .pull_in_failed, .code,
+      .error2, .saturated, .locked, .lost, .pull_in_failed, .code, .hop,
       .band, .ratio, .restart, .retimer_phase(phase), .filter_load, .load_code, .filter_hold, .error_offset,
       .kp, .ki, .lock_active, .lock_restart, .running, .cal_fail, .tdc_measured, .tdc_scale,
       .reg_slot(slot), .slot_valid, .slot_band, .slot_code, .slot_step, .slot_gain, .slot_kp,
@@ -164,6 +164,7 @@ module hanvern_logic #(
     assign load_code      = 10'(PRESET);
     assign lock_active    = 1'b1;
     assign lock_restart   = 1'b0;
+    assign hop            = 1'b0;
     assign cal_fail       = 1'b0;
     assign vernier_fail   = 1'b0;
     assign searched       = 1'b0;

@@ -3,6 +3,7 @@ module lock_detect (
   input  logic              reset_n,
   input  logic              active,
   input  logic              restart,
+  input  logic              hop,
   input  logic signed [5:0] error2,
   input  logic              saturated,
   output logic              locked,
@@ -12,7 +13,7 @@ module lock_detect (
 
   logic [5:0] blank;
   logic [5:0] settled;
-  logic [2:0] saturated_run;
+  logic [7:0] saturated_run;
   logic       near;
 
   // settled 2 lsb of the lock point, which lies between codes 7 and 8
@@ -34,19 +35,26 @@ module lock_detect (
         settled        <= '0;
         saturated_run <= '0;
         locked        <= 1'b0;
+      end else if (hop) begin
+        // a band hop kicks the phase, so it blanks loss of lock as a restart does but keeps lock
+        blank         <= 6'd32;
+        saturated_run <= '0;
       end else if (blank != 0) begin
         blank         <= blank - 1'b1;
         settled        <= '0;
         saturated_run <= '0;
       end else begin
         settled        <= near ? (settled == 6'd32 ? settled : settled + 1'b1) : '0;
-        saturated_run <= saturated ? (saturated_run == 3'd4 ? saturated_run : saturated_run + 1'b1) : '0;
+        saturated_run <= saturated ? (saturated_run == 8'd255 ? saturated_run : saturated_run + 1'b1) : '0;
         if (!locked && near && settled == 6'd31) locked <= 1'b1;
-        if (saturated && saturated_run == 3'd3) begin
-          locked         <= 1'b0;
-          lost           <= locked;
-          pull_in_failed <= !locked;
+
+        // lock is lost after 4 saturated cycles; a pull-in saturates for longer while the
+        // integrator takes up the frequency left by the band search, so it fails only after 128
+        if (locked && saturated && saturated_run == 8'd3) begin
+          locked <= 1'b0;
+          lost   <= 1'b1;
         end
+        if (!locked && saturated && saturated_run == 8'd127) pull_in_failed <= 1'b1;
       end
     end
   end

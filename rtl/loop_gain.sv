@@ -1,11 +1,12 @@
 module loop_gain #(
   parameter int unsigned KP_UNIT_Q8  = 41,
-  parameter int unsigned KI_UNIT_Q12 = 13
+  parameter int unsigned KI_UNIT_Q12 = 13,
+  parameter int          WINDOW_LOG2 = 10
 ) (
   input  logic        ref_clk,
   input  logic        reset_n,
   input  logic        start,
-  input  logic [7:0]  gain32,
+  input  logic [9:0]  gain32,
   input  logic [13:0] tdc_scale,
   output logic        busy,
   output logic        done,
@@ -13,15 +14,16 @@ module loop_gain #(
   output logic [11:0] ki
 );
 
-  // The edge gain is gain32 * tdc_scale / 2^19 TDC LSB a cycle for one fine LSB, so each gain
-  // is its value at unit edge gain times 2^19 / (gain32 * tdc_scale).
+  // gain32 counts 32 fine lsb over 4 * 2^WINDOW_LOG2 reference cycles, so the edge gain is
+  // gain32 * tdc_scale / 2^(WINDOW_LOG2 + 11) tdc lsb a cycle for one fine lsb, and each gain is
+  // its value at unit edge gain times 2^(WINDOW_LOG2 + 11) / (gain32 * tdc_scale)
   logic        second, divide_start, divide_done;
   logic [31:0] dividend, quotient;
   logic [23:0] divisor;
   logic [11:0] clamped;
 
   assign divisor  = 24'(gain32) * 24'(tdc_scale);
-  assign dividend = (second ? 32'(KI_UNIT_Q12) : 32'(KP_UNIT_Q8)) << 19;
+  assign dividend = (second ? 32'(KI_UNIT_Q12) : 32'(KP_UNIT_Q8)) << (WINDOW_LOG2 + 11);
   assign clamped  = quotient > 32'd4095 ? 12'd4095 : (quotient == 0 ? 12'd1 : quotient[11:0]);
 
   serial_divide #(.DIVIDEND_WIDTH(32), .DIVISOR_WIDTH(24)) divide (

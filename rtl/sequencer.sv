@@ -9,7 +9,7 @@ module sequencer #(
   input  logic              reset_n,
   input  logic              enable,
   input  logic [4:0]        ratio_request,
-  input  logic [11:0]       count,
+  input  logic [13:0]       count,
 
   input  logic signed [5:0] error2,
   input  logic              saturated,
@@ -17,6 +17,7 @@ module sequencer #(
   input  logic              lost,
   input  logic              pull_in_failed,
   input  logic [9:0]        code,
+  output logic              hop,
 
   output logic [3:0]        band,
   output logic [4:0]        ratio,
@@ -39,8 +40,8 @@ module sequencer #(
   output logic              slot_valid,
   output logic [3:0]        slot_band,
   output logic [9:0]        slot_code,
-  output logic [7:0]        slot_step,
-  output logic [7:0]        slot_gain,
+  output logic [9:0]        slot_step,
+  output logic [9:0]        slot_gain,
   output logic [11:0]       slot_kp,
   output logic [11:0]       slot_ki
 );
@@ -66,7 +67,7 @@ module sequencer #(
   logic [4:0]        stored_valid;
   logic [4:0][3:0]   stored_band;
   logic [4:0][9:0]   stored_code;
-  logic [4:0][7:0]   stored_step, stored_gain;
+  logic [4:0][9:0]   stored_step, stored_gain;
   logic [4:0][11:0]  stored_kp, stored_ki;
 
   band_search #(.WINDOW_LOG2(WINDOW_LOG2)) search (
@@ -76,7 +77,9 @@ module sequencer #(
     .stored_valid, .stored_band, .stored_code, .stored_step, .stored_gain, .stored_kp, .stored_ki
   );
 
-  loop_gain #(.KP_UNIT_Q8(KP_UNIT_Q8), .KI_UNIT_Q12(KI_UNIT_Q12)) gains (
+  loop_gain #(
+    .KP_UNIT_Q8(KP_UNIT_Q8), .KI_UNIT_Q12(KI_UNIT_Q12), .WINDOW_LOG2(WINDOW_LOG2)
+  ) gains (
     .ref_clk, .reset_n, .start(gain_start), .gain32(stored_gain[gain_slot]), .tdc_scale,
     .busy(), .done(gain_done), .kp(gain_kp), .ki(gain_ki)
   );
@@ -96,13 +99,13 @@ module sequencer #(
   );
 
   // band hop in lock
-  logic       hop;
   logic [3:0] hop_band;
+  logic       hop_pending;
   logic [9:0] hop_code;
 
-  band_hop hopper (
+  band_hop #(.WINDOW_LOG2(WINDOW_LOG2)) hopper (
     .ref_clk, .reset_n, .enable(state == RUN && locked), .code, .band, .step(stored_step[active]),
-    .hop, .hop_band, .hop_code
+    .gain32(stored_gain[active]), .hop, .hop_band, .hop_code
   );
 
   // ratio change: the target's stored codes moved by the drift of the active ratio, measured
@@ -119,15 +122,15 @@ module sequencer #(
   always_comb begin
     drift = 16'(code) - 16'(stored_code[active])
             - (16'(signed'({1'b0, band})) - 16'(signed'({1'b0, stored_band[active]})))
-              * 16'(stored_step[active]) * 16;
+              * 16'(stored_step[active]);
     moved      = 16'(stored_code[target]) + drift;
     moved_band = stored_band[target];
     if (moved > 16'sd880 && moved_band != 0) begin
       moved_band = moved_band - 1'b1;
-      moved      = moved - 16'(stored_step[target]) * 16;
+      moved      = moved - 16'(stored_step[target]);
     end else if (moved < 16'sd128 && moved_band != 4'd15) begin
       moved_band = moved_band + 1'b1;
-      moved      = moved + 16'(stored_step[target]) * 16;
+      moved      = moved + 16'(stored_step[target]);
     end
     moved_code = moved < 0 ? 10'd0 : (moved > 16'sd1023 ? 10'd1023 : 10'(moved));
   end
@@ -186,9 +189,15 @@ module sequencer #(
       search_start <= 1'b0;
       gain_start   <= 1'b0;
       tdc_start    <= 1'b0;
+      hop_pending  <= 1'b0;
     end else begin
       filter_load  <= 1'b0;
       lock_restart <= 1'b0;
+      hop_pending  <= 1'b0;
+
+      // the filter takes a load one cycle after it is asked for, and a hop must move the band
+      // on that same edge, or the band step runs a whole reference cycle without its fine offset
+      if (hop_pending) band <= hop_band;
       search_start <= 1'b0;
       gain_start   <= 1'b0;
       tdc_start    <= 1'b0;
@@ -375,7 +384,7 @@ module sequencer #(
             loop_closed <= 1'b0;
             lock_active <= 1'b0;
           end else if (hop) begin
-            band        <= hop_band;
+            hop_pending <= 1'b1;
             filter_load <= 1'b1;
             load_code   <= hop_code;
           end
