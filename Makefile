@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/hanvern.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup rtl test signoff check lock plots behavioural clean
+.PHONY: all setup rtl test signoff check lock plots behavioural logic clean
 
 all: rtl test
 
@@ -48,6 +48,10 @@ plots: setup
 # closed loop on behavioural oscillator, divider and TDC around the real logic
 behavioural: setup
 	$(PYTHON) benches/loop_behavioural.py
+
+# calibrating logic around its real-number models, and the reset test
+logic: setup
+	$(PYTHON) benches/logic.py
 
 clean:
 	rm -rf build/rtl build/signoff build/blocks

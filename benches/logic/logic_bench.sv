@@ -250,6 +250,31 @@ module logic_bench;
     check(losses <= 2, $sformatf("%0d lock drops, only the two relocks", losses));
   endtask
 
+  // a drift of one band at ratio 16, hopped through in lock, then ratio 12 from its shifted codes
+  task automatic drift_relock_case();
+    int cycles;
+    cold_start(16, 120000, cycles);
+    check(cycles < 120000, "first lock");
+    for (int step = 0; step < 30000; step++) begin
+      scale = 1.0 - 0.07 * step / 30000.0;
+      @(posedge ref_clk);
+    end
+    repeat (200) @(posedge ref_clk);
+    check(hops >= 1, "hopped during the drift");
+    losses = 0;
+    write_register(4'd0, 8'd12);
+    cycles = 0;
+    while (locked && cycles < 10) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+    wait_locked(2000, cycles);
+    $display("  relocked to 12 after %0d cycles, band %0d fine %0d", cycles, band, fine);
+    check(cycles < 250, $sformatf("relock in %0d cycles, under 250 (1 us)", cycles));
+    check_lock(12, "after the change to 12");
+    check(losses <= 1, $sformatf("%0d lock drops, only the relock", losses));
+  endtask
+
   task automatic loss_case();
     int cycles;
     logic [3:0] start_band;
@@ -408,6 +433,10 @@ module logic_bench;
     begin_case("ratio_change");
     ratio_change_case();
     end_case("ratio_change");
+
+    begin_case("ratio_change_drift");
+    drift_relock_case();
+    end_case("ratio_change_drift");
 
     begin_case("loss_of_lock");
     loss_case();

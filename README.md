@@ -70,9 +70,9 @@ The tests, as CI runs them: build the logic from source, run the pytest cases, t
 | Folder | Contents |
 |---|---|
 | analog/ | One subcircuit a file. Leaves are listed in signoff/hanvern.toml; dco, sub_line, sub_cell, phase_path, tdc, bb_comparator, divider, clocking and core are higher levels included by the benches |
-| rtl/ | Synthesisable logic: TDC decode, loop filter, sigma-delta, reset synchronisers, the core and the d_cosim top |
+| rtl/ | Synthesisable logic: sequencer, band search, lock detection, band hop, vernier, mode switch, registers, the phase path, and the d_cosim top (doc/logic.md) |
 | benches/ | Command benches (loop, oscillator), the behavioural loop, block benches in benches/blocks, and the edge-time extractor |
-| model/ | Loop gain design |
+| model/ | Loop gain design, real-number models of the oscillator, divider, TDC and sub line |
 | signoff/ | Configuration, the locked limits copy and the pending list |
-| tests/ | pytest cases of the edge-time extractor, with their inputs in tests/cases |
+| tests/ | pytest cases of the edge-time extractor and the logic bench's log reader, with their inputs in tests/cases |
 | doc/ | Design review, design notes and plots |
