@@ -109,4 +109,4 @@ The cases, each from reset, and their results from `signoff sim signoff/hanvern.
 | refused_write | Ratios 17 and 11, address 14 and a stored-code address refused and flagged, nothing stored lost, still locked | pass |
 | fallback | Gates closed and strobes stopped within 4 cycles, lock held, codes back on the trims before the gates open | pass |
 
-The bench printed failures = 0, cases = 9 and unknown_outputs = 0, with 18.8 s of simulation CPU and 43.3 s to build. The models are not yet fitted to the block benches, so the figures above hold for the logic only and are not the specification's relock or vernier rows.
+The bench printed failures = 0, cases = 10 and unknown_outputs = 0, with 18.4 s of simulation CPU and 38.9 s to build. The models are not yet fitted to the block benches, so the figures above hold for the logic only and are not the specification's relock or vernier rows.
