@@ -390,7 +390,8 @@ module logic_bench;
   endtask
 
   task automatic fallback_case();
-    int cycles, opened_at, trimmed_at;
+    int cycles, opened_at;
+    bit trimmed;
     logic [23:0] trims_before;
     cold_start(16, 120000, cycles);
     check(cycles < 120000, "lock");
@@ -404,17 +405,18 @@ module logic_bench;
     check(trim == trims_before, "trims held in fallback");
     check_lock(16, "in fallback");
 
-    // back to sixteen phases: gates open only once the codes are back on the trims
+    // back to sixteen phases: the trims hold through fallback, so the reload must show as trims
+    // equal to the held codes on every cycle, and the gates may open only after the reload wait
     write_register(4'd1, 8'h01);
-    opened_at  = -1;
-    trimmed_at = -1;
+    opened_at = -1;
+    trimmed   = 1'b1;
     for (int k = 0; k < 100; k++) begin
       @(posedge ref_clk);
-      if (trimmed_at < 0 && trim == trims_before) trimmed_at = k;
+      if (trim != trims_before && opened_at < 0) trimmed = 1'b0;
       if (opened_at < 0 && gate_odd == 8'hff) opened_at = k;
     end
-    check(opened_at >= 0, "odd gates open again");
-    check(trimmed_at >= 0 && trimmed_at < opened_at, "codes reloaded start_band the gates open");
+    check(opened_at >= 4, $sformatf("odd gates open again after the reload wait (cycle %0d)", opened_at));
+    check(trimmed, "held codes on the trims until the gates open");
     check(cmp_en, "comparator strobes back");
     check_lock(16, "after fallback");
     check_trims();

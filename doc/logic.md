@@ -107,6 +107,6 @@ The cases, each from reset, and their results from `signoff sim signoff/hanvern.
 | cal_fail | Oscillator at half frequency: cal_fail, codes parked, gates closed, loop open | pass |
 | vernier_fail | Comparator of pair 2 stuck high: vernier_fail, the other pairs trimmed | pass |
 | refused_write | Ratios 17 and 11, address 14 and a stored-code address refused and flagged, nothing stored lost, still locked | pass |
-| fallback | Gates closed and strobes stopped within 4 cycles, lock held, codes back on the trims before the gates open | pass |
+| fallback | Gates closed and strobes stopped within 4 cycles, lock held, trims held, gates reopened only after the reload wait | pass |
 
 The bench printed failures = 0, cases = 10 and unknown_outputs = 0, with 18.4 s of simulation CPU and 38.9 s to build. The models are not yet fitted to the block benches, so the figures above hold for the logic only and are not the specification's relock or vernier rows.
