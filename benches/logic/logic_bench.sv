@@ -78,8 +78,11 @@ module logic_bench;
     if (trace) $display("%0t state %s band %0d code %0d tdc %0d", $time,
                         dut.calibrated.control.state.name(), band, dut.code, tdc_level);
 
+  int saturated_in_lock = 0;
+
   always @(posedge ref_clk) begin
     if (locked && band != last_band) hops++;
+    if (locked && (tdc_level == 0 || tdc_level == 16)) saturated_in_lock++;
     last_band <= band;
   end
 
@@ -301,9 +304,10 @@ module logic_bench;
     logic [3:0] start_band;
     cold_start(16, 120000, cycles);
     check(cycles < 120000, "first lock");
-    start_band = band;
-    losses = 0;
-    hops   = 0;
+    start_band        = band;
+    losses            = 0;
+    hops              = 0;
+    saturated_in_lock = 0;
     // 8% slower over 160 us, more than the fine code can follow alone
     for (int step = 0; step < 40000; step++) begin
       scale = 1.0 - 0.08 * step / 40000.0;
@@ -313,6 +317,7 @@ module logic_bench;
     check(hops >= 1, "at least one band hop");
     check(band < start_band, "hop toward a faster band");
     check(losses == 0, $sformatf("%0d losses of lock during the drift", losses));
+    check(saturated_in_lock == 0, $sformatf("%0d saturated tdc codes in lock, the hop kick must stay in the span", saturated_in_lock));
     check_lock(16, "after the drift");
   endtask
 
