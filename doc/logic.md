@@ -103,10 +103,12 @@ The cases, each from reset, and their results from `signoff sim signoff/hanvern.
 | ratio_change | 0.4% drift, then 16 to 13 and back, each relock within 250 cycles (1 us) | pass, 74 cycles |
 | ratio_change_drift | 7% slower over 120 us with hops, then 16 to 12 from the shifted codes within 250 cycles | pass, 90 cycles, band 8 stored, 7 loaded |
 | loss_of_lock | 5% frequency step: lock lost within 100 cycles, new band, relock | pass, 17,008 cycles |
-| band_hop | 8% slower over 160 us: a hop to a faster band with no loss of lock | pass, band 4 to 3 |
+| band_hop | 8% slower over 160 us: a hop to a faster band with no loss of lock and no saturated TDC code in lock | pass, band 4 to 3 |
 | cal_fail | Oscillator at half frequency: cal_fail, codes parked, gates closed, loop open | pass |
 | vernier_fail | Comparator of pair 2 stuck high: vernier_fail, the other pairs trimmed | pass |
 | refused_write | Ratios 17 and 11, address 14 and a stored-code address refused and flagged, nothing stored lost, still locked | pass |
 | fallback | Gates closed and strobes stopped within 4 cycles, lock held, trims held, gates reopened only after the reload wait | pass |
 
-The bench printed failures = 0, cases = 10 and unknown_outputs = 0, with 18.4 s of simulation CPU and 38.9 s to build. The models are not yet fitted to the block benches, so the figures above hold for the logic only and are not the specification's relock or vernier rows.
+The bench printed failures = 0, cases = 10 and unknown_outputs = 0, with 19.2 s of simulation CPU and 43.1 s to build. The logic fault (tests/faults/hop_band_early.patch) moves the band of a hop one cycle before its fine offset. On a patched copy the bench printed failures = 5, from ratio_change_drift (4 checks) and band_hop (1 check, saturated codes in lock).
+
+The models are not yet fitted to the block benches, so the figures above hold for the logic only and are not the specification's relock or vernier rows.
