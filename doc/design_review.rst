@@ -51,7 +51,7 @@ Plan review
      - Blocks spacing_trimmed
      - A band bank on every sub and replica cell on the ring's band code, vernier_fail at either rail.
      - Oscillator and spacing benches on bands 0 and 15 at every corner. Logic-bench case with a stuck comparator.
-     - Band banks built. Spacing and logic benches not yet built.
+     - Band banks built. Logic bench (model) run: the stuck-comparator case sets vernier_fail. Spacing bench not yet built.
    * - L2
      - A TDC zero at code 8 is a dead zone in which the noiseless loop drifts, 12.8 ps spread at ss.
      - Blocks lock_corners at ss
@@ -75,7 +75,7 @@ Plan review
      - Blocks relock under drift
      - Band hop in lock within 8 LSB of either end, band search again on loss of lock.
      - Model case of a 3% drift over 100 us. Logic-bench case of a forced loss of lock.
-     - Not yet built.
+     - Band hop and band search on loss of lock built in the logic. Logic bench (model) run: an 8% drift with a hop and no loss of lock, and a 5% frequency step that loses lock and relocks after a new search. The forced loss is a step, not a drift to the code limit. Model case not yet built.
    * - B1
      - Converter offset of 1.4 to 2.8 ps sigma a path fails both spacing rows.
      - Blocks spacing rows
@@ -87,7 +87,7 @@ Plan review
      - Blocks lock rows and relock
      - As O1, gains designed with the one-cycle latency, retimer stepped to the nearest main phase, loss of lock blanked after a restart.
      - Loop bench. Relock sweep over 16 start phases in the model.
-     - Loop bench run at tt, started 34 ps from lock. Relock sweep not yet built.
+     - Loop bench run at tt, started 34 ps from lock. Retimer step to the nearest phase and blanking built in the logic, with relocks of 74 and 90 cycles in the logic bench (model). Relock sweep not yet built.
    * - B3
      - Comparator offset and load ratio overrun the trim in 99.5% of seed sets.
      - Blocks spacing_trimmed
