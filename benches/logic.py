@@ -65,7 +65,10 @@ def run(arguments, folder, log_name):
     """Runs one tool with its output in the run folder; a failed run stops the bench."""
     log = folder / log_name
     with open(log, "w") as out:
-        status = subprocess.run(arguments, cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
+        try:
+            status = subprocess.run(arguments, cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
+        except OSError as failure:
+            raise BenchError(f"{arguments[0]} did not start: {failure}") from failure
     if status != 0:
         raise BenchError(f"{arguments[0]} exited with {status}, see {log}")
     return log.read_text()

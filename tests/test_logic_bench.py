@@ -49,3 +49,17 @@ def test_reset_without_figure_fails():
         reset_results(read("reset_empty.log"))
     with pytest.raises(BenchError):
         reset_results(read("reset_pass.log").replace("unknown_outputs = 0", "unknown_outputs = x"))
+
+
+def test_missing_tool_fails(tmp_path):
+    from logic import run
+
+    with pytest.raises(BenchError):
+        run(["no-such-simulator"], tmp_path, "missing.log")
+
+
+def test_failing_tool_fails(tmp_path):
+    from logic import run
+
+    with pytest.raises(BenchError):
+        run(["false"], tmp_path, "false.log")

@@ -20,7 +20,7 @@ The loop logic is synthesisable SystemVerilog in rtl/, one module a file, with h
 
 After reset the band sits at 8, the fine code at 32, every trim at 32, the odd gates are closed and the divider is held in restart. The sub line is powered throughout. Setting the enable bit starts the calibration. For each ratio from 12 to 16 the divider is restarted and the band is bisected at fine code 32 over windows of 1,024 reference cycles, keeping the slowest band whose count still reaches the window. The fine codes 16 and 48 of that band and fine code 32 of its slower neighbour are then counted over four windows. Their counts give the fine gain, the fine code of the target and the band step in 1/16 LSB, and the nearer of the two bands is stored. A ratio whose fine code falls outside 0 to 63 is stored as not calibrated.
 
-The selected ratio is then loaded, the divider is restarted on a reference edge with the retimer on main phase 4, and the retimer is stepped toward the reference (two phases while the TDC is saturated, otherwise the nearest whole number of phases) before the loop closes. Once locked, the TDC step of one main phase is measured with the lock point moved to code 3.5 (11.5 when the retimer sits on phase 7 and steps down), so a step of up to 11 LSB stays inside the span. The loop gains of every ratio are then recomputed from that step, and the vernier runs. The odd gates open after the searched codes are on the trims.
+The selected ratio is then loaded, the divider is restarted on a reference edge with the retimer on main phase 4, and the retimer is stepped toward the reference (two phases while the TDC is saturated, otherwise the nearest whole number of phases) before the loop closes. At the first lock after reset, the TDC step of one main phase is measured with the lock point moved to code 3.5 (11.5 when the retimer sits on phase 7 and steps down), so a step of up to 11 LSB stays inside the span. The loop gains of every ratio are then recomputed from that step, and the vernier runs. The odd gates open after the searched codes are on the trims.
 
 The loop gains are KP_UNIT_Q8 and KI_UNIT_Q12 (41 and 13, from model/loop_gains.py for 10 MHz at unit edge gain) divided by the measured edge gain, which is gain32 times tdc_scale over 2^21. gain32 counts 32 fine LSB over four windows, and tdc_scale is the ratio times the summed TDC step of 64 phase steps in half LSB.
 
