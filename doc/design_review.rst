@@ -152,3 +152,161 @@ The cases of this review are named S1 to S5, to keep them apart from the finding
      - Each band change is ramped through small capacitor steps several reference cycles apart while the loop tracks.
      - Transistor run across one step, model case across a whole hop.
      - Not yet built.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as a whole (netlists, benches, logic, notes and plots), with a few short runs of the block decks at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 20 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - R1
+     - The fine DAC's sources run near threshold from a divider of vdd, so the DCO moves 6.4% of f for 1% of vdd, and a 1 mV supply tone moves the phase by about 29 ps.
+     - Blocks jitter and lock in service
+     - A DAC reference that does not follow vdd, built from the kit's devices and powered from vdd.
+     - Oscillator bench printing the pushing at every corner, held by a project row at 0.5.
+     - Not yet built, listed in signoff/pending.
+   * - R2
+     - The strobe passes three gates and the data one, so the comparator decides about 26 ps off in each chopper setting, and a search in either polarity rails.
+     - Blocks spacing_trimmed
+     - Equal paths for strobe and data, or a symmetric edge arbiter, with chopping left to cancel mismatch.
+     - Comparator bench at tt, ss and ff in both chopper settings, held by a project row at 3 ps. Eight mismatch seeds at tt printed.
+     - Not yet built, listed in signoff/pending.
+   * - R3
+     - The trim spans -4% to +3% of the sub delay against plus or minus 15%.
+     - Blocks spacing_trimmed
+     - Trim capacitance and switches sized against the whole sub-node load on every band.
+     - Sub-line bench sweeping the trim at tt, ss and ff on band 0, the 4.0 GHz band and band 15, held by a project row at 12%.
+     - Not yet built, listed in signoff/pending.
+   * - R4
+     - The replica is driven by the smaller sub-node swing and runs slow, so balancing the pair leaves each sub delay short by half of its excess.
+     - Blocks spacing_trimmed
+     - A sub cell that switches hard enough for the sub node to reach the clamped swing, with the replica kept the same instance.
+     - Sub-line bench, sub delay at the balancing trim code against 3T/16 on the three bands at tt, ss and ff, held by a project row at 2 ps.
+     - Not yet built, listed in signoff/pending.
+   * - R5
+     - The solver stalls with "timestep too small", and the benches answered with smaller steps. The ff loop stalled at 14.8 ns at every step.
+     - Blocks lock_corners at ff
+     - The cause found in the smallest deck that stalls and fixed in the circuit.
+     - Oscillator and loop benches at one maximum step print stalls = 0 at every corner. The step ladder is removed.
+     - Not yet built, listed in signoff/pending.
+   * - R6
+     - The loop has no frequency acquisition, so 0.7% of preset error at ss saturates the TDC and the loop never locks.
+     - Blocks lock_corners at ss
+     - Band search and fine gain by divider counts in the logic before the phase loop closes, and band search again on loss of lock.
+     - Model case pulling in from a 1% frequency error. Loop bench at ss locked from the bench's preset.
+     - Band search, fine gain and pull-in through loss of lock built in the logic and run in the logic bench around the real-number models (doc/logic.md). The transistor benches still run the logic in its preset mode, and the model case from a 1% error is not yet built.
+   * - R7
+     - CI took 82 of its 120 minutes with two benches.
+     - Blocks landing
+     - CPU seconds printed by every bench, the two-run form at ss and ff, the doubled-wire rerun as a make target.
+     - The whole CI run under 60 minutes on 8 cores, with a table of each bench's CPU at each corner in the README.
+     - Every bench prints cpu_s. The whole run is about 76 minutes on 8 cores (last landed sign-off run), not met.
+   * - R8
+     - The block-bench helper failed clean runs whose measures start with error.
+     - Wrong verdicts on block benches
+     - Only ngspice's own error lines fail a run, after the measure lines are set aside.
+     - tests/test_run_block.py: a deck with a measure named error_delay must pass, a deck with an invalid vector expression must fail.
+     - Run, both cases pass.
+   * - R9
+     - At the crossings the DCO leaves its range by a factor of two or more: about 0.65 GHz at ss cold, 5.39 to 10.9 GHz at ff hot.
+     - Blocks range rows at the crossings
+     - As R1, a reference that holds the range at every corner and crossing.
+     - A short bench running the DCO at ss cold and ff hot, held by project rows (at least 4.0 GHz at ss cold, at most 3.0 GHz at ff hot).
+     - Not yet built, listed in signoff/pending.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 20 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - P1
+     - Ten saturated transistor cycles still show the right count and a correction of the right sign, so the two-run form can pass out of lock.
+     - Blocks lock_corners
+     - The transistor cycles start from the settling run's final codes and integrator after the band and bias nodes have settled, and the bench fails on any saturated TDC code.
+     - Loop bench at ss and ff, two-run form.
+     - Not yet built, listed in signoff/pending.
+   * - P2
+     - The first run budget summed to 378 CPU minutes before faults, and did not follow the measured deck speeds.
+     - Blocks landing
+     - The budget is simulated time times the measured rate, with block rows and faults included.
+     - CPU seconds printed by every bench, tabled in the README.
+     - Run. The budget is in the plan, and the device budget key is gone from signoff/pending.
+   * - P3
+     - A tripled wire load on one net moves a 115 fF sub node by about 0.1 ps and cannot be caught.
+     - Leaves the layout fault untestable
+     - The layout fault is an unmatched route of stated length and capacitance on one phase path, beyond the trim.
+     - Spacing bench and the layout fault entry.
+     - Not yet built (spacing bench pending).
+   * - P4
+     - A band hop switches a 7% step at once and the fine step settles through the replica bias, a kick of about 14 ps at tt and 20 ps at ss.
+     - Blocks lock in service
+     - The kick is measured on transistors at every corner and held at 10 ps, the model's fine path is fitted to that run, and the hop thresholds keep at least 8 codes of hysteresis.
+     - Hop-kick bench on transistors at every corner, logic bench case of a band hop in lock.
+     - Not yet built, listed in signoff/pending.
+   * - P5
+     - A replica sized to match the sub delay would no longer be the same cell.
+     - Breaks the replica
+     - The replica stays an instance of the sub cell on the same codes, and what remains of R4 is a line of the spacing budget.
+     - Sub-line bench as R4.
+     - Not yet built, listed in signoff/pending.
+
+Review of the work orders
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 20 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - W1
+     - The device budget of 1,500 stood in the pending list with no requirement behind it.
+     - Blocks release
+     - The run budget of P2 replaces it, recorded under B4.
+     - B4 above.
+     - Done. The key is gone from signoff/pending.
+   * - W2
+     - The divider read its ratio bits over the last 10 input cycles and held its output high in restart, before the ratio-change logic was built on it.
+     - Blocks relock
+     - The divider mended first, with a block bench that writes the ratio at several points of the output cycle and restarts it.
+     - Divider block bench at tt, ss and ff.
+     - Not yet built, listed in signoff/pending.
+   * - W3
+     - A block that dies at a crossing would end as a note.
+     - Blocks release
+     - A crossing failure is mended and kept as a project row, or listed with its figure, and every later change reruns the crossings of what it touches.
+     - Crossing runs of each changed block's shortest bench, recorded in doc/.
+     - Not yet built, listed in signoff/pending.
+   * - W4
+     - New measurements would be trusted untested.
+     - Wrong figures
+     - Each measurement gets pytest cases with a known answer, unequal values in both orders where a worst is picked, and a garbled input that must fail.
+     - tests/ (pytest, run in CI).
+     - Partly built. The block-bench log reader and the logic bench's log reader have pytest cases, and every new measurement must come with its own.
+   * - W5
+     - The work orders allowed 75 minutes where R7 asks for 60.
+     - Blocks R7
+     - Every order aims under 60 minutes; if the full tt settle alone keeps the run above, R7 stands as unmet with the measured time.
+     - As R7.
+     - As R7.

@@ -20,7 +20,7 @@ Hanvern is an integer-N all-digital PLL for the ASAP7 predictive kit that delive
 
 ## Results
 
-All figures come from the last full `signoff run signoff/hanvern.toml` on a clean clone of these circuits and benches. Every one is schematic (transistors in ngspice with 0.15 fF of estimated wire load on every net), and each names its bench and corner below. None comes from the model, which is not built yet, and nothing is drawn on this kit. The loop bench finds its own band and fine code by short transistor runs, sets its gains from the measured oscillator gain and TDC LSB, and starts at least 30 ps from lock.
+All figures come from the last full `signoff run signoff/hanvern.toml` on a clean clone of these circuits and benches. Every one is schematic (transistors in ngspice with 0.15 fF of estimated wire load on every net), and each names its bench and corner below. None comes from the real-number models, which so far serve only the logic bench, and nothing is drawn on this kit. The loop bench finds its own band and fine code by short transistor runs, sets its gains from the measured oscillator gain and TDC LSB, and starts at least 30 ps from lock.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The rows that are not met, and every part of the specification not built yet, ar
 
 ## Setting up and running
 
-The project needs the tools of the machine image it was built on: ngspice 45 with OSDI and the ASAP7 models under $PDK_ROOT, Verilator, Yosys with read_slang, Python 3, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list. Python packages are pinned in requirements.txt and installed into a virtual environment under build/.
+The project needs the tools of the machine image it was built on: ngspice 45 with OSDI and the ASAP7 models under $PDK_ROOT, Verilator, Icarus Verilog, Yosys with read_slang, Python 3, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list. Python packages are pinned in requirements.txt and installed into a virtual environment under build/.
 
 The main job, the closed transistor loop at the typical corner, which also writes doc/lock_transient.png:
 
