@@ -43,6 +43,8 @@ All figures come from the last full `signoff run signoff/hanvern.toml` on a clea
 | CPU of the loop bench (min) | 81.0 (3 solver stalls rerun) | 42.7 | stalled at 14.8 ns after 51 min of wall clock | loop |
 | CPU of the oscillator bench (min) | 34.0 | 14.6 | 35.5 | oscillator |
 
+The logic bench (Verilator around the real-number models, at no corner) ran its 10 cases with no failure, and the Icarus reset test found no unknown output after reset (`signoff sim signoff/hanvern.toml logic --corner tt` on this tree, 0.4 CPU minutes of simulation and 0.6 of build). doc/logic.md describes the logic, its register map and the cases.
+
 ![Lock transient](doc/lock_transient.png)
 
 The plot shows the retimed divider edge against the buffered reference at the TDC inputs, one point a reference cycle, from the loop bench at tt. doc/tuning_curve.png shows the oscillator bench's band table at tt.
