@@ -20,9 +20,12 @@ class BenchError(RuntimeError):
     pass
 
 
+def rtl_sources():
+    return sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+
+
 def sources():
-    return sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + sorted(
-        str(path) for path in (ROOT / "model").glob("*.sv"))
+    return rtl_sources() + sorted(str(path) for path in (ROOT / "model").glob("*.sv"))
 
 
 def figures(text, names):
@@ -96,8 +99,7 @@ def main():
 
     # Icarus reset test
     start = child_cpu()
-    rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    run(["iverilog", "-g2012", "-o", "reset_test.vvp", "-s", "reset_test", str(RESET_TEST)] + rtl,
+    run(["iverilog", "-g2012", "-o", "reset_test.vvp", "-s", "reset_test", str(RESET_TEST)] + rtl_sources(),
         folder, "iverilog_build.log")
     unknown = reset_results(run(["vvp", "-n", "reset_test.vvp"], folder, "reset_test.log"))
     reset_cpu = child_cpu() - start
