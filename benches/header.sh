@@ -8,6 +8,8 @@ case $corner in
   ff) process=FF vdd=0.735 temp=-40 scale=0.8 ;;
   ss_cold) process=SS vdd=0.665 temp=-40 scale=1.2 ;;
   ff_hot) process=FF vdd=0.665 temp=125 scale=0.8 ;;
+  ss_rc_low) process=SS vdd=0.665 temp=125 scale=0.8 ;;
+  ff_rc_high) process=FF vdd=0.735 temp=-40 scale=1.2 ;;
   *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
 cat <<END
