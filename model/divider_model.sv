@@ -1,6 +1,8 @@
 `timescale 1ps / 1fs
 
-module divider_model (
+module divider_model #(
+  parameter real DELAY = 0.0
+) (
   input  logic       dco,
   input  real        period,
   input  logic [4:0] ratio,
@@ -12,7 +14,8 @@ module divider_model (
   output int         violations
 );
 
-  // prescaler, divider with synchronous restart, and the retimer on one of eight main phases
+  // prescaler, divider with synchronous restart, and the retimer on one of eight main phases;
+  // DELAY is the divider's own clock-to-output delay
   int          prescale, count, held_ratio;
   logic        restart_sampled, started;
   logic [4:0]  last_ratio;
@@ -69,7 +72,7 @@ module divider_model (
           violations++;
           $display("divider: retimer select %b is not one-hot at %0t", rsel, $time);
         end
-        delay = real'(phase_index(rsel)) * period / 8.0;
+        delay = DELAY + real'(phase_index(rsel)) * period / 8.0;
         fork
           begin
             real pulse_delay;

@@ -111,4 +111,4 @@ The cases, each from reset, and their results from `signoff sim signoff/hanvern.
 
 The bench printed failures = 0, cases = 10 and unknown_outputs = 0, with 19.2 s of simulation CPU and 43.1 s to build. The logic fault (tests/faults/hop_band_early.patch) moves the band of a hop one cycle before its fine offset. On a patched copy the bench printed failures = 5, from ratio_change_drift (4 checks) and band_hop (1 check, saturated codes in lock).
 
-The models are not yet fitted to the block benches, so the figures above hold for the logic only and are not the specification's relock or vernier rows.
+These figures hold for the logic around the stated model values above. The specification's relock, vernier, bandwidth and peaking rows come from the model bench (doc/model.md), which fits the models to block runs at each corner.
