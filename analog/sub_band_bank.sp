@@ -1,7 +1,8 @@
 .subckt sub_band_bank outp outn b0 b1 b2 b3 vdd vss
 
-* each bit is a series switch between two equal caps across the pair, as in band_bank,
-* at 0.42 of its values: a sub stage runs on 0.58 of a ring cell's current at 0.67 of its time constant
+* each bit is a series switch between two equal caps across the pair, as in band_bank
+* Caps at 0.42 of band_bank. A sub stage runs on 7/12 of a ring cell's current at 0.67 of its
+* time constant, which gives 0.39, and the extra 8% holds 3T/16 on band 15.
 * bit 0
 * 1 fin rvt: about 3 ps with the caps in series
 C0p outp x0 {1.35f*cscale}

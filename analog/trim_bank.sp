@@ -2,7 +2,8 @@
 
 * binary series-switched caps across the pair, inner nodes held at vss
 * rvt switches stay off while the inner nodes swing below vss
-* 1 fin: lsb cap of 0.5 fF
+* one bank on each sub stage, full scale about a third of the stage load on band 15
+* 1 fin: lsb cap of 0.21 fF
 Ct0p outp x0 {0.21f*cscale}
 Ct0n outn y0 {0.21f*cscale}
 Nswitch0 x0 t0 y0 vss nmos_rvt l=20n nfin=1

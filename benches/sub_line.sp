@@ -143,6 +143,10 @@ cload_rp14 rp14 0 2f
 * nanoseconds to recover through the bias resistors, which moved the pair error by up to 6 ps.
 ikick ph0 ph8 pulse(0 100u 10p 5p 5p 20p 1)
 
+* 1 TOhm from every node to ground, because without it the initial operating point failed
+* on band 15 at ff with passives at 1.2
+.option rshunt=1e12
+
 .tran 1p 2.5n 0 2p
 .meas tran core_current avg i(vcore) from=1n to=2.5n
 .meas tran sub_current avg i(vsub) from=1n to=2.5n
