@@ -1,0 +1,260 @@
+#!/usr/bin/env python3
+"""Band-hop kick of the transistor oscillator, with the band step measured as the logic does."""
+
+import re
+
+import numpy as np
+
+import deck
+import edges
+from deck import BenchError, Corner
+
+TARGET_HZ = 4.0e9
+REFERENCE_PERIOD = 4.0e-9
+RATIO = 16
+
+# band_search counts the divider over four windows of 1024 reference cycles
+LONG_S = 4 * 1024 * REFERENCE_PERIOD
+
+# band_hop thresholds in 1/16 lsb
+LOW = 8 * 16
+HIGH = 56 * 16
+MID = 512
+BEND_SHIFT = 10 + 11
+
+# transient plan: power-up, then a span for the frequency before the hop
+FIT_SPAN = 1.5e-9
+HOP_TIME = deck.POWER_UP + FIT_SPAN
+AFTER = 0.4e-9
+
+# fine codes take longer to settle than band codes
+BAND_WINDOW = 1.5e-9
+FINE_WINDOW = 2.5e-9
+
+PROBE_BANDS = (8, 0, 15)
+
+# The band nets stall the solver at a 5 ps step in most runs here, and a 3 ps step runs at the
+# same speed because the ring edges set the step, so every run starts at 3 ps.
+FIRST_STEP = "3p"
+
+
+def band_holding(probes, target=TARGET_HZ):
+    """Highest band still at or above target at mid code, from a few probed bands.
+
+    The period is nearly linear in the band code, so 1/f is interpolated between probes. The
+    result keeps a neighbour on each side."""
+    if len(probes) < 2:
+        raise BenchError("band choice needs at least two probed bands")
+    bands = np.array(sorted(probes))
+    inverse = np.array([1.0 / probes[b] for b in bands])
+    if not np.all(np.isfinite(inverse)) or np.any(np.diff(inverse) <= 0):
+        raise BenchError(f"probed bands are not ordered in frequency: {probes}")
+    crossing = float(np.interp(1.0 / target, inverse, bands, left=-1.0, right=16.0))
+    return int(min(max(np.floor(crossing), 1), 14))
+
+
+def counts(frequency):
+    """Divider count over the long window of band_search."""
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise BenchError(f"frequency {frequency} cannot be counted")
+    return int(frequency * LONG_S / RATIO)
+
+
+def band_step(f_low, f_high, f_neighbour):
+    """Band step in 1/16 lsb and gain32 from the fine codes 16 and 48 and the slower neighbour
+    at 32, in the integer arithmetic of band_search."""
+    low, high, neighbour = counts(f_low), counts(f_high), counts(f_neighbour)
+    gain32 = high - low
+    if gain32 <= 0 or gain32 > 1023:
+        raise BenchError(f"fine gain of {gain32} counts over 32 codes is out of range")
+    band_counts = abs(low + high - 2 * neighbour)
+    step = (band_counts << 8) // gain32
+    if step > 1023:
+        raise BenchError(f"band step of {step / 16:.1f} lsb does not fit the stored code")
+    return step, gain32
+
+
+def landing(code, step, gain32, direction):
+    """Landing code of band_hop in 1/16 lsb; direction +1 is a hop to the faster band."""
+    if direction not in (1, -1):
+        raise BenchError(f"hop direction {direction} is not +1 or -1")
+    if direction > 0:
+        return code - step - (((code - MID) * step * gain32) >> BEND_SHIFT)
+    return code + step + (((code - MID + step) * step * gain32) >> BEND_SHIFT)
+
+
+def hysteresis(step, gain32):
+    """Least distance in lsb from a landing code to the opposite threshold, at the codes nearest
+    that threshold from which a hop can start."""
+    up = landing(HIGH, step, gain32, 1) - LOW
+    down = HIGH - landing(LOW - 1, step, gain32, -1)
+    return min(up, down) / 16
+
+
+def worst_kick(up, down):
+    if not (np.isfinite(up) and np.isfinite(down)):
+        raise BenchError("a hop gave no kick")
+    return max(abs(up), abs(down))
+
+
+def whole_code(code):
+    return min(max((code + 8) // 16, 0), 63)
+
+
+def phase_error(times, hop, period=REFERENCE_PERIOD, span=FIT_SPAN):
+    """Ring phase error in seconds one period after the hop, against the edges the ring would
+    have had at the frequency fitted over the span before the hop. Returns the error and the
+    error at each edge after the hop."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise BenchError("edge times must be finite and rising")
+    first = np.searchsorted(times, hop - span)
+    fitted = times[first:np.searchsorted(times, hop)]
+    if len(fitted) < 4:
+        raise BenchError(f"only {len(fitted)} edges before the hop")
+    index = np.arange(len(fitted))
+    slope, start = np.polyfit(index, fitted, 1)
+    after = times[first + len(fitted):]
+    if len(after) < 2 or after[-1] < hop + period:
+        raise BenchError("the edges end before one period after the hop")
+    expected = start + slope * np.arange(len(fitted), len(fitted) + len(after))
+    errors = after - expected
+    return float(np.interp(hop + period, after, errors)), after, errors
+
+
+def residual_ppm(times, hop, period=REFERENCE_PERIOD, span=FIT_SPAN, tail=1.0e-9):
+    """Frequency over the last stretch of the period after the hop against that before it."""
+    times = np.asarray(times, dtype=float)
+    before = times[(times >= hop - span) & (times <= hop)]
+    end = times[(times >= hop + period - tail) & (times <= hop + period)]
+    if len(before) < 3 or len(end) < 3:
+        raise BenchError("too few edges to compare frequencies across the hop")
+    f_before = (len(before) - 1) / (before[-1] - before[0])
+    f_end = (len(end) - 1) / (end[-1] - end[0])
+    return 1e6 * (f_end / f_before - 1)
+
+
+def driver_skew(t, columns, hop, vdd):
+    """Spread of the mid-supply crossings of the code-driver outputs that switch at the hop."""
+    moments = []
+    for name, wave in columns.items():
+        if not re.fullmatch(r"(v\()?xcore\.(band|fine)\d\)?", name):
+            continue
+        wave = np.asarray(wave)
+        before = wave[np.searchsorted(t, hop - 10e-12)]
+        after = wave[-1]
+        if abs(after - before) < vdd / 2:
+            continue
+        edge = "rise" if after > before else "fall"
+        found = edges.crossings(t, wave, vdd / 2, edge)
+        found = found[found > hop - 10e-12]
+        if not len(found):
+            raise BenchError(f"{name} never crosses mid-supply after the hop")
+        moments.append(found[0])
+    if not moments:
+        raise BenchError("no code driver switched at the hop")
+    return max(moments) - min(moments)
+
+
+def held_frequencies(corner, name, held):
+    """Frequency at the end of each (codes, length) window, the first being power-up."""
+    starts, moment = [0.0], deck.POWER_UP
+    for _, length in held[1:]:
+        starts.append(moment)
+        moment += length
+    stops = starts[1:] + [moment]
+    windows = list(zip(starts, [codes for codes, _ in held]))
+    text = deck.stepped_deck(corner, name, windows, moment, f"{name}.txt")
+    text = re.sub(r"(?m)^(\.tran \S+ \S+ \S+ )\S+", lambda m: f"{m[1]}{FIRST_STEP}", text)
+    data, _ = corner.run(name, text, moment)
+    t, columns = edges.read_wrdata(data, t_end=moment)
+    v = next(iter(columns.values()))
+    return [deck.measured_frequency(t, v, stop - deck.MEASURE, stop) for stop in stops]
+
+
+def hop_deck(corner, name, before, after):
+    text = (deck.ROOT / "benches" / "hop_kick.sp").read_text()
+    codes = "\n".join([
+        deck.stepped_controls([(0.0, before), (HOP_TIME, after)], corner.vdd),
+        deck.clocking_instance(),
+        deck.samplers(),
+        deck.start_conditions(corner.vdd),
+    ]) + "\n"
+    (corner.folder / f"{name}_codes.sp").write_text(codes)
+    t_end = HOP_TIME + REFERENCE_PERIOD + AFTER
+    text = text.replace(".include corner.sp\n.include cells.sp", corner.includes())
+    text = text.replace(".include codes.sp", f".include {name}_codes.sp")
+    text = re.sub(r"(?m)^\.param hop=.*$", f".param hop={HOP_TIME:.4e}", text)
+    text = re.sub(r"(?m)^(\.tran \S+ )\S+", lambda m: f"{m[1]}{t_end:.4e}", text)
+    text = text.replace("wrdata hop.txt", f"wrdata {name}.txt")
+    if ".include corner.sp" in text or f"{name}_codes.sp" not in text:
+        raise BenchError("hop_kick.sp lacks its .include lines")
+    return text, t_end
+
+
+def hop(corner, name, before, after):
+    text, t_end = hop_deck(corner, name, before, after)
+    data, _ = corner.run(name, text, t_end)
+    t, columns = edges.read_wrdata(data, t_end=t_end)
+    ring = next(iter(columns.values()))
+    times = edges.crossings(t, ring, 0.0, "rise")
+    error, after_edges, errors = phase_error(times, HOP_TIME)
+    with open(corner.folder / f"{name}.csv", "w") as out:
+        out.write("t_after_hop_ps,phase_error_ps\n")
+        for moment, value in zip(after_edges, errors):
+            out.write(f"{(moment - HOP_TIME) * 1e12:.2f},{value * 1e12:.3f}\n")
+    return error, residual_ppm(times, HOP_TIME), driver_skew(t, columns, HOP_TIME, corner.vdd)
+
+
+def main():
+    corner = Corner.from_environment()
+
+    # band holding the target at mid code
+    probes = held_frequencies(corner, "bands", [(deck.codes_for(band=b, fine=32), BAND_WINDOW)
+                                                for b in PROBE_BANDS])
+    band = band_holding(dict(zip(PROBE_BANDS, probes)))
+    for attempt in range(3):
+        f_neighbour, f_low, f_high = held_frequencies(corner, f"step{band}", [
+            (deck.codes_for(band=band + 1, fine=32), 0.0),
+            (deck.codes_for(band=band, fine=16), FINE_WINDOW),
+            (deck.codes_for(band=band, fine=48), FINE_WINDOW),
+        ])
+        middle = (f_low + f_high) / 2
+        if middle >= TARGET_HZ > f_neighbour:
+            break
+        shifted = band - 1 if middle < TARGET_HZ else band + 1
+        if not 1 <= shifted <= 14 or attempt == 2:
+            raise BenchError(f"no band between 1 and 14 holds {TARGET_HZ / 1e9} GHz at mid code")
+        band = shifted
+
+    # band step and landing codes as band_search and band_hop compute them
+    step, gain32 = band_step(f_low, f_high, f_neighbour)
+    up_code, down_code = 56 * 16, 7 * 16
+    up_landing = whole_code(landing(up_code, step, gain32, 1))
+    down_landing = whole_code(landing(down_code, step, gain32, -1))
+
+    kick_up, residual_up, skew_up = hop(corner, "hop_up", deck.codes_for(band=band, fine=56),
+                                        deck.codes_for(band=band - 1, fine=up_landing))
+    kick_down, residual_down, skew_down = hop(corner, "hop_down", deck.codes_for(band=band, fine=7),
+                                              deck.codes_for(band=band + 1, fine=down_landing))
+
+    with open(corner.folder / "hop_kick.csv", "w") as out:
+        out.write("hop,band_from,fine_from,band_to,fine_to,kick_ps,residual_ppm,driver_skew_ps\n")
+        out.write(f"up,{band},56,{band - 1},{up_landing},{kick_up * 1e12:.3f},{residual_up:.1f},"
+                  f"{skew_up * 1e12:.2f}\n")
+        out.write(f"down,{band},7,{band + 1},{down_landing},{kick_down * 1e12:.3f},"
+                  f"{residual_down:.1f},{skew_down * 1e12:.2f}\n")
+        out.write(f"# f16 {f_low:.6e} f48 {f_high:.6e} neighbour {f_neighbour:.6e} gain32 {gain32}\n")
+
+    print(f"band = {band}")
+    print(f"kick_ps = {worst_kick(kick_up, kick_down) * 1e12:.2f}")
+    print(f"kick_up_ps = {abs(kick_up) * 1e12:.2f}")
+    print(f"kick_down_ps = {abs(kick_down) * 1e12:.2f}")
+    print(f"hysteresis_codes = {hysteresis(step, gain32):.2f}")
+    print(f"band_step_lsb = {step / 16:.2f}")
+    print(f"stalls = {corner.stalls}")
+    print(f"cpu_s = {corner.cpu_s:.1f}")
+
+
+if __name__ == "__main__":
+    deck.guarded("hop_kick", main)
