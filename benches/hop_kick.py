@@ -103,8 +103,8 @@ def whole_code(code):
 
 def phase_error(times, hop, period=REFERENCE_PERIOD, span=FIT_SPAN):
     """Ring phase error in seconds one period after the hop, against the edges the ring would
-    have had at the frequency fitted over the span before the hop. Returns the error and the
-    error at each edge after the hop."""
+    have had at the frequency fitted over the span before the hop. Returns that error, the edges
+    after the hop and the error at each."""
     times = np.asarray(times, dtype=float)
     if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
         raise BenchError("edge times must be finite and rising")
