@@ -25,14 +25,14 @@ The band nets add their own error where many band bits change at once. From band
 
 At ss the band step of 49.9 LSB also puts both landing codes past the opposite threshold (5 and 59), so band_hop would refuse both hops and the loop would saturate at the end of the fine range.
 
-With the landing code corrected and the band bits delayed 200 ps behind the fine bits (stimulus skew in a copy of the bench at tt), the kick of the hop up fell to -9.3 ps, still settling toward about -6 ps. A fixed delay cannot serve every corner, because the lag of the fine path is about 0.3 ns at tt and most of a nanosecond at ss.
+With the landing code corrected and the band bits delayed 200 ps behind the fine bits (stimulus skew in a copy of the bench at tt), the kick of the hop up fell to -9.3 ps, still settling toward about -6 ps. At ss the same hop with the band bits delayed 800 ps gave -2.0 ps, with a peak of +12.8 ps near 1 ns. A fixed delay cannot serve every corner, because the lag of the fine path is about 0.3 ns at tt and close to 0.8 ns at ss.
 
 ## Fix
 
 Not fixed, because the repairs lie outside the bench. The changes that the runs point to are these:
 
 - band_search also counts the faster neighbour at mid code, and band_hop uses the step toward the band it moves to, which removes about 30 ps at tt.
-- The band bits reach the bank through a delay that tracks the fine path, or the replica loop is made fast enough to settle within about 100 ps. A 200 ps delay alone brings tt to 9.3 ps.
+- The band bits reach the bank through a delay that tracks the fine path, or the replica loop is made fast enough to settle within about 100 ps. A 200 ps delay brings tt to 9.3 ps and an 800 ps delay brings ss to 2.0 ps.
 - The band code steps through one bit at a time when it carries over several bits, or the band drivers are matched so that the bits switch together, and the bias resistors of the bank are lowered so its capacitors settle within the first nanosecond.
 - The fine span is widened against the band step at ss, or the band step is narrowed, so the step stays under 40 LSB and keeps 8 LSB of hysteresis.
 
