@@ -25,7 +25,7 @@ The band nets add their own error where many band bits change at once. From band
 
 At ss the band step of 49.9 LSB also puts both landing codes past the opposite threshold (5 and 59), so band_hop would refuse both hops and the loop would saturate at the end of the fine range.
 
-With the landing code corrected and the band bits delayed 200 ps behind the fine bits (stimulus skew in a copy of the bench at tt), the kick of the hop up fell to -9.3 ps, still settling toward about -6 ps. At ss the same hop with the band bits delayed 800 ps gave -2.0 ps, with a peak of +12.8 ps near 1 ns. A fixed delay cannot serve every corner, because the lag of the fine path is about 0.3 ns at tt and close to 0.8 ns at ss.
+With the landing code corrected and the band bits delayed 200 ps behind the fine bits (stimulus skew in a copy of the bench at tt), the kick of the hop up fell to -9.3 ps, still settling toward about -6 ps. At ss the hop up at its own landing code (5) with the band bits delayed 800 ps gave -2.0 ps, with a peak of +12.8 ps near 1 ns. A fixed delay cannot serve every corner, because the lag of the fine path is about 0.3 ns at tt and close to 0.8 ns at ss.
 
 ## Fix
 
