@@ -25,7 +25,7 @@ Cload out 0 1f
 
 .options method=trap
 .tran 2p {release+60*period} 0 2p uic
-.meas tran held_high_min min v(out) from={release-2*period} to={release}
+.meas tran parked_max max v(out) from={release-2*period} to={release}
 .meas tran sample_edge when v(clk)='vdd/2' rise=1 td={release}
 .meas tran first_edge when v(out)='vdd/2' rise=1 td={release}
 .meas tran second_edge when v(out)='vdd/2' rise=2 td={release}
