@@ -173,25 +173,25 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks jitter and lock in service
      - A DAC reference that does not follow vdd, built from the kit's devices and powered from vdd.
      - Oscillator bench printing the pushing at every corner, held by a project row at 0.5.
-     - Not yet built, listed in signoff/pending.
+     - A vdd-independent reference was built and run (doc/notes/dac_reference.md) but is not in the tree, because a fine-code step was still settling 1.5 ns later and the loop's code search would read a wrong gain. The pushing bench (ring deck with the sub-line loads) prints 6.40%/% at tt, and the row pushing is listed in signoff/pending.
    * - R2
      - The strobe passes three gates and the data one, so the comparator decides about 26 ps off in each chopper setting, and a search in either polarity rails.
      - Blocks spacing_trimmed
      - Equal paths for strobe and data, or a symmetric edge arbiter, with chopping left to cancel mismatch.
      - Comparator bench at tt, ss and ff in both chopper settings, held by a project row at 3 ps. Eight mismatch seeds at tt printed.
-     - Not yet built, listed in signoff/pending.
+     - Built. A symmetric edge arbiter, and the comparator bench bisects the threshold in each chop state: 0 ps at tt, ss and ff and at the four crossings, 0.75 ps worst over 8 mismatch seeds at tt (signoff sim, schematic). The row comparator_threshold is met.
    * - R3
      - The trim spans -4% to +3% of the sub delay against plus or minus 15%.
      - Blocks spacing_trimmed
      - Trim capacitance and switches sized against the whole sub-node load on every band.
      - Sub-line bench sweeping the trim at tt, ss and ff on band 0, the 4.0 GHz band and band 15, held by a project row at 12%.
-     - Not yet built, listed in signoff/pending.
+     - Built. A two-stage sub cell with a trim bank on both stage outputs; the sub_line bench gives a least trim span of 14.56, 13.51 and 14.61% at tt, ss and ff (band 15 is the worst), held by the row trim_span (signoff sim, schematic). Attempts are in doc/notes/sub_line_trim_span.md.
    * - R4
      - The replica is driven by the smaller sub-node swing and runs slow, so balancing the pair leaves each sub delay short by half of its excess.
      - Blocks spacing_trimmed
      - A sub cell that switches hard enough for the sub node to reach the clamped swing, with the replica kept the same instance.
      - Sub-line bench, sub delay at the balancing trim code against 3T/16 on the three bands at tt, ss and ff, held by a project row at 2 ps.
-     - Not yet built, listed in signoff/pending.
+     - Built. At the balancing trim code the sub delay is within 0.38, 0.87 and 0.82 ps of 3T/16 at tt, ss and ff, held by the row sub_delay_balanced (signoff sim, schematic). What remains, up to 0.87 ps and a trim step of about 0.35 ps, is a line of the spacing budget.
    * - R5
      - The solver stalls with "timestep too small", and the benches answered with smaller steps. The ff loop stalled at 14.8 ns at every step.
      - Blocks lock_corners at ff
@@ -203,7 +203,7 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks lock_corners at ss
      - Band search and fine gain by divider counts in the logic before the phase loop closes, and band search again on loss of lock.
      - Model case pulling in from a 1% frequency error. Loop bench at ss locked from the bench's preset.
-     - Band search, fine gain and pull-in through loss of lock built in the logic and run in the logic bench around the real-number models (doc/logic.md). The transistor benches still run the logic in its preset mode, and the model case from a 1% error is not yet built.
+     - Band search, fine gain and pull-in through loss of lock are built in the logic. The model bench moves the DCO 1% fast in lock, and the loop loses lock and regains it through band search in about 68 us at tt, ss and ff (model bench, real-number model fitted to the schematic). The transistor benches still run the logic in its preset mode.
    * - R7
      - CI took 82 of its 120 minutes with two benches.
      - Blocks landing
@@ -221,7 +221,7 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks range rows at the crossings
      - As R1, a reference that holds the range at every corner and crossing.
      - A short bench running the DCO at ss cold and ff hot, held by project rows (at least 4.0 GHz at ss cold, at most 3.0 GHz at ff hot).
-     - Not yet built, listed in signoff/pending.
+     - The crossing bench sets ss cold and ff hot itself and prints 0.749 GHz at band 0, fine 63 and 5.363 GHz at band 15, fine 0 with the divider reference in the tree (signoff sim, schematic). Both rows are listed in signoff/pending. The built vdd-independent reference gave 2.807 and 4.118 GHz; its current rises with temperature, so the band range must widen.
 
 Review of the revised plan
 --------------------------
@@ -259,13 +259,13 @@ Review of the revised plan
      - Blocks lock in service
      - The kick is measured on transistors at every corner and held at 10 ps, the model's fine path is fitted to that run, and the hop thresholds keep at least 8 codes of hysteresis.
      - Hop-kick bench on transistors at every corner, logic bench case of a band hop in lock.
-     - Not yet built, listed in signoff/pending.
+     - Built. The hop_kick bench hops the transistor DCO up and down at the band holding 4.0 GHz: 53.3, 56.3 and 21.3 ps and a hysteresis of 16.0, -3.6 and 25.1 lsb at tt, ss and ff (schematic, tt outside signoff). Both rows are listed in signoff/pending, and the causes are in doc/notes/hop_kick.md.
    * - P5
      - A replica sized to match the sub delay would no longer be the same cell.
      - Breaks the replica
      - The replica stays an instance of the sub cell on the same codes, and what remains of R4 is a line of the spacing budget.
      - Sub-line bench as R4.
-     - Not yet built, listed in signoff/pending.
+     - Built. The replica is an instance of the two-stage sub cell on the same codes. Sub-line bench as R4.
 
 Review of the work orders
 -------------------------
@@ -291,7 +291,7 @@ Review of the work orders
      - Blocks relock
      - The divider mended first, with a block bench that writes the ratio at several points of the output cycle and restarts it.
      - Divider block bench at tt, ss and ff.
-     - Not yet built, listed in signoff/pending.
+     - Done. The divider bench writes the ratio early, midway and just before an output edge for every change among 12 to 16 and restarts three times, and divider_fast runs at the top oscillator frequency: 0 errors at tt, ss and ff (signoff sim, schematic).
    * - W3
      - A block that dies at a crossing would end as a note.
      - Blocks release
@@ -303,7 +303,7 @@ Review of the work orders
      - Wrong figures
      - Each measurement gets pytest cases with a known answer, unequal values in both orders where a worst is picked, and a garbled input that must fail.
      - tests/ (pytest, run in CI).
-     - Partly built. The block-bench log reader and the logic bench's log reader have pytest cases, and every new measurement must come with its own.
+     - Built for every measurement added here: pytest cases with a known answer, both orders where a worst is picked, and a garbled input that must fail (tests/).
    * - W5
      - The work orders allowed 75 minutes where R7 asks for 60.
      - Blocks R7
