@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors with the logic in d_cosim, started away from lock at ratio 16."""
+"""Closed loop with the logic in d_cosim, started away from lock at ratio 16: on transistors alone at
+tt, and at ss and ff a behavioural settling run followed by ten transistor cycles."""
 
+import os
 import sys
 
 import numpy
 
 import deck
+import loop_behavioural
+import step_response
 from deck import ROOT, BenchError, Corner
 
 sys.path.insert(0, str(ROOT / "model"))
@@ -23,15 +27,46 @@ FIRST_STOP_AFTER = 6e-9
 PROBE_EDGE = 1.5e-9
 SEARCH_BANDS = [0, 5, 10, 15]
 
+# two-run form at ss and ff
+SETTLE_POWER_UP = 7.0e-9
+HOLD = SETTLE_POWER_UP + 3 * deck.WINDOW
+CYCLES = 10
+STEP_LSB = 3
+BEHAVIOURAL_START_OFFSET = 40e-12
+BEHAVIOURAL_END = 160e-9
+LAST = 10
 
-def find_codes(corner):
+
+def fine_pair(corner, band):
+    return deck.frequencies(corner, f"fine{band}", [deck.codes_for(band=band, fine=16),
+                                                    deck.codes_for(band=band, fine=48)])
+
+
+def fine_settled(corner, band):
+    """Fine codes 16 and 48 between two windows at code 32, after a power-up long enough for the
+    replica bias to settle near its final value. The drift of code 32 between its windows, taken
+    as linear, is removed from the other two, so all three refer to the end of the run."""
+    codes = [32, 16, 48, 32]
+    starts = [0.0] + [SETTLE_POWER_UP + i * deck.WINDOW for i in range(3)]
+    stops = starts[1:] + [HOLD]
+    name = f"settle{band}"
+    windows = [(start, deck.codes_for(band=band, fine=code)) for start, code in zip(starts, codes)]
+    data, _ = corner.run(name, deck.stepped_deck(corner, name, windows, HOLD, f"{name}.txt"), HOLD)
+    t, columns = deck.edges.read_wrdata(data, t_end=HOLD)
+    v = next(iter(columns.values()))
+    first, low, high, last = [deck.measured_frequency(t, v, stop - deck.MEASURE, stop) for stop in stops]
+    drift = (last - first) / (stops[3] - stops[0])
+    return [low + drift * (stops[3] - stops[1]), high + drift * (stops[3] - stops[2]), last]
+
+
+def find_codes(corner, fine_run=fine_pair):
     """Band from the period, which is linear in the band capacitance, then fine code and gain."""
     measured = deck.frequencies(corner, "bands", [deck.codes_for(band=b, fine=32) for b in SEARCH_BANDS])
     slope, intercept = numpy.polyfit(SEARCH_BANDS, [1 / f for f in measured], 1)
     band = int(min(15, max(0, round((1 / TARGET_HZ - intercept) / slope))))
     for _ in range(3):
-        low, high = deck.frequencies(corner, f"fine{band}", [deck.codes_for(band=band, fine=16),
-                                                         deck.codes_for(band=band, fine=48)])
+        fine_measured = fine_run(corner, band)
+        low, high = fine_measured[:2]
         kdco = (high - low) / 32
         code = 16 + (TARGET_HZ - low) / kdco
         if 8 <= code <= 56:
@@ -40,10 +75,10 @@ def find_codes(corner):
     else:
         raise BenchError(f"no band holds {TARGET_HZ / 1e9} GHz with fine headroom (band {band}, code {code:.1f})")
     sixteenths = int(round(code * 16))
-    return band, sixteenths // 16, sixteenths % 16, kdco
+    return band, sixteenths // 16, sixteenths % 16, kdco, fine_measured
 
 
-def loop_deck(corner, name, library, reference_delay, t_end, probes):
+def loop_deck(corner, name, library, reference_delay, t_end, probes, release=RELEASE, run=("run",)):
     """The transistor loop: core, samplers, reference, and the logic behind bridges."""
     inputs = ["ref_clk", "sd_clk", "reset_n"] + [f"tdc{i}" for i in range(16)] + [f"cmp{s}" for s in range(4)]
     outputs = [pin + "_n" for pin in deck.CONTROLS]
@@ -52,7 +87,7 @@ def loop_deck(corner, name, library, reference_delay, t_end, probes):
         corner.includes(),
         "vsupply supply 0 pwl(0 0 100p {vdd})",
         deck.reference_source(reference_delay),
-        f"vreset reset_n 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 10e-12:.4e} {{vdd}})",
+        f"vreset reset_n 0 pwl(0 0 {release:.4e} 0 {release + 10e-12:.4e} {{vdd}})",
         deck.core_instance(),
         deck.samplers(),
         deck.start_conditions(corner.vdd, "xcore.xclocking."),
@@ -75,7 +110,7 @@ def loop_deck(corner, name, library, reference_delay, t_end, probes):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "run",
+        *run,
         f"wrdata {name}.txt " + " ".join(f"v({p})" for p in probes),
         ".endc",
         ".end",
@@ -87,9 +122,8 @@ def transistors(corner):
     return deck.transistor_count("core", files) + 16 * deck.transistor_count("sa_flop", files)
 
 
-def main():
-    corner = Corner.from_environment()
-    band, fine, fraction, kdco = find_codes(corner)
+def full_run(corner):
+    band, fine, fraction, kdco, _ = find_codes(corner)
     codes = dict(BAND=band, FINE=fine, FRAC=fraction, TRIM=32, RSEL=0, RATIO=RATIO, FALLBACK=0, CHOP=0)
 
     # timing run: first stop edge and the tdc line, with the loop not yet acting
@@ -144,6 +178,175 @@ def main():
     print(f"transistors = {transistors(corner)}")
     print(f"stalls = {corner.stalls}")
     print(f"cpu_s = {corner.cpu_s:.1f}")
+
+
+def tdc_timing(corner, codes):
+    """Tap times of the tdc line after a reference edge and the reference insertion delay, from a
+    short run with the loop not acting."""
+    library = deck.build_logic(corner.folder / "logic", {**codes, "KP_Q8": 0, "KI_Q12": 0}, "timing.so")
+    t_probe = PROBE_EDGE + REF_PERIOD / 4
+    probes = ["ref_clk"] + [f"xcore.xtdc.tap{i}" for i in range(16)]
+    data, _ = corner.run("timing", loop_deck(corner, "timing", library, PROBE_EDGE, t_probe, probes), t_probe)
+    t, columns = deck.edges.read_wrdata(data, t_end=t_probe)
+    half = corner.vdd / 2
+    start = deck.edges.crossings(t, columns["v(ref_clk)"], half, "rise")
+    taps = [numpy.sort(numpy.concatenate([deck.edges.crossings(t, columns[f"v(xcore.xtdc.tap{i})"], half, edge)
+                                          for edge in ("rise", "fall")])) for i in range(16)]
+    if len(start) == 0 or any(len(x[x >= start[0]]) == 0 for x in taps):
+        raise BenchError("timing run lacks a reference or tap edge")
+    return numpy.array([x[x >= start[0]][0] for x in taps]) - start[0], start[0] - PROBE_EDGE
+
+
+def behavioural_deck_run(folder, library, values, t_end):
+    folder.mkdir(parents=True, exist_ok=True)
+    if library != folder / "hanvern_cosim.so":
+        (folder / "hanvern_cosim.so").write_bytes(library.read_bytes())
+    return loop_behavioural.run_deck(folder, values, t_end)
+
+
+def behavioural_from(folder, library, values, stop_at, t_end):
+    """Behavioural run whose first reference edge after release meets the stop edge at stop_at
+    after it: a short run finds the stop phase, which holds until the loop acts."""
+    t, _, stop_wave, _ = behavioural_deck_run(folder, library, values, loop_behavioural.RELEASE + 8e-9)
+    stop = deck.edges.crossings(t, stop_wave, 0.5, "rise")
+    stop = stop[stop - stop_at > loop_behavioural.RELEASE + 0.1e-9]
+    if len(stop) == 0:
+        raise BenchError(f"behavioural run in {folder.name} gives no stop edge")
+    values = {**values, "ref_delay": stop[0] - stop_at}
+    return behavioural_deck_run(folder, library, values, t_end)
+
+
+def sample_codes(t, columns, starts, half):
+    """Fine code with dither, averaged over the reference cycle before each edge; the pins are inverted."""
+    code = sum((columns[f"v(fine{i}_n)"] < half) * 2 ** i for i in range(6)) + (columns["v(dither_n)"] < half)
+    return step_response.cycle_means(t, code.astype(float), starts - REF_PERIOD, REF_PERIOD)
+
+
+def two_run(corner):
+    band, fine, fraction, kdco, fine_measured = find_codes(corner, fine_settled)
+    codes = dict(BAND=band, FINE=fine, FRAC=fraction, TRIM=32, RSEL=0, RATIO=RATIO, FALLBACK=0, CHOP=0)
+    taps, insertion = tdc_timing(corner, codes)
+    lsb = (taps[15] - taps[0]) / 15
+    middle = (taps[7] + taps[8]) / 2
+    kp_q8, ki_q12 = loop_gains.design(TARGET_HZ, RATIO, kdco, lsb, 10e6)[:2]
+    gains = dict(KP_Q8=kp_q8, KI_Q12=ki_q12)
+
+    # behavioural settling run, fitted to the oscillator after the band and bias nodes settled
+    f_base = fine_measured[2] - 32 * kdco
+    preset = (TARGET_HZ - f_base) / kdco
+    if not 1 <= preset <= 62:
+        raise BenchError(f"settled fit puts the lock code at {preset:.2f}, outside the fine range")
+    sixteenths = int(round(preset * 16))
+    folder = corner.folder / "settling"
+    library = deck.build_logic(folder, {**codes, "FINE": sixteenths // 16, "FRAC": sixteenths % 16, **gains})
+    values = dict(f_base=f_base, kdco=kdco, lsb=lsb, ref_delay=1e-9, release=loop_behavioural.RELEASE)
+    lock_point = 8 * lsb + 2e-12
+    t, reference_wave, stop_wave, code = behavioural_from(folder, library, values,
+                                                          lock_point + BEHAVIOURAL_START_OFFSET, BEHAVIOURAL_END)
+    reference = deck.edges.crossings(t, reference_wave, 0.5, "rise")
+    reference = reference[reference < BEHAVIOURAL_END - REF_PERIOD / 2]
+    settling = deck.edges.lock_figures(reference, deck.edges.crossings(t, stop_wave, 0.5, "rise"), REF_PERIOD,
+                                       last=LAST, settle_band=5e-12)
+    final = code[t > reference[-LAST]].mean()
+    sixteenths = int(round(final * 16))
+    codes.update(FINE=sixteenths // 16, FRAC=sixteenths % 16)
+    held = sixteenths / 16
+
+    # ten transistor cycles from the settled codes; the stop phase at the end of the hold sets the
+    # reference phase, which a pause in the run applies before the first reference edge
+    library = deck.build_logic(corner.folder / "logic", {**codes, **gains}, "cycles.so")
+    offset = middle + STEP_LSB * lsb + insertion
+    pause = HOLD - 0.2e-9
+    t_end = pause + 0.3e-9 + REF_PERIOD * CYCLES + offset + 0.3e-9
+    high = REF_PERIOD / 2 - 15e-12
+
+    # the period is taken as the target's, which the settled codes meet to about 0.1%
+    run = [f"stop when time > {pause:.4e}",
+           "run",
+           f"meas tran stop_last when v(stop)={corner.vdd / 2:.4f} rise=last",
+           f"let edges = ceil(({pause + 0.3e-9 + offset:.6e} - stop_last) / {REF_PERIOD:.6e})",
+           f"let delay = stop_last + edges * {REF_PERIOD:.6e} - {offset:.6e}",
+           "print delay",
+           f"alter @vref[pulse] = [ 0 {corner.vdd:.4f} $&delay 1.5e-11 1.5e-11 {high:.6e} {REF_PERIOD:.6e} ]",
+           "delete all",
+           "resume"]
+    probes = (["ref_clk", "stop", "dither_n"] + [f"fine{i}_n" for i in range(6)] + [f"tdc{i}" for i in range(16)])
+    data, _ = corner.run("cycles", loop_deck(corner, "cycles", library, 1.0, t_end, probes,
+                                             release=pause, run=run), t_end)
+    t, columns = deck.edges.read_wrdata(data, t_end=t_end)
+    half = corner.vdd / 2
+    reference = deck.edges.crossings(t, columns["v(ref_clk)"], half, "rise")
+    falls = deck.edges.crossings(t, columns["v(ref_clk)"], half, "fall")
+    reference = reference[reference > pause][:CYCLES]
+    if len(reference) < CYCLES:
+        raise BenchError(f"{len(reference)} reference cycles after the hold, need {CYCLES}")
+    falls = numpy.array([falls[falls > edge][0] if numpy.any(falls > edge) else t[-1] for edge in reference])
+    stop = deck.edges.crossings(t, columns["v(stop)"], half, "rise")
+    differences = deck.edges.edge_differences(reference, stop, REF_PERIOD)
+    window_stops = stop[(stop > reference[0] - REF_PERIOD / 2) & (stop < reference[-1] + REF_PERIOD / 2)]
+    counts = step_response.divider_counts(window_stops, REF_PERIOD / RATIO)
+    tdc = step_response.sampled_counts(t, [columns[f"v(tdc{i})"] for i in range(16)], falls, half)
+    cycle_codes = sample_codes(t, columns, reference, half)
+    with open(corner.folder / "cycles.csv", "w") as out:
+        out.write("reference_s,stop_minus_reference_s,tdc_count,fine_code\n")
+        for row in zip(reference, differences, tdc, cycle_codes):
+            out.write("{:.6e},{:.6e},{},{:.4f}\n".format(*row))
+
+    faults = []
+    if numpy.any(counts != RATIO):
+        faults.append(f"divider counts {sorted(set(counts.tolist()))} against {RATIO}")
+    if numpy.any((tdc == 0) | (tdc == 16)):
+        faults.append(f"tdc saturated in cycle {int(numpy.flatnonzero((tdc == 0) | (tdc == 16))[0])}")
+    transistor_lock = None
+    if not faults:
+        transistor_lock = taps[7] + step_response.sampling_offset(differences, tdc, taps)
+        fault = step_response.correction_fault(differences - transistor_lock, cycle_codes, held)
+        if fault:
+            faults.append(fault)
+
+    # the model over the same cycles, from the same error relative to its own lock point
+    step_pct = None
+    if transistor_lock is not None:
+        errors = differences - transistor_lock
+        folder = corner.folder / "model"
+        t_model = loop_behavioural.RELEASE + 0.2e-9 + REF_PERIOD * (CYCLES + 2)
+        t, reference_wave, stop_wave, _ = behavioural_from(folder, library, values,
+                                                           settling.mean + errors[0], t_model)
+        model_reference = deck.edges.crossings(t, reference_wave, 0.5, "rise")
+        model_reference = model_reference[model_reference > loop_behavioural.RELEASE][:CYCLES]
+        model = deck.edges.edge_differences(model_reference, deck.edges.crossings(t, stop_wave, 0.5, "rise"),
+                                            REF_PERIOD) - settling.mean
+        step_pct = step_response.step_error_pct(errors, model)
+
+    print(f"lock_spread_ps = {settling.spread * 1e12:.3f}")
+    print(f"start_error_ps = {settling.start_error * 1e12:.3f}")
+    print("lock_run = settling")
+    if step_pct is not None:
+        print(f"phase_step_error_pct = {step_pct:.3f}")
+        print("phase_step_run = cycles")
+        print(f"step_start_error_ps = {errors[0] * 1e12:.3f}")
+        print(f"step_end_error_ps = {errors[-1] * 1e12:.3f}")
+    print(f"band = {band}")
+    print(f"fine_code = {held:.4f}")
+    print(f"kdco_mhz_per_lsb = {kdco / 1e6:.4f}")
+    print(f"settled_ghz_at_32 = {fine_measured[2] / 1e9:.5f}")
+    print(f"tdc_lsb_ps = {lsb * 1e12:.3f}")
+    print(f"kp_q8 = {kp_q8}")
+    print(f"ki_q12 = {ki_q12}")
+    print(f"transistors = {transistors(corner)}")
+    print(f"stalls = {corner.stalls}")
+    children = os.times()
+    print(f"cpu_s = {children.children_user + children.children_system:.1f}")
+    if faults:
+        raise BenchError("transistor cycles: " + "; ".join(faults))
+
+
+def main():
+    corner = Corner.from_environment()
+    if corner.name == "tt":
+        full_run(corner)
+    else:
+        two_run(corner)
 
 
 if __name__ == "__main__":
