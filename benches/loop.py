@@ -28,8 +28,7 @@ PROBE_EDGE = 1.5e-9
 SEARCH_BANDS = [0, 5, 10, 15]
 
 # two-run form at ss and ff
-SETTLE_POWER_UP = 7.0e-9
-HOLD = SETTLE_POWER_UP + 3 * deck.WINDOW
+HOLD = 11.5e-9
 CYCLES = 10
 STEP_LSB = 3
 BEHAVIOURAL_START_OFFSET = 40e-12
@@ -43,20 +42,21 @@ def fine_pair(corner, band):
 
 
 def fine_settled(corner, band):
-    """Fine codes 16 and 48 between two windows at code 32, after a power-up long enough for the
-    replica bias to settle near its final value. The drift of code 32 between its windows, taken
-    as linear, is removed from the other two, so all three refer to the end of the run."""
-    codes = [32, 16, 48, 32]
-    starts = [0.0] + [SETTLE_POWER_UP + i * deck.WINDOW for i in range(3)]
-    stops = starts[1:] + [HOLD]
+    """Code 32 held from power-up until the replica bias has settled, then codes 16 and 48 for the
+    gain. Each fine step reaches the ring through the replica amplifier's pole, so windows right
+    after a step read a frequency that is still moving, and only the first window is settled. The
+    low and high figures are referred to it."""
+    codes = [32, 16, 48]
+    starts = [0.0, HOLD, HOLD + deck.WINDOW]
+    stops = starts[1:] + [HOLD + 2 * deck.WINDOW]
     name = f"settle{band}"
     windows = [(start, deck.codes_for(band=band, fine=code)) for start, code in zip(starts, codes)]
-    data, _ = corner.run(name, deck.stepped_deck(corner, name, windows, HOLD, f"{name}.txt"), HOLD)
-    t, columns = deck.edges.read_wrdata(data, t_end=HOLD)
+    data, _ = corner.run(name, deck.stepped_deck(corner, name, windows, stops[-1], f"{name}.txt"), stops[-1])
+    t, columns = deck.edges.read_wrdata(data, t_end=stops[-1])
     v = next(iter(columns.values()))
-    first, low, high, last = [deck.measured_frequency(t, v, stop - deck.MEASURE, stop) for stop in stops]
-    drift = (last - first) / (stops[3] - stops[0])
-    return [low + drift * (stops[3] - stops[1]), high + drift * (stops[3] - stops[2]), last]
+    settled, low, high = [deck.measured_frequency(t, v, stop - deck.MEASURE, stop) for stop in stops]
+    gain = (high - low) / 32
+    return [settled - 16 * gain, settled + 16 * gain, settled]
 
 
 def find_codes(corner, fine_run=fine_pair):
@@ -247,7 +247,7 @@ def two_run(corner):
     reference = reference[reference < BEHAVIOURAL_END - REF_PERIOD / 2]
     settling = deck.edges.lock_figures(reference, deck.edges.crossings(t, stop_wave, 0.5, "rise"), REF_PERIOD,
                                        last=LAST, settle_band=5e-12)
-    final = code[t > reference[-LAST]].mean()
+    final = step_response.cycle_means(t, code, reference[-LAST - 1:-1], REF_PERIOD).mean()
     sixteenths = int(round(final * 16))
     codes.update(FINE=sixteenths // 16, FRAC=sixteenths % 16)
     held = sixteenths / 16
