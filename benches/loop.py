@@ -42,20 +42,18 @@ def fine_pair(corner, band):
 
 
 def fine_settled(corner, band):
-    """Code 32 held from power-up until the replica bias has settled, then codes 16 and 48 for the
-    gain. Each fine step reaches the ring through the replica amplifier's pole, so windows right
-    after a step read a frequency that is still moving, and only the first window is settled. The
-    low and high figures are referred to it."""
-    codes = [32, 16, 48]
-    starts = [0.0, HOLD, HOLD + deck.WINDOW]
-    stops = starts[1:] + [HOLD + 2 * deck.WINDOW]
+    """Code 32 held from power-up until the replica bias has settled, then code 48 for the gain.
+    Each fine step reaches the ring through the replica amplifier's pole, and 1.5 ns after a step
+    the ring shows only about 60% of its final change at ss, so the step window is twice as long
+    as in the tt search. The low and high figures are referred to the settled code 32."""
+    stops = [HOLD, HOLD + 2 * deck.WINDOW]
     name = f"settle{band}"
-    windows = [(start, deck.codes_for(band=band, fine=code)) for start, code in zip(starts, codes)]
+    windows = [(0.0, deck.codes_for(band=band, fine=32)), (HOLD, deck.codes_for(band=band, fine=48))]
     data, _ = corner.run(name, deck.stepped_deck(corner, name, windows, stops[-1], f"{name}.txt"), stops[-1])
     t, columns = deck.edges.read_wrdata(data, t_end=stops[-1])
     v = next(iter(columns.values()))
-    settled, low, high = [deck.measured_frequency(t, v, stop - deck.MEASURE, stop) for stop in stops]
-    gain = (high - low) / 32
+    settled, high = [deck.measured_frequency(t, v, stop - deck.MEASURE, stop) for stop in stops]
+    gain = (high - settled) / 16
     return [settled - 16 * gain, settled + 16 * gain, settled]
 
 
