@@ -250,8 +250,10 @@ def two_run(corner):
     codes.update(FINE=sixteenths // 16, FRAC=sixteenths % 16)
     held = sixteenths / 16
 
-    # ten transistor cycles from the settled codes; the stop phase at the end of the hold sets the
-    # reference phase, which a pause in the run applies before the first reference edge
+    # ten transistor cycles from the settled codes. The logic holds its preset until two reference
+    # edges have passed, and the reference starts only after a pause in the run at the end of the
+    # hold, at a phase set from the last stop edge. The divider restarts on the reset pin, so the
+    # reset is released early as in the tt runs and the divider runs through the hold.
     library = deck.build_logic(corner.folder / "logic", {**codes, **gains}, "cycles.so")
     offset = middle + STEP_LSB * lsb + insertion
     pause = HOLD - 0.2e-9
@@ -269,8 +271,7 @@ def two_run(corner):
            "delete all",
            "resume"]
     probes = (["ref_clk", "stop", "dither_n"] + [f"fine{i}_n" for i in range(6)] + [f"tdc{i}" for i in range(16)])
-    data, _ = corner.run("cycles", loop_deck(corner, "cycles", library, 1.0, t_end, probes,
-                                             release=pause, run=run), t_end)
+    data, _ = corner.run("cycles", loop_deck(corner, "cycles", library, 1.0, t_end, probes, run=run), t_end)
     t, columns = deck.edges.read_wrdata(data, t_end=t_end)
     half = corner.vdd / 2
     reference = deck.edges.crossings(t, columns["v(ref_clk)"], half, "rise")
