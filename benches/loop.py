@@ -76,7 +76,7 @@ def find_codes(corner, fine_run=fine_pair):
     return band, sixteenths // 16, sixteenths % 16, kdco, fine_measured
 
 
-def loop_deck(corner, name, library, reference_delay, t_end, probes, release=RELEASE, run=("run",)):
+def loop_deck(corner, name, library, reference_delay, t_end, probes, run=("run",)):
     """The transistor loop: core, samplers, reference, and the logic behind bridges."""
     inputs = ["ref_clk", "sd_clk", "reset_n"] + [f"tdc{i}" for i in range(16)] + [f"cmp{s}" for s in range(4)]
     outputs = [pin + "_n" for pin in deck.CONTROLS]
@@ -85,7 +85,7 @@ def loop_deck(corner, name, library, reference_delay, t_end, probes, release=REL
         corner.includes(),
         "vsupply supply 0 pwl(0 0 100p {vdd})",
         deck.reference_source(reference_delay),
-        f"vreset reset_n 0 pwl(0 0 {release:.4e} 0 {release + 10e-12:.4e} {{vdd}})",
+        f"vreset reset_n 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 10e-12:.4e} {{vdd}})",
         deck.core_instance(),
         deck.samplers(),
         deck.start_conditions(corner.vdd, "xcore.xclocking."),
