@@ -30,7 +30,10 @@ SEARCH_BANDS = [0, 5, 10, 15]
 # two-run form at ss and ff
 HOLD = 11.5e-9
 CYCLES = 10
-STEP_LSB = 3
+STEP_LSB = 2
+# the tdc reads a stop edge as if it came this much later (20 to 27 ps at ss), so the cycles aim
+# their phase step from tap 7 less this delay, where the loop settles
+FLOP_DECISION = 20e-12
 BEHAVIOURAL_START_OFFSET = 40e-12
 BEHAVIOURAL_END = 160e-9
 LAST = 10
@@ -255,7 +258,7 @@ def two_run(corner):
     # hold, at a phase set from the last stop edge. The divider restarts on the reset pin, so the
     # reset is released early as in the tt runs and the divider runs through the hold.
     library = deck.build_logic(corner.folder / "logic", {**codes, **gains}, "cycles.so")
-    offset = middle + STEP_LSB * lsb + insertion
+    offset = taps[7] - FLOP_DECISION + STEP_LSB * lsb + insertion
     pause = HOLD - 0.2e-9
     t_end = pause + 0.3e-9 + REF_PERIOD * CYCLES + offset + 0.3e-9
     high = REF_PERIOD / 2 - 15e-12
