@@ -228,7 +228,6 @@ def two_run(corner):
     codes = dict(BAND=band, FINE=fine, FRAC=fraction, TRIM=32, RSEL=0, RATIO=RATIO, FALLBACK=0, CHOP=0)
     taps, insertion = tdc_timing(corner, codes)
     lsb = (taps[15] - taps[0]) / 15
-    middle = (taps[7] + taps[8]) / 2
     kp_q8, ki_q12 = loop_gains.design(TARGET_HZ, RATIO, kdco, lsb, 10e6)[:2]
     gains = dict(KP_Q8=kp_q8, KI_Q12=ki_q12)
 
