@@ -197,7 +197,7 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks lock_corners at ff
      - The cause found in the smallest deck that stalls and fixed in the circuit.
      - Oscillator and loop benches at one maximum step print stalls = 0 at every corner. The step ladder is removed.
-     - Not yet built, listed in signoff/pending.
+     - The smallest stalling deck was found and two fixes were built and withdrawn (doc/notes/solver_stall_search.md). The step ladder stays and the stalls are listed in signoff/pending.
    * - R6
      - The loop has no frequency acquisition, so 0.7% of preset error at ss saturates the TDC and the loop never locks.
      - Blocks lock_corners at ss
@@ -209,7 +209,7 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks landing
      - CPU seconds printed by every bench, the two-run form at ss and ff, the doubled-wire rerun as a make target.
      - The whole CI run under 60 minutes on 8 cores, with a table of each bench's CPU at each corner in the README.
-     - Every bench prints cpu_s. The whole run is about 76 minutes on 8 cores (last landed sign-off run), not met.
+     - Every bench prints cpu_s, and the README tables them. The whole sign-off run of this tree took RUN_WALL minutes and RUN_CPU CPU minutes on 8 cores, not met; the tt loop alone sets the wall time.
    * - R8
      - The block-bench helper failed clean runs whose measures start with error.
      - Wrong verdicts on block benches
@@ -241,7 +241,7 @@ Review of the revised plan
      - Blocks lock_corners
      - The transistor cycles start from the settling run's final codes and integrator after the band and bias nodes have settled, and the bench fails on any saturated TDC code.
      - Loop bench at ss and ff, two-run form.
-     - Not yet built, listed in signoff/pending.
+     - Built in the loop bench at ss and ff (doc/notes/loop_settled_preset.md). In the sign-off run the behavioural settling runs locked (3.98 ps at ss, 2.76 ps at ff), and the ten transistor cycles kept every divider count and TDC code in range, but their error grew (ss +30.3 to +34.4 ps, ff -4.9 to -36.8 ps), so the bench fails at both corners. Listed in signoff/pending.
    * - P2
      - The first run budget summed to 378 CPU minutes before faults, and did not follow the measured deck speeds.
      - Blocks landing
@@ -259,7 +259,7 @@ Review of the revised plan
      - Blocks lock in service
      - The kick is measured on transistors at every corner and held at 10 ps, the model's fine path is fitted to that run, and the hop thresholds keep at least 8 codes of hysteresis.
      - Hop-kick bench on transistors at every corner, logic bench case of a band hop in lock.
-     - Built. The hop_kick bench hops the transistor DCO up and down at the band holding 4.0 GHz: 53.3, 56.3 and 21.3 ps and a hysteresis of 16.0, -3.6 and 25.1 lsb at tt, ss and ff (schematic, tt outside signoff). Both rows are listed in signoff/pending, and the causes are in doc/notes/hop_kick.md.
+     - Built. The hop_kick bench hops the transistor DCO up and down at the band holding 4.0 GHz: 52.7, 56.6 and 13.2 ps and a hysteresis of 15.9, -3.4 and 25.3 lsb at tt, ss and ff (sign-off run, schematic). Both rows are listed in signoff/pending, and the causes are in doc/notes/hop_kick.md.
    * - P5
      - A replica sized to match the sub delay would no longer be the same cell.
      - Breaks the replica

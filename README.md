@@ -20,36 +20,65 @@ Hanvern is an integer-N all-digital PLL for the ASAP7 predictive kit that delive
 
 ## Results
 
-All figures come from the last full `signoff run signoff/hanvern.toml` on a clean clone of these circuits and benches. Every one is schematic (transistors in ngspice with 0.15 fF of estimated wire load on every net), and each names its bench and corner below. None comes from the real-number models, which so far serve only the logic bench, and nothing is drawn on this kit. The loop bench finds its own band and fine code by short transistor runs, sets its gains from the measured oscillator gain and TDC LSB, and starts at least 30 ps from lock.
+The figures below come from one whole `bash .ci/run` on a clean clone of this tree (the sign-off run). Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same sign-off run. The loop bench finds its own band and fine code by short transistor runs, sets its gains from the measured oscillator gain and TDC LSB, and starts at least 30 ps from lock. At tt every loop figure comes from the full transistor run. At ss and ff the loop uses the two-run form: lock_spread_ps and start_error_ps come from the behavioural settling run fitted at that corner, and the phase-step figures from ten reference cycles on transistors that follow it.
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 3.0 | 2.083 | 2.026 | 2.737 | oscillator |
-| range_high (GHz) | at least 4.0 | 5.183 | 4.846 | 6.730 | oscillator |
-| band_overlap (%) | at least 10 | 40.5 | 33.2 | 45.9 | oscillator |
-| lock_typical, lock_corners (ps) | at most 10 | 6.04 | 252.8, not locked | no value, solver stall | loop |
-| lock_start_error (ps) | at least 30 | 34.1 | 577.3 | no value, solver stall | loop |
+| range_low (GHz) | at most 3.0 | 2.077 | 2.021 | 2.725 | oscillator |
+| range_high (GHz) | at least 4.0 | 5.154 | 4.824 | 6.675 | oscillator |
+| band_overlap (%) | at least 10 | 40.7 | 33.1 | 45.8 | oscillator |
+| lock_typical, lock_corners (ps) | at most 10 | LOOP_TT_SPREAD | 3.98 (settling run; the bench fails on its transistor cycles) | LOOP_FF_SPREAD | loop |
+| lock_start_error (ps) | at least 30 | LOOP_TT_START | 40.6 (settling run) | LOOP_FF_START | loop |
+| phase_step_agreement (%) | at most 20 | not printed | 115.0 (transistor cycles against the model) | LOOP_FF_STEP | loop |
+| relock (ns) | at most 1000 | 542.1 | 602.1 | 306.0 | model |
+| vernier_settle (ns) | at most 500 | 248 | 248 | 248 | model |
+| bandwidth (MHz) | 7 to 13 | 9.93 | 10.47 | 12.07 | model |
+| peaking (dB) | at most 2 | 0.28 | 0.31 | 0.28 | model |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 10, 0 | | | logic (no corner) |
+| pushing (% of f for 1% of vdd) | at most 0.5 | 6.40 | 3.71 | 9.10 | pushing |
+| crossing_ss_cold_high, crossing_ff_hot_low (GHz) | at least 4.0, at most 3.0 | 0.749, 5.363 | | | crossing (sets SS at -40 C and FF at 125 C, 0.665 V) |
+| comparator_threshold (ps) | at most 3 | 0.000 | 0.000 | 0.000 | comparator |
+| trim_span (%) | at least 12 | 14.56 | 13.51 | 14.61 | sub_line |
+| sub_delay_balanced (ps) | at most 2 | 0.379 | 0.866 | 0.823 | sub_line |
+| divider_ratio_errors, divider_restart_errors | 0 | 0, 0 | 0, 0 | 0, 0 | divider |
+| divider_fast_errors | 0 | 0 | 0 | 0 | divider_fast |
+| hop_kick (ps) | at most 10 | 52.7 | 56.6 | 13.2 | hop_kick |
+| hop_hysteresis (lsb) | at least 8 | 15.9 | -3.4 | 25.3 | hop_kick |
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Highest band holding 4.0 GHz | 3 | 3 | 8 | oscillator |
-| Fine LSB there (MHz, % of 4 GHz) | 7.64, 0.191 | 6.08, 0.152 | 8.17, 0.204 | oscillator |
-| Fine span there (%) | 12.9 | 10.5 | 14.0 | oscillator |
-| Preset band and fine code of the loop | 3, 32.625 | 2, 23.125 | not reached | loop |
-| TDC LSB (ps) | 6.32 | 8.25 | not reached | loop |
-| Loop gains KP_Q8, KI_Q12 | 32, 10 | 65, 21 | not reached | loop |
-| Lock time (ns after the first reference edge) | 48 | none | none | loop |
-| Transistors in the loop deck | 1,904 | 1,904 | 1,904 | loop |
-| CPU of the loop bench (min) | 81.0 (3 solver stalls rerun) | 42.7 | stalled at 14.8 ns after 51 min of wall clock | loop |
-| CPU of the oscillator bench (min) | 34.0 | 14.6 | 35.5 | oscillator |
+| Fine LSB there (MHz, % of 4 GHz) | 7.61, 0.190 | 6.02, 0.151 | 8.09, 0.202 | oscillator |
+| Preset band and fine code of the loop | LOOP_TT_CODE | 2, 17.875 (settled fit) | LOOP_FF_CODE | loop |
+| TDC LSB (ps) | LOOP_TT_LSB | 8.25 | LOOP_FF_LSB | loop |
+| Loop gains KP_Q8, KI_Q12 | LOOP_TT_GAINS | 61, 19 | LOOP_FF_GAINS | loop |
+| Comparator threshold, worst of 8 mismatch seeds (ps) | 0.75 | | | comparator |
+| Divider delay, input to output edge (ps) | 59.0 | 88.1 | 40.1 | divider |
 
-The logic bench (Verilator around the real-number models, at no corner) ran its 10 cases with no failure, and the Icarus reset test found no unknown output after reset (`signoff sim signoff/hanvern.toml logic --corner tt` on this tree, 0.4 CPU minutes of simulation and 0.6 of build). doc/logic.md describes the logic, its register map and the cases.
+The logic bench (Verilator around the real-number models, at no corner) ran its 10 cases with no failure, and the Icarus reset test found no unknown output after reset. doc/logic.md describes the logic, its register map and the cases, and doc/model.md the model bench.
+
+CPU minutes of each bench at each corner in the sign-off run, on 8 cores:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| oscillator | 29.3 | 15.0 | 46.8 |
+| pushing | 0.8 | 0.8 | 0.7 |
+| crossing (both crossings) | 0.3 | | |
+| loop | LOOP_TT_CPU | 26.7 | 72.9 |
+| model | 4.8 | 4.2 | 5.0 |
+| logic (build and run) | 0.8 | | |
+| comparator (8 seeds at tt) | 2.0 | 0.2 | 0.2 |
+| sub_line | 3.4 | 4.0 | 4.4 |
+| divider | 7.2 | 7.5 | 10.5 |
+| divider_fast | 2.6 | 3.4 | 3.7 |
+| hop_kick | 16.2 | 14.4 | 31.2 |
+| faults (model at three corners, logic) | 5.5 wall | | |
+
+The whole run took RUN_MINUTES minutes of wall clock against the plan's 60 (finding R7, not met), and TOTAL_CPU CPU minutes against 500. The tt loop, a full transistor settle, sets the wall time.
 
 ![Lock transient](doc/lock_transient.png)
 
 The plot shows the retimed divider edge against the buffered reference at the TDC inputs, one point a reference cycle, from the loop bench at tt. doc/tuning_curve.png shows the oscillator bench's band table at tt.
-
-The loop at ss does not lock because the preset leaves the oscillator about 0.7% fast and the saturated TDC cannot pull that in within 100 ns, and the ff run stalls in ngspice (doc/notes/loop_pull_in.md and doc/notes/bench_power_up.md).
 
 The rows that are not met, and every part of the specification not built yet, are listed in signoff/pending with their reasons.
 
@@ -73,8 +102,8 @@ The tests, as CI runs them: build the logic from source, run the pytest cases, t
 |---|---|
 | analog/ | One subcircuit a file. Leaves are listed in signoff/hanvern.toml; dco, sub_line, sub_cell, phase_path, tdc, bb_comparator, divider, clocking and core are higher levels included by the benches |
 | rtl/ | Synthesisable logic: sequencer, band search, lock detection, band hop, vernier, mode switch, registers, the phase path, and the d_cosim top (doc/logic.md) |
-| benches/ | Command benches (loop, oscillator), the behavioural loop, block benches in benches/blocks, and the edge-time extractor |
+| benches/ | Command benches (oscillator, pushing, crossing, loop, model, logic, comparator, sub_line, divider, divider_fast, hop_kick), the behavioural loop, block benches in benches/blocks, and the edge-time extractor |
 | model/ | Loop gain design, real-number models of the oscillator, divider, TDC and sub line |
 | signoff/ | Configuration, the locked limits copy and the pending list |
-| tests/ | pytest cases of the edge-time extractor and the logic bench's log reader, with their inputs in tests/cases |
+| tests/ | pytest cases of every bench measurement, with their inputs in tests/cases, and the planted faults in tests/faults |
 | doc/ | Design review, design notes and plots |
