@@ -185,13 +185,13 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks spacing_trimmed
      - Trim capacitance and switches sized against the whole sub-node load on every band.
      - Sub-line bench sweeping the trim at tt, ss and ff on band 0, the 4.0 GHz band and band 15, held by a project row at 12%.
-     - Built. A two-stage sub cell with a trim bank on both stage outputs; the sub_line bench gives a least trim span of 14.56, 13.51 and 14.61% at tt, ss and ff (band 15 is the worst), held by the row trim_span (signoff sim, schematic). Attempts are in doc/notes/sub_line_trim_span.md.
+     - A two-stage sub cell met the row trim_span (14.56, 13.51 and 14.61%) but is withheld from the tree because the tt loop with it missed lock_typical (doc/notes/withheld_repairs.md). The one-stage cell in the tree gives 2.64, 1.85 and 2.79%, listed in signoff/pending.
    * - R4
      - The replica is driven by the smaller sub-node swing and runs slow, so balancing the pair leaves each sub delay short by half of its excess.
      - Blocks spacing_trimmed
      - A sub cell that switches hard enough for the sub node to reach the clamped swing, with the replica kept the same instance.
      - Sub-line bench, sub delay at the balancing trim code against 3T/16 on the three bands at tt, ss and ff, held by a project row at 2 ps.
-     - Built. At the balancing trim code the sub delay is within 0.38, 0.87 and 0.82 ps of 3T/16 at tt, ss and ff, held by the row sub_delay_balanced (signoff sim, schematic). What remains, up to 0.87 ps and a trim step of about 0.35 ps, is a line of the spacing budget.
+     - As R3: the two-stage cell met sub_delay_balanced (0.379, 0.866 and 0.823 ps) and is withheld; with the one-stage cell no trim code balances the pair at tt and ff, listed in signoff/pending.
    * - R5
      - The solver stalls with "timestep too small", and the benches answered with smaller steps. The ff loop stalled at 14.8 ns at every step.
      - Blocks lock_corners at ff
@@ -209,7 +209,7 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks landing
      - CPU seconds printed by every bench, the two-run form at ss and ff, the doubled-wire rerun as a make target.
      - The whole CI run under 60 minutes on 8 cores, with a table of each bench's CPU at each corner in the README.
-     - Every bench prints cpu_s, and the README tables them. The whole sign-off run of this tree took RUN_WALL minutes and RUN_CPU CPU minutes on 8 cores, not met; the tt loop alone sets the wall time.
+     - Every bench prints cpu_s, and the README tables them. The whole sign-off run of this tree took 85.8 minutes and 414.6 CPU minutes on 8 cores with the tt loop at 100 ns, not met; the tt loop alone sets the wall time.
    * - R8
      - The block-bench helper failed clean runs whose measures start with error.
      - Wrong verdicts on block benches
@@ -265,7 +265,7 @@ Review of the revised plan
      - Breaks the replica
      - The replica stays an instance of the sub cell on the same codes, and what remains of R4 is a line of the spacing budget.
      - Sub-line bench as R4.
-     - Built. The replica is an instance of the two-stage sub cell on the same codes. Sub-line bench as R4.
+     - The replica stays an instance of the sub cell on the same codes. Sub-line bench as R4.
 
 Review of the work orders
 -------------------------

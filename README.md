@@ -20,26 +20,26 @@ Hanvern is an integer-N all-digital PLL for the ASAP7 predictive kit that delive
 
 ## Results
 
-The figures below come from one whole `bash .ci/run` on a clean clone of this tree (the sign-off run). Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same sign-off run. The loop bench finds its own band and fine code by short transistor runs, sets its gains from the measured oscillator gain and TDC LSB, and starts at least 30 ps from lock. At tt every loop figure comes from the full transistor run. At ss and ff the loop uses the two-run form: lock_spread_ps and start_error_ps come from the behavioural settling run fitted at that corner, and the phase-step figures from ten reference cycles on transistors that follow it.
+The figures below come from one whole `bash .ci/run` on a clean clone of the merged tree with the two-stage sub cell (the sign-off run, commit c2eef5f), except the tt loop, sub_line and model figures, which come from their own runs on this tree with the one-stage sub cell (`signoff sim signoff/hanvern.toml BENCH --corner C`); doc/notes/withheld_repairs.md says why the two-stage cell is withheld. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench. The loop bench finds its own band and fine code by short transistor runs, sets its gains from the measured oscillator gain and TDC LSB, and starts at least 30 ps from lock. At tt every loop figure comes from the full transistor run. At ss and ff the loop uses the two-run form: lock_spread_ps and start_error_ps come from the behavioural settling run fitted at that corner, and the phase-step figures from ten reference cycles on transistors that follow it.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
 | range_low (GHz) | at most 3.0 | 2.077 | 2.021 | 2.725 | oscillator |
 | range_high (GHz) | at least 4.0 | 5.154 | 4.824 | 6.675 | oscillator |
 | band_overlap (%) | at least 10 | 40.7 | 33.1 | 45.8 | oscillator |
-| lock_typical, lock_corners (ps) | at most 10 | LOOP_TT_SPREAD | 3.98 (settling run; the bench fails on its transistor cycles) | LOOP_FF_SPREAD | loop |
-| lock_start_error (ps) | at least 30 | LOOP_TT_START | 40.6 (settling run) | LOOP_FF_START | loop |
-| phase_step_agreement (%) | at most 20 | not printed | 115.0 (transistor cycles against the model) | LOOP_FF_STEP | loop |
-| relock (ns) | at most 1000 | 542.1 | 602.1 | 306.0 | model |
-| vernier_settle (ns) | at most 500 | 248 | 248 | 248 | model |
-| bandwidth (MHz) | 7 to 13 | 9.93 | 10.47 | 12.07 | model |
-| peaking (dB) | at most 2 | 0.28 | 0.31 | 0.28 | model |
+| lock_typical, lock_corners (ps) | at most 10 | 7.32 (own run) | 3.98 (settling run; the bench fails on its transistor cycles) | 2.76 (settling run; the bench fails on its transistor cycles) | loop |
+| lock_start_error (ps) | at least 30 | 34.0 (own run) | 40.6 (settling run) | 41.8 (settling run) | loop |
+| phase_step_agreement (%) | at most 20 | not printed | 115.0 (transistor cycles against the model) | 609.1 (transistor cycles against the model) | loop |
+| relock (ns) | at most 1000 | 3754 | 514 | 514 | model |
+| vernier_settle (ns) | at most 500 | no value, the vernier rails | no value | no value | model |
+| bandwidth (MHz) | 7 to 13 | 9.07 | 14.96 | 8.63 | model |
+| peaking (dB) | at most 2 | 0.08 | 0.90 | 0.36 | model |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 10, 0 | | | logic (no corner) |
 | pushing (% of f for 1% of vdd) | at most 0.5 | 6.40 | 3.71 | 9.10 | pushing |
 | crossing_ss_cold_high, crossing_ff_hot_low (GHz) | at least 4.0, at most 3.0 | 0.749, 5.363 | | | crossing (sets SS at -40 C and FF at 125 C, 0.665 V) |
 | comparator_threshold (ps) | at most 3 | 0.000 | 0.000 | 0.000 | comparator |
-| trim_span (%) | at least 12 | 14.56 | 13.51 | 14.61 | sub_line |
-| sub_delay_balanced (ps) | at most 2 | 0.379 | 0.866 | 0.823 | sub_line |
+| trim_span (%) | at least 12 | 2.64 | 1.85 | 2.79 | sub_line |
+| sub_delay_balanced (ps) | at most 2 | no balancing code | 0.99 | no balancing code | sub_line |
 | divider_ratio_errors, divider_restart_errors | 0 | 0, 0 | 0, 0 | 0, 0 | divider |
 | divider_fast_errors | 0 | 0 | 0 | 0 | divider_fast |
 | hop_kick (ps) | at most 10 | 52.7 | 56.6 | 13.2 | hop_kick |
@@ -49,9 +49,9 @@ The figures below come from one whole `bash .ci/run` on a clean clone of this tr
 |---|---|---|---|---|
 | Highest band holding 4.0 GHz | 3 | 3 | 8 | oscillator |
 | Fine LSB there (MHz, % of 4 GHz) | 7.61, 0.190 | 6.02, 0.151 | 8.09, 0.202 | oscillator |
-| Preset band and fine code of the loop | LOOP_TT_CODE | 2, 17.875 (settled fit) | LOOP_FF_CODE | loop |
-| TDC LSB (ps) | LOOP_TT_LSB | 8.25 | LOOP_FF_LSB | loop |
-| Loop gains KP_Q8, KI_Q12 | LOOP_TT_GAINS | 61, 19 | LOOP_FF_GAINS | loop |
+| Preset band and fine code of the loop | 3, 32.625 | 2, 17.875 (settled fit) | 7, 19.0625 (settled fit) | loop |
+| TDC LSB (ps) | 6.32 | 8.25 | 5.30 | loop |
+| Loop gains KP_Q8, KI_Q12 | 32, 10 | 61, 19 | 25, 8 | loop |
 | Comparator threshold, worst of 8 mismatch seeds (ps) | 0.75 | | | comparator |
 | Divider delay, input to output edge (ps) | 59.0 | 88.1 | 40.1 | divider |
 
@@ -64,7 +64,7 @@ CPU minutes of each bench at each corner in the sign-off run, on 8 cores:
 | oscillator | 29.3 | 15.0 | 46.8 |
 | pushing | 0.8 | 0.8 | 0.7 |
 | crossing (both crossings) | 0.3 | | |
-| loop | LOOP_TT_CPU | 26.7 | 72.9 |
+| loop | 79.3 | 26.7 | 72.9 |
 | model | 4.8 | 4.2 | 5.0 |
 | logic (build and run) | 0.8 | | |
 | comparator (8 seeds at tt) | 2.0 | 0.2 | 0.2 |
@@ -74,7 +74,7 @@ CPU minutes of each bench at each corner in the sign-off run, on 8 cores:
 | hop_kick | 16.2 | 14.4 | 31.2 |
 | faults (model at three corners, logic) | 5.5 wall | | |
 
-The whole run took RUN_MINUTES minutes of wall clock against the plan's 60 (finding R7, not met), and TOTAL_CPU CPU minutes against 500. The tt loop, a full transistor settle, sets the wall time.
+The sign-off run took 85.8 minutes of wall clock against the plan's 60 (finding R7, not met), and 414.6 CPU minutes against 500, with the tt loop at 100 ns. The tt loop, a full transistor settle, sets the wall time.
 
 ![Lock transient](doc/lock_transient.png)
 

@@ -1,0 +1,3 @@
+# Sub cell withheld from the loop
+
+A two-stage sub cell with a trim bank on both stage outputs (doc/notes/sub_line_trim_span.md) met trim_span (14.56, 13.51 and 14.61% at tt, ss and ff) and sub_delay_balanced (0.379, 0.866 and 0.823 ps), and with it the model bench met relock, vernier_settle, bandwidth and peaking at every corner. It is not in the tree. With it in the core, the transistor loop at tt missed lock_typical: 11.1 ps over the last ten cycles of a 100 ns run against at most 10 ps (sign-off run of the merged tree, schematic), with the error still creeping down in a slow tail (55.3 ps at 61 ns, 44.2 ps at 97 ns). The same loop with the one-stage sub cell, the latched divider and the arbiter comparator gave 7.32 ps (`signoff sim signoff/hanvern.toml loop --corner tt`, schematic). The tree keeps the one-stage cell until the loop meets the row with the two-stage one.
