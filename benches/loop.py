@@ -4,6 +4,7 @@ tt, and at ss and ff a behavioural settling run followed by ten transistor cycle
 
 import os
 import sys
+from types import SimpleNamespace
 
 import numpy
 
@@ -31,6 +32,8 @@ SEARCH_BANDS = [0, 5, 10, 15]
 HOLD = 11.5e-9
 CYCLES = 10
 STEP_LSB = 2
+# reference cycles in which the logic still holds its preset
+HELD_CYCLES = 2
 # the tdc reads a stop edge as if it came this much later (20 to 27 ps at ss), so the cycles aim
 # their phase step from tap 7 less this delay, where the loop settles
 FLOP_DECISION = 20e-12
@@ -127,10 +130,10 @@ def full_run(corner):
     band, fine, fraction, kdco, _ = find_codes(corner)
     codes = dict(BAND=band, FINE=fine, FRAC=fraction, TRIM=32, RSEL=0, RATIO=RATIO, FALLBACK=0, CHOP=0)
 
-    # timing run: first stop edge and the tdc line, with the loop not yet acting
+    # timing run: first stop edges and the tdc line, with the loop not yet acting
     gains = dict(KP_Q8=0, KI_Q12=0)
     library = deck.build_logic(corner.folder / "logic", {**codes, **gains}, "timing.so")
-    t_probe = FIRST_STOP_AFTER + REF_PERIOD + 0.5e-9
+    t_probe = FIRST_STOP_AFTER + 2 * REF_PERIOD + 0.5e-9
     probes = ["ref_clk", "stop"] + [f"xcore.xtdc.tap{i}" for i in range(16)]
     data, _ = corner.run("timing", loop_deck(corner, "timing", library, PROBE_EDGE, t_probe, probes), t_probe)
     t, columns = deck.edges.read_wrdata(data, t_end=t_probe)
@@ -145,9 +148,20 @@ def full_run(corner):
     lsb = (tap_times[15] - tap_times[0]) / 15
     middle = (tap_times[7] + tap_times[8]) / 2 - start[0]
     later = stop_edges[stop_edges > FIRST_STOP_AFTER]
-    if len(later) == 0:
-        raise BenchError(f"no stop edge after {FIRST_STOP_AFTER * 1e9:.1f} ns in the timing run")
+    if len(later) < 2:
+        raise BenchError(f"{len(later)} stop edges after {FIRST_STOP_AFTER * 1e9:.1f} ns in the timing run, need 2")
     first_stop = later[0]
+
+    # The preset is corrected by the frequency of the loop deck itself, settled by 6 ns at tt. The
+    # clocking deck behind the gain search lacks the comparators on the sub-line taps and runs
+    # some 0.1% away. The first stop edge moves with the new code from the time the ring starts.
+    held = RATIO * (len(later) - 1) / (later[-1] - later[0])
+    searched = fine + fraction / 16
+    sixteenths = int(round((searched + (TARGET_HZ - held) / kdco) * 16))
+    codes.update(FINE=sixteenths // 16, FRAC=sixteenths % 16)
+    moved = (sixteenths / 16 - searched) * kdco / held
+    first_stop -= moved * (first_stop - deck.KICK)
+    anchor = (searched, held)
 
     # gains from the measured oscillator gain and tdc step
     kp_q8, ki_q12 = loop_gains.design(TARGET_HZ, RATIO, kdco, lsb, 10e6)[:2]
@@ -171,8 +185,10 @@ def full_run(corner):
     print(f"start_error_ps = {figures.start_error * 1e12:.3f}")
     print(f"lock_time_ns = {(figures.lock_time - reference[0]) * 1e9:.3f}")
     print(f"band = {band}")
-    print(f"fine_code = {fine + fraction / 16:.4f}")
+    print(f"fine_code = {sixteenths / 16:.4f}")
     print(f"kdco_mhz_per_lsb = {kdco / 1e6:.4f}")
+    print(f"anchor_code = {anchor[0]:.4f}")
+    print(f"anchor_ghz = {anchor[1] / 1e9:.5f}")
     print(f"tdc_lsb_ps = {lsb * 1e12:.3f}")
     print(f"kp_q8 = {kp_q8}")
     print(f"ki_q12 = {ki_q12}")
@@ -181,21 +197,30 @@ def full_run(corner):
     print(f"cpu_s = {corner.cpu_s:.1f}")
 
 
-def tdc_timing(corner, codes):
-    """Tap times of the tdc line after a reference edge and the reference insertion delay, from a
-    short run with the loop not acting."""
+def held_timing(corner, codes):
+    """The loop deck held on its preset codes with the loop not acting: the oscillator frequency
+    from the stop edges between the end of the hold and the first reference edge, which comes
+    two reference periods after the hold, and the tap times of the tdc line after that edge with
+    the reference insertion delay. The clocking deck alone runs some 0.1% away from the loop
+    deck at ss on the same codes, so the frequency that sets the preset is read here."""
     library = deck.build_logic(corner.folder / "logic", {**codes, "KP_Q8": 0, "KI_Q12": 0}, "timing.so")
-    t_probe = PROBE_EDGE + REF_PERIOD / 4
-    probes = ["ref_clk"] + [f"xcore.xtdc.tap{i}" for i in range(16)]
-    data, _ = corner.run("timing", loop_deck(corner, "timing", library, PROBE_EDGE, t_probe, probes), t_probe)
+    edge = HOLD + 2 * REF_PERIOD
+    t_probe = edge + REF_PERIOD / 4
+    probes = ["ref_clk", "stop"] + [f"xcore.xtdc.tap{i}" for i in range(16)]
+    data, _ = corner.run("timing", loop_deck(corner, "timing", library, edge, t_probe, probes), t_probe)
     t, columns = deck.edges.read_wrdata(data, t_end=t_probe)
     half = corner.vdd / 2
+    stop = deck.edges.crossings(t, columns["v(stop)"], half, "rise")
+    stop = stop[(stop > HOLD) & (stop < edge)]
     start = deck.edges.crossings(t, columns["v(ref_clk)"], half, "rise")
-    taps = [numpy.sort(numpy.concatenate([deck.edges.crossings(t, columns[f"v(xcore.xtdc.tap{i})"], half, edge)
-                                          for edge in ("rise", "fall")])) for i in range(16)]
+    taps = [numpy.sort(numpy.concatenate([deck.edges.crossings(t, columns[f"v(xcore.xtdc.tap{i})"], half, rise)
+                                          for rise in ("rise", "fall")])) for i in range(16)]
+    if len(stop) < 2:
+        raise BenchError(f"{len(stop)} stop edges between the hold and the reference, need 2")
     if len(start) == 0 or any(len(x[x >= start[0]]) == 0 for x in taps):
         raise BenchError("timing run lacks a reference or tap edge")
-    return numpy.array([x[x >= start[0]][0] for x in taps]) - start[0], start[0] - PROBE_EDGE
+    frequency = RATIO * (len(stop) - 1) / (stop[-1] - stop[0])
+    return numpy.array([x[x >= start[0]][0] for x in taps]) - start[0], start[0] - edge, frequency
 
 
 def behavioural_deck_run(folder, library, values, t_end):
@@ -223,16 +248,18 @@ def sample_codes(t, columns, starts, half):
     return step_response.cycle_means(t, code.astype(float), starts - REF_PERIOD, REF_PERIOD)
 
 
-def two_run(corner):
+def settle(corner):
+    """Codes, tdc timing and gains from short transistor runs, then the behavioural settling run
+    fitted to the oscillator after the band and bias nodes settled."""
     band, fine, fraction, kdco, fine_measured = find_codes(corner, fine_settled)
     codes = dict(BAND=band, FINE=fine, FRAC=fraction, TRIM=32, RSEL=0, RATIO=RATIO, FALLBACK=0, CHOP=0)
-    taps, insertion = tdc_timing(corner, codes)
+    taps, insertion, held_frequency = held_timing(corner, codes)
+    anchor = (fine + fraction / 16, held_frequency)
     lsb = (taps[15] - taps[0]) / 15
     kp_q8, ki_q12 = loop_gains.design(TARGET_HZ, RATIO, kdco, lsb, 10e6)[:2]
     gains = dict(KP_Q8=kp_q8, KI_Q12=ki_q12)
 
-    # behavioural settling run, fitted to the oscillator after the band and bias nodes settled
-    f_base = fine_measured[2] - 32 * kdco
+    f_base = anchor[1] - anchor[0] * kdco
     preset = (TARGET_HZ - f_base) / kdco
     if not 1 <= preset <= 62:
         raise BenchError(f"settled fit puts the lock code at {preset:.2f}, outside the fine range")
@@ -248,16 +275,25 @@ def two_run(corner):
     settling = deck.edges.lock_figures(reference, deck.edges.crossings(t, stop_wave, 0.5, "rise"), REF_PERIOD,
                                        last=LAST, settle_band=5e-12)
     final = step_response.cycle_means(t, code, reference[-LAST - 1:-1], REF_PERIOD).mean()
-    sixteenths = int(round(final * 16))
-    codes.update(FINE=sixteenths // 16, FRAC=sixteenths % 16)
-    held = sixteenths / 16
+    return SimpleNamespace(band=band, codes=codes, kdco=kdco, fine_measured=fine_measured, anchor=anchor,
+                           taps=taps, insertion=insertion, lsb=lsb, gains=gains, values=values,
+                           settling=settling, held=int(round(final * 16)))
 
-    # ten transistor cycles from the settled codes. The logic holds its preset until two reference
-    # edges have passed, and the reference starts only after a pause in the run at the end of the
-    # hold, at a phase set from the last stop edge. The divider restarts on the reset pin, so the
-    # reset is released early as in the tt runs and the divider runs through the hold.
-    library = deck.build_logic(corner.folder / "logic", {**codes, **gains}, "cycles.so")
-    offset = taps[7] - FLOP_DECISION + STEP_LSB * lsb + insertion
+
+def cycles(corner, settled, step_lsb, code_offset=0):
+    """Ten transistor cycles from the settled codes, moved by code_offset sixteenths, with the
+    first stop edge aimed step_lsb tdc steps after the lock point; then the model over the same
+    cycles from the same first error. Returns the records and the faults found.
+
+    The logic holds its preset until two reference edges have passed, and the reference starts
+    only after a pause in the run at the end of the hold, at a phase set from the last stop edge.
+    The divider restarts on the reset pin, so the reset is released early as in the tt runs and
+    the divider runs through the hold."""
+    preset = settled.held + code_offset
+    codes = {**settled.codes, "FINE": preset // 16, "FRAC": preset % 16}
+    taps, lsb = settled.taps, settled.lsb
+    library = deck.build_logic(corner.folder / "logic", {**codes, **settled.gains}, "cycles.so")
+    offset = taps[7] - FLOP_DECISION + step_lsb * lsb + settled.insertion
     pause = HOLD - 0.2e-9
     t_end = pause + 0.3e-9 + REF_PERIOD * CYCLES + offset + 0.3e-9
     high = REF_PERIOD / 2 - 15e-12
@@ -298,46 +334,66 @@ def two_run(corner):
         faults.append(f"divider counts {sorted(set(counts.tolist()))} against {RATIO}")
     if numpy.any((tdc == 0) | (tdc == 16)):
         faults.append(f"tdc saturated in cycle {int(numpy.flatnonzero((tdc == 0) | (tdc == 16))[0])}")
-    transistor_lock = None
-    if not faults:
-        transistor_lock = taps[7] + step_response.sampling_offset(differences, tdc, taps)
-        fault = step_response.correction_fault(differences - transistor_lock, cycle_codes, held)
-        if fault:
-            faults.append(fault)
+    result = SimpleNamespace(faults=faults, errors=None, codes=cycle_codes, preset=preset / 16, step_pct=None)
+    if faults:
+        return result
+    result.errors = differences - (taps[7] + step_response.sampling_offset(differences, tdc, taps))
 
-    # the model over the same cycles, from the same error relative to its own lock point
-    step_pct = None
-    if transistor_lock is not None:
-        errors = differences - transistor_lock
-        folder = corner.folder / "model"
-        t_model = loop_behavioural.RELEASE + 0.2e-9 + REF_PERIOD * (CYCLES + 2)
-        t, reference_wave, stop_wave, _ = behavioural_from(folder, library, values,
-                                                           settling.mean + errors[0], t_model)
-        model_reference = deck.edges.crossings(t, reference_wave, 0.5, "rise")
-        model_reference = model_reference[model_reference > loop_behavioural.RELEASE][:CYCLES]
-        model = deck.edges.edge_differences(model_reference, deck.edges.crossings(t, stop_wave, 0.5, "rise"),
-                                            REF_PERIOD) - settling.mean
-        step_pct = step_response.step_error_pct(errors, model)
+    # The model over the same cycles, from the same error relative to its own lock point and at
+    # the frequency that the transistors ran in the cycles before the loop acted. At ss the bias
+    # still creeps for tens of nanoseconds after the hold, so the oscillator is some 0.1% off the
+    # fitted code when the reference starts, and the model would otherwise start from lock in
+    # frequency while the transistors do not.
+    result.preset_drift = (differences[HELD_CYCLES] - differences[0]) / HELD_CYCLES
+    f_start = TARGET_HZ * REF_PERIOD / (REF_PERIOD + result.preset_drift)
+    values = {**settled.values, "f_base": f_start - settled.kdco * preset / 16}
+    folder = corner.folder / "model"
+    t_model = loop_behavioural.RELEASE + 0.2e-9 + REF_PERIOD * (CYCLES + 2)
+    t, reference_wave, stop_wave, _ = behavioural_from(folder, library, values,
+                                                       settled.settling.mean + result.errors[0], t_model)
+    model_reference = deck.edges.crossings(t, reference_wave, 0.5, "rise")
+    model_reference = model_reference[model_reference > loop_behavioural.RELEASE][:CYCLES]
+    model = deck.edges.edge_differences(model_reference, deck.edges.crossings(t, stop_wave, 0.5, "rise"),
+                                        REF_PERIOD) - settled.settling.mean
+    result.step_pct = step_response.step_error_pct(result.errors, model)
+    return result
 
-    print(f"lock_spread_ps = {settling.spread * 1e12:.3f}")
-    print(f"start_error_ps = {settling.start_error * 1e12:.3f}")
-    print("lock_run = settling")
-    if step_pct is not None:
-        print(f"phase_step_error_pct = {step_pct:.3f}")
-        print("phase_step_run = cycles")
-        print(f"step_start_error_ps = {errors[0] * 1e12:.3f}")
-        print(f"step_end_error_ps = {errors[-1] * 1e12:.3f}")
-    print(f"band = {band}")
-    print(f"fine_code = {held:.4f}")
-    print(f"kdco_mhz_per_lsb = {kdco / 1e6:.4f}")
-    print(f"settled_ghz_at_32 = {fine_measured[2] / 1e9:.5f}")
-    print(f"tdc_lsb_ps = {lsb * 1e12:.3f}")
-    print(f"kp_q8 = {kp_q8}")
-    print(f"ki_q12 = {ki_q12}")
+
+def print_settled(corner, settled):
+    print(f"band = {settled.band}")
+    print(f"kdco_mhz_per_lsb = {settled.kdco / 1e6:.4f}")
+    print(f"settled_ghz_at_32 = {settled.fine_measured[2] / 1e9:.5f}")
+    print(f"anchor_code = {settled.anchor[0]:.4f}")
+    print(f"anchor_ghz = {settled.anchor[1] / 1e9:.5f}")
+    print(f"tdc_lsb_ps = {settled.lsb * 1e12:.3f}")
+    print(f"kp_q8 = {settled.gains['KP_Q8']}")
+    print(f"ki_q12 = {settled.gains['KI_Q12']}")
     print(f"transistors = {transistors(corner)}")
     print(f"stalls = {corner.stalls}")
     children = os.times()
     print(f"cpu_s = {children.children_user + children.children_system:.1f}")
+
+
+def two_run(corner):
+    settled = settle(corner)
+    result = cycles(corner, settled, STEP_LSB)
+    faults = list(result.faults)
+    if not faults:
+        fault = step_response.correction_fault(result.errors, result.codes, settled.held / 16)
+        if fault:
+            faults.append(fault)
+
+    print(f"lock_spread_ps = {settled.settling.spread * 1e12:.3f}")
+    print(f"start_error_ps = {settled.settling.start_error * 1e12:.3f}")
+    print("lock_run = settling")
+    if result.step_pct is not None:
+        print(f"phase_step_error_pct = {result.step_pct:.3f}")
+        print("phase_step_run = cycles")
+        print(f"step_start_error_ps = {result.errors[0] * 1e12:.3f}")
+        print(f"step_end_error_ps = {result.errors[-1] * 1e12:.3f}")
+        print(f"preset_drift_ps = {result.preset_drift * 1e12:.3f}")
+    print(f"fine_code = {settled.held / 16:.4f}")
+    print_settled(corner, settled)
     if faults:
         raise BenchError("transistor cycles: " + "; ".join(faults))
 

@@ -111,3 +111,18 @@ def correction_fault(errors, codes, held):
     if abs(errors[-1]) >= abs(errors[0]):
         return f"the error went from {errors[0] * 1e12:+.1f} to {errors[-1] * 1e12:+.1f} ps"
     return None
+
+
+def frequency_correction_fault(codes, preset, held, settle=2):
+    """Why the loop did not correct a fine-code offset, or None. After the cycles in which the
+    logic still holds its preset, the code must lie on the held side of the preset on average."""
+    codes = _times(codes, "codes")
+    if codes.size <= settle:
+        raise EdgeError(f"{codes.size} codes, need more than {settle}")
+    if preset == held:
+        raise EdgeError("the preset equals the held code, so no correction has a sign")
+    shift = float(np.mean(codes[settle:]) - preset)
+    if np.sign(shift) != np.sign(held - preset):
+        return f"the code moved {shift:+.3f} lsb from the preset, away from the held code {held:.3f}"
+    return None
+

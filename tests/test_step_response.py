@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from edges import EdgeError
-from step_response import (correction_fault, cycle_means, divider_counts, sampled_counts, sampling_offset,
-                           step_error_pct)
+from step_response import (correction_fault, cycle_means, divider_counts, frequency_correction_fault, sampled_counts,
+                           sampling_offset, step_error_pct)
 
 PS = 1e-12
 NS = 1e-9
@@ -176,3 +176,30 @@ def test_correction_bad_input():
         correction_fault(np.array([0.0, 1.0]) * PS, np.array([1.0, 2.0]), 1.0)
     with pytest.raises(EdgeError):
         correction_fault(np.array([1.0, 1.0]) * PS, np.array([1.0]), 1.0)
+
+
+# correction of a fine-code offset
+
+def test_frequency_correction_toward_held_both_ways():
+    assert frequency_correction_fault(np.array([33.0, 33.0, 32.6, 32.2, 32.0]), 33.0, 32.0) is None
+    assert frequency_correction_fault(np.array([31.0, 31.0, 31.4, 31.8, 32.0]), 31.0, 32.0) is None
+
+
+def test_frequency_correction_away_from_held():
+    assert "away" in frequency_correction_fault(np.array([33.0, 33.0, 33.4, 33.8, 34.0]), 33.0, 32.0)
+    assert "away" in frequency_correction_fault(np.array([31.0, 31.0, 30.6, 30.2, 30.0]), 31.0, 32.0)
+
+
+def test_frequency_correction_ignores_held_cycles():
+    # the first two cycles still hold the preset; a late move of the right sign passes
+    assert frequency_correction_fault(np.array([34.0, 34.0, 32.9, 32.9]), 33.0, 32.0) is None
+
+
+def test_frequency_correction_bad_input():
+    with pytest.raises(EdgeError):
+        frequency_correction_fault(np.array([33.0, 33.0]), 33.0, 32.0)
+    with pytest.raises(EdgeError):
+        frequency_correction_fault(np.array([32.0, 32.0, 32.0]), 32.0, 32.0)
+    with pytest.raises(EdgeError):
+        frequency_correction_fault(np.array([33.0, np.nan, 32.0]), 33.0, 32.0)
+
