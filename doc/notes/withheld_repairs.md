@@ -3,3 +3,5 @@
 A two-stage sub cell with a trim bank on both stage outputs (doc/notes/sub_line_trim_span.md) met trim_span (14.56, 13.51 and 14.61% at tt, ss and ff) and sub_delay_balanced (0.379, 0.866 and 0.823 ps), and with it the model bench met relock, vernier_settle, bandwidth and peaking at every corner. It is not in the tree. With it in the core, the transistor loop at tt missed lock_typical: 11.1 ps over the last ten cycles of a 100 ns run against at most 10 ps (sign-off run of the merged tree, schematic), with the error still creeping down in a slow tail (55.3 ps at 61 ns, 44.2 ps at 97 ns). The same loop with the one-stage sub cell, the latched divider and the arbiter comparator gave 7.32 ps (`signoff sim signoff/hanvern.toml loop --corner tt`, schematic). The tree keeps the one-stage cell until the loop meets the row with the two-stage one.
 
 A 120 ns run of the loop with the two-stage cell met the row (6.67 ps, 41.4 ps start error) but took 99.8 CPU minutes, too close to the loop bench's 110-minute limit and the 120 minutes of the whole run, so the longer run is not taken either. A faster settle at tt, within the bandwidth bound of the model at ff, is the way back for the two-stage cell.
+
+With the preset read from the loop deck's own frequency (doc/notes/loop_preset_anchor.md), the 100 ns tt loop with the two-stage cell met the row at 9.88 ps with a start error of 55.9 ps (`signoff sim signoff/hanvern.toml loop --corner tt` on the merged tree's circuits, schematic, 91.2 CPU minutes), against 5.97 ps for the one-stage cell in the same bench. The two-run form at ss and ff has not yet run with the two-stage cell and the new preset, so the cell stays out of the tree for now; a margin of 0.12 ps at tt is also too thin to carry the cell into the sign-off run without them.

@@ -1,0 +1,61 @@
+# Open rows
+
+Each row of the specification or of the project's configuration that is not met is listed here with its best figure and the attempts made on it, in order. Every attempt names the run that gave its figures, and all figures are from the schematic unless a line says otherwise. signoff/pending carries the same rows with their present figures.
+
+## pushing (at most 0.5% of f for 1% of vdd)
+
+In the tree: 6.40, 3.71 and 9.10 %/% at tt, ss and ff (pushing bench, sign-off run). The fine DAC's reference is a divider of vdd.
+
+1. DAC sources biased from the unit device of a vdd-independent reference, drains on the control node as before: 0.59 %/% at tt (benches/blocks/ring.sp, band 3, fine 32).
+2. A 300-fin slvt cascode between the sources and the control node: 0.43 %/% at tt (same deck).
+3. The wide reference device cascoded and the mirrors stacked, unit device cut to 7 fins: 0.17 %/% at tt on the ring deck, 0.164 at tt on a settled clocking deck and 0.131 at ss in the oscillator bench. The row is met there, but the reference was withheld, because a fine-code step was still settling 1.5 ns later and its current moves the wrong way at the crossings (doc/notes/dac_reference.md).
+
+## crossing_ss_cold_high (at least 4.0 GHz) and crossing_ff_hot_low (at most 3.0 GHz)
+
+In the tree: 0.749 GHz at ss cold (band 0, fine 63) and 5.363 GHz at ff hot (band 15, fine 0) (crossing bench, sign-off run).
+
+1. The divider reference of the tree: the figures above.
+2. The vdd-independent reference of pushing attempt 3: 2.807 and 4.118 GHz (crossing bench). Its current rises with temperature and falls with the resistor scale, so it falls from ff hot to ss cold, against what the range needs.
+
+Analysis (doc/notes/dac_reference.md): ss hot needs more DAC current than ff hot to reach 4.0 GHz on band 0, while its resistors are 1.5 times larger and its transistors slower, so no current set by a resistor, by thresholds or by both serves both crossings. Each crossing can only be met by a wider band range, which in turn raises the band step in fine codes, against hop_hysteresis below.
+
+## hop_kick (at most 10 ps)
+
+In the tree: 52.7, 56.6 and 13.2 ps at tt, ss and ff (hop_kick bench, sign-off run).
+
+1. As built, the band and fine codes change at one edge: the figures above (doc/notes/hop_kick.md).
+2. Landing code of the hop up 4 codes lower, as a band step measured toward the faster neighbour would give (copy of the bench at tt): 23.4 ps.
+3. Landing code corrected and the band bits delayed 200 ps behind the fine bits (copy at tt): 9.3 ps. At ss the hop up with the band bits 800 ps late gave 2.0 ps with a 12.8 ps peak near 1 ns. A fixed delay cannot serve every corner, since the fine path lags about 0.3 ns at tt and 0.8 ns at ss.
+
+The repairs lie in band_search and band_hop (the step toward the band moved to) and in a band delay that tracks the replica bias, and none is built.
+
+## hop_hysteresis (at least 8 codes)
+
+In the tree: 15.9, -3.4 and 25.3 codes at tt, ss and ff (hop_kick bench, sign-off run). Only one attempt is recorded: the tree as built. The band step at ss is 49.8 codes, because the divider reference gives the fine DAC the least current at ss's low supply. The hop thresholds at codes 8 and 56 leave room for a step of about 38 codes. Moving the thresholds to 4 and 60 would still leave about 2 codes at ss and put the loop within 3 codes of the rails before a hop. The row waits on the fine DAC's reference, which sets the fine gain at ss.
+
+## phase_step_agreement (at most 20%)
+
+lock_corners and lock_start_error at ss and ff come from the behavioural settling run, and the loop bench fails at a corner if its ten transistor cycles miss a divider count, saturate the TDC or fail to correct the step. phase_step_agreement compares those cycles with the model. The attempts below were made for the bench as a whole.
+
+1. Preset from the short-window code search: the TDC saturated within a few cycles at ss (doc/notes/loop_settled_preset.md).
+2. Settled fit (code 32 held to 11.5 ns, then 48) and the transistor cycles held for the same time: 0.12% slow at the fitted code at ss, error growing to 58.5 ps.
+3. Cycles aimed two LSBs after tap 7 less the flop decision time: the sign-off run of the merged tree gave ss +30.3 to +34.4 ps and ff -4.9 to -36.8 ps, so the bench failed, and phase_step_agreement 115% and 609%.
+4. The preset read from the frequency of the loop deck itself, held on the search code, and the model started at the transistors' own frequency (doc/notes/loop_preset_anchor.md): the bench passes at ss and ff, so lock_corners (1.44 and 1.01 ps) and lock_start_error (40.8 and 43.6 ps) are met there, but phase_step_agreement is 137.9% at ss and 88.2% at ff (`signoff sim signoff/hanvern.toml loop --corner ss` and `--corner ff`, own runs of this tree). An earlier form of the same attempt, with the preset read on the clocking deck, gave 57.9% at ss.
+
+The fine DAC steps short by about 0.7 LSB at the carry into bit 4 at ss, where the ss lock code lies (doc/notes/fine_dac_carry_step.md), so a linear model of the code cannot follow the transistors there.
+
+## freq_step_agreement (at most 20%)
+
+The fstep bench runs the two-run form at tt, ss and ff: it settles as the loop bench does, then starts ten transistor cycles in phase with the fine code moved by 0.2% of frequency (1.4375 codes at ss) and compares them with the model over the same cycles, started at the transistors' own frequency.
+
+1. The bench as built: 21.5% at ss (`signoff sim signoff/hanvern.toml fstep --corner ss`, own run). The transistors moved by about half the model's step, as the offset crossed the short carry into bit 4 (doc/notes/fine_dac_carry_step.md).
+
+Only one attempt is recorded. The next is a preset fitted between two held runs of the loop deck on the whole codes either side of it, or the fine DAC's switches scaled with their sources.
+
+## trim_span, sub_delay_balanced, relock, vernier_settle, bandwidth
+
+The one-stage sub cell in the tree gives trim_span 2.64, 1.85 and 2.79% and balances the pair only at ss (0.99 ps). Through the model bench, which reads the trim step from the circuit, vernier_settle then has no value at any corner, and relock (3754 ns at tt) and bandwidth (14.96 MHz at ss) miss their limits (own runs of this tree).
+
+1. One stage with a booster pair, bleed sources and a 4 fF trim LSB: trim_span 6.82, 6.50 and 6.98% (doc/notes/sub_line_trim_span.md).
+2. Two stages with trim and band banks on both stage outputs: trim_span 14.56, 13.51 and 14.61% and sub_delay_balanced 0.379, 0.866 and 0.823 ps, and with it the model bench met relock, vernier_settle, bandwidth and peaking at every corner (sign-off run of the merged tree, commit c2eef5f). The tt loop then missed lock_typical at 11.1 ps, from a preset about 0.1% off frequency (doc/notes/loop_preset_anchor.md).
+3. The same two-stage cell with the preset read from the loop deck: lock_typical 9.88 ps at tt (own run). The cell is withheld until the two-run form at ss and ff has run with it (doc/notes/withheld_repairs.md).
