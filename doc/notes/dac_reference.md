@@ -1,6 +1,10 @@
 # Fine-DAC reference independent of vdd
 
-A self-biased reference was built for the fine DAC and run at tt and ss, but it is not in the tree: analog/fine_dac.sp keeps the resistor divider of vdd, so the DCO still follows the supply (pushing bench, 6.40% of f for 1% of vdd at tt). The built reference set its current by the gate voltage difference of a 7-fin unit device and a 480-fin wide device across 14.5 kohm, with stacked PMOS mirrors, a 64-fin slvt cascode on the wide device, a start-up branch and a 300-fin slvt cascode between the DAC sources and the control node. It met the pushing row where it ran (0.131%/% at ss in the oscillator bench, 0.164%/% at tt on a settled clocking deck) and kept the range rows at tt and ss. It was withheld from the loop for two faults found in the same runs, described below: after a fine-code step the DCO was still settling 1.5 ns later, so the loop bench's code search would read a fine gain far from the local one, and the reference current moves the wrong way at the crossings. The attempts that led to it follow in order.
+A fine DAC that takes its current from a self-biased reference instead of a resistor divider of vdd has been built and run on block decks, the pushing bench and the oscillator bench, but it is not yet in analog/. It is kept in doc/withheld/ (fine_dac.sp and the faster replica_bias.sp it needs) until the loop, hop_kick and model benches have run with it, because the replica bias under every delay cell changes with it. analog/fine_dac.sp keeps the divider of vdd, so the DCO still follows the supply (pushing bench, 6.40% of f for 1% of vdd at tt).
+
+The reference sets its current by the gate voltage difference of a 7-fin unit device and a 480-fin wide device across 14.5 kohm, with stacked PMOS mirrors, a 64-fin slvt cascode on the wide device and a start-up branch. The DAC sources and a 300-fin slvt output cascode sit on source_gate, a copy of vref made by a mirror branch at eight times the reference current into a 56-fin diode. The replica bias filters ctl into vbp through 1 kohm and 25 fF and holds vbn with 25 fF as its dominant pole, so a fine-code step reaches the ring within the 1.5 ns windows of deck.frequencies.
+
+With it the DCO moves 0.19% of f for 1% of vdd at tt, 0.12% at ss and 0.38% at ff (pushing bench, schematic), and the fine gain read from fine 16 and fine 48 in the loop bench's windows is within 0.7% of the settled gain at tt, ss and ff (benches/blocks/fine_step.py, clocking deck, schematic). The reference current still moves the wrong way at the crossings, described at the end. The attempts that led to the design follow in order.
 
 ## Fine DAC sources on the control node
 
@@ -14,16 +18,79 @@ With the output cascode in place the ring still moved 0.43% of f for 1% of vdd. 
 
 The wide device then had a 64-fin slvt cascode with its gate on vref, and the mirror devices are stacks of 8-fin devices, three on the diode side and five on the vref side. The unit device was cut from 15 to 7 fins to bring the DAC current back to about 150 uA at fine 0 at tt. The DAC current then moves 0.15 to 0.22% for 1% of vdd over the corners, and the ring 0.17%/% (benches/blocks/ring.sp at tt, band 3, fine 32, schematic).
 
-## Fine gain read in short windows
+## Fine-code step settling
 
-The loop bench reads the fine gain from fine 16 and fine 48 in the windows of deck.frequencies, where the fine 48 window starts 1.5 ns after the code step. With the vdd-independent reference that reading is low, because the frequency is still moving at the end of the window. The same pair of codes, once at the end of the standard 6 ns power-up and once after 20 ns, gave these gains at the band holding 4.0 GHz (clocking deck of the oscillator bench, schematic).
+The loop bench reads the fine gain from fine 16 and fine 48 in the windows of deck.frequencies, where the fine 48 window starts 1.5 ns after the code step. With the first form of the reference that reading was low. The same pair of codes, once at the end of the standard 6 ns power-up and once after 20 ns, gave these gains at the band holding 4.0 GHz (clocking deck of the oscillator bench, schematic).
 
 | Corner | Band | Standard windows (MHz/LSB) | After 20 ns (MHz/LSB) | From the fine 0 and 63 table (MHz/LSB) |
 |---|---|---|---|---|
 | tt | 3 | 5.644 | 5.193 | 7.468 |
 | ss | 1 | 3.660 | 3.153 | 5.638 |
 
-At tt fine 16 read 3.797 GHz at 6 ns and 3.798 GHz at 20 ns, so the power-up has settled, and the error comes from the code step itself. A code step moves the source drains of the switched units, which couple into vref, and the reference loop and the replica bias then take longer than the window to recover. The cause is not yet confirmed on a smaller deck. Candidate fixes are a capacitor on vref large enough to hold it through a step while the loop still comes up within the power-up, and switches placed so that a step does not move any node that couples into vref.
+At tt fine 16 read 3.797 GHz at 6 ns and 3.798 GHz at 20 ns, so the power-up had settled and the error came from the code step itself. Coupling of the code step into vref through the source drains of the switched units was suspected.
+
+### Step deck
+
+benches/blocks/dac_step.sp holds a ring at one band at fine 16 from a settled operating point, steps bit 5 to reach fine 48 at 6 ns and runs to 20 ns. It prints the ring frequency over three periods from a set of times, the fine gain from the window starting 0.4 ns after the step (as deck.MEASURE places it) and from the end of the run, and vref, source_gate, ctl, vbp and vbn around the step. In its first form the deck loaded the ring with four delay cells, as benches/blocks/ring.sp does. From attempt 15 on it carries the sub line with its four replicas, so 12 delay cells hang on vbn and vbp as in the clocking block. That form gave gain errors within 1% of the clocking deck.
+
+benches/blocks/fine_step.py runs the clocking deck of deck.stepped_deck with fine 16 through the 6 ns power-up, fine 48 from 6 ns and fine 16 again from 12 ns, and compares the gain in the loop bench's windows with the gain read at 12 and 18 ns.
+
+### Cause
+
+The step deck at tt (band 3) reproduced the error, 5.564 against 7.327 MHz/LSB settled (-24.1%). vref dipped by 0.33 mV at the step and recovered over about 1.5 ns. ctl made 72% of its change within 50 ps, but vbn had made only 29% of its change 0.5 ns after the step and 83% after 1.5 ns. With 2 pF on vref, which holds it within 6 uV, the error was still -20.3%. The coupling into vref is therefore real but accounts for about 4 points only. The larger part is the replica bias, whose vbp filter (2 kohm, 100 fF and the load gates) and dominant pole on vbn (200 fF) settle in about 1 ns at tt and more at ss.
+
+The divider reference in the tree reads high on the same deck at tt, 8.276 against 7.548 MHz/LSB (+9.7%). There the step kicks the divider node by 3.3 mV, and the extra current while it decays hides the replica lag.
+
+The coupling has two paths of opposite sign. The 300-fin cascode has its gate on vref, and its source moves with the current, which pulls vref down. A switched source drain rises from vss to the cascode source when its switch closes, which pushes vref up through the source's gate-drain capacitance. The reference branch carries only about 3.5 uA, so vref recovers slowly, and a capacitor on vref large enough to hold it would slow the power-up by the same ratio. The sources were moved to source_gate instead. Its branch carries about 28 uA into a 56-fin diode, so it takes a kick up in tens of picoseconds, and vref sees no DAC node at all.
+
+A slow drift of the ring of about 0.02% over 10 ns remains with every bias node flat to within 10 uV. It is in the ring and sub-line loads and reaches the settled gains at ss by up to 0.5%.
+
+### Attempts
+
+Each error is the gain in the standard window against the settled gain. Attempts 1 to 14 ran on the first form of the step deck at band 3, from attempt 15 on the bands are 3 at tt, 1 at ss and 5 at ff. Every figure is from the schematic.
+
+| # | Change | tt (%) | ss (%) | ff (%) | Run |
+|---|---|---|---|---|---|
+| 0 | Divider reference of the tree | +9.66 | | | step deck |
+| 1 | Reference as first built | -24.06 | | | step deck |
+| 2 | 1 as a diagnostic with 2 pF on vref | -20.30 | | | step deck |
+| 3 | 1 with Cvbn 50 fF | -13.35 | | | step deck |
+| 4 | 3 with a 2-fin amplifier tail | -11.90 | | | step deck |
+| 5 | 3 with a 4-fin amplifier tail | -10.91 | | | step deck |
+| 6 | 5 with Cvbp 50 fF | -4.68 | | | step deck |
+| 7 | 3 with Cvbp 50 fF | -6.24 | | | step deck |
+| 8 | 4 with Cvbp 25 fF | -3.11 | -8.56 | -0.31 | step deck |
+| 9 | 6 as a diagnostic with 2 pF on vref | -1.09 | | | step deck |
+| 10 | 8 with the cascode gate fed from vref through 20 kohm and 100 fF | -1.53 | | | step deck |
+| 11 | 8 with Cvbn 25 fF and a 4-fin tail | | -5.73 | | step deck |
+| 12 | 8 with a 4-fin tail and 8-fin amplifier devices | | -5.98 | | step deck |
+| 13 | 8 with the sources and cascode on source_gate | +0.33 | -1.38 | +0.30 | step deck |
+| 13 | the same | -0.79 | -5.21 | +0.86 | fine_step.py |
+| 14 | source_gate with the replica bias of the tree | -20.53 | -32.98 | | step deck |
+| 15 | 13 | | -6.17 | | step deck with the sub line |
+| 16 | 13 with Rfilter 1 kohm | +0.55 | -2.29 | +0.33 | step deck with the sub line |
+| 17 | 16 with Cvbn 25 fF and a 4-fin tail | +0.53 | +1.43 | +0.14 | step deck with the sub line |
+| 17 | the same | | +0.14 | | fine_step.py |
+| 18 | 16 with Cvbn 25 fF | +0.60 | +0.42 | +0.21 | step deck with the sub line |
+| 18 | the same | +0.43 | -0.63 | +0.54 | fine_step.py |
+
+In attempt 10 the frequency still moved by 2.4% of the step between 7 and 20 ns while the cascode gate recovered through its resistor. In attempt 11 vref dipped by 0.77 mV at ss and ctl followed it for 1.5 ns, which is why the replica changes alone could not reach ss. Attempt 13 met the target on the first form of the step deck but not on the clocking deck at ss, where the sub line doubles the load on vbn and vbp. Attempt 17 met the target on both decks, but with the 4-fin amplifier tail the operating point of the crossing bench at ss cold no longer converged ("timestep too small" at the initial time point), so the crossing bench failed. Attempt 18 is the design.
+
+### Figures of attempt 18
+
+| Row | tt | ss | ff | Run |
+|---|---|---|---|---|
+| pushing (%/%) | 0.1917 | 0.1188 | 0.3824 | pushing bench |
+| fine gain in the standard windows (MHz/LSB) | 7.3463 | 5.4752 | 8.5830 | fine_step.py |
+| settled fine gain (MHz/LSB) | 7.3148 | 5.5098 | 8.5366 | fine_step.py |
+| range_low (GHz) | 2.0412 | 1.883 | not run | oscillator bench |
+| range_high (GHz) | 5.0717 | 4.5359 | not run | oscillator bench |
+| band_overlap (%) | 39.263 | 24.002 | not run | oscillator bench |
+| fine gain from the fine 0 and 63 table (MHz/LSB) | 7.3805 | 5.7717 | not run | oscillator bench |
+| band holding 4.0 GHz | 3 | 1 | 5 | oscillator bench, fine_step.py at ff |
+| fine code for 4.0 GHz | 44.7 | 21.7 | 26.3 | tuning table at tt, fine_step.py at ss and ff |
+
+The oscillator bench took 1783 CPU seconds at tt (one stall rerun) and 670 at ss, and has not been run at ff with this design. In its place the ring deck of the crossing bench at ff gave 2.368 GHz on band 15 at fine 0 and 5.914 GHz on band 0 at fine 63. At tt the same deck gave 2.022 and 5.054 GHz against 2.041 and 5.072 GHz from the oscillator bench (schematic). The band overlap at ff is not measured.
 
 ## DCO range at the crossings
 
@@ -37,7 +104,7 @@ The reference current is the gate voltage difference of two devices in weak inve
 | ss cold | 96.2 |
 | ff hot | 251.4 |
 
-That held the range at tt and ss, but at the crossings it moves the wrong way. The crossing bench gave 2.807 GHz at ss cold on band 0 at fine 63 and 4.118 GHz at ff hot on band 15 at fine 0 (schematic), against at least 4.0 and at most 3.0 GHz.
+That holds the range at tt, ss and ff, but at the crossings it moves the wrong way. The crossing bench gave 2.807 GHz at ss cold on band 0 at fine 63 and 4.118 GHz at ff hot on band 15 at fine 0 with the first form of the reference, and 2.802 and 4.109 GHz with attempt 18 (schematic), against at least 4.0 and at most 3.0 GHz.
 
-The cause is not the kind of reference. Ss hot and ff hot share vdd and temperature, and ss hot needs a higher current than ff hot to reach 4.0 GHz on band 0, while its resistors are 1.5 times larger and its transistors slower. A current set by a resistor, by thresholds or by both falls from ff to ss. The fix is a wider band range in band_bank, so that each crossing can be met with the current that the main corners need. The crossing rows are listed as pending with the figures of the divider reference in the tree.
+The cause is not the kind of reference. Ss hot and ff hot share vdd and temperature, and ss hot needs a higher current than ff hot to reach 4.0 GHz on band 0, while its resistors are 1.5 times larger and its transistors slower. A current set by a resistor, by thresholds or by both falls from ff to ss. The fix is a wider band range in band_bank, so that each crossing can be met with the current that the main corners need.
 
