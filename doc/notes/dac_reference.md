@@ -31,7 +31,7 @@ At tt fine 16 read 3.797 GHz at 6 ns and 3.798 GHz at 20 ns, so the power-up had
 
 ### Step deck
 
-benches/blocks/dac_step.sp holds a ring at one band at fine 16 from a settled operating point, steps bit 5 to reach fine 48 at 6 ns and runs to 20 ns. It prints the ring frequency over three periods from a set of times, the fine gain from the window starting 0.4 ns after the step (as deck.MEASURE places it) and from the end of the run, and vref, source_gate, ctl, vbp and vbn around the step. In its first form the deck loaded the ring with four delay cells, as benches/blocks/ring.sp does. From attempt 15 on it carries the sub line with its four replicas, so 12 delay cells hang on vbn and vbp as in the clocking block. That form gave gain errors within 1% of the clocking deck.
+doc/withheld/dac_step.sp (run with benches/run_block.sh after the withheld cells are copied into analog/, since it probes source_gate) holds a ring at one band at fine 16 from a settled operating point, steps bit 5 to reach fine 48 at 6 ns and runs to 20 ns. It prints the ring frequency over three periods from a set of times, the fine gain from the window starting 0.4 ns after the step (as deck.MEASURE places it) and from the end of the run, and vref, source_gate, ctl, vbp and vbn around the step. In its first form the deck loaded the ring with four delay cells, as benches/blocks/ring.sp does. From attempt 15 on it carries the sub line with its four replicas, so 12 delay cells hang on vbn and vbp as in the clocking block. That form gave gain errors within 1% of the clocking deck.
 
 benches/blocks/fine_step.py runs the clocking deck of deck.stepped_deck with fine 16 through the 6 ns power-up, fine 48 from 6 ns and fine 16 again from 12 ns, and compares the gain in the loop bench's windows with the gain read at 12 and 18 ns.
 
