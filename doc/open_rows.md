@@ -8,7 +8,8 @@ In the tree: 6.40, 3.71 and 9.10 %/% at tt, ss and ff (pushing bench, sign-off r
 
 1. DAC sources biased from the unit device of a vdd-independent reference, drains on the control node as before: 0.59 %/% at tt (benches/blocks/ring.sp, band 3, fine 32).
 2. A 300-fin slvt cascode between the sources and the control node: 0.43 %/% at tt (same deck).
-3. The wide reference device cascoded and the mirrors stacked, unit device cut to 7 fins: 0.17 %/% at tt on the ring deck, 0.164 at tt on a settled clocking deck and 0.131 at ss in the oscillator bench. The row is met there, but the reference was withheld, because a fine-code step was still settling 1.5 ns later and its current moves the wrong way at the crossings (doc/notes/dac_reference.md).
+3. The wide reference device cascoded and the mirrors stacked, unit device cut to 7 fins: 0.17 %/% at tt on the ring deck, 0.164 at tt on a settled clocking deck and 0.131 at ss in the oscillator bench. The row is met there, but the reference was withheld, because a fine-code step was still settling 1.5 ns later.
+4. The DAC sources moved onto a low-impedance copy of the reference voltage and the replica bias made faster (1 kohm and 25 fF on vbp, 25 fF on vbn): 0.19, 0.12 and 0.38 %/% at tt, ss and ff (pushing bench, own runs), with the fine gain in the loop bench's windows within 0.7% of the settled gain at every corner (doc/notes/dac_reference.md, eighteen numbered attempts on the step). The row is met at every corner with it. The cells are kept in doc/withheld/ until the oscillator bench at ff and the loop, hop_kick and model benches have run with the new replica bias.
 
 ## crossing_ss_cold_high (at least 4.0 GHz) and crossing_ff_hot_low (at most 3.0 GHz)
 
@@ -16,6 +17,7 @@ In the tree: 0.749 GHz at ss cold (band 0, fine 63) and 5.363 GHz at ff hot (ban
 
 1. The divider reference of the tree: the figures above.
 2. The vdd-independent reference of pushing attempt 3: 2.807 and 4.118 GHz (crossing bench). Its current rises with temperature and falls with the resistor scale, so it falls from ff hot to ss cold, against what the range needs.
+3. The same reference with its sources on a copy of vref and the faster replica bias (pushing attempt 4): 2.802 and 4.109 GHz (crossing bench, own run). A stronger replica amplifier on top of it stopped the crossing bench's operating point at ss cold.
 
 Analysis (doc/notes/dac_reference.md): ss hot needs more DAC current than ff hot to reach 4.0 GHz on band 0, while its resistors are 1.5 times larger and its transistors slower, so no current set by a resistor, by thresholds or by both serves both crossings. Each crossing can only be met by a wider band range, which in turn raises the band step in fine codes, against hop_hysteresis below.
 
