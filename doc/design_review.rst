@@ -21,7 +21,7 @@ Plan review
      - Blocks lock rows
      - PI output with 4 fractional bits through a first-order sigma-delta at f/4 into a dither unit of LSB weight, TDC error read as code minus 7.5.
      - Loop bench at every corner. Model sweep of the code fraction at ratios 12 and 16.
-     - Loop bench run: 6.0 ps spread at tt. Not locked at ss, no value at ff (listed). Model sweep not yet built.
+     - Loop bench run: 5.97 ps spread at tt over the last ten cycles of the full transistor settle, and 1.44 and 1.01 ps at ss and ff from the settling runs of the two-run form, whose ten transistor cycles keep every count and correct the step (own runs, schematic). Model sweep not yet built.
    * - O2
      - Fifteen steps of 5% and a 7% fine span cover 2.22 times against about 2.35 needed over ss and ff.
      - Blocks range rows
@@ -57,7 +57,7 @@ Plan review
      - Blocks lock_corners at ss
      - Error taken as code minus 7.5 in half-LSB units, so no zero level exists.
      - Loop bench at ss. Model sweep of 32 fractional offsets.
-     - Loop bench run at ss: not locked, the preset leaves the TDC saturated (listed). Model sweep not yet built.
+     - Loop bench run at ss: the settling run locks at 1.44 ps, and the ten transistor cycles that follow read TDC count 9 in every cycle while the error falls from 19.8 to 11.4 ps (own run, schematic). Model sweep not yet built.
    * - L3
      - Switching the sub line off moves the ring frequency by about 1%, so lock is lost on every mode change.
      - Blocks fallback_lock and relock
@@ -241,7 +241,7 @@ Review of the revised plan
      - Blocks lock_corners
      - The transistor cycles start from the settling run's final codes and integrator after the band and bias nodes have settled, and the bench fails on any saturated TDC code.
      - Loop bench at ss and ff, two-run form.
-     - Built in the loop bench at ss and ff (doc/notes/loop_settled_preset.md). In the sign-off run the behavioural settling runs locked (3.98 ps at ss, 2.76 ps at ff), and the ten transistor cycles kept every divider count and TDC code in range, but their error grew (ss +30.3 to +34.4 ps, ff -4.9 to -36.8 ps), so the bench fails at both corners. Listed in signoff/pending.
+     - Built in the loop bench at ss and ff (doc/notes/loop_settled_preset.md, doc/notes/loop_preset_anchor.md). With the preset read from the loop deck's own frequency the settling runs lock (1.44 ps at ss, 1.01 ps at ff) and the ten transistor cycles keep every divider count and TDC code in range and correct the step, so lock_corners and lock_start_error are met (own runs, schematic). phase_step_agreement is 137.9% at ss and 88.2% at ff, listed in signoff/pending with its attempts in doc/open_rows.md.
    * - P2
      - The first run budget summed to 378 CPU minutes before faults, and did not follow the measured deck speeds.
      - Blocks landing
@@ -297,7 +297,7 @@ Review of the work orders
      - Blocks release
      - A crossing failure is mended and kept as a project row, or listed with its figure, and every later change reruns the crossings of what it touches.
      - Crossing runs of each changed block's shortest bench, recorded in doc/.
-     - Not yet built, listed in signoff/pending.
+     - Run: benches/at_crossing.sh runs a command bench at a crossing, and doc/crossings.md records the results. Comparator, divider and divider_fast work at all four crossings. The sub line and the model bench stop at ss_cold and ff_hot, where the DCO leaves its range, and the model's bandwidth is 13.14 MHz at ff_rc_high (schematic). Loop, hop_kick, oscillator and pushing not run there, listed in signoff/pending.
    * - W4
      - New measurements would be trusted untested.
      - Wrong figures
