@@ -4,4 +4,4 @@ A two-stage sub cell with a trim bank on both stage outputs (doc/notes/sub_line_
 
 A 120 ns run of the loop with the two-stage cell met the row (6.67 ps, 41.4 ps start error) but took 99.8 CPU minutes, too close to the loop bench's 110-minute limit and the 120 minutes of the whole run, so the longer run is not taken either. A faster settle at tt, within the bandwidth bound of the model at ff, is the way back for the two-stage cell.
 
-With the preset read from the loop deck's own frequency (doc/notes/loop_preset_anchor.md), the 100 ns tt loop with the two-stage cell met the row at 9.88 ps with a start error of 55.9 ps (`signoff sim signoff/hanvern.toml loop --corner tt` on the merged tree's circuits, schematic, 91.2 CPU minutes), against 5.97 ps for the one-stage cell in the same bench. The two-run form at ss and ff has not yet run with the two-stage cell and the new preset, so the cell stays out of the tree for now; a margin of 0.12 ps at tt is also too thin to carry the cell into the sign-off run without them.
+With the preset read from the loop deck's own frequency (doc/notes/loop_preset_anchor.md), the 100 ns tt loop with the two-stage cell met the row at 9.88 ps with a start error of 55.9 ps (`signoff sim signoff/hanvern.toml loop --corner tt` on the merged tree's circuits, schematic, 91.2 CPU minutes), against 5.97 ps for the one-stage cell in the same bench. At ff the two-run form with the two-stage cell and the new preset failed its correction check: the first transistor cycle landed 0.2 ps from the lock point that the TDC counts place, instead of the two LSBs aimed for, so the step had no clear sign, and the oscillator ran about 0.05% fast (`signoff sim signoff/hanvern.toml loop --corner ff`, own run). The two-run form at ss has not run with this cell and preset. The cell stays out of the tree for now, and a margin of 0.12 ps at tt is also too thin to carry it into the sign-off run.
