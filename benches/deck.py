@@ -106,16 +106,19 @@ class Corner:
                 lines.append(f".include {path}")
         return "\n".join(lines)
 
-    def run(self, name, deck, t_end):
+    def run(self, name, deck, t_end, first_step=STALL_STEPS[0]):
         """Run one deck in the corner folder; fail on an error, a crash or a run cut short.
 
         A transient that stalls with "timestep too small" is run again with a smaller maximum
         step. Most stalls seen so far came during power-up with the TSPC and gate nodes on slow
         clocks, and their cause is not known. Each rerun is counted in self.stalls, and a stall
-        at the smallest step fails the run."""
-        for attempt, step in enumerate(STALL_STEPS):
+        at the smallest step fails the run. A run that stalled at the larger steps in every run
+        so far can start lower on the ladder with first_step."""
+        steps = STALL_STEPS[STALL_STEPS.index(first_step):]
+        for attempt, step in enumerate(steps):
             if attempt:
                 self.stalls += 1
+            if attempt or step != STALL_STEPS[0]:
                 deck = re.sub(r"(?m)^(\.tran \S+ \S+ \S+ )\S+", lambda m: f"{m[1]}{step}", deck)
             path = self.folder / f"{name}.sp"
             path.write_text(deck)
@@ -133,7 +136,7 @@ class Corner:
             stalled = any("timestep too small" in line.lower() for line in bad)
             if process.returncode == 0 and not bad:
                 break
-            if not stalled or attempt == len(STALL_STEPS) - 1:
+            if not stalled or attempt == len(steps) - 1:
                 raise BenchError(f"ngspice run {name} failed ({process.returncode}): "
                                  + (bad[0].strip() if bad else f"see {log}"))
             log.rename(self.folder / f"{name}.stall{attempt + 1}.log")

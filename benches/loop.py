@@ -28,6 +28,12 @@ FIRST_STOP_AFTER = 6e-9
 PROBE_EDGE = 1.5e-9
 SEARCH_BANDS = [0, 5, 10, 15]
 
+# The full tt settle stalled at 5 ps in every run so far and the transistor cycles at 5 ps at
+# every corner and at 3 ps at ff, each about 20 minutes into a run, so they start lower on the
+# ladder of deck.Corner.run
+LOOP_STEP = "3p"
+CYCLES_STEP = {"tt": "3p", "ss": "3p", "ff": "2p"}
+
 # two-run form at ss and ff
 HOLD = 11.5e-9
 CYCLES = 10
@@ -170,7 +176,7 @@ def full_run(corner):
     reference_delay = first_stop - middle - START_OFFSET - insertion
 
     data, _ = corner.run("loop", loop_deck(corner, "loop", library, reference_delay, T_END,
-                                           ["ref_clk", "stop"]), T_END)
+                                           ["ref_clk", "stop"]), T_END, first_step=LOOP_STEP)
     t, columns = deck.edges.read_wrdata(data, t_end=T_END)
     reference = deck.edges.crossings(t, columns["v(ref_clk)"], half, "rise")
     reference = reference[reference < T_END - REF_PERIOD / 2]
@@ -309,7 +315,8 @@ def cycles(corner, settled, step_lsb, code_offset=0):
            "delete all",
            "resume"]
     probes = (["ref_clk", "stop", "dither_n"] + [f"fine{i}_n" for i in range(6)] + [f"tdc{i}" for i in range(16)])
-    data, _ = corner.run("cycles", loop_deck(corner, "cycles", library, 1.0, t_end, probes, run=run), t_end)
+    data, _ = corner.run("cycles", loop_deck(corner, "cycles", library, 1.0, t_end, probes, run=run), t_end,
+                         first_step=CYCLES_STEP[corner.name])
     t, columns = deck.edges.read_wrdata(data, t_end=t_end)
     half = corner.vdd / 2
     reference = deck.edges.crossings(t, columns["v(ref_clk)"], half, "rise")
