@@ -313,13 +313,13 @@ def stepped_deck(corner, title, windows, t_end, data):
     ]) + "\n"
 
 
-def frequencies(corner, name, code_list):
+def frequencies(corner, name, code_list, first_step=STALL_STEPS[0]):
     """Frequency of each code set, held in turn after the power-up window."""
     starts = [0.0] + [POWER_UP + i * WINDOW for i in range(len(code_list) - 1)]
     stops = starts[1:] + [POWER_UP + (len(code_list) - 1) * WINDOW]
     t_end = stops[-1]
     windows = list(zip(starts, code_list))
-    data, _ = corner.run(name, stepped_deck(corner, name, windows, t_end, f"{name}.txt"), t_end)
+    data, _ = corner.run(name, stepped_deck(corner, name, windows, t_end, f"{name}.txt"), t_end, first_step)
     t, columns = edges.read_wrdata(data, t_end=t_end)
     v = next(iter(columns.values()))
     return [measured_frequency(t, v, stop - MEASURE, stop) for stop in stops]

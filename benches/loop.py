@@ -28,11 +28,17 @@ FIRST_STOP_AFTER = 6e-9
 PROBE_EDGE = 1.5e-9
 SEARCH_BANDS = [0, 5, 10, 15]
 
-# The full tt settle stalled at 5 ps in every run so far and the transistor cycles at 5 ps at
-# every corner and at 3 ps at ff, each about 20 minutes into a run, so they start lower on the
-# ladder of deck.Corner.run
+# Runs start on the ladder of deck.Corner.run at the maximum step they completed at in every run
+# so far. The full tt settle stalled at 5 ps about 20 minutes in, and the transistor cycles at
+# 5 ps at every corner and at 3 ps at ff.
 LOOP_STEP = "3p"
 CYCLES_STEP = {"tt": "3p", "ss": "3p", "ff": "2p"}
+SHORT_STEP = {"tt": {"bands": "3p", "settle": "3p", "timing": "3p"},
+              "ff": {"bands": "2p", "settle": "3p", "timing": "3p"}}
+
+
+def first_step(corner, run):
+    return SHORT_STEP.get(corner.name, {}).get(run, deck.STALL_STEPS[0])
 
 # two-run form at ss and ff
 HOLD = 11.5e-9
@@ -61,7 +67,8 @@ def fine_settled(corner, band):
     stops = [HOLD, HOLD + 2 * deck.WINDOW]
     name = f"settle{band}"
     windows = [(0.0, deck.codes_for(band=band, fine=32)), (HOLD, deck.codes_for(band=band, fine=48))]
-    data, _ = corner.run(name, deck.stepped_deck(corner, name, windows, stops[-1], f"{name}.txt"), stops[-1])
+    data, _ = corner.run(name, deck.stepped_deck(corner, name, windows, stops[-1], f"{name}.txt"), stops[-1],
+                         first_step(corner, "settle"))
     t, columns = deck.edges.read_wrdata(data, t_end=stops[-1])
     v = next(iter(columns.values()))
     settled, high = [deck.measured_frequency(t, v, stop - deck.MEASURE, stop) for stop in stops]
@@ -71,7 +78,8 @@ def fine_settled(corner, band):
 
 def find_codes(corner, fine_run=fine_pair):
     """Band from the period, which is linear in the band capacitance, then fine code and gain."""
-    measured = deck.frequencies(corner, "bands", [deck.codes_for(band=b, fine=32) for b in SEARCH_BANDS])
+    measured = deck.frequencies(corner, "bands", [deck.codes_for(band=b, fine=32) for b in SEARCH_BANDS],
+                                first_step(corner, "bands"))
     slope, intercept = numpy.polyfit(SEARCH_BANDS, [1 / f for f in measured], 1)
     band = int(min(15, max(0, round((1 / TARGET_HZ - intercept) / slope))))
     for _ in range(3):
@@ -141,7 +149,8 @@ def full_run(corner):
     library = deck.build_logic(corner.folder / "logic", {**codes, **gains}, "timing.so")
     t_probe = FIRST_STOP_AFTER + 2 * REF_PERIOD + 0.5e-9
     probes = ["ref_clk", "stop"] + [f"xcore.xtdc.tap{i}" for i in range(16)]
-    data, _ = corner.run("timing", loop_deck(corner, "timing", library, PROBE_EDGE, t_probe, probes), t_probe)
+    data, _ = corner.run("timing", loop_deck(corner, "timing", library, PROBE_EDGE, t_probe, probes), t_probe,
+                         first_step(corner, "timing"))
     t, columns = deck.edges.read_wrdata(data, t_end=t_probe)
     half = corner.vdd / 2
     stop_edges = deck.edges.crossings(t, columns["v(stop)"], half, "rise")
@@ -213,7 +222,8 @@ def held_timing(corner, codes):
     edge = HOLD + 2 * REF_PERIOD
     t_probe = edge + REF_PERIOD / 4
     probes = ["ref_clk", "stop"] + [f"xcore.xtdc.tap{i}" for i in range(16)]
-    data, _ = corner.run("timing", loop_deck(corner, "timing", library, edge, t_probe, probes), t_probe)
+    data, _ = corner.run("timing", loop_deck(corner, "timing", library, edge, t_probe, probes), t_probe,
+                         first_step(corner, "timing"))
     t, columns = deck.edges.read_wrdata(data, t_end=t_probe)
     half = corner.vdd / 2
     stop = deck.edges.crossings(t, columns["v(stop)"], half, "rise")
@@ -316,7 +326,7 @@ def cycles(corner, settled, step_lsb, code_offset=0):
            "resume"]
     probes = (["ref_clk", "stop", "dither_n"] + [f"fine{i}_n" for i in range(6)] + [f"tdc{i}" for i in range(16)])
     data, _ = corner.run("cycles", loop_deck(corner, "cycles", library, 1.0, t_end, probes, run=run), t_end,
-                         first_step=CYCLES_STEP[corner.name])
+                         first_step=CYCLES_STEP.get(corner.name, deck.STALL_STEPS[0]))
     t, columns = deck.edges.read_wrdata(data, t_end=t_end)
     half = corner.vdd / 2
     reference = deck.edges.crossings(t, columns["v(ref_clk)"], half, "rise")
