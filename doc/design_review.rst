@@ -209,7 +209,7 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks landing
      - CPU seconds printed by every bench, the two-run form at ss and ff, the doubled-wire rerun as a make target.
      - The whole CI run under 60 minutes on 8 cores, with a table of each bench's CPU at each corner in the README.
-     - Every bench prints cpu_s, and the README tables them. The whole sign-off run of this tree took 85.8 minutes and 414.6 CPU minutes on 8 cores with the tt loop at 100 ns, not met; the tt loop alone sets the wall time.
+     - Every bench prints cpu_s, and the README tables them. The whole sign-off run of commit 6279665 took 130 minutes and 740 CPU minutes of benches on 8 cores, not met, with the fstep bench added. The later order of benches and first steps of the stall ladder are expected to bring the longest chains to 85 to 90 minutes, not yet run as a whole.
    * - R8
      - The block-bench helper failed clean runs whose measures start with error.
      - Wrong verdicts on block benches
@@ -259,7 +259,7 @@ Review of the revised plan
      - Blocks lock in service
      - The kick is measured on transistors at every corner and held at 10 ps, the model's fine path is fitted to that run, and the hop thresholds keep at least 8 codes of hysteresis.
      - Hop-kick bench on transistors at every corner, logic bench case of a band hop in lock.
-     - Built. The hop_kick bench hops the transistor DCO up and down at the band holding 4.0 GHz: 52.7, 56.6 and 13.2 ps and a hysteresis of 15.9, -3.4 and 25.3 lsb at tt, ss and ff (sign-off run, schematic). Both rows are listed in signoff/pending, and the causes are in doc/notes/hop_kick.md.
+     - Built. The hop_kick bench hops the transistor DCO up and down at the band holding 4.0 GHz: 53.3, 56.3 and 21.3 ps and a hysteresis of 16.0, -3.6 and 25.1 lsb at tt, ss and ff (sign-off run, schematic). Both rows are listed in signoff/pending, and the causes are in doc/notes/hop_kick.md.
    * - P5
      - A replica sized to match the sub delay would no longer be the same cell.
      - Breaks the replica

@@ -20,16 +20,17 @@ Hanvern is an integer-N all-digital PLL for the ASAP7 predictive kit that delive
 
 ## Results
 
-The figures below come from one whole `bash .ci/run` on a clean clone of the merged tree with the two-stage sub cell (the sign-off run, commit c2eef5f), except the tt loop, sub_line and model figures, which come from their own runs on this tree with the one-stage sub cell (`signoff sim signoff/hanvern.toml BENCH --corner C`); doc/notes/withheld_repairs.md says why the two-stage cell is withheld. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench. The loop bench finds its own band and fine code by short transistor runs, sets its gains from the measured oscillator gain and TDC LSB, and starts at least 30 ps from lock. At tt every loop figure comes from the full transistor run. At ss and ff the loop uses the two-run form: lock_spread_ps and start_error_ps come from the behavioural settling run fitted at that corner, and the phase-step figures from ten reference cycles on transistors that follow it.
+The figures below come from one whole `bash .ci/run` on a clean clone of this tree before its last changes (the sign-off run, commit 6279665). The later changes put the longest benches first in signoff/hanvern.toml and start the runs that stalled at the larger steps in every run at the step where they completed, which gives the same decks and figures. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench. The loop bench finds its own band and fine code by short transistor runs, corrects the preset by the frequency of the loop deck itself at that code (doc/notes/loop_preset_anchor.md), sets its gains from the measured oscillator gain and TDC LSB, and starts at least 30 ps from lock. At tt every loop figure comes from the full transistor run. At ss and ff the loop uses the two-run form: lock_spread_ps and start_error_ps come from the behavioural settling run fitted at that corner, and the phase-step figures from ten reference cycles on transistors that follow it, which must keep every divider count and TDC code in range and correct the step. The fstep bench uses the same two-run form at every corner, with the transistor cycles started in phase and the fine code 0.2% of frequency off the settled code.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 3.0 | 2.077 | 2.021 | 2.725 | oscillator |
-| range_high (GHz) | at least 4.0 | 5.154 | 4.824 | 6.675 | oscillator |
-| band_overlap (%) | at least 10 | 40.7 | 33.1 | 45.8 | oscillator |
-| lock_typical, lock_corners (ps) | at most 10 | 7.32 (own run) | 3.98 (settling run; the bench fails on its transistor cycles) | 2.76 (settling run; the bench fails on its transistor cycles) | loop |
-| lock_start_error (ps) | at least 30 | 34.0 (own run) | 40.6 (settling run) | 41.8 (settling run) | loop |
-| phase_step_agreement (%) | at most 20 | not printed | 115.0 (transistor cycles against the model) | 609.1 (transistor cycles against the model) | loop |
+| range_low (GHz) | at most 3.0 | 2.083 | 2.026 | 2.737 | oscillator |
+| range_high (GHz) | at least 4.0 | 5.173 | 4.846 | 6.730 | oscillator |
+| band_overlap (%) | at least 10 | 39.6 | 33.2 | 45.5 | oscillator |
+| lock_typical, lock_corners (ps) | at most 10 | 5.97 (full transistor run) | 1.44 (settling run) | 1.01 (settling run) | loop |
+| lock_start_error (ps) | at least 30 | 56.4 (full transistor run) | 40.8 (settling run) | 43.6 (settling run) | loop |
+| phase_step_agreement (%) | at most 20 | not printed | 137.9 (transistor cycles against the model) | 88.2 (transistor cycles against the model) | loop |
+| freq_step_agreement (%) | at most 20 | no value, the TDC saturated in the third cycle | 21.5 | no value, the TDC saturated in the fifth cycle | fstep |
 | relock (ns) | at most 1000 | 3754 | 514 | 514 | model |
 | vernier_settle (ns) | at most 500 | no value, the vernier rails | no value | no value | model |
 | bandwidth (MHz) | 7 to 13 | 9.07 | 14.96 | 8.63 | model |
@@ -42,39 +43,40 @@ The figures below come from one whole `bash .ci/run` on a clean clone of the mer
 | sub_delay_balanced (ps) | at most 2 | no balancing code | 0.99 | no balancing code | sub_line |
 | divider_ratio_errors, divider_restart_errors | 0 | 0, 0 | 0, 0 | 0, 0 | divider |
 | divider_fast_errors | 0 | 0 | 0 | 0 | divider_fast |
-| hop_kick (ps) | at most 10 | 52.7 | 56.6 | 13.2 | hop_kick |
-| hop_hysteresis (lsb) | at least 8 | 15.9 | -3.4 | 25.3 | hop_kick |
+| hop_kick (ps) | at most 10 | 53.3 | 56.3 | 21.3 | hop_kick |
+| hop_hysteresis (lsb) | at least 8 | 16.0 | -3.6 | 25.1 | hop_kick |
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Highest band holding 4.0 GHz | 3 | 3 | 8 | oscillator |
-| Fine LSB there (MHz, % of 4 GHz) | 7.61, 0.190 | 6.02, 0.151 | 8.09, 0.202 | oscillator |
-| Preset band and fine code of the loop | 3, 32.625 | 2, 17.875 (settled fit) | 7, 19.0625 (settled fit) | loop |
-| TDC LSB (ps) | 6.32 | 8.25 | 5.30 | loop |
-| Loop gains KP_Q8, KI_Q12 | 32, 10 | 61, 19 | 25, 8 | loop |
+| Fine LSB there (MHz, % of 4 GHz) | 7.55, 0.189 | 6.07, 0.152 | 8.15, 0.204 | oscillator |
+| Preset band and fine code of the loop | 3, 33.1875 | 2, 15.8125 | 8, 39.375 | loop |
+| TDC LSB (ps) | 6.32 | 8.19 | 5.30 | loop |
+| Loop gains KP_Q8, KI_Q12 | 32, 10 | 60, 19 | 27, 8 | loop |
 | Comparator threshold, worst of 8 mismatch seeds (ps) | 0.75 | | | comparator |
 | Divider delay, input to output edge (ps) | 59.0 | 88.1 | 40.1 | divider |
 
-The logic bench (Verilator around the real-number models, at no corner) ran its 10 cases with no failure, and the Icarus reset test found no unknown output after reset. doc/logic.md describes the logic, its register map and the cases, and doc/model.md the model bench.
+The logic bench (Verilator around the real-number models, at no corner) ran its 10 cases with no failure, and the Icarus reset test found no unknown output after reset. doc/logic.md describes the logic, its register map and the cases, and doc/model.md the model bench. doc/crossings.md gives the runs at the four crossings, and doc/open_rows.md every row not met with its best figure and the attempts made on it.
 
-CPU minutes of each bench at each corner in the sign-off run, on 8 cores:
+CPU minutes of each bench at each corner in the sign-off run, on 8 cores, including the reruns of stalled transients. A bench takes more CPU when the machine is full: the ss loop took 53.2 CPU minutes in an own run beside four to eight others and 69.8 in the sign-off run.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| oscillator | 29.3 | 15.0 | 46.8 |
-| pushing | 0.8 | 0.8 | 0.7 |
-| crossing (both crossings) | 0.3 | | |
-| loop | 79.3 | 26.7 | 72.9 |
-| model | 4.8 | 4.2 | 5.0 |
-| logic (build and run) | 0.8 | | |
-| comparator (8 seeds at tt) | 2.0 | 0.2 | 0.2 |
-| sub_line | 3.4 | 4.0 | 4.4 |
-| divider | 7.2 | 7.5 | 10.5 |
-| divider_fast | 2.6 | 3.4 | 3.7 |
-| hop_kick | 16.2 | 14.4 | 31.2 |
-| faults (model at three corners, logic) | 5.5 wall | | |
+| loop | 99.7 | 69.8 | 105.0 |
+| fstep | 71.3 | 40.8 | 104.0 |
+| oscillator | 36.0 | 17.5 | 54.1 |
+| pushing | 0.6 | 0.6 | 0.6 |
+| crossing | 0.4 |  |  |
+| model | 5.9 | 5.7 | 6.3 |
+| logic (build 0.8, run 0.4) | 1.2 |  |  |
+| comparator | 3.0 | 0.3 | 0.3 |
+| sub_line | 1.7 | 2.7 | 1.3 |
+| divider | 9.4 | 9.2 | 15.2 |
+| divider_fast | 4.2 | 5.2 | 5.8 |
+| hop_kick | 17.2 | 15.7 | 30.0 |
+| faults (model at three corners, logic) | see below | | |
 
-The sign-off run took 85.8 minutes of wall clock against the plan's 60 (finding R7, not met), and 414.6 CPU minutes against 500, with the tt loop at 100 ns. The tt loop, a full transistor settle, sets the wall time.
+The sign-off run took 130 minutes of wall clock, above the plan's 60 (finding R7, not met) and above the 120 minutes that CI allows, and 740 CPU minutes of benches against 500. In it fstep at ff waited 20 minutes for a free core, and the tt loop lost about 18 minutes and the ff loop and fstep about 25 each to stalled attempts at the larger steps (file times of the run folders). The later order of benches and first steps remove those waits, which puts each of the three longest chains at about 85 to 90 minutes by the same file times; that has not been run as a whole.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -102,8 +104,8 @@ The tests, as CI runs them: build the logic from source, run the pytest cases, t
 |---|---|
 | analog/ | One subcircuit a file. Leaves are listed in signoff/hanvern.toml; dco, sub_line, sub_cell, phase_path, tdc, bb_comparator, divider, clocking and core are higher levels included by the benches |
 | rtl/ | Synthesisable logic: sequencer, band search, lock detection, band hop, vernier, mode switch, registers, the phase path, and the d_cosim top (doc/logic.md) |
-| benches/ | Command benches (oscillator, pushing, crossing, loop, model, logic, comparator, sub_line, divider, divider_fast, hop_kick), the behavioural loop, block benches in benches/blocks, and the edge-time extractor |
+| benches/ | Command benches (loop, fstep, oscillator, pushing, crossing, model, logic, comparator, sub_line, divider, divider_fast, hop_kick), the behavioural loop, block benches in benches/blocks, benches/at_crossing.sh for runs at the crossings, and the edge-time extractor |
 | model/ | Loop gain design, real-number models of the oscillator, divider, TDC and sub line |
 | signoff/ | Configuration, the locked limits copy and the pending list |
 | tests/ | pytest cases of every bench measurement, with their inputs in tests/cases, and the planted faults in tests/faults |
-| doc/ | Design review, design notes and plots |
+| doc/ | Design review, open rows, crossings, design notes, withheld cells (doc/withheld) and plots |

@@ -23,7 +23,7 @@ Analysis (doc/notes/dac_reference.md): ss hot needs more DAC current than ff hot
 
 ## hop_kick (at most 10 ps)
 
-In the tree: 52.7, 56.6 and 13.2 ps at tt, ss and ff (hop_kick bench, sign-off run).
+In the tree: 53.3, 56.3 and 21.3 ps at tt, ss and ff (hop_kick bench, sign-off run).
 
 1. As built, the band and fine codes change at one edge: the figures above (doc/notes/hop_kick.md).
 2. Landing code of the hop up 4 codes lower, as a band step measured toward the faster neighbour would give (copy of the bench at tt): 23.4 ps.
@@ -33,7 +33,7 @@ The repairs lie in band_search and band_hop (the step toward the band moved to) 
 
 ## hop_hysteresis (at least 8 codes)
 
-In the tree: 15.9, -3.4 and 25.3 codes at tt, ss and ff (hop_kick bench, sign-off run). Only one attempt is recorded: the tree as built. The band step at ss is 49.8 codes, because the divider reference gives the fine DAC the least current at ss's low supply. The hop thresholds at codes 8 and 56 leave room for a step of about 38 codes. Moving the thresholds to 4 and 60 would still leave about 2 codes at ss and put the loop within 3 codes of the rails before a hop. The row waits on the fine DAC's reference, which sets the fine gain at ss.
+In the tree: 16.0, -3.6 and 25.1 codes at tt, ss and ff (hop_kick bench, sign-off run). Only one attempt is recorded: the tree as built. The band step at ss is 49.9 codes, because the divider reference gives the fine DAC the least current at ss's low supply. The hop thresholds at codes 8 and 56 leave room for a step of about 38 codes. Moving the thresholds to 4 and 60 would still leave about 2 codes at ss and put the loop within 3 codes of the rails before a hop. The row waits on the fine DAC's reference, which sets the fine gain at ss.
 
 ## phase_step_agreement (at most 20%)
 
@@ -50,9 +50,9 @@ The fine DAC steps short by about 0.7 LSB at the carry into bit 4 at ss, where t
 
 The fstep bench runs the two-run form at tt, ss and ff: it settles as the loop bench does, then starts ten transistor cycles in phase with the fine code moved by 0.2% of frequency (1.4375 codes at ss) and compares them with the model over the same cycles, started at the transistors' own frequency.
 
-1. The bench as built: 21.5% at ss (`signoff sim signoff/hanvern.toml fstep --corner ss`, own run). The transistors moved by about half the model's step, as the offset crossed the short carry into bit 4 (doc/notes/fine_dac_carry_step.md).
+1. The bench as built: 21.5% at ss (`signoff sim signoff/hanvern.toml fstep --corner ss`, own run and the sign-off run). The transistors moved by about half the model's step, as the offset crossed the short carry into bit 4 (doc/notes/fine_dac_carry_step.md). At tt the first stop edge read TDC count 5 instead of 8, because the flops decide sooner at tt than the 20 ps the aim allows for, and the oscillator, 0.2% fast, pulled the edge 11 ps earlier each cycle, so the TDC saturated in the third cycle and the bench gave no value (sign-off run).
 
-Only one attempt is recorded. The next is a preset fitted between two held runs of the loop deck on the whole codes either side of it, or the fine DAC's switches scaled with their sources.
+Only one attempt is recorded. The next are an offset of the opposite sign, which moves the edge toward the longer side of the TDC from where the aim lands, an aim taken from the flop decision time measured at the corner, and a preset fitted between two held runs of the loop deck on the whole codes either side of it.
 
 ## trim_span, sub_delay_balanced, relock, vernier_settle, bandwidth
 

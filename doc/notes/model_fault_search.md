@@ -1,6 +1,6 @@
 # Circuit fault for the model bench
 
-The candidate circuit fault for the model bench is tests/faults/tdc_tap_load_tenfold.patch. It is not yet the [[fault]] entry of signoff/hanvern.toml, which still names fine_dac_msb_half, because no sign-off run has judged it. It gives the MOS load on tap 7 of the TDC 190 fins instead of 19, so the LSB that the bench measures from tap 0 to tap 15 is 31% longer at tt, 30% at ss and 32% at ff. The loop still locks at every corner and the bench prints all its figures, but the bandwidth at tt rises to 13.93 MHz, above the 13 MHz limit that the unpatched tree meets there.
+The candidate circuit fault for the model bench is tests/faults/tdc_tap_load_tenfold.patch. It is not yet the [[fault]] entry of signoff/hanvern.toml, which still names fine_dac_msb_half. The sign-off run of this tree answered that entry with "spec:bandwidth fails without the fault too, so it can catch nothing": a fault counts only on a row that passes at every corner without it. In this tree bandwidth fails at ss and relock at tt, so neither can catch this slip until the two-stage sub cell, with which both pass everywhere, is in the tree. It gives the MOS load on tap 7 of the TDC 190 fins instead of 19, so the LSB that the bench measures from tap 0 to tap 15 is 31% longer at tt, 30% at ss and 32% at ff. The loop still locks at every corner and the bench prints all its figures, but the bandwidth at tt rises to 13.93 MHz, above the 13 MHz limit that the unpatched tree meets there.
 
 The search looked for a slip that fails a row at a corner where the unpatched tree meets it, with the bench running to its end at tt, ss and ff. The unpatched tree meets bandwidth at tt (9.07 MHz) and ff (8.63 MHz) but not at ss (14.96 MHz), and relock at ss and ff (514 ns each) but not at tt (3754 ns). Peaking is met at every corner (0.08, 0.90 and 0.36 dB at tt, ss and ff). These figures are from the model bench on the schematic, and the screens described below reproduce them.
 
