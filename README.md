@@ -20,7 +20,7 @@ Hanvern is an integer-N all-digital PLL for the ASAP7 predictive kit that delive
 
 ## Results
 
-The figures below come from one whole `bash .ci/run` on a clean clone of this tree before its last changes (the sign-off run, commit 6279665). The later changes put the longest benches first in signoff/hanvern.toml and start the runs that stalled at the larger steps in every run at the step where they completed, which gives the same decks and figures. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench. The loop bench finds its own band and fine code by short transistor runs, corrects the preset by the frequency of the loop deck itself at that code (doc/notes/loop_preset_anchor.md), sets its gains from the measured oscillator gain and TDC LSB, and starts at least 30 ps from lock. At tt every loop figure comes from the full transistor run. At ss and ff the loop uses the two-run form: lock_spread_ps and start_error_ps come from the behavioural settling run fitted at that corner, and the phase-step figures from ten reference cycles on transistors that follow it, which must keep every divider count and TDC code in range and correct the step. The fstep bench uses the same two-run form at every corner, with the transistor cycles started in phase and the fine code 0.2% of frequency off the settled code.
+The figures below come from one whole `bash .ci/run` on a clean clone of this tree before its last changes (the sign-off run, commit 6279665). The later changes put the longest benches first in signoff/hanvern.toml and start the runs that stalled at the larger steps in every run at the step where they completed, which gives the same decks for those runs. The fstep cycles at ss and its held timing run at tt, which had not stalled, now run at 3 ps, so their figures can move. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench. The loop bench finds its own band and fine code by short transistor runs, corrects the preset by the frequency of the loop deck itself at that code (doc/notes/loop_preset_anchor.md), sets its gains from the measured oscillator gain and TDC LSB, and starts at least 30 ps from lock. At tt every loop figure comes from the full transistor run. At ss and ff the loop uses the two-run form: lock_spread_ps and start_error_ps come from the behavioural settling run fitted at that corner, and the phase-step figures from ten reference cycles on transistors that follow it, which must keep every divider count and TDC code in range and correct the step. The fstep bench uses the same two-run form at every corner, with the transistor cycles started in phase and the fine code 0.2% of frequency off the settled code.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
