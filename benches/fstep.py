@@ -17,7 +17,8 @@ def main():
     result = loop.cycles(corner, settled, 0, offset)
     faults = list(result.faults)
     if not faults:
-        fault = step_response.frequency_correction_fault(result.codes, result.preset, settled.held / 16)
+        fault = step_response.frequency_correction_fault(result.codes, result.preset, settled.held / 16,
+                                                           loop.HELD_CYCLES)
         if fault:
             faults.append(fault)
 

@@ -40,6 +40,11 @@ SHORT_STEP = {"tt": {"bands": "3p", "settle": "3p", "timing": "3p"},
 def first_step(corner, run):
     return SHORT_STEP.get(corner.name, {}).get(run, deck.STALL_STEPS[0])
 
+
+def stop_frequency(stop):
+    """Oscillator frequency from successive divider output edges."""
+    return RATIO * (len(stop) - 1) / (stop[-1] - stop[0])
+
 # two-run form at ss and ff
 HOLD = 11.5e-9
 CYCLES = 10
@@ -168,9 +173,9 @@ def full_run(corner):
     first_stop = later[0]
 
     # The preset is corrected by the frequency of the loop deck itself, settled by 6 ns at tt. The
-    # clocking deck behind the gain search lacks the comparators on the sub-line taps and runs
-    # some 0.1% away. The first stop edge moves with the new code from the time the ring starts.
-    held = RATIO * (len(later) - 1) / (later[-1] - later[0])
+    # gain search runs on the clocking deck, which lacks the tdc, comparators and logic and ran
+    # some 0.1% away at ss. The first stop edge moves with the new code from the time the ring starts.
+    held = stop_frequency(later)
     searched = fine + fraction / 16
     sixteenths = int(round((searched + (TARGET_HZ - held) / kdco) * 16))
     codes.update(FINE=sixteenths // 16, FRAC=sixteenths % 16)
@@ -235,7 +240,7 @@ def held_timing(corner, codes):
         raise BenchError(f"{len(stop)} stop edges between the hold and the reference, need 2")
     if len(start) == 0 or any(len(x[x >= start[0]]) == 0 for x in taps):
         raise BenchError("timing run lacks a reference or tap edge")
-    frequency = RATIO * (len(stop) - 1) / (stop[-1] - stop[0])
+    frequency = stop_frequency(stop)
     return numpy.array([x[x >= start[0]][0] for x in taps]) - start[0], start[0] - edge, frequency
 
 

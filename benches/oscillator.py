@@ -8,7 +8,7 @@ TARGET_HZ = 4.0e9
 BANDS = range(16)
 
 # maximum step each table starts at, where it completed in every run so far
-FIRST_STEP = {"tt": ("3p", "5p"), "ss": ("5p", "5p"), "ff": ("2p", "2p")}
+FIRST_STEP = {"tt": ("3p", deck.STALL_STEPS[0]), "ff": ("2p", "2p")}
 
 
 def overlap_pct(low, high):
@@ -23,7 +23,7 @@ def overlap_pct(low, high):
 
 def main():
     corner = Corner.from_environment()
-    first_low, first_high = FIRST_STEP.get(corner.name, ("5p", "5p"))
+    first_low, first_high = FIRST_STEP.get(corner.name, (deck.STALL_STEPS[0],) * 2)
     low = deck.frequencies(corner, "fine0", [deck.codes_for(band=b, fine=0) for b in BANDS], first_low)
     high = deck.frequencies(corner, "fine63", [deck.codes_for(band=b, fine=63) for b in BANDS], first_high)
     with open(corner.folder / "tuning.csv", "w") as out:
