@@ -197,7 +197,7 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks lock_corners at ff
      - The cause found in the smallest deck that stalls and fixed in the circuit.
      - Oscillator and loop benches at one maximum step print stalls = 0 at every corner. The step ladder is removed.
-     - The smallest stalling deck was found and two fixes were built and withdrawn (doc/notes/solver_stall_search.md). The step ladder stays and the stalls are listed in signoff/pending.
+     - The smallest stalling deck was found and two fixes were built and withdrawn (doc/notes/solver_stall_search.md). The runs that stalled in every run start at the step where they completed, and the sign-off run of commit 75bed78 had no stall in the loop and oscillator benches and four in the ff divider, divider_fast and hop_kick runs. At 4 and 5 ps the tt loop deck still stalls once the comparators strobe, and not with their sa_flops taken out, which is the lead for the fix. The step ladder stays and the stalls are listed in signoff/pending.
    * - R6
      - The loop has no frequency acquisition, so 0.7% of preset error at ss saturates the TDC and the loop never locks.
      - Blocks lock_corners at ss
@@ -209,7 +209,7 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks landing
      - CPU seconds printed by every bench, the two-run form at ss and ff, the doubled-wire rerun as a make target.
      - The whole CI run under 60 minutes on 8 cores, with a table of each bench's CPU at each corner in the README.
-     - Every bench prints cpu_s, and the README tables them. The whole sign-off run of commit 6279665 took 130 minutes and 740 CPU minutes of benches on 8 cores, not met, with the fstep bench added. The later order of benches and first steps of the stall ladder are expected to bring the longest chains to 85 to 90 minutes, not yet run as a whole.
+     - Every bench prints cpu_s, and the README tables them. The whole `bash .ci/run` of commit 75bed78 took 94.5 minutes on 8 cores (spec 88 minutes, faults 5) and 438 CPU minutes of benches, not met for the 60 minutes; the fstep bench was taken out of the sign-off run for it. The tt loop (83.5 CPU minutes) and the ff loop (82.8) set the wall time.
    * - R8
      - The block-bench helper failed clean runs whose measures start with error.
      - Wrong verdicts on block benches

@@ -8,3 +8,27 @@ Two fixes were built and withdrawn.
 - A single 2 ps maximum step for every run. It removed the ladder but put the tt loop past the time of the sign-off run. Withdrawn.
 
 The benches keep the 5, 3 and 2 ps ladder, and the stalls stay open in signoff/pending as solver_stalls.
+
+## The tt loop deck at larger steps
+
+The loop deck of the tt loop run of the sign-off run of commit 6279665 was copied and run, four decks side by side, for 8 and 19 ns with one change each (CPU seconds from /usr/bin/time):
+
+| Change | Result |
+|---|---|
+| none, 3 ps maximum step, 8 ns | 341 s, 2712 time points |
+| 5 ps maximum step, 8 ns | 259 s, 1650 time points |
+| reltol 2e-3, or trtol 10, at 3 ps, 8 ns | 338 and 342 s, the same 2711 and 2712 points |
+| 5 ps, 19 ns; with minbreak 1e-13, gmin 1e-11 or itl4 100 | "timestep too small" at 17.5707 ns in each |
+| 4 ps, 19 ns | "timestep too small" at 17.4117 ns |
+| 5 ps with method gear, or with rshunt 1e12 or 1e10 | "timestep too small" at 17.4157 ns |
+
+The time points sit at the maximum step at 3 and at 5 ps, so the CPU time of the loop runs goes with the inverse of the step, and the tolerances do not move it. A 5 ps run that wrote the logic pins up to its stall shows what happens there: at 17.41 ns, 33 ps after the third reference edge, the logic enables the comparators (cmp_en) and the phase gates gate0 and gate1 and steps the fine code, for the first time since power-up; the 4 ps and gear runs stop at that moment, the 5 ps runs 160 ps later, just after the stop edge at 17.48 ns. Three more 5 ps runs of the same deck, each with one logic pin driven by a source instead of the logic, separate the two:
+
+| Change at 5 ps | Result |
+|---|---|
+| cmp_en held off (comparators never strobe), 19 ns | no stall, 587 CPU seconds |
+| gate0 and gate1 held closed, 19 ns | "timestep too small" at 17.4457 ns |
+| cmp_en held on from power-up, 19 ns | "timestep too small" at 1.551 ns |
+| cmp_en held on, with the sa_flop of each bb_comparator replaced by a load on its clock, 6 ns | no stall, 152 CPU seconds |
+
+So the stalls of the tt loop deck at 5 ps come with the sa_flop inside bb_comparator once its strobe runs; the sixteen sa_flops of the TDC, which run from power-up, do not stall it. The flop reads two grants of the arbiter, and a strobe that comes while the race is close leaves the flop to regenerate from near balance. The next step is a comparator deck that stalls alone at 5 ps, then a change of the flop's drive or of the strobe timing that the comparator bench judges. The runs keep their 3 ps first step until then.
