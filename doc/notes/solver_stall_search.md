@@ -32,3 +32,21 @@ The time points sit at the maximum step at 3 and at 5 ps, so the CPU time of the
 | cmp_en held on, with the sa_flop of each bb_comparator replaced by a load on its clock, 6 ns | no stall, 152 CPU seconds |
 
 So the stalls of the tt loop deck at 5 ps come with the sa_flop inside bb_comparator once its strobe runs; the sixteen sa_flops of the TDC, which run from power-up, do not stall it. The flop reads two grants of the arbiter, and a strobe that comes while the race is close leaves the flop to regenerate from near balance. The next step is a comparator deck that stalls alone at 5 ps, then a change of the flop's drive or of the strobe timing that the comparator bench judges. The runs keep their 3 ps first step until then.
+
+## Charge tolerance
+
+A comparator bench deck (two bb_comparators with their edge drivers, from the comparator bench at tt) stalls at a 5 ps maximum step within a nanosecond, with ngspice naming the arbiter's grant node, where the bench itself runs at 2 ps. It takes 2 CPU seconds, so eight input offsets from 0.0625 to 20 ps were run for each change (5 ps maximum step):
+
+| Change | tt decks that stalled | ff decks that stalled |
+|---|---|---|
+| none | 7 of 8 | 8 of 8 |
+| chgtol 1e-15 | 7 of 8 | |
+| chgtol 1e-16 | 0 of 8 | 0 of 8 |
+| chgtol 1e-17 | 0 of 8 | |
+| method gear | 6 of 8 | |
+| abstol 1e-10 | 5 of 8 | |
+| the sa_flop's keepers removed, or 0.3 fF on its outputs | 5 and 6 of 8 | |
+
+At ss none of the eight stalled, with or without the change. ngspice's default charge tolerance, 1e-14 C, is a hundred times the charge on the 0.15 fF nodes of this kit at 0.7 V, so the truncation error of those nodes barely limits the step; at 1e-16 C it does. The same change on the first 2.5 ns of the ff oscillator table (the band0 stalls) removed the stall at 3 ps (1097 time points against 833 with the step pinned at 3 ps) but not at 5 ps; at 1e-17 C neither stalled, with 2188 and 2265 points. On the tt loop deck at 3 ps, 1e-16 C took 298 CPU seconds for 8 ns with 2791 points, against 341 seconds and 2712 points without it, with other runs beside each. At 5 ps with 1e-16 C the steps are set by the truncation error and the run went slower than at 3 ps.
+
+So a charge tolerance of 1e-16 C is the candidate repair of the stalls: it does not make the runs shorter, but it may let every run keep one step and drop the ladder. It changes every transistor figure a little, and needs a whole sign-off run before it goes into the [spice] options of signoff/hanvern.toml; that has not been run.
