@@ -96,6 +96,10 @@ The tests, as CI runs them: build the logic from source, run the pytest cases, t
 
 `bash .ci/run` installs the system packages that these need and then runs `make check`.
 
+The fstep bench, which is out of the sign-off run for the run budget, runs one corner at a time from signoff/outside.toml, which includes the sign-off configuration:
+
+    signoff sim signoff/outside.toml fstep --corner ss
+
 ## Layout of the tree
 
 | Folder | Contents |
