@@ -47,6 +47,6 @@ A comparator bench deck (two bb_comparators with their edge drivers, from the co
 | abstol 1e-10 | 5 of 8 | |
 | the sa_flop's keepers removed, or 0.3 fF on its outputs | 5 and 6 of 8 | |
 
-At ss none of the eight stalled, with or without the change. ngspice's default charge tolerance, 1e-14 C, is a hundred times the charge on the 0.15 fF nodes of this kit at 0.7 V, so the truncation error of those nodes barely limits the step; at 1e-16 C it does. The same change on the first 2.5 ns of the ff oscillator table (the band0 stalls) removed the stall at 3 ps (1097 time points against 833 with the step pinned at 3 ps) but not at 5 ps; at 1e-17 C neither stalled, with 2188 and 2265 points. On the tt loop deck at 3 ps, 1e-16 C took 298 CPU seconds for 8 ns with 2791 points, against 341 seconds and 2712 points without it, with other runs beside each. At 5 ps with 1e-16 C the steps are set by the truncation error and the run went slower than at 3 ps.
+At ss none of the eight stalled, with or without the change. ngspice's default charge tolerance, 1e-14 C, is a hundred times the charge on the 0.15 fF nodes of this kit at 0.7 V, so the truncation error of those nodes barely limits the step; at 1e-16 C it does. The same change on the first 2.5 ns of the ff oscillator table (the band0 stalls) removed the stall at 3 ps (1097 time points against 833 with the step pinned at 3 ps) but not at 5 ps; at 1e-17 C neither stalled, with 2188 and 2265 points. On the tt loop deck at 3 ps, 1e-16 C took 298 CPU seconds for 8 ns with 2791 points, against 341 seconds and 2712 points without it, with other runs beside each. At 5 ps with 1e-16 C the tt loop deck ran past the comparators' first strobe, where it had stalled at 17.57 ns without it, to 18.7 ns when it was stopped, but its steps are then set by the truncation error and the run went slower than at 3 ps (about 53 against 37 CPU seconds a nanosecond).
 
 So a charge tolerance of 1e-16 C is the candidate repair of the stalls: it does not make the runs shorter, but it may let every run keep one step and drop the ladder. It changes every transistor figure a little, and needs a whole sign-off run before it goes into the [spice] options of signoff/hanvern.toml; that has not been run.
