@@ -55,26 +55,29 @@ Ncascode ctl source_gate common vss nmos_slvt l=20n nfin=300
 Nbase common source_gate vss vss nmos_rvt l=20n nfin=296
 
 * binary units, switch above source
-* 1 fin: one lsb
+* Each switch has half the fins of its source from bit 1 up, so every source sees the same
+* drop across its switch and the carries into bits 4 and 5 stay within 0.02 lsb of one lsb at
+* tt, ss and ff; with 1-fin switches up to bit 4 the carry into bit 4 was 1.0 to 2.9 lsb short.
+* 1 fin: one lsb, the dither unit
 Nswitch_d common dith sd vss nmos_rvt l=20n nfin=1
 Nsource_d sd source_gate vss vss nmos_rvt l=20n nfin=1
 * 1 fin: one lsb
 Nswitch0 common f0 s0 vss nmos_rvt l=20n nfin=1
 Nsource0 s0 source_gate vss vss nmos_rvt l=20n nfin=1
-* 2 fins: two lsb
+* 2 fins: two lsb, 1-fin switch
 Nswitch1 common f1 s1 vss nmos_rvt l=20n nfin=1
 Nsource1 s1 source_gate vss vss nmos_rvt l=20n nfin=2
-* 4 fins: four lsb
-Nswitch2 common f2 s2 vss nmos_rvt l=20n nfin=1
+* 4 fins: four lsb, 2-fin switch
+Nswitch2 common f2 s2 vss nmos_rvt l=20n nfin=2
 Nsource2 s2 source_gate vss vss nmos_rvt l=20n nfin=4
-* 8 fins: eight lsb
-Nswitch3 common f3 s3 vss nmos_rvt l=20n nfin=1
+* 8 fins: eight lsb, 4-fin switch
+Nswitch3 common f3 s3 vss nmos_rvt l=20n nfin=4
 Nsource3 s3 source_gate vss vss nmos_rvt l=20n nfin=8
-* 16 fins: sixteen lsb
-Nswitch4 common f4 s4 vss nmos_rvt l=20n nfin=1
+* 16 fins: sixteen lsb, 8-fin switch
+Nswitch4 common f4 s4 vss nmos_rvt l=20n nfin=8
 Nsource4 s4 source_gate vss vss nmos_rvt l=20n nfin=16
-* 32 fins: thirty-two lsb
-Nswitch5 common f5 s5 vss nmos_rvt l=20n nfin=2
+* 32 fins: thirty-two lsb, 16-fin switch
+Nswitch5 common f5 s5 vss nmos_rvt l=20n nfin=16
 Nsource5 s5 source_gate vss vss nmos_rvt l=20n nfin=32
 
 Cbias bias vss {0.15f*cscale}

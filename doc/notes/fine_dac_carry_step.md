@@ -4,6 +4,19 @@ At ss the loop's lock code lies next to fine code 16, where the DAC moves from b
 
 This accounts for much of the ss runs of the two-run form. The behavioural settling run is linear in the code, so a preset fitted through code 15 lands just below 16 and leaves the transistor oscillator about 0.1% slow, and a 0.2% fine-code offset from there moves the transistors only half as far as the model. The fstep bench at ss missed freq_step_agreement by a small margin (21.5% against 20) with the model started at the transistors' own frequency, because the local gain still differs.
 
+## Cause, confirmed on a block deck
+
+benches/blocks/fine_dnl.py holds the fine DAC and the replica bias it feeds at a DC operating point for each of the 64 codes and prints each step in LSB of the mean step less one (schematic, one run at each corner):
+
+| DAC | Switch fins, bits 0 to 5 | tt 15 to 16 | ss 15 to 16 | ff 15 to 16 | Worst other step |
+|---|---|---|---|---|---|
+| analog/fine_dac.sp (divider reference) | 1, 1, 1, 1, 1, 2 | -0.639 | -1.050 | -0.602 | the same at 31 to 32 and 47 to 48 |
+| the same with scaled switches | 1, 1, 2, 4, 8, 16 | -0.007 | -0.004 | -0.008 | 0.016 |
+| doc/withheld/fine_dac.sp as first withheld (vdd-independent reference) | 1, 1, 1, 1, 1, 2 | -1.01 | -2.88 | -0.48 | the same at 31 to 32 and 47 to 48 |
+| doc/withheld/fine_dac.sp now | 1, 1, 2, 4, 8, 16 | -0.003 | -0.003 | -0.001 | 0.023 |
+
+So every carry into bit 4 (15 to 16, 31 to 32 and 47 to 48) is short, by 0.6 to 1.05 LSB in the tree's DAC and by up to 2.9 LSB at ss in the vdd-independent one, whose sources sit on a stiffer node. The switches up to bit 4 had one fin while the sources grew to 16, so the drop across the switch grew with the bit. With each switch at half its source's fins from bit 1 up, every step is within 0.03 LSB at tt, ss and ff.
+
 ## Fix
 
-Not made, and the cause is not yet confirmed on a block deck. The likely cause is in analog/fine_dac.sp: every switch up to bit 4 has one fin (bit 5 has two) while the sources grow from 1 to 16 fins, so the drop across the switch grows with the bit and takes most from bit 4 where the gate drive is least, at ss. The dither unit, with its own 1-fin switch and source, is then worth more than the step into bit 4. The same ss loop run held on code 15.81 ran some 0.1% fast, which fits a dither unit near two mean LSBs. Switches scaled with their sources would confirm it on the DAC block deck and then on the loop. On the bench side, the preset can be fitted between two held runs on the whole codes either side of it, which needs a second loop-deck run at ss and ff.
+The scaled switches are in doc/withheld/fine_dac.sp and not in analog/fine_dac.sp. They change the fine gain and its shape, and so every loop, hop and model figure, and they go into the tree with a whole sign-off run; that was not run here. The model bench on a copy of the tree with the scaled switches on the divider reference is in doc/notes/dac_reference.md.
