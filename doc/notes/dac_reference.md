@@ -108,3 +108,7 @@ That holds the range at tt, ss and ff, but at the crossings it moves the wrong w
 
 The cause is not the kind of reference. Ss hot and ff hot share vdd and temperature, and ss hot needs a higher current than ff hot to reach 4.0 GHz on band 0, while its resistors are 1.5 times larger and its transistors slower. A current set by a resistor, by thresholds or by both falls from ff to ss. The fix is a wider band range in band_bank, so that each crossing can be met with the current that the main corners need.
 
+
+## The model bench with this DAC
+
+A whole sign-off run of the tree with doc/withheld/fine_dac.sp and replica_bias.sp in analog/ was started and stopped once its model bench had printed, because that bench missed peaking at tt: 7.65 dB (relock 870, 542 and 654 ns, bandwidth 8.85, 14.78 and 9.00 MHz, peaking 7.65, 0.61 and 0.99 dB at tt, ss and ff, schematic). The DAC's carries into bit 4 were then 1.0 to 2.9 LSB short (doc/notes/fine_dac_carry_step.md). With the switches scaled with their sources, as doc/withheld/fine_dac.sp now has them, the model bench on a copy gave relock 442, 634 and 706 ns, bandwidth 9.03, 9.82 and 12.72 MHz and peaking 8.93, 0.53 and 0.82 dB, and the pushing bench 0.18, 0.094 and 0.38% of f for 1% of vdd (own runs, schematic). The tt peaking does not come from the DAC's steps: the phase-step episodes of the model bench at tt show the locked loop toggling the TDC code every two reference cycles (stop-edge errors of 48 and 55 ps in turn), and after each positive step that four-cycle pattern stays in the response, which reads as 22 dB at a quarter of the reference in those episodes and 0.1 to 1.7 dB after the negative steps. The loop, oscillator at ff and hop-kick benches have not run with this DAC.
