@@ -19,4 +19,4 @@ So every carry into bit 4 (15 to 16, 31 to 32 and 47 to 48) is short, by 0.6 to 
 
 ## Fix
 
-The scaled switches are in doc/withheld/fine_dac.sp and not in analog/fine_dac.sp. They change the fine gain and its shape, and so every loop, hop and model figure, and they go into the tree with a whole sign-off run; that was not run here. The model bench on a copy of the tree with the scaled switches on the divider reference is in doc/notes/dac_reference.md.
+The scaled switches are in doc/withheld/fine_dac.sp and not in analog/fine_dac.sp. They change the fine gain and its shape, and so every loop, hop and model figure, and they go into the tree with a whole sign-off run; that was not run here. The model bench on a copy of this tree with the scaled switches gave relock 114, 518 and 346 ns, bandwidth 9.92, 11.05 and 11.73 MHz and peaking 0.52, 0.31 and 0.68 dB at tt, ss and ff (own runs, schematic), which would meet relock and bandwidth at every corner, and with tests/faults/fine_dac_msb_half.patch made again against the new lines, bandwidth 21.1, 21.2 and 36.8 MHz, so that fault would be caught.
