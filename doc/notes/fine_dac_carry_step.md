@@ -19,4 +19,4 @@ So every carry into bit 4 (15 to 16, 31 to 32 and 47 to 48) is short, by 0.6 to 
 
 ## Fix
 
-The scaled switches are in doc/withheld/fine_dac.sp and not in analog/fine_dac.sp. They change the fine gain and its shape, and so every loop, hop and model figure, and they go into the tree with a whole sign-off run; that was not run here. The model bench on a copy of this tree with the scaled switches gave relock 114, 518 and 346 ns, bandwidth 9.92, 11.05 and 11.73 MHz and peaking 0.52, 0.31 and 0.68 dB at tt, ss and ff (own runs, schematic), which would meet relock and bandwidth at every corner, and with tests/faults/fine_dac_msb_half.patch made again against the new lines, bandwidth 21.1, 21.2 and 36.8 MHz, so that fault would be caught.
+The scaled switches are in doc/withheld/fine_dac.sp and not in analog/fine_dac.sp. They change the fine gain and its shape, and so every loop, hop and model figure, and they go into the tree with a whole sign-off run; that was not run here. The model bench on a copy of this tree with the scaled switches gave relock 114, 518 and 346 ns, bandwidth 9.92, 11.05 and 11.73 MHz and peaking 0.52, 0.31 and 0.68 dB at tt, ss and ff (own runs, schematic), which would meet relock and bandwidth at every corner, and with tests/faults/fine_dac_msb_half.patch made again against the new lines, bandwidth 21.1, 21.2 and 36.8 MHz, so that fault would be caught. A whole sign-off run of the tree with the scaled switches (branch fine_dac_switches, commit daa722e) gave lock_typical 8.27 ps at tt, and at ff a lock spread of 2.15 ps with phase_step_agreement 33.7%, but at ss the ten transistor cycles, with phase_step_agreement 14.4%, ended at -21.9 ps from a first error of +19.7 ps, so the loop bench's correction check failed and lock_corners had no value there; hop_kick at ff also ran past its 40 minutes, with two of its four stalled attempts repeating the same step. The switches stay out of the tree until the ss cycles pass.
