@@ -46,6 +46,8 @@ lock_corners and lock_start_error at ss and ff come from the behavioural settlin
 
 The fine DAC steps short by about 0.7 LSB at the carry into bit 4 at ss, where the ss lock code lies (doc/notes/fine_dac_carry_step.md), so a linear model of the code cannot follow the transistors there.
 
+5. The fine DAC's switches scaled with their sources, so every step is within 0.02 LSB (whole sign-off run of commit daa722e on the branch fine_dac_switches): 14.4% at ss and 33.7% at ff, but the ss transistor cycles ended at -21.9 ps from +19.7 ps, so the bench's correction check failed there; not in the tree (doc/notes/fine_dac_carry_step.md).
+
 ## freq_step_agreement (at most 20%)
 
 The fstep bench is out of the sign-off run for the run budget: it repeats the loop bench's settling runs before its own cycles, and took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665 against the 23 of its line. It stands in signoff/outside.toml and runs with `signoff sim signoff/outside.toml fstep --corner ss`. It runs the two-run form: it settles as the loop bench does, then starts ten transistor cycles in phase with the fine code moved by 0.2% of frequency (1.4375 codes at ss) and compares them with the model over the same cycles, started at the transistors' own frequency.
