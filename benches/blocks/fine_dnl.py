@@ -13,9 +13,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import deck  # noqa: E402
-from deck import ROOT, BenchError, Corner  # noqa: E402
+from block_corner import block_corner  # noqa: E402
+from deck import BenchError  # noqa: E402
 
-VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
 CODES = 64
 
 
@@ -38,19 +38,8 @@ def dnl_deck(corner):
 
 
 def main():
-    corner_name = sys.argv[1]
-    folder = ROOT / "build" / "blocks" / "fine_dnl" / corner_name
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(subprocess.run([str(ROOT / "benches" / "header.sh"), corner_name], check=True,
-                                     capture_output=True, text=True).stdout
-                      + ".option seed=1 method=trap\n")
-    # an empty netlist, so the deck includes every cell of analog/
-    netlist = folder / "netlist.spice"
-    netlist.write_text("* cells from analog/\n")
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {deck.OSDI}\n")
-    corner = Corner(corner_name, VDD[corner_name], header, netlist, folder)
+    corner = block_corner("fine_dnl", sys.argv[1])
+    folder = corner.folder
 
     (folder / "dnl.sp").write_text(dnl_deck(corner))
     run = subprocess.run(["ngspice", "-b", "dnl.sp"], cwd=folder, capture_output=True, text=True)

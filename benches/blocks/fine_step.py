@@ -3,7 +3,6 @@
 
 Usage: fine_step.py corner band
 """
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,27 +10,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import deck  # noqa: E402
 import edges  # noqa: E402
-from deck import ROOT, Corner  # noqa: E402
+from block_corner import block_corner  # noqa: E402
 
-VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
 SETTLE = 6.0e-9
 
 
 def main():
     corner_name, band = sys.argv[1], int(sys.argv[2])
-    folder = ROOT / "build" / "blocks" / "fine_step" / corner_name
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(subprocess.run([str(ROOT / "benches" / "header.sh"), corner_name], check=True,
-                                     capture_output=True, text=True).stdout
-                      + ".option seed=1 method=trap\n")
-
-    # an empty netlist, so the deck includes every cell of analog/
-    netlist = folder / "netlist.spice"
-    netlist.write_text("* cells from analog/\n")
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {deck.OSDI}\n")
-    corner = Corner(corner_name, VDD[corner_name], header, netlist, folder)
+    corner = block_corner("fine_step", corner_name)
 
     # fine 16 through the power-up, 48 as in the loop bench, then both held until settled
     step = deck.POWER_UP
