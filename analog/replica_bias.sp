@@ -3,8 +3,9 @@
 * dac current to vbp
 * 28 fins: a delay cell load (24 + 36 fins) copies this diode at 2.14 times
 Nmirror ctl ctl vdd vdd pmos_slvt l=20n nfin=28
-Rfilter ctl vbp {2k*rscale}
-Cvbp vbp vss {100f*cscale}
+* 1 kohm and 25 fF: with the load gates on vbp, a fine-code step reaches vbp within 0.3 ns
+Rfilter ctl vbp {1k*rscale}
+Cvbp vbp vss {25f*cscale}
 
 * replica half cell, one sixth of a delay cell
 * 4 and 6 fins: one sixth of a load
@@ -19,12 +20,14 @@ Nrep_tail rep_tail vbn vss vss nmos_slvt l=20n nfin=8
 * 4 fins: gain near 15 with the inputs at 0.4 V
 Namp_in amp_mirror replica amp_tail vss vss nmos_slvt l=20n nfin=4
 Namp_ref vbn vbp amp_tail vss nmos_slvt l=20n nfin=4
-Namp_tail amp_tail vdd vss vss nmos_rvt l=20n nfin=1
+* 2 fins: keeps the amplifier ahead of vbn at ss
+Namp_tail amp_tail vdd vss vss nmos_rvt l=20n nfin=2
 * 4 fins: mirror load
 Namp_mirror amp_mirror amp_mirror vdd vdd pmos_slvt l=20n nfin=4
 Namp_out vbn amp_mirror vdd vdd pmos_slvt l=20n nfin=4
 * dominant pole on vbn
-Cvbn vbn vss {200f*cscale}
+* 25 fF: vbn follows a fine-code step within about 1 ns at ss without ringing
+Cvbn vbn vss {25f*cscale}
 
 Cctl ctl vss {0.15f*cscale}
 Cvbp_wire vbp vss {0.15f*cscale}

@@ -1,15 +1,47 @@
 .subckt sub_cell inp inn outp outn vbn vbp b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 vdd vss
-Xcell inp inn outp outn vbn vbp vdd vss delay_cell
 
-* Two band banks on one output pair. With one bank the sub delay ran 15 to 20% short
-* of 3T/16 on the high bands, because a ring node carries one bank and the sub node
-* needs about twice the ring load on every band.
-Xband_a outp outn b0 b1 b2 b3 vdd vss band_bank
-Xband_b outp outn b0 b1 b2 b3 vdd vss band_bank
-Xtrim outp outn t0 t1 t2 t3 t4 t5 vdd vss trim_bank
+* The sub delay is split over two stages of about 34 degrees each. One stage at 67 degrees
+* sat near its 90 degree limit, so the trim moved the delay by a third of its share of the
+* load and the output swung about half of a ring node.
+
+* first stage
+* 40 fins: the same input load on every ring node as before
+Nleft_a mid_n inp tail_a vss nmos_slvt l=20n nfin=40
+Nright_a mid_p inn tail_a vss nmos_slvt l=20n nfin=40
+* loads and tail at 7/12 of a ring cell, so the clamped swing stays that of the ring
+Ndiode_an mid_n mid_n vdd vdd pmos_slvt l=20n nfin=14
+Ncontrol_an mid_n vbp vdd vdd pmos_slvt l=20n nfin=21
+Ndiode_ap mid_p mid_p vdd vdd pmos_slvt l=20n nfin=14
+Ncontrol_ap mid_p vbp vdd vdd pmos_slvt l=20n nfin=21
+Ntail_a tail_a vbn vss vss nmos_slvt l=20n nfin=28
+
+* second stage
+* 24 fins: the current density of a ring pair
+Nleft_b outn mid_p tail_b vss nmos_slvt l=20n nfin=24
+Nright_b outp mid_n tail_b vss nmos_slvt l=20n nfin=24
+Ndiode_bn outn outn vdd vdd pmos_slvt l=20n nfin=14
+Ncontrol_bn outn vbp vdd vdd pmos_slvt l=20n nfin=21
+Ndiode_bp outp outp vdd vdd pmos_slvt l=20n nfin=14
+Ncontrol_bp outp vbp vdd vdd pmos_slvt l=20n nfin=21
+Ntail_b tail_b vbn vss vss nmos_slvt l=20n nfin=28
+
+* band and trim loads on both stages
+Xband_a mid_p mid_n b0 b1 b2 b3 vdd vss sub_band_bank
+Xband_b outp outn b0 b1 b2 b3 vdd vss sub_band_bank
+Xtrim_a mid_p mid_n t0 t1 t2 t3 t4 t5 vdd vss trim_bank
+Xtrim_b outp outn t0 t1 t2 t3 t4 t5 vdd vss trim_bank
 
 * fixed load
-* 10 fF: sets 3T/16 at trim code 32 on band 3 at tt
-Cfixed_p outp vss {10f*cscale}
-Cfixed_n outn vss {10f*cscale}
+* 7.7 and 4.7 fF: 3T/16 near trim code 30 on band 3 at tt, with the two stages near equal
+Cfixed_ap mid_p vss {7.7f*cscale}
+Cfixed_an mid_n vss {7.7f*cscale}
+Cfixed_bp outp vss {4.7f*cscale}
+Cfixed_bn outn vss {4.7f*cscale}
+
+Cmid_p mid_p vss {0.15f*cscale}
+Cmid_n mid_n vss {0.15f*cscale}
+Ctail_a tail_a vss {0.15f*cscale}
+Ctail_b tail_b vss {0.15f*cscale}
+Coutp outp vss {0.15f*cscale}
+Coutn outn vss {0.15f*cscale}
 .ends sub_cell

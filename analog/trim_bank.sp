@@ -2,29 +2,30 @@
 
 * binary series-switched caps across the pair, inner nodes held at vss
 * rvt switches stay off while the inner nodes swing below vss
-* 1 fin: lsb cap of 0.5 fF
-Ct0p outp x0 {0.5f*cscale}
-Ct0n outn y0 {0.5f*cscale}
+* one bank on each sub stage, full scale about a third of the stage load on band 15
+* 1 fin: lsb cap of 0.21 fF
+Ct0p outp x0 {0.21f*cscale}
+Ct0n outn y0 {0.21f*cscale}
 Nswitch0 x0 t0 y0 vss nmos_rvt l=20n nfin=1
 * 1 fin: under 6 ps with the caps in series
-Ct1p outp x1 {1f*cscale}
-Ct1n outn y1 {1f*cscale}
+Ct1p outp x1 {0.42f*cscale}
+Ct1n outn y1 {0.42f*cscale}
 Nswitch1 x1 t1 y1 vss nmos_rvt l=20n nfin=1
 * 1 fin: under 6 ps with the caps in series
-Ct2p outp x2 {2f*cscale}
-Ct2n outn y2 {2f*cscale}
+Ct2p outp x2 {0.83f*cscale}
+Ct2n outn y2 {0.83f*cscale}
 Nswitch2 x2 t2 y2 vss nmos_rvt l=20n nfin=1
 * 2 fins: under 6 ps
-Ct3p outp x3 {4f*cscale}
-Ct3n outn y3 {4f*cscale}
+Ct3p outp x3 {1.67f*cscale}
+Ct3n outn y3 {1.67f*cscale}
 Nswitch3 x3 t3 y3 vss nmos_rvt l=20n nfin=2
 * 4 fins: under 6 ps
-Ct4p outp x4 {8f*cscale}
-Ct4n outn y4 {8f*cscale}
+Ct4p outp x4 {3.33f*cscale}
+Ct4n outn y4 {3.33f*cscale}
 Nswitch4 x4 t4 y4 vss nmos_rvt l=20n nfin=4
 * 8 fins: under 6 ps
-Ct5p outp x5 {16f*cscale}
-Ct5n outn y5 {16f*cscale}
+Ct5p outp x5 {6.67f*cscale}
+Ct5n outn y5 {6.67f*cscale}
 Nswitch5 x5 t5 y5 vss nmos_rvt l=20n nfin=8
 
 * inner node bias, as in the band bank

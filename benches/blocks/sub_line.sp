@@ -1,5 +1,5 @@
 sub line on the ring at one band, fine and trim code with every node load
-* cells: delay_cell band_bank fine_dac replica_bias code_driver dco trim_bank sub_cell sub_line
+* cells: delay_cell band_bank sub_band_bank fine_dac replica_bias code_driver dco trim_bank sub_cell sub_line
 .include header.spice
 .include cells.spice
 
@@ -87,8 +87,9 @@ Cload_rp10 rp10 0 2f
 Cload_rp12 rp12 0 2f
 Cload_rp14 rp14 0 2f
 
-* start from a frozen wave so the ring needs no noise to start
-.ic v(ph0)=0.7 v(ph2)=0.7 v(ph4)=0.4 v(ph6)=0.4 v(ph8)=0.4 v(ph10)=0.4 v(ph12)=0.7 v(ph14)=0.7
+* Start from the balanced operating point with a small kick. A frozen wave leaves the band
+* and trim caps charged off their mean for several nanoseconds.
+ikick ph0 ph8 pulse(0 100u 10p 5p 5p 20p 1)
 
 .tran 1p 5n 0 2p
 .meas tran t_first when v(ph0)=v(ph8) rise=6

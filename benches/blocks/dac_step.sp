@@ -1,5 +1,5 @@
 fine code stepped from 16 to 48 on a ring at one band after a settled start
-* cells: delay_cell band_bank trim_bank fine_dac replica_bias code_driver dco sub_cell sub_line
+* cells: delay_cell band_bank sub_band_bank trim_bank fine_dac replica_bias code_driver dco sub_cell sub_line
 .include header.spice
 .include cells.spice
 
