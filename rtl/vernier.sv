@@ -1,7 +1,9 @@
 module vernier #(
-  parameter int SETTLE    = 4,
-  parameter int TRACK     = 8,
-  parameter int DEAD_BAND = 4
+  parameter int unsigned CALIBRATE = 1,
+  parameter int unsigned TRIM      = 32,
+  parameter int          SETTLE    = 4,
+  parameter int          TRACK     = 8,
+  parameter int          DEAD_BAND = 4
 ) (
   input  logic           ref_clk,
   input  logic           reset_n,
@@ -12,6 +14,10 @@ module vernier #(
   output logic           searched,
   output logic           vernier_fail
 );
+
+  // With CALIBRATE at 0 the pairs start tracking from TRIM without a search, as the transistor
+  // sense bench needs.
+  localparam logic [5:0] START = CALIBRATE != 0 ? 6'd32 : 6'(TRIM);
 
   typedef enum logic [1:0] {IDLE, SEARCH, TRACKING} state_t;
 
@@ -67,9 +73,9 @@ module vernier #(
       result       <= '0;
       first        <= '0;
       score        <= '0;
-      code         <= {4{6'd32}};
+      code         <= {4{START}};
       chop         <= 1'b0;
-      searched     <= 1'b0;
+      searched     <= CALIBRATE == 0;
       vernier_fail <= 1'b0;
     end else begin
       case (state)

@@ -1,0 +1,48 @@
+module vernier_cosim #(
+  parameter int unsigned TRIM = 32
+) (
+  input  logic [2:0] in_vec,
+  output logic [7:0] out_vec
+);
+
+  // in_vec     pin
+  // 0          ref_clk
+  // 1          reset_n
+  // 2          cmp of pair 0
+  //
+  // out_vec    pin (every bit inverted for the code drivers)
+  // 5:0        trim of pair 0
+  // 6          chop
+  // 7          cmp_en
+
+  logic            ref_clk, reset_n, ref_reset_n;
+  logic            vernier_enable, cmp_enable, chop, searched, vernier_fail;
+  logic [3:0][5:0] code;
+  logic [7:0]      gate_odd;
+  logic [23:0]     trim;
+
+  assign ref_clk = in_vec[0];
+  assign reset_n = in_vec[1];
+
+  reset_sync ref_reset (.clk(ref_clk), .reset_n, .sync_reset_n(ref_reset_n));
+
+  // every pair reads the one comparator, so the three without a cell track alongside pair 0
+  vernier #(.CALIBRATE(0), .TRIM(TRIM)) trims (
+    .ref_clk, .reset_n(ref_reset_n), .enable(vernier_enable), .cmp({4{in_vec[2]}}), .code, .chop,
+    .searched, .vernier_fail
+  );
+
+  mode_switch mode (
+    .ref_clk, .reset_n(ref_reset_n), .fallback(1'b0), .running(1'b1), .searched, .code,
+    .vernier_enable, .gate_odd, .trim
+  );
+
+  // strobe enable on the falling edge
+  always_ff @(negedge ref_clk or negedge ref_reset_n) begin
+    if (!ref_reset_n) cmp_enable <= 1'b0;
+    else              cmp_enable <= vernier_enable;
+  end
+
+  assign out_vec = ~{cmp_enable, chop, trim[5:0]};
+
+endmodule
