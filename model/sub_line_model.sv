@@ -17,6 +17,7 @@ module sub_line_model #(
 
   // pair delay error in ps against three main stages: positive is late, and each trim code adds
   // TRIM_STEP of delay; the comparator sees the error with its own offset, inputs swapped by chop
+  // it sets its bit at chop 0 when the replica is early, as the transistor comparator does
   initial begin
     cmp        = '0;
     violations = 0;
@@ -36,7 +37,7 @@ module sub_line_model #(
       for (int s = 0; s < 4; s++) begin
         real seen;
         seen   = (chop ? -pair_error[s] : pair_error[s]) + comparator_offset[s];
-        cmp[s] <= stuck[s] ? 1'b1 : seen > 0.0;
+        cmp[s] <= stuck[s] ? 1'b1 : seen < 0.0;
       end
     end
   end

@@ -30,9 +30,9 @@ module vernier #(
   logic [3:0][5:0] kept, tracked;
   logic [3:0][3:0] next_score;
 
-  // a set comparator bit means the pair output is later than the main phase; the chopper swaps
-  // the inputs, so the sense of the bit flips with it
-  assign late = chop ? ~cmp : cmp;
+  // A set comparator bit with chop low means the replica edge came first, so the pair is early
+  // and needs a higher code. The chopper swaps the inputs, so the sense flips with it.
+  assign late = chop ? cmp : ~cmp;
 
   function automatic logic railed(input logic [5:0] value);
     return value <= 6'd2 || value >= 6'd61;

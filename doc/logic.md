@@ -32,7 +32,7 @@ In lock, a fine code at 56 or above moves to the next faster band and one below 
 
 ### Vernier and fallback
 
-Each pair is searched in 6 steps with the chopper off and again with it on, 5 reference cycles a step, and the mean of the two codes is kept. vernier_fail is set when either search or the mean ends within 2 codes of a rail, which also catches a stuck comparator (its two searches rail in opposite directions). Tracking then takes one decision every 9 cycles with the chopper swapped at each, and moves a code after a net score of 4.
+Each pair is searched in 6 steps with the chopper off and again with it on, 5 reference cycles a step, and the mean of the two codes is kept. vernier_fail is set when either search or the mean ends within 2 codes of a rail, which also catches a stuck comparator (its two searches rail in opposite directions). Tracking then takes one decision every 9 cycles with the chopper swapped at each, and moves a code after a net score of 4. An early pair raises its code. With CALIBRATE at 0 the vernier skips the search and tracks from TRIM, which the transistor sense bench (benches/comparator_sense.py) uses to start at codes 16 and 48.
 
 Fallback closes the odd gates and stops the comparator strobes. The gate cells switch only while their own phase is low, so the logic only changes the gate bits. Leaving fallback puts the vernier's codes back on the trims, waits 5 cycles and then opens the gates and restarts tracking.
 
@@ -53,7 +53,7 @@ With CALIBRATE at 0 (the default of hanvern_cosim) the codes come from the param
 | stop | in | Retimed divider edge, the TDC stop |
 | reset_n | in | Asynchronous reset, released on each clock |
 | tdc[15:0] | in | TDC thermometer code |
-| cmp[3:0] | in | Pair comparators, set when the pair is late |
+| cmp[3:0] | in | Pair comparators, set with chop low when the replica edge is early and with chop high when it is late |
 | reg_addr[3:0], reg_wdata[7:0], reg_write | in | Register write on ref_clk |
 | reg_rdata[7:0] | out | Register read data, combinational from reg_addr |
 | locked | out | Lock indicator |

@@ -20,7 +20,7 @@ The band of 4.0 GHz is the band whose fine code for 4.0 GHz lies at least 8 code
 | dco_model | f = scale (low[band] + (high[band] - low[band]) (shape(fine) + dither x shape(31)/31)), shape interpolated between the six measured codes |
 | divider_model | Count of the held ratio, restart sampled on the DCO edge, stop delayed by the divider delay plus the retimer phase times T/8 |
 | tdc_model | Level floor(t / LSB) of the stop time t after the reference edge, 16 levels |
-| sub_line_model | Pair error = offset + (trim - 32) x trim step, comparator offset added and swapped by the chopper |
+| sub_line_model | Pair error = offset + (trim - 32) x trim step, comparator offset added and swapped by the chopper, bit set at chop 0 when the replica is early |
 
 Each model asserts on unknown codes, a DCO outside 0.5 to 12 GHz, a band whose frequency does not rise with the fine code, a ratio change outside restart, a retimer select that is not one-hot, and a stop more than a reference period from the reference. The bench fails if any assertion fires.
 
