@@ -4,7 +4,7 @@ Comparator s races the replica output (port r, through its clock converter) agai
 
 ## Cause
 
-rtl/vernier.sv read a set bit with chop low as a late pair, and the real-number comparator in model/sub_line_model.sv had been written to the same reading. The logic and model benches therefore trimmed every pair, while on transistors the trim loop had positive feedback. The comparator_sense bench showed it at every corner. Each start moved away from balance by one code every four decisions, three codes in the run.
+rtl/vernier.sv read a set bit with chop low as a late pair, and the real-number comparator in model/sub_line_model.sv had been written to the same reading. The logic and model benches therefore trimmed every pair, while on transistors the trim loop had positive feedback. The comparator_sense bench showed it at every corner (schematic, before the fix). Each start moved away from balance by one code every four decisions, three codes in the run.
 
 | Corner | Pair error at code 16 (ps) | Codes from 16 | Pair error at code 48 (ps) | Codes from 48 |
 |---|---|---|---|---|
@@ -12,11 +12,13 @@ rtl/vernier.sv read a set bit with chop low as a late pair, and the real-number 
 | ss | -13.49 | 16 15 14 13 | 15.34 | 48 49 50 51 |
 | ff | -12.31 | 16 15 14 13 | 11.44 | 48 49 50 51 |
 
-A negative pair error is a replica edge ahead of main phase 6. The binary search would have railed in the same way, since each of its decisions reads the bit in the same sense.
+A negative pair error is a replica edge ahead of main phase 6. The binary search was not run on transistors, but each of its decisions reads the bit in the same sense, so it would rail as well.
 
 ## Fix
 
 The vernier now reads a set bit with chop low as an early pair and one with chop high as a late pair. The model comparator sets its bit when its offset-shifted view of the error is negative, so its threshold stays at the same pair error and the logic and model benches see the same closed loop as before. The comparator was left as it is, because the comparator bench reads its output in this sense and its threshold row holds.
+
+On a copy of the tree with the vernier repaired and the model comparator left in the old sense, the logic bench failed 17 checks, and the pairs railed in both cold starts. The logic and model benches check the logic against the model only, and the comparator_sense bench checks it against the transistors.
 
 ## Results
 
