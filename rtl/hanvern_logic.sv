@@ -10,8 +10,8 @@ module hanvern_logic #(
   parameter int unsigned CHOP        = 0,
   parameter int unsigned KP_Q8       = 64,
   parameter int unsigned KI_Q12      = 64,
-  parameter int unsigned KP_UNIT_Q8  = 41,
-  parameter int unsigned KI_UNIT_Q12 = 13,
+  parameter int unsigned KP_UNIT_Q8  = 37,
+  parameter int unsigned KI_UNIT_Q12 = 9,
   parameter int unsigned TDC_SCALE   = 10667,
   parameter int          WINDOW_LOG2 = 10
 ) (
@@ -40,8 +40,8 @@ module hanvern_logic #(
 
   // With CALIBRATE at 0 the codes come from the parameters, as the transistor loop bench needs.
   localparam int unsigned PRESET     = CALIBRATE != 0 ? 512 : FINE * 16 + FRAC;
+  localparam int unsigned BAND_RESET = CALIBRATE != 0 ? 8 : BAND;
   localparam int unsigned FINE_RESET = CALIBRATE != 0 ? 32 : FINE;
-  localparam int unsigned FRAC_RESET = CALIBRATE != 0 ? 0 : FRAC;
 
   logic              ref_reset_n, sd_reset_n;
   logic signed [5:0] error2, filter_error;
@@ -51,6 +51,9 @@ module hanvern_logic #(
   logic [11:0]       kp, ki;
   logic              filter_hold, filter_load;
   logic [9:0]        load_code;
+  logic [3:0]        band_code, band_sent;
+  logic              moving;
+  logic [13:0]       word;
   logic              lock_active, lock_restart, lost, pull_in_failed, hop;
 
   reset_sync ref_reset (.clk(ref_clk), .reset_n, .sync_reset_n(ref_reset_n));
@@ -63,17 +66,30 @@ module hanvern_logic #(
 
   loop_filter #(.PRESET(PRESET)) filter (
     .ref_clk, .reset_n(ref_reset_n), .error2(filter_error), .kp, .ki, .hold(filter_hold),
-    .load(filter_load), .load_code, .code, .toggle
+    .load(filter_load), .load_code, .code, .moving
+  );
+
+  // Band and code cross to sd_clk as one word, with a toggle on any change of either. A band
+  // move is seen a cycle late, which is the cycle the filter takes the matching load.
+  always_ff @(posedge ref_clk or negedge ref_reset_n) begin
+    if (!ref_reset_n) begin
+      band_sent <= 4'(BAND_RESET);
+      toggle    <= 1'b0;
+    end else begin
+      band_sent <= band_code;
+      if (moving || band_code != band_sent) toggle <= !toggle;
+    end
+  end
+
+  sigma_delta #(.PRESET(BAND_RESET * 1024 + PRESET)) modulator (
+    .sd_clk, .reset_n(sd_reset_n), .word({band_code, code}), .toggle, .held(word), .dither
   );
 
   // Hold the preset on the pins through reset without waiting for a clock edge. A simulator that
-  // starts with reset_n already low sees no reset edge, so the code register only loads its
-  // preset at the first ref_clk edge.
-  assign fine = ref_reset_n ? code[9:4] : 6'(FINE_RESET);
-
-  sigma_delta #(.PRESET(FRAC_RESET)) modulator (
-    .sd_clk, .reset_n(sd_reset_n), .fraction(code[3:0]), .toggle, .dither
-  );
+  // starts with reset_n already low sees no reset edge, so the word register only loads its
+  // preset at the first sd_clk edge.
+  assign band = sd_reset_n ? word[13:10] : 4'(BAND_RESET);
+  assign fine = sd_reset_n ? word[9:4] : 6'(FINE_RESET);
 
   lock_detect lock (
     .ref_clk, .reset_n(ref_reset_n), .active(lock_active), .restart(lock_restart), .hop, .error2,
@@ -118,7 +134,8 @@ module hanvern_logic #(
     ) control (
       .ref_clk, .reset_n(ref_reset_n), .enable, .ratio_request, .count,
       .error2, .saturated, .locked, .lost, .pull_in_failed, .code, .hop,
-      .band, .ratio, .restart, .retimer_phase(phase), .filter_load, .load_code, .filter_hold, .error_offset,
+      .band(band_code), .ratio, .restart, .retimer_phase(phase), .filter_load, .load_code,
+      .filter_hold, .error_offset,
       .kp, .ki, .lock_active, .lock_restart, .running, .cal_fail, .tdc_measured, .tdc_scale,
       .reg_slot(slot), .slot_valid, .slot_band, .slot_code, .slot_step, .slot_gain, .slot_kp,
       .slot_ki
@@ -162,6 +179,7 @@ module hanvern_logic #(
     assign filter_hold    = 1'b0;
     assign filter_load    = 1'b0;
     assign load_code      = 10'(PRESET);
+    assign band_code      = 4'(BAND);
     assign lock_active    = 1'b1;
     assign lock_restart   = 1'b0;
     assign hop            = 1'b0;
@@ -192,7 +210,6 @@ module hanvern_logic #(
 
     assign gate_odd = gate_held;
     assign cmp_en   = cmp_held;
-    assign band     = 4'(BAND);
     assign trim     = {4{6'(TRIM)}};
     assign chop     = CHOP != 0;
     assign rsel     = 8'(1) << RSEL;

@@ -10,7 +10,7 @@ module loop_filter #(
   input  logic              load,
   input  logic [9:0]        load_code,
   output logic [9:0]        code,
-  output logic              toggle
+  output logic              moving
 );
 
   // the integrator counts 1/8192 of a fine lsb so that KI_Q12 is kept whole
@@ -39,20 +39,20 @@ module loop_filter #(
     rounded = 10'(sum >>> (FRACTION_BITS - 4));
   end
 
+  // the code takes a new value on this edge
+  assign moving = load ? load_code != code : !hold && rounded != code;
+
   // load sets the integrator on the code exactly; hold keeps both while the loop is open
   always_ff @(posedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
       integral <= START;
       code     <= 10'(PRESET);
-      toggle   <= 1'b0;
     end else if (load) begin
       integral <= WIDTH'(load_code) <<< (FRACTION_BITS - 4);
       code     <= load_code;
-      if (load_code[3:0] != code[3:0]) toggle <= !toggle;
     end else if (!hold) begin
       integral <= integral_next;
       code     <= rounded;
-      if (rounded[3:0] != code[3:0]) toggle <= !toggle;
     end
   end
 

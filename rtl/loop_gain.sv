@@ -1,6 +1,6 @@
 module loop_gain #(
-  parameter int unsigned KP_UNIT_Q8  = 41,
-  parameter int unsigned KI_UNIT_Q12 = 13,
+  parameter int unsigned KP_UNIT_Q8  = 37,
+  parameter int unsigned KI_UNIT_Q12 = 9,
   parameter int          WINDOW_LOG2 = 10
 ) (
   input  logic        ref_clk,

@@ -1,6 +1,6 @@
 module sequencer #(
-  parameter int unsigned KP_UNIT_Q8   = 41,
-  parameter int unsigned KI_UNIT_Q12  = 13,
+  parameter int unsigned KP_UNIT_Q8   = 37,
+  parameter int unsigned KI_UNIT_Q12  = 9,
   parameter int unsigned TDC_SCALE    = 10667,
   parameter int          WINDOW_LOG2  = 10,
   parameter int          LOCK_TIMEOUT = 1023

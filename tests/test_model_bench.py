@@ -26,14 +26,22 @@ def first_order_bandwidth(pole):
     return math.acos(cosine) / (2 * math.pi) * F_REF
 
 
-def loop_step(kp, ki, g, cycles=256):
-    """Step response of the sampled loop of model/loop_gains.py, in the time domain."""
+def loop_step(kp, ki, g, cycles=256, delay=0.0):
+    """Step response of the sampled loop of model/loop_gains.py, in the time domain. A code
+    reaches the DCO delay cycles after its edge, so each cycle moves by the codes in force."""
+    whole = int(math.floor(delay))
+    late = delay - whole
     output = np.zeros(cycles)
-    code = np.zeros(cycles)
+    code = np.zeros(cycles + 4)
     integral = 0.0
+
+    def applied(k):
+        return code[k] if k >= 0 else 0.0
+
     for k in range(cycles):
         if k:
-            output[k] = output[k - 1] + (g * code[k - 2] if k >= 2 else 0.0)
+            j = k - 2 - whole
+            output[k] = output[k - 1] + g * ((1 - late) * applied(j) + late * applied(j - 1))
         error = 1.0 - output[k]
         integral += ki * error
         code[k] = kp * error + integral
@@ -162,6 +170,41 @@ def test_second_order_loop_matches_its_transfer_function(kp_q8, ki_q12):
     bandwidth, peaking = figures.bandwidth_peaking(loop_step(kp, ki, g, 1024), F_REF)
     assert bandwidth == pytest.approx(expected_bandwidth, rel=0.02)
     assert peaking == pytest.approx(expected_peaking, abs=0.05)
+
+
+@pytest.mark.parametrize("delay", [0.75, 1.0, 1.4])
+def test_delayed_loop_matches_its_transfer_function(delay):
+    kp, ki, g = 37 / 256, 9 / 4096, 1.0
+    expected_bandwidth, expected_peaking = loop_gains.response(kp, ki, g, F_REF, delay=delay)
+    bandwidth, peaking = figures.bandwidth_peaking(loop_step(kp, ki, g, 1024, delay), F_REF)
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=0.02)
+    assert peaking == pytest.approx(expected_peaking, abs=0.05)
+
+
+def test_word_delay_is_three_sd_clk_cycles():
+    assert loop_gains.word_delay(16) == pytest.approx(0.75)
+    assert loop_gains.word_delay(12) == pytest.approx(1.0)
+
+
+def test_delay_costs_phase_margin():
+    kp, ki = 41 / 256, 13 / 4096
+    _, prompt = loop_gains.response(kp, ki, 1.0, F_REF)
+    _, delayed = loop_gains.response(kp, ki, 1.0, F_REF, delay=0.75)
+    assert delayed > prompt + 0.05
+    assert loop_gains.is_stable(5 * kp, ki, 1.0)
+    assert not loop_gains.is_stable(5 * kp, ki, 1.0, 0.75)
+
+
+def test_design_holds_bandwidth_and_peaking_with_the_word_delay():
+    lsb = 6e-12
+    for ratio in (12, 16):
+        f = ratio * F_REF
+        kp_q8, ki_q12, bandwidth, peaking = loop_gains.design(f, ratio, f * f * lsb / ratio, lsb)
+        assert bandwidth == pytest.approx(10e6, rel=0.05)
+        assert peaking <= loop_gains.PEAKING_LIMIT_DB
+        assert peaking == pytest.approx(loop_gains.response(
+            kp_q8 / 256, ki_q12 / 4096, 1.0, F_REF, delay=loop_gains.word_delay(ratio))[1])
+    assert loop_gains.design(16 * F_REF, 16, 16 * F_REF**2 * lsb, lsb)[:2] == (37, 9)
 
 
 def test_more_integral_gain_gives_more_peaking():

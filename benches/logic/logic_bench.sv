@@ -86,6 +86,44 @@ module logic_bench;
     last_band <= band;
   end
 
+  // Across an integer carry the fine pins and the dither must move together, so over the four
+  // sd_clk edges after the reference edge their sum stays within one lsb of the codes in force.
+  bit watch_carries = 1'b0;
+  int carries_up, carries_down, carry_misses;
+
+  task automatic check_carry(input logic [9:0] from_code, input logic [9:0] to_code);
+    int sum16, low16, high16;
+    sum16 = 0;
+    repeat (4) begin
+      @(negedge sd_clk);
+      sum16 += 16 * (int'(fine) + int'(dither));
+    end
+    low16  = 4 * int'(from_code < to_code ? from_code : to_code) - 16;
+    high16 = 4 * int'(from_code < to_code ? to_code : from_code) + 16;
+    if (sum16 < low16 || sum16 > high16) begin
+      carry_misses++;
+      $display("  carry %0d.%0d to %0d.%0d: pins summed %0.2f over 4 sd_clk edges, allowed %0.2f to %0.2f",
+               from_code[9:4], from_code[3:0], to_code[9:4], to_code[3:0],
+               sum16 / 16.0, low16 / 16.0, high16 / 16.0);
+    end
+  endtask
+
+  always @(posedge ref_clk) begin
+    logic [9:0] from_code, to_code;
+    int         distance;
+    from_code = dut.code;
+    #1;
+    to_code  = dut.code;
+    distance = int'(to_code) - int'(from_code);
+    if (watch_carries && from_code[9:4] != to_code[9:4] && distance > -16 && distance < 16) begin
+      if (distance > 0) carries_up++;
+      else              carries_down++;
+      fork
+        check_carry(from_code, to_code);
+      join_none
+    end
+  end
+
   task automatic check(input bit condition, input string what);
     if (!condition) begin
       case_failures++;
@@ -428,6 +466,28 @@ module logic_bench;
     check(losses == 0, "no loss of lock through the mode changes");
   endtask
 
+  // a slow drift of 0.8% and back moves the locked code through several integer carries
+  task automatic carry_case();
+    int cycles;
+    cold_start(16, 120000, cycles);
+    check(cycles < 120000, "lock");
+    carries_up    = 0;
+    carries_down  = 0;
+    carry_misses  = 0;
+    losses        = 0;
+    watch_carries = 1'b1;
+    for (int step = 0; step < 1600; step++) begin
+      scale = 1.0 + 0.008 * (step < 800 ? step : 1600 - step) / 800.0;
+      @(posedge ref_clk);
+    end
+    repeat (4) @(posedge ref_clk);
+    watch_carries = 1'b0;
+    $display("  %0d carries up, %0d down, %0d off", carries_up, carries_down, carry_misses);
+    check(carries_up >= 2 && carries_down >= 2, "carries both ways");
+    check(carry_misses == 0, $sformatf("%0d carries with the pins off the code", carry_misses));
+    check(losses == 0, "no loss of lock");
+  endtask
+
   initial begin
     begin_case("cold_start_16");
     cold_start_case(16);
@@ -468,6 +528,10 @@ module logic_bench;
     begin_case("fallback");
     fallback_case();
     end_case("fallback");
+
+    begin_case("integer_carry");
+    carry_case();
+    end_case("integer_carry");
 
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);

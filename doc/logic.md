@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic is synthesisable SystemVerilog in rtl/, one module a file, with hanvern_logic as its top. It runs in three clock domains: ref_clk (250 MHz), the retimed stop edge of the divider (the frequency counter) and the prescaler output at f/4 (the sigma-delta). The stop edge is the retimer output that also clocks the TDC flops, so the counter sees exactly the edges that the phase detector sees. Crossings use a Gray-coded counter with a two-flop synchroniser, and a toggle handshake for the fine-code fraction.
+The loop logic is synthesisable SystemVerilog in rtl/, one module a file, with hanvern_logic as its top. It runs in three clock domains: ref_clk (250 MHz), the retimed stop edge of the divider (the frequency counter) and the prescaler output at f/4 (the sigma-delta). The stop edge is the retimer output that also clocks the TDC flops, so the counter sees exactly the edges that the phase detector sees. Crossings use a Gray-coded counter with a two-flop synchroniser, and a toggle handshake that carries the band and the whole fine code to sd_clk as one word.
 
 | Module | Function |
 |---|---|
@@ -14,7 +14,7 @@ The loop logic is synthesisable SystemVerilog in rtl/, one module a file, with h
 | vernier | Chopped 6-step binary search of every pair, mean code, tracking with a dead band, vernier_fail |
 | mode_switch | Odd gates, comparator strobes and trim reload for fallback |
 | regs | Register block on ref_clk |
-| loop_filter, sigma_delta, tdc_decode, reset_sync, serial_divide | Phase path, dither, decoder, reset release, the shared restoring divider |
+| loop_filter, sigma_delta, tdc_decode, reset_sync, serial_divide | Phase path, code word and dither, decoder, reset release, the shared restoring divider |
 
 ## Operation
 
@@ -22,7 +22,13 @@ After reset the band sits at 8, the fine code at 32, every trim at 32, the odd g
 
 The selected ratio is then loaded, the divider is restarted on a reference edge with the retimer on main phase 4, and the retimer is stepped toward the reference (two phases while the TDC is saturated, otherwise the nearest whole number of phases) before the loop closes. At the first lock after reset, the TDC step of one main phase is measured with the lock point moved to code 3.5 (11.5 when the retimer sits on phase 7 and steps down), so a step of up to 11 LSB stays inside the span. The loop gains of every ratio are then recomputed from that step, and the vernier runs. The odd gates open after the searched codes are on the trims.
 
-The loop gains are KP_UNIT_Q8 and KI_UNIT_Q12 (41 and 13, from model/loop_gains.py for 10 MHz at unit edge gain) divided by the measured edge gain, which is gain32 times tdc_scale over 2^21. gain32 counts 32 fine LSB over four windows, and tdc_scale is the ratio times the summed TDC step of 64 phase steps in half LSB.
+The loop gains are KP_UNIT_Q8 and KI_UNIT_Q12 (37 and 9, from model/loop_gains.py for 10 MHz at unit edge gain and ratio 16) divided by the measured edge gain, which is gain32 times tdc_scale over 2^21. gain32 counts 32 fine LSB over four windows, and tdc_scale is the ratio times the summed TDC step of 64 phase steps in half LSB.
+
+### Code word
+
+The loop filter registers the 10-bit fine code (six integer bits and a four-bit fraction) on the reference edge, and the band with it whenever the filter is loaded. Any change of band or code flips a toggle. The sigma-delta synchronises the toggle through two flops and loads band and code as one word on the third sd_clk edge after the change, when the word has been stable for at least two sd_clk cycles. The band and fine pins come from that word, and the dither of the same edge already adds its fraction, so band, fine and dither move together. At an integer carry the DCO therefore never sees one fine LSB too many or too few. The word reaches the DAC 3 sd_clk cycles after the reference edge, which is 0.75 of a reference cycle at ratio 16 and a whole cycle at ratio 12. model/loop_gains.py includes this delay in the open loop.
+
+The sequencer moves the band one cycle before the filter takes the matching load, except for a hop, where both happen on the same edge. In either case the band reaches the pins with its fine code.
 
 ### Relock, loss of lock and band hop
 
@@ -42,7 +48,7 @@ When the selected ratio has no calibrated codes, the band is parked at 8 and the
 
 ### Preset mode
 
-With CALIBRATE at 0 (the default of hanvern_cosim) the codes come from the parameters BAND, FINE, FRAC, TRIM, RSEL, RATIO, FALLBACK, CHOP, KP_Q8 and KI_Q12, and restart follows the reset pin. The transistor benches run the logic this way. Its pins match the previous logic bit for bit, which a Verilator comparison of the two over 50,000 reference cycles with random TDC codes and a mid-run reset showed (no mismatch). The d_cosim vectors are unchanged: the stop input and the register port are tied off in hanvern_cosim, so the calibrating sequence has not run on transistors.
+With CALIBRATE at 0 (the default of hanvern_cosim) the codes come from the parameters BAND, FINE, FRAC, TRIM, RSEL, RATIO, FALLBACK, CHOP, KP_Q8 and KI_Q12, and restart follows the reset pin. The transistor benches run the logic this way. Band and fine are held at their presets through reset without a clock edge and then follow the code word on sd_clk, as in the calibrating build. The d_cosim vectors are unchanged: the stop input and the register port are tied off in hanvern_cosim, so the calibrating sequence has not run on transistors.
 
 ## Ports
 
@@ -108,7 +114,8 @@ The cases, each from reset, and their results from `signoff sim signoff/hanvern.
 | vernier_fail | Comparator of pair 2 stuck high: vernier_fail, the other pairs trimmed | pass |
 | refused_write | Ratios 17 and 11, address 14 and a stored-code address refused and flagged, nothing stored lost, still locked | pass |
 | fallback | Gates closed and strobes stopped within 4 cycles, lock held, trims held, gates reopened only after the reload wait | pass |
+| integer_carry | A 0.8% drift and back in lock. At every integer carry or borrow of the code, the sum of fine and dither over the next four sd_clk edges lies within one LSB of four times the codes before and after | pass, 13 carries up and 13 down |
 
-The bench printed failures = 0, cases = 10 and unknown_outputs = 0, with 19.2 s of simulation CPU and 43.1 s to build. The logic fault (tests/faults/hop_band_early.patch) moves the band of a hop one cycle before its fine offset. On a patched copy the bench printed failures = 5, from ratio_change_drift (4 checks) and band_hop (1 check, saturated codes in lock).
+The bench printed failures = 0, cases = 11 and unknown_outputs = 0, with 23.3 s of simulation CPU and 37.3 s to build. With the fine code split as it was before the code word (code[9:4] on the reference edge, the fraction through the toggle), the integer_carry case flagged all 74 carries on a copy of the tree. The logic fault (tests/faults/hop_band_early.patch) moves the band of a hop one cycle before its fine offset. Before the code word a patched copy printed failures = 5. With the code word the band reaches the pins with the next toggle, so it shows early only if the code also moved in that cycle, and a patched copy printed failures = 0 (doc/notes/logic_code_word.md).
 
 These figures hold for the logic around the stated model values above. The specification's relock, vernier, bandwidth and peaking rows come from the model bench (doc/model.md), which fits the models to block runs at each corner.
