@@ -307,8 +307,13 @@ def loop_figures(text):
         responses.append(response[:STEP_WINDOW])
     bandwidth, peaking = figures.bandwidth_peaking(np.mean(responses, axis=0), REF_HZ)
 
+    tdc_scale, tdc_ratio, tdc_measured = _single(records, "tdc_step", 3)
+
     pull_in = _single(records, "pull_in", 3)
     return {
+        "tdc_scale": tdc_scale,
+        "tdc_ratio": int(tdc_ratio),
+        "tdc_measured": int(tdc_measured),
         "relock_ns": None if failed else slowest[2] / 1e3,
         "relock_failures": failed,
         "relock_worst": slowest[:2] if slowest else None,
@@ -386,6 +391,14 @@ def main():
     print(f"vernier_residual_ps = {results['vernier_residual_ps']:.2f}")
     print(f"bandwidth_mhz = {results['bandwidth_mhz']:.3f}")
     print(f"peaking_db = {results['peaking_db']:.3f}")
+    # a step measurement that clipped leaves the agreement row without a value
+    print(f"tdc_step_measured = {results['tdc_measured']}")
+    if results["tdc_measured"]:
+        bias, measured, own = figures.tdc_step_error(results["tdc_scale"], results["tdc_ratio"], lsb, REF_HZ)
+        print(f"tdc_step_lsb = {measured:.4f}")
+        print(f"tdc_step_model_lsb = {own:.4f}")
+        print(f"tdc_step_bias_pct = {bias:.3f}")
+        print(f"tdc_step_error_pct = {abs(bias):.3f}")
     print(f"pull_in_ns = {results['pull_in_ns']:.1f}")
     print(f"pull_in_band = {results['pull_in_band']}")
     print(f"pull_in_lost_lock = {results['pull_in_dropped']}")

@@ -174,6 +174,22 @@ def slowest(results):
     return settled[int(times.argmax())]
 
 
+def tdc_step_error(scale, ratio, lsb, f_ref):
+    """Measured TDC step of one main phase against the model's own step, in percent, signed.
+
+    The logic's tdc_scale is the ratio times the summed step of 64 phase steps in half LSB, and
+    the model's retimer delays the stop by T/8 of the locked DCO period a phase."""
+    values = _finite([scale, ratio, lsb, f_ref], "tdc step inputs")
+    scale, ratio, lsb, f_ref = values
+    if ratio != round(ratio) or not 8 <= ratio <= 31:
+        raise FigureError(f"ratio {ratio} is not a divider ratio")
+    if not (lsb > 0 and f_ref > 0 and scale > 0):
+        raise FigureError("tdc scale, lsb and reference frequency must be positive")
+    measured = scale / (ratio * 128)
+    model = 1 / (8 * ratio * f_ref * lsb)
+    return (measured / model - 1) * 100, measured, model
+
+
 def parse_log(text):
     """Records of the model bench log: each line a word followed by numbers."""
     records = {}

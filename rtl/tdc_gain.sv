@@ -1,5 +1,6 @@
 module tdc_gain #(
-  parameter int SETTLE = 64
+  parameter int SETTLE = 64,
+  parameter int SWEEP  = 11
 ) (
   input  logic              ref_clk,
   input  logic              reset_n,
@@ -16,35 +17,71 @@ module tdc_gain #(
   output logic [11:0]       step64
 );
 
-  // The lock point moves to code 3.5 (or 11.5 for a step down) while the retimer is stepped one
-  // main phase, so that a step of up to 11 lsb stays inside the tdc span.
+  // The lock point sweeps from code 2 to code 4 and back (12 to 14 for a step down from phase 7)
+  // in half-lsb moves, so a step of up to 11 lsb stays inside the tdc span. A reading of the
+  // quantised step is biased by the lock point's place within one lsb, and the sweep spreads
+  // that place evenly. SWEEP is prime to the four-cycle frame so that the frames do not keep
+  // landing on the same place.
   typedef enum logic [1:0] {IDLE, SHIFT, MEASURE} state_t;
 
   state_t             state;
-  logic               down;
-  logic [2:0]         cycle;
-  logic [6:0]         steps;
+  logic               down, rising;
+  logic [1:0]         cycle;
+  logic [2:0]         depth;
+  logic [3:0]         sweep_timer;
+  logic [6:0]         frames;
   logic [6:0]         timer;
-  logic signed [5:0]  stepped;
-  logic signed [13:0] sum;
+  logic signed [5:0]  previous, stepped;
+  logic signed [15:0] sum, sum_next;
+  logic signed [7:0]  difference;
   logic               clipped;
-  logic signed [13:0] difference, sum_next;
 
-  assign difference = down ? 14'(error2) - 14'(stepped) : 14'(stepped) - 14'(error2);
-  assign sum_next   = sum + difference;
+  // each frame steps the retimer for one cycle and reads the stop edges before, on and after the
+  // step, so a drift of the lock point across the frame cancels
+  assign difference = 8'(stepped) * 8'sd2 - 8'(previous) - 8'(error2);
+  assign sum_next   = down ? sum - 16'(difference) : sum + 16'(difference);
 
-  assign error_offset  = state == IDLE ? 6'sd0 : (down ? -6'sd8 : 6'sd8);
-  assign hold          = state == MEASURE && (cycle == 3'd1 || cycle == 3'd2);
-  assign measure_phase = (state == MEASURE && (cycle == 3'd0 || cycle == 3'd1))
+  assign error_offset  = state == IDLE ? 6'sd0
+                         : (down ? -(6'sd9 + 6'(depth)) : 6'sd11 - 6'(depth));
+  assign measure_phase = (state == MEASURE && cycle == 2'd0)
                          ? (down ? phase - 1'b1 : phase + 1'b1) : phase;
+
+  // the stepped stop edge reaches error2 at the end of the cycle after its phase is selected, and
+  // the filter must not act on it
+  assign hold = state == MEASURE && cycle == 2'd1;
+
+  // lock point sweep
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      depth       <= '0;
+      rising      <= 1'b1;
+      sweep_timer <= '0;
+    end else if (state != MEASURE) begin
+      depth       <= '0;
+      rising      <= 1'b1;
+      sweep_timer <= 4'(SWEEP - 1);
+    end else if (sweep_timer != 0) begin
+      sweep_timer <= sweep_timer - 1'b1;
+    end else begin
+      sweep_timer <= 4'(SWEEP - 1);
+      if (rising) begin
+        depth  <= depth + 1'b1;
+        rising <= depth != 3'd3;
+      end else begin
+        depth  <= depth - 1'b1;
+        rising <= depth == 3'd1;
+      end
+    end
+  end
 
   always_ff @(posedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
       state   <= IDLE;
       down    <= 1'b0;
       cycle   <= '0;
-      steps   <= '0;
+      frames  <= '0;
       timer   <= '0;
+      previous  <= '0;
       stepped <= '0;
       sum     <= '0;
       clipped <= 1'b0;
@@ -67,25 +104,27 @@ module tdc_gain #(
         SHIFT: begin
           timer <= timer - 1'b1;
           if (timer == 0) begin
-            cycle <= '0;
-            steps <= '0;
-            state <= MEASURE;
+            cycle  <= '0;
+            frames <= '0;
+            state  <= MEASURE;
           end
         end
 
-        // six cycles a step: two on the stepped phase, and the tdc reads each two cycles later
         MEASURE: begin
-          cycle <= cycle == 3'd5 ? 3'd0 : cycle + 1'b1;
+          cycle <= cycle + 1'b1;
           if (saturated) clipped <= 1'b1;
-          if (cycle == 3'd2) stepped <= error2;
-          if (cycle == 3'd5) begin
-            sum   <= sum_next;
-            steps <= steps + 1'b1;
-            if (steps == 7'd63) begin
+          if (cycle == 2'd0) previous <= error2;
+          if (cycle == 2'd1) stepped <= error2;
+          if (cycle == 2'd2) begin
+            sum    <= sum_next;
+            frames <= frames + 1'b1;
+
+            // 64 frames give twice the summed step of 64 phase steps
+            if (frames == 7'd63) begin
               busy   <= 1'b0;
               done   <= 1'b1;
               valid  <= !clipped;
-              step64 <= sum_next < 0 ? 12'd0 : 12'(sum_next);
+              step64 <= sum_next < 0 ? 12'd0 : 12'(sum_next >>> 1);
               state  <= IDLE;
             end
           end

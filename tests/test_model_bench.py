@@ -311,3 +311,51 @@ def test_a_railed_vernier_gives_no_settle_time():
 def test_bad_model_log_fails(name):
     with pytest.raises((BenchError, figures.FigureError)):
         loop_figures(read(name))
+
+
+# tdc step against the model's own step
+def test_tdc_step_of_an_exact_measurement():
+    bias, measured, model = figures.tdc_step_error(10240, 16, 6.25e-12, F_REF)
+    assert (measured, model) == (pytest.approx(5.0), pytest.approx(5.0))
+    assert bias == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("scale, expected", [(20480, 100.0), (5120, -50.0), (10650, 4.004), (9830, -4.004)])
+def test_tdc_step_error_keeps_its_sign_and_size(scale, expected):
+    assert figures.tdc_step_error(scale, 16, 6.25e-12, F_REF)[0] == pytest.approx(expected, abs=0.001)
+
+
+def test_tdc_step_does_not_depend_on_the_ratio():
+    # at ratio 12 one main phase is 41.7 ps, 6.67 lsb of 6.25 ps, and the scale is the same
+    bias, measured, _ = figures.tdc_step_error(10240, 12, 6.25e-12, F_REF)
+    assert measured == pytest.approx(6.6667, abs=1e-4)
+    assert bias == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("scale, ratio, lsb", [
+    (10240, 0, 6.25e-12),
+    (10240, 16.5, 6.25e-12),
+    (float("nan"), 16, 6.25e-12),
+    (-10240, 16, 6.25e-12),
+    (10240, 16, 0.0),
+])
+def test_tdc_step_rejects_bad_inputs(scale, ratio, lsb):
+    with pytest.raises(figures.FigureError):
+        figures.tdc_step_error(scale, ratio, lsb, F_REF)
+
+
+def test_tdc_step_record_of_a_known_log():
+    results = loop_figures(read("bench_pass.log"))
+    assert (results["tdc_scale"], results["tdc_ratio"], results["tdc_measured"]) == (10650, 16, 1)
+    bias = figures.tdc_step_error(results["tdc_scale"], results["tdc_ratio"], 6.25e-12, F_REF)[0]
+    assert bias == pytest.approx(4.004, abs=0.001)
+
+
+def test_a_clipped_tdc_step_is_not_measured():
+    assert loop_figures(read("bench_tdc_clipped.log"))["tdc_measured"] == 0
+
+
+@pytest.mark.parametrize("name", ["bench_tdc_missing.log", "bench_tdc_short.log"])
+def test_a_missing_or_short_tdc_step_record_fails(name):
+    with pytest.raises((BenchError, figures.FigureError)):
+        loop_figures(read(name))

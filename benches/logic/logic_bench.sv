@@ -241,6 +241,7 @@ module logic_bench;
   task automatic cold_start_case(input int target_ratio);
     int cycles;
     logic [7:0] status, value;
+    real scale_error;
     cold_start(target_ratio, 120000, cycles);
     $display("  settled after %0d cycles", cycles);
     check(cycles < 120000, "lock with gates open within 120000 cycles");
@@ -258,6 +259,9 @@ module logic_bench;
     // tdc_scale is 16 / (f_ref lsb), read as its top eight bits
     read_register(4'd11, value);
     check(value >= 8'd158 && value <= 8'd175, $sformatf("tdc scale %0d against 166", value));
+    scale_error = (real'(dut.tdc_scale) * 250.0e6 * TDC_LSB / 16.0e12 - 1.0) * 100.0;
+    $display("  tdc scale %0d, %0.2f%% from the model's step", dut.tdc_scale, scale_error);
+    check(scale_error < 3.0 && scale_error > -3.0, $sformatf("tdc step %0.2f%% from the model's", scale_error));
     check(losses == 0, "no loss of lock");
   endtask
 

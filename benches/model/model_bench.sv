@@ -166,6 +166,7 @@ module model_bench;
     if (gate_odd != 8'hff) fail("odd gates still closed after the cold start");
     read_register(4'd2, status);
     $display("@open %0.3f %0d", real'($realtime), status[2]);
+    $display("@tdc_step %0d %0d %0d", dut.tdc_scale, ratio, status[5]);
     repeat (100) begin
       $display("@trim %0.3f %0.4f %0.4f %0.4f %0.4f", real'($realtime),
                pair_error[0], pair_error[1], pair_error[2], pair_error[3]);

@@ -25,6 +25,9 @@ def bench_log(unsettled=False, vernier_fail=False):
         lines.append(f"@trim {time:.3f} {worst:.4f} -0.3000 {-worst / 2:.4f} 0.1000")
     lines.append(f"@open {start + REF_PS * 100:.3f} {int(vernier_fail)}")
 
+    # tdc step: 16 / (250 MHz x 6.25 ps) is 10240 for a step of 5 lsb at ratio 16, read 4% high
+    lines.append("@tdc_step 10650 16 1")
+
     # phase steps of alternating sign
     episode = 0
     time = 2_000_000.0
@@ -72,6 +75,9 @@ def main():
     (folder / "bench_vernier_fail.log").write_text(MARK + "\n".join(bench_log(vernier_fail=True)) + "\n")
     (folder / "bench_twice.log").write_text(text + "@pull_in 1000.000 3 1\n")
     (folder / "bench_unsettled.log").write_text(MARK + "\n".join(bench_log(unsettled=True)) + "\n")
+    (folder / "bench_tdc_missing.log").write_text(text.replace("@tdc_step 10650 16 1\n", ""))
+    (folder / "bench_tdc_short.log").write_text(text.replace("@tdc_step 10650 16 1", "@tdc_step 10650 16"))
+    (folder / "bench_tdc_clipped.log").write_text(text.replace("@tdc_step 10650 16 1", "@tdc_step 10667 16 0"))
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ The loop logic is synthesisable SystemVerilog in rtl/, one module a file, with h
 | band_search | Band bisection by counts, fine gain and band step from the same counts, store of every ratio |
 | frequency_counter | Gray-coded counter on the stop edge, synchronised into ref_clk |
 | loop_gain | Proportional and integral gains scaled by the measured fine gain and TDC LSB |
-| tdc_gain | TDC LSB against one main phase step (T/8), averaged over 64 steps in lock |
+| tdc_gain | TDC LSB against one main phase step (T/8), averaged over 64 one-cycle steps about a swept lock point |
 | lock_detect | Lock after 32 cycles within 2 LSB, loss after 4 saturated cycles, blanking after a restart or a hop |
 | band_hop | Band step in lock with the stored band step as a fine offset |
 | vernier | Chopped 6-step binary search of every pair, mean code, tracking with a dead band, vernier_fail |
@@ -20,7 +20,13 @@ The loop logic is synthesisable SystemVerilog in rtl/, one module a file, with h
 
 After reset the band sits at 8, the fine code at 32, every trim at 32, the odd gates are closed and the divider is held in restart. The sub line is powered throughout. Setting the enable bit starts the calibration. For each ratio from 12 to 16 the divider is restarted and the band is bisected at fine code 32 over windows of 1,024 reference cycles, keeping the slowest band whose count still reaches the window. The fine codes 16 and 48 of that band and fine code 32 of its slower neighbour are then counted over four windows. Their counts give the fine gain, the fine code of the target and the band step in 1/16 LSB, and the nearer of the two bands is stored. A ratio whose fine code falls outside 0 to 63 is stored as not calibrated.
 
-The selected ratio is then loaded, the divider is restarted on a reference edge with the retimer on main phase 4, and the retimer is stepped toward the reference (two phases while the TDC is saturated, otherwise the nearest whole number of phases) before the loop closes. At the first lock after reset, the TDC step of one main phase is measured with the lock point moved to code 3.5 (11.5 when the retimer sits on phase 7 and steps down), so a step of up to 11 LSB stays inside the span. The loop gains of every ratio are then recomputed from that step, and the vernier runs. The odd gates open after the searched codes are on the trims.
+The selected ratio is then loaded, the divider is restarted on a reference edge with the retimer on main phase 4, and the retimer is stepped toward the reference (two phases while the TDC is saturated, otherwise the nearest whole number of phases) before the loop closes. At the first lock after reset, the TDC step of one main phase is measured, the loop gains of every ratio are recomputed from it, and the vernier runs.
+
+### TDC step
+
+The step is measured in lock over 64 frames of four reference cycles. In each frame the retimer moves one main phase up for one cycle (down when it sits on phase 7), and the frame reads the stop edges before, on and after the moved one. Twice the moved reading minus the two others is the step, free of any drift of the lock point across the frame. The filter is held on the cycle that carries the moved reading, so the loop never acts on it.
+
+A single reading of a quantised step is biased by where the lock point lies within one LSB, by up to half an LSB. The measurement therefore sweeps the lock point from code 2 to code 4 and back (12 to 14 for a step down) in half-LSB moves, one every 11 cycles, so the frames sample every place within the LSB. A step of up to 11 LSB stays inside the span. A frame with a saturated TDC code marks the measurement as failed, and the gains then keep the design value of tdc_scale. The odd gates open after the searched codes are on the trims.
 
 The loop gains are KP_UNIT_Q8 and KI_UNIT_Q12 (37 and 9, from model/loop_gains.py for 10 MHz at unit edge gain and ratio 16) divided by the measured edge gain, which is gain32 times tdc_scale over 2^21. gain32 counts 32 fine LSB over four windows, and tdc_scale is the ratio times the summed TDC step of 64 phase steps in half LSB.
 

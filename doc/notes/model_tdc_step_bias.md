@@ -8,4 +8,8 @@ The loop gains are divided by tdc_scale, the code step of 64 retimer steps of T/
 
 ## Fix
 
-Not made here, because rtl/ is shared with the transistor loop. The measurement should be taken before the loop acts on the stepped phase, or over steps that land at spread positions within one LSB (for example alternating up and down steps around a dithered lock point).
+The former measurement held the retimer on the stepped phase for two cycles but held the filter for only one of the two stepped readings, so the loop kicked the code before the reading that closed each step. It also read the step from a lock point that sat at one place within an LSB, where the quantised step reads the whole LSB below or above the true step.
+
+tdc_gain now moves the retimer for one cycle in each four-cycle frame, holds the filter on the cycle that carries the moved reading, and takes twice the moved reading minus the readings before and after it, so a drift of the lock point across the frame cancels. Meanwhile the lock point sweeps over two LSB in half-LSB moves, one every 11 cycles, so the 64 frames sample the whole LSB. The model bench prints the measured step against its own TDC model's step (tdc_step_error_pct, the magnitude, and tdc_step_bias_pct with its sign), and signoff/hanvern.toml holds it to 3% in the row tdc_step_agreement.
+
+A first version read the moved stop edge one cycle late. The filter then took the moved reading, the loop was kicked at the low lock point, the TDC saturated and the measurement was marked failed, so the gains kept the design value of tdc_scale. A trace of the logic bench showed that the moved stop reaches error2 at the end of the cycle after its phase is selected.
