@@ -110,18 +110,18 @@ The cases, each from reset, and their results from `signoff sim signoff/hanvern.
 
 | Case | Checks | Result |
 |---|---|---|
-| cold_start_16 | Lock with gates open, frequency within 0.01%, TDC levels 4 to 11, every pair within 1 ps, every ratio calibrated, TDC scale within 5% of 166 | pass, 84,263 cycles to open gates |
-| cold_start_12 | As cold_start_16 at ratio 12 | pass |
+| cold_start_16 | Lock with gates open, frequency within 0.01%, TDC levels 4 to 11, every pair within 1 ps, every ratio calibrated, TDC scale within 5% of 166 and the measured TDC step within 3% of the model's | pass, 84,161 cycles to open gates, TDC step 0.65% high |
+| cold_start_12 | As cold_start_16 at ratio 12 | pass, TDC step 0.24% high |
 | ratio_change | 0.4% drift, then 16 to 13 and back, each relock within 250 cycles (1 us) | pass, 74 cycles |
-| ratio_change_drift | 7% slower over 120 us with hops, then 16 to 12 from the shifted codes within 250 cycles | pass, 90 cycles, band 8 stored, 7 loaded |
-| loss_of_lock | 5% frequency step: lock lost within 100 cycles, new band, relock | pass, 17,008 cycles |
+| ratio_change_drift | 7% slower over 120 us with hops, then 16 to 12 from the shifted codes within 250 cycles | pass, 96 cycles, band 7 loaded |
+| loss_of_lock | 5% frequency step: lock lost within 100 cycles, new band, relock | pass, 17,012 cycles |
 | band_hop | 8% slower over 160 us: a hop to a faster band with no loss of lock and no saturated TDC code in lock | pass, band 4 to 3 |
 | cal_fail | Oscillator at half frequency: cal_fail, codes parked, gates closed, loop open | pass |
 | vernier_fail | Comparator of pair 2 stuck high: vernier_fail, the other pairs trimmed | pass |
 | refused_write | Ratios 17 and 11, address 14 and a stored-code address refused and flagged, nothing stored lost, still locked | pass |
 | fallback | Gates closed and strobes stopped within 4 cycles, lock held, trims held, gates reopened only after the reload wait | pass |
-| integer_carry | A 0.8% drift and back in lock. At every integer carry or borrow of the code, the sum of fine and dither over the next four sd_clk edges lies within one LSB of four times the codes before and after | pass, 13 carries up and 13 down |
+| integer_carry | A 0.8% drift and back in lock. At every integer carry or borrow of the code, the sum of fine and dither over the next four sd_clk edges lies within one LSB of four times the codes before and after | pass, 10 carries up and 10 down |
 
-The bench printed failures = 0, cases = 11 and unknown_outputs = 0, with 23.3 s of simulation CPU and 37.3 s to build. With the fine code split as it was before the code word (code[9:4] on the reference edge, the fraction through the toggle), the integer_carry case flagged all 74 carries on a copy of the tree. The logic fault (tests/faults/hop_band_early.patch) moves the band of a hop one cycle before its fine offset. Before the code word a patched copy printed failures = 5. With the code word the band reaches the pins with the next toggle, so it shows early only if the code also moved in that cycle, and a patched copy printed failures = 0 (doc/notes/logic_code_word.md).
+The bench printed failures = 0, cases = 11 and unknown_outputs = 0, with 27.3 s of simulation CPU and 43.3 s to build. With the fine code split as it was before the code word (code[9:4] on the reference edge, the fraction through the toggle), the integer_carry case flagged all 74 carries on a copy of the tree. The logic fault (tests/faults/hop_band_early.patch) moves the band of a hop one cycle before its fine offset. Before the code word a patched copy printed failures = 5. With the code word the band reaches the pins with the next toggle, so it shows early only if the code also moved in that cycle, and a patched copy printed failures = 0 (doc/notes/logic_code_word.md).
 
 These figures hold for the logic around the stated model values above. The specification's relock, vernier, bandwidth and peaking rows come from the model bench (doc/model.md), which fits the models to block runs at each corner.

@@ -35,31 +35,34 @@ The cases run in one simulation, from reset, at ratio 16 with calibration enable
 | Vernier | Cold start, logged from the first comparator strobe until 100 cycles after the odd gates open | vernier_settle_ns, the time until every pair error stays within 1 ps, printed only when vernier_fail is clear and the pairs end within 1 ps. vernier_residual_ps is the worst pair error at the end |
 | Phase steps | 256 reference phase steps of 4 TDC LSB, alternating in sign, held 160 to 182 cycles | bandwidth_mhz and peaking_db of the mean step response over 128 cycles |
 | Ratio changes | Every ordered pair of ratios 12 to 16, 1,000 cycles after each write | relock_ns, the worst time from the write until the stop error stays within 10 ps of its mean over the last 200 cycles, printed only when every change settles |
+| TDC step | The logic's own measurement at the first lock of the vernier case | tdc_step_lsb, the step of one main phase that the logic measured (tdc_scale over 128 times the ratio), against tdc_step_model_lsb, T/8 of the locked period over the model's TDC LSB. tdc_step_bias_pct is the error with its sign and tdc_step_error_pct its magnitude. Neither is printed when the measurement clipped |
 | Pull-in | The DCO moved 1% fast in lock | pull_in_ns until lock is held again. The bench fails if the loop does not lock within 60,000 cycles |
 
 The bandwidth and peaking come from the discrete Fourier transform of the step response, taken as an impulse response after normalising to its final value. The 3 dB point is interpolated in log frequency. A change that does not lock is marked in the log, and the bench then prints relock_failures with the first failed change and no relock_ns.
 
 ## Results
 
-From `signoff sim signoff/hanvern.toml model --corner CORNER` on this tree (schematic, with the models fitted at that corner).
+From `signoff sim signoff/hanvern.toml model --corner CORNER` on this tree (schematic, with the models fitted at that corner). The ss and ff runs were made before the tdc_step_agreement row was added to signoff/hanvern.toml, so their figure was printed but not judged there.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band of 4.0 GHz, fine code | 3, 36.9 | 2, 20.7 | 8, 43.1 |
-| Fine gain (MHz a code) | 7.61 | 6.46 | 8.09 |
-| TDC LSB (ps) | 6.21 | 7.96 | 5.15 |
-| Trim step (ps a code) | 0.102 | 0.103 | 0.112 |
-| Divider delay (ps) | 52.9 | 78.6 | 36.8 |
-| relock_ns | 2406 | 522 | 546 |
-| vernier_settle_ns | none, vernier_fail | none, vernier_fail | none, vernier_fail |
-| vernier_residual_ps | 10.0 | 5.8 | 11.5 |
-| bandwidth_mhz | 8.88 | 14.68 | 7.82 |
-| peaking_db | 0.07 | 0.98 | 0.29 |
-| pull_in_ns | 68,272 | 68,076 | 68,072 |
-| cpu_s | 242 | 191 | 248 |
+| Band of 4.0 GHz, fine code | 3, 46.99 | 1, 22.63 | 5, 32.02 |
+| Fine gain (MHz a code) | 7.93 | 6.85 | 8.82 |
+| TDC LSB (ps) | 6.211 | 7.957 | 5.153 |
+| Trim step (ps a code) | 0.809 | 0.870 | 0.719 |
+| Divider delay (ps) | 54.2 | 80.4 | 37.6 |
+| relock_ns | 654 (15 to 13) | 558 (13 to 12) | 538 (16 to 14) |
+| vernier_settle_ns | 248 | 248 | 248 |
+| vernier_residual_ps | 0.57 | 0.47 | 0.58 |
+| bandwidth_mhz | 10.03 | 10.60 | 10.12 |
+| peaking_db | 0.46 | 0.11 | 0.66 |
+| tdc_step_lsb against tdc_step_model_lsb | 5.000, 5.031 | 3.945, 3.927 | 6.188, 6.065 |
+| tdc_step_bias_pct | -0.63 | 0.46 | 2.02 |
+| pull_in_ns | 68,296 | 68,076 | 68,088 |
+| cpu_s | 373 | 326 | 413 |
 
-The vernier rails at every corner, because 63 trim codes span about 6.5 ps against pair offsets of up to 15 ps (doc/notes/model_vernier_trim_range.md). The bandwidth at ss is above 13 MHz because the logic's TDC step measurement reads low there and high at tt (doc/notes/model_tdc_step_bias.md). The tt relock is set by the limit cycle after the change from 15 to 13 (doc/notes/model_relock_limit_cycle.md).
+Every relock lies above the 500 ns of the relock_stretch row. The TDC step reads within 2.1% of the model's own step at every corner, so the loop gains no longer carry the corner-dependent bias of doc/notes/model_tdc_step_bias.md. The ff step has the least margin. A trial of the logic bench's cold start at the three corners' LSB gave errors between -1.1 and -0.5% with 64 frames and between -1.7 and -0.2% with 128, so the measurement keeps 64 frames.
 
 ## Fault
 
-tests/faults/fine_dac_msb_half.patch gives the top source of the fine DAC half its fins. The fine gain that the logic measures between codes 16 and 48 is then half the gain near the lock code, so the loop gains double. On a patched copy at tt (schematic) the bench printed bandwidth_mhz = 19.7, which fails the bandwidth row, and peaking_db = 0.65. 33 of the 40 ratio changes did not lock, so no relock_ns was printed.
+tests/faults/fine_dac_msb_half.patch gives the top source of the fine DAC 16 of its 32 fins. The fine gain that the logic measures between codes 16 and 48 is then half the gain near most lock codes, so the loop gains double, and codes from 32 up fall by 16 LSB, so the DAC no longer rises from code 31 to 32. On a patched copy (schematic) the bench stopped at every corner, so every model row, bandwidth among them, gave no value and failed. At tt the cold start and the phase steps ran, 34 of the 37 ratio changes did not lock, and the bench stopped when the pull-in after the 1% step found no lock within 60,000 cycles. The phase steps in that log give 28.0 MHz and 1.88 dB when worked out as the bench does. At ss and ff the cold start found no lock and the bench stopped with no comparator strobe.

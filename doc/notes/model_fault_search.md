@@ -37,3 +37,11 @@ The chosen patch fails bandwidth at tt and also relock at ff (1142 ns against 51
 ## Hazard
 
 The model figures do not move smoothly with the block values. Rounding TDC_LSB_PS of the patched ff package from 6.781324 to 6.781 ps moved the bandwidth from 10.23 to 10.50 MHz and the relock from 1142 to 458 ns. The figures above therefore hold for this tree only, and any change to a block that the bench measures (ring, fine DAC, TDC, divider) must be followed by a new run of the patched copy at all three corners.
+
+## With the code word and the swept TDC step
+
+The two-stage sub cell, the vdd-independent fine DAC, the code word and the swept TDC step measurement are now in the tree, and relock, vernier_settle, bandwidth, peaking and tdc_step_agreement are met at tt, ss and ff without a fault (doc/model.md). The fine DAC fault was rewritten against the present analog/fine_dac.sp with the same slip (Nsource5 at 16 of 32 fins). On a patched copy the model bench stopped at every corner, so bandwidth gave no value and failed there. The cold start ran only at tt, where the phase steps in the log give 28.0 MHz and the bench stopped at the pull-in. At ss and ff the cold start found no lock.
+
+The TDC tap 7 load at 190 fins no longer moves the bandwidth. The logic now measures the longer step within 1.6% of the model's own (tdc_step_bias_pct -0.96 at tt and -1.56 at ss), so the loop gains follow the LSB. A patched copy gave bandwidth 10.73 MHz at tt and 11.17 MHz at ss, relock 650 and 706 ns, and peaking 0.34 and 0.16 dB, all met, with 410 and 353 CPU seconds. The ff run was not made.
+
+The loop gains are set from the fine gain between codes 16 and 48, which is the weight of bit 5 alone, and from the measured TDC step. A slip can therefore move the bandwidth only through bit 5 or through the local slope of the lower bits, and each such slip either breaks the DAC's rise from code 31 to 32 or moves only the corners whose lock code lies in the segment it changes (tt and ff lock between codes 32 and 48, ss between 16 and 31).
