@@ -42,7 +42,7 @@ The bandwidth and peaking come from the discrete Fourier transform of the step r
 
 ## Results
 
-From `signoff sim signoff/hanvern.toml model --corner CORNER` on this tree (schematic, with the models fitted at that corner). The ss and ff runs were made before the tdc_step_agreement row was added to signoff/hanvern.toml, so their figure was printed but not judged there.
+From `signoff sim signoff/hanvern.toml model --corner CORNER` on this tree (schematic, with the models fitted at that corner).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -59,7 +59,7 @@ From `signoff sim signoff/hanvern.toml model --corner CORNER` on this tree (sche
 | tdc_step_lsb against tdc_step_model_lsb | 5.000, 5.031 | 3.945, 3.927 | 6.188, 6.065 |
 | tdc_step_bias_pct | -0.63 | 0.46 | 2.02 |
 | pull_in_ns | 68,296 | 68,076 | 68,088 |
-| cpu_s | 373 | 326 | 413 |
+| cpu_s | 373 | 391 | 390 |
 
 Every relock lies above the 500 ns of the relock_stretch row. The TDC step reads within 2.1% of the model's own step at every corner, so the loop gains no longer carry the corner-dependent bias of doc/notes/model_tdc_step_bias.md. The ff step has the least margin. A trial of the logic bench's cold start at the three corners' LSB gave errors between -1.1 and -0.5% with 64 frames and between -1.7 and -0.2% with 128, so the measurement keeps 64 frames.
 

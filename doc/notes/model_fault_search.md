@@ -44,4 +44,6 @@ The two-stage sub cell, the vdd-independent fine DAC, the code word and the swep
 
 The TDC tap 7 load at 190 fins no longer moves the bandwidth. The logic now measures the longer step within 1.6% of the model's own (tdc_step_bias_pct -0.96 at tt and -1.56 at ss), so the loop gains follow the LSB. A patched copy gave bandwidth 10.73 MHz at tt and 11.17 MHz at ss, relock 650 and 706 ns, and peaking 0.34 and 0.16 dB, all met, with 410 and 353 CPU seconds. The ff run was not made.
 
+The fine DAC's bit 5 at 64 fins, which doubles the measured fine gain and keeps the DAC rising, stopped the bench at tt with no comparator strobe after the cold start, so it was not run at ss and ff.
+
 The loop gains are set from the fine gain between codes 16 and 48, which is the weight of bit 5 alone, and from the measured TDC step. A slip can therefore move the bandwidth only through bit 5 or through the local slope of the lower bits, and each such slip either breaks the DAC's rise from code 31 to 32 or moves only the corners whose lock code lies in the segment it changes (tt and ff lock between codes 32 and 48, ss between 16 and 31).

@@ -9,3 +9,5 @@ After that change the stop error stays within plus or minus 8 ps for most of the
 ## Fix
 
 Not made. The limit cycle depends on the loop gains and on the sigma-delta dither, so the TDC step bias (doc/notes/model_tdc_step_bias.md) should be mended first and the relock measured again.
+
+The carry of the fine code was the cause. The DCO saw one fine LSB too many or too few for about 3.5 ns at every integer carry, because the integer and the fraction reached it through different clock domains (doc/notes/logic_code_word.md). With band and code crossing as one word, the gains redesigned for its delay and the TDC step measured without bias, the model bench gave relock_ns 654, 558 and 538 at tt, ss and ff (schematic).
