@@ -261,7 +261,8 @@ module logic_bench;
     check(value >= 8'd158 && value <= 8'd175, $sformatf("tdc scale %0d against 166", value));
     scale_error = (real'(dut.tdc_scale) * 250.0e6 * TDC_LSB / 16.0e12 - 1.0) * 100.0;
     $display("  tdc scale %0d, %0.2f%% from the model's step", dut.tdc_scale, scale_error);
-    check(scale_error < 3.0 && scale_error > -3.0, $sformatf("tdc step %0.2f%% from the model's", scale_error));
+    check(scale_error < 3.0 && scale_error > -3.0,
+          $sformatf("tdc step %0.2f%% from the model's", scale_error));
     check(losses == 0, "no loss of lock");
   endtask
 

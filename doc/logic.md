@@ -122,6 +122,6 @@ The cases, each from reset, and their results from `signoff sim signoff/hanvern.
 | fallback | Gates closed and strobes stopped within 4 cycles, lock held, trims held, gates reopened only after the reload wait | pass |
 | integer_carry | A 0.8% drift and back in lock. At every integer carry or borrow of the code, the sum of fine and dither over the next four sd_clk edges lies within one LSB of four times the codes before and after | pass, 10 carries up and 10 down |
 
-The bench printed failures = 0, cases = 11 and unknown_outputs = 0, with 27.3 s of simulation CPU and 43.3 s to build. With the fine code split as it was before the code word (code[9:4] on the reference edge, the fraction through the toggle), the integer_carry case flagged all 74 carries on a copy of the tree. The logic fault (tests/faults/hop_band_early.patch) moves the band of a hop one cycle before its fine offset. Before the code word a patched copy printed failures = 5. With the code word the band reaches the pins with the next toggle, so it shows early only if the code also moved in that cycle, and a patched copy printed failures = 0 (doc/notes/logic_code_word.md).
+The bench printed failures = 0, cases = 11 and unknown_outputs = 0, with 19.5 s of simulation CPU and 37.7 s to build. With the fine code split as it was before the code word (code[9:4] on the reference edge, the fraction through the toggle), the integer_carry case flagged all 74 carries on a copy of the tree. The logic fault (tests/faults/hop_band_early.patch) moves the band of a hop one cycle before its fine offset. Before the code word a patched copy printed failures = 5. With the code word the band reaches the pins with the next toggle, so it shows early only if the code also moved in that cycle, and a patched copy printed failures = 0 (doc/notes/logic_code_word.md).
 
 These figures hold for the logic around the stated model values above. The specification's relock, vernier, bandwidth and peaking rows come from the model bench (doc/model.md), which fits the models to block runs at each corner.
