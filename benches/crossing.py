@@ -73,7 +73,7 @@ def main():
         (run_folder / "cells.spice").write_text("\n".join(corner.includes().splitlines()[1:]) + "\n")
         corner.run("ring", codes_deck(template, band, fine), T_END)
         figures[figure] = ring_frequency(run_folder / "ring.txt")
-        cpu_s, stalls = corner.cpu_s, stalls + corner.stalls
+        cpu_s, stalls = cpu_s + corner.cpu_s, stalls + corner.stalls
 
     for figure, value in figures.items():
         print(f"{figure} = {value / 1e9:.4f}")

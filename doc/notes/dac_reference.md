@@ -1,6 +1,6 @@
 # Fine-DAC reference independent of vdd
 
-A fine DAC that takes its current from a self-biased reference instead of a resistor divider of vdd has been built and run on block decks, the pushing bench and the oscillator bench, but it is not yet in analog/. It is kept in doc/withheld/ (fine_dac.sp and the faster replica_bias.sp it needs) until the loop, hop_kick and model benches have run with it, because the replica bias under every delay cell changes with it. analog/fine_dac.sp keeps the divider of vdd, so the DCO still follows the supply (pushing bench, 6.40% of f for 1% of vdd at tt).
+The fine DAC takes its current from a self-biased reference instead of a resistor divider of vdd. It is in analog/fine_dac.sp together with the faster analog/replica_bias.sp it needs. Until commit 89ca313 both were kept out of analog/ while the loop, hop_kick and model benches had not run with them, and the runs below were made on copies of the tree in that time. The divider reference that they replace made the DCO follow the supply (pushing bench, 6.40% of f for 1% of vdd at tt, sign-off run of commit 75bed78).
 
 The reference sets its current by the gate voltage difference of a 7-fin unit device and a 480-fin wide device across 14.5 kohm, with stacked PMOS mirrors, a 64-fin slvt cascode on the wide device and a start-up branch. The DAC sources and a 300-fin slvt output cascode sit on source_gate, a copy of vref made by a mirror branch at eight times the reference current into a 56-fin diode. The replica bias filters ctl into vbp through 1 kohm and 25 fF and holds vbn with 25 fF as its dominant pole, so a fine-code step reaches the ring within the 1.5 ns windows of deck.frequencies.
 
@@ -31,7 +31,7 @@ At tt fine 16 read 3.797 GHz at 6 ns and 3.798 GHz at 20 ns, so the power-up had
 
 ### Step deck
 
-doc/withheld/dac_step.sp (run with benches/run_block.sh after the withheld cells are copied into analog/, since it probes source_gate) holds a ring at one band at fine 16 from a settled operating point, steps bit 5 to reach fine 48 at 6 ns and runs to 20 ns. It prints the ring frequency over three periods from a set of times, the fine gain from the window starting 0.4 ns after the step (as deck.MEASURE places it) and from the end of the run, and vref, source_gate, ctl, vbp and vbn around the step. In its first form the deck loaded the ring with four delay cells, as benches/blocks/ring.sp does. From attempt 15 on it carries the sub line with its four replicas, so 12 delay cells hang on vbn and vbp as in the clocking block. That form gave gain errors within 1% of the clocking deck.
+benches/blocks/dac_step.sp (run with benches/run_block.sh, and it probes source_gate inside fine_dac) holds a ring at one band at fine 16 from a settled operating point, steps bit 5 to reach fine 48 at 6 ns and runs to 20 ns. It prints the ring frequency over three periods from a set of times, the fine gain from the window starting 0.4 ns after the step (as deck.MEASURE places it) and from the end of the run, and vref, source_gate, ctl, vbp and vbn around the step. In its first form the deck loaded the ring with four delay cells, as benches/blocks/ring.sp does. From attempt 15 on it carries the sub line with its four replicas, so 12 delay cells hang on vbn and vbp as in the clocking block. That form gave gain errors within 1% of the clocking deck.
 
 benches/blocks/fine_step.py runs the clocking deck of deck.stepped_deck with fine 16 through the 6 ns power-up, fine 48 from 6 ns and fine 16 again from 12 ns, and compares the gain in the loop bench's windows with the gain read at 12 and 18 ns.
 
@@ -111,4 +111,4 @@ The cause is not the kind of reference. Ss hot and ff hot share vdd and temperat
 
 ## The model bench with this DAC
 
-A whole sign-off run of the tree with doc/withheld/fine_dac.sp and replica_bias.sp in analog/ was started and stopped once its model bench had printed, because that bench missed peaking at tt: 7.65 dB (relock 870, 542 and 654 ns, bandwidth 8.85, 14.78 and 9.00 MHz, peaking 7.65, 0.61 and 0.99 dB at tt, ss and ff, schematic). The DAC's carries into bit 4 were then 1.0 to 2.9 LSB short (doc/notes/fine_dac_carry_step.md). With the switches scaled with their sources, as doc/withheld/fine_dac.sp now has them, the model bench on a copy gave relock 442, 634 and 706 ns, bandwidth 9.03, 9.82 and 12.72 MHz and peaking 8.93, 0.53 and 0.82 dB, and the pushing bench 0.18, 0.094 and 0.38% of f for 1% of vdd (own runs, schematic). The tt peaking does not come from the DAC's steps: the phase-step episodes of the model bench at tt show the locked loop toggling the TDC code every two reference cycles (stop-edge errors of 48 and 55 ps in turn), and after each positive step that four-cycle pattern stays in the response, which reads as 22 dB at a quarter of the reference in those episodes and 0.1 to 1.7 dB after the negative steps. The loop, oscillator at ff and hop-kick benches have not run with this DAC.
+A whole sign-off run of a tree with this DAC and replica bias in analog/, before the switches were scaled, was started and stopped once its model bench had printed, because that bench missed peaking at tt: 7.65 dB (relock 870, 542 and 654 ns, bandwidth 8.85, 14.78 and 9.00 MHz, peaking 7.65, 0.61 and 0.99 dB at tt, ss and ff, schematic). The DAC's carries into bit 4 were then 1.0 to 2.9 LSB short (doc/notes/fine_dac_carry_step.md). With the switches scaled with their sources, as analog/fine_dac.sp now has them, the model bench on a copy gave relock 442, 634 and 706 ns, bandwidth 9.03, 9.82 and 12.72 MHz and peaking 8.93, 0.53 and 0.82 dB, and the pushing bench 0.18, 0.094 and 0.38% of f for 1% of vdd (own runs, schematic). The tt peaking does not come from the DAC's steps: the phase-step episodes of the model bench at tt show the locked loop toggling the TDC code every two reference cycles (stop-edge errors of 48 and 55 ps in turn), and after each positive step that four-cycle pattern stays in the response, which reads as 22 dB at a quarter of the reference in those episodes and 0.1 to 1.7 dB after the negative steps. The loop, oscillator at ff and hop-kick benches have not run with this DAC.
