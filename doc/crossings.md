@@ -15,10 +15,24 @@ The crossings put one process corner at the supply and temperature of another, w
 
 ## Results
 
-Every figure is from the schematic. No run stalled.
+Every figure is from the schematic. The sub_line, pushing and model runs use the cells of commit 89ca313, with the two-stage sub cell, the vdd-independent fine DAC and the faster replica bias. The divider and divider_fast benches use only div23, which that commit left unchanged, so their runs below still stand. The CPU column gives the bench's own cpu_s where it printed one and the script's run_cpu_s where the bench failed.
 
 | Bench | Crossing | Figures | CPU (s) | Run |
 |---|---|---|---|---|
+| sub_line | ss_cold | failed at the initial operating point on band 15 ("Transient op failed, timestep too small", trouble at node b0, at every step of the ladder), after bands 0 and 3 had run | 300 | `benches/at_crossing.sh sub_line ss_cold` |
+| sub_line | ff_hot | trim_span_pct 12.61 (band 15), sub_delay_balanced_ps 0.231, ring 4.35 to 8.97 GHz over bands 15 to 0 at fine 32, sub-line current 5.89 mA | 251 | `benches/at_crossing.sh sub_line ff_hot` |
+| sub_line | ss_rc_low | trim_span_pct 12.48 (band 15), sub_delay_balanced_ps 1.167, ring 3.64 to 7.56 GHz over bands 15 to 0 at fine 32, sub-line current 5.99 mA | 211 | `benches/at_crossing.sh sub_line ss_rc_low` |
+| sub_line | ff_rc_high | failed on band 15 with "2 source edges between 1e-09 and 2.5e-09 s", a ring below about 1.4 GHz | 188 | `benches/at_crossing.sh sub_line ff_rc_high` |
+| pushing | ss_cold | failed at the initial operating point of the band 15 probe, as the sub_line run did | 31 | `benches/at_crossing.sh pushing ss_cold` |
+| pushing | ff_hot | pushing_pct_per_pct 0.117 on band 15 at 4.35 GHz, the slowest band at fine 32 | 48 | `benches/at_crossing.sh pushing ff_hot` |
+| pushing | ss_rc_low | pushing_pct_per_pct 0.183 on band 12 at 4.10 GHz | 46 | `benches/at_crossing.sh pushing ss_rc_low` |
+| pushing | ff_rc_high | pushing_pct_per_pct 0.741 on band 0 at 2.96 GHz, the fastest band at fine 32 | 40 | `benches/at_crossing.sh pushing ff_rc_high` |
+| model | ss_rc_low | failed on one model assertion ("divider: ratio 0 outside 8 to 31 at 1993000", at 1.993 us before the loop cases), although the model run itself reached its end. The band table gave 3.46 to 7.81 GHz from band 15 at fine 0 to band 0 at fine 63 | 422 | `benches/at_crossing.sh model ss_rc_low` |
+| model | ff_rc_high | failed in the band table: "oscillator gave 1 edges between 1.89e-08 and 2e-08 s" | 203 | `benches/at_crossing.sh model ff_rc_high` |
+| model | ss_cold | failed in the band table: "oscillator gave 1 edges between 1.29e-08 and 1.4e-08 s" | 149 | `benches/at_crossing.sh model ss_cold` |
+| model | ff_hot | failed in the band table: "no band holds 4.000 GHz with 8 fine codes of headroom (bands span 4.105 to 9.344 GHz)" | 187 | `benches/at_crossing.sh model ff_hot` |
+| crossing | ss_cold | ss_cold_high_ghz 2.8165 at band 0, fine 63 | 45 (both) | `signoff sim signoff/hanvern.toml crossing --corner tt` |
+| crossing | ff_hot | ff_hot_low_ghz 4.1089 at band 15, fine 0 | | as above |
 | divider_fast | ff_hot | fast_errors 0 at 7.00 GHz, delay 53.70 ps | 152 | `benches/at_crossing.sh divider_fast ff_hot` |
 | divider_fast | ss_rc_low | fast_errors 0 at 4.20 GHz, delay 76.64 ps | 192 | `benches/at_crossing.sh divider_fast ss_rc_low` |
 | divider_fast | ff_rc_high | fast_errors 0 at 7.00 GHz, delay 45.03 ps | 136 | `benches/at_crossing.sh divider_fast ff_rc_high` |
@@ -26,23 +40,29 @@ Every figure is from the schematic. No run stalled.
 | divider | ff_hot | ratio_errors 0, restart_errors 0, delay 54.41 ps | 495 | `benches/at_crossing.sh divider ff_hot` |
 | divider | ss_rc_low | ratio_errors 0, restart_errors 0, delay 77.16 ps | 641 | `benches/at_crossing.sh divider ss_rc_low` |
 | divider | ff_rc_high | ratio_errors 0, restart_errors 0, delay 45.48 ps | 531 | `benches/at_crossing.sh divider ff_rc_high` |
+
+The divider counts correctly at every crossing. Its clock-to-output delay follows the process, about 76 ps on SS and 45 to 54 ps on FF.
+
+The reference of the fine DAC sets its current from the gate voltage difference of two devices in weak inversion across a resistor, so the current rises with temperature and falls with the resistor scale (doc/notes/dac_reference.md). At the two hot crossings the ring therefore runs fast, and at ff_hot no band comes down to 4.0 GHz at fine 32. At the two cold crossings it runs slow. Band 0 reaches 2.82 GHz at fine 63 at ss_cold and only 2.96 GHz at fine 32 at ff_rc_high, where band 15 is too slow for the 1.5 ns window of the sub_line bench. The same cause keeps the crossing bench's two rows open (finding R16 of the design review).
+
+Where the sub line runs, it still trims. Its least span is 12.5% at ss_rc_low and 12.6% at ff_hot, both on band 15, and the balanced sub delay lies within 1.2 ps of 3T/16. The sub line draws about 5.9 mA at the hot crossings against 3.5 mA at tt, because its bias comes from the same replica bias as the ring.
+
+The supply pushing is 0.12 and 0.18% of f for 1% of vdd at the hot crossings. At ff_rc_high it is 0.74%/% on band 0 at 2.96 GHz, where the DAC current is lowest. That figure is not taken at 4.0 GHz, which the DCO cannot reach there.
+
+The model bench gives no loop figures at any crossing now. At ss_cold, ff_hot and ff_rc_high its band table stops because the DCO leaves its range, and at ss_rc_low a model assertion fires when the divider model reads ratio 0 at 1.993 us. The same bench ran to its figures at ss_rc_low with the earlier cells, whose band table reached 6.73 GHz against 7.81 GHz now. The cause of the assertion has not been looked into.
+
+At ss_cold both the sub_line deck and the ring deck of the pushing bench failed to find an operating point on band 15, while bands 0 and 3 and the crossing bench's band 0 ran. Op-only runs of the pushing deck (schematic) failed the same way with rshunt at 1e12, with 200 gmin and source steps and with a .nodeset of the band bits, and also on bands 1 and 8, while band 14 converged. The cause is not yet known (doc/notes/crossing_band15_operating_point.md).
+
+## Earlier runs
+
+These runs used the cells before commit 89ca313, with the one-stage sub cell and the fine DAC referenced to a divider of vdd. The model runs used benches/at_crossing.sh, and the others came before it and used the headers of benches/header.sh. The crossing bench sets ss_cold and ff_hot itself and runs under signoff.
+
+| Bench | Crossing | Figures | CPU (s) | Run |
+|---|---|---|---|---|
 | model | ss_cold | failed in the band table: "oscillator gave 1 edges between 3.9e-09 and 5e-09 s" (band 0, fine 0) | 78 | `benches/at_crossing.sh model ss_cold` |
 | model | ff_hot | failed in the band table: "no band holds 4.000 GHz with 8 fine codes of headroom (bands span 5.370 to 11.578 GHz)" | 91 | `benches/at_crossing.sh model ff_hot` |
 | model | ss_rc_low | band 9, fine 41.92; relock_ns 986.1; no vernier_settle_ns (vernier_fail 1, residual 6.92 ps); bandwidth_mhz 7.971; peaking_db 0.503 | 191 | `benches/at_crossing.sh model ss_rc_low` |
 | model | ff_rc_high | band 2, fine 43.51; relock_ns 726.0; no vernier_settle_ns (vernier_fail 1, residual 14.38 ps); bandwidth_mhz 13.140; peaking_db 0.351 | 215 | `benches/at_crossing.sh model ff_rc_high` |
-
-The divider counts correctly at every crossing. Its clock-to-output delay follows the process, about 76 ps on SS and 45 to 54 ps on FF.
-
-At ss_cold the ring runs under 0.75 GHz on band 0, so the 1.1 ns measuring window of the first band holds a single edge and the bench stops. At ff_hot the slowest band runs at 5.37 GHz. Both agree with the crossing bench below, and neither run reaches the loop cases.
-
-At ss_rc_low and ff_rc_high the model bench completes. Set against the limits of the model rows, relock_ns stays within 1000 ns at both crossings, and peaking stays under 2 dB. The bandwidth is inside 7 to 13 MHz at ss_rc_low but 13.14 MHz at ff_rc_high, just above the limit. The vernier does not settle, as at tt, ss and ff.
-
-## Earlier runs
-
-These runs came before benches/at_crossing.sh. The comparator, sub-line and divider_fast runs used the headers of benches/header.sh. The crossing bench sets ss_cold and ff_hot itself and runs under signoff.
-
-| Bench | Crossing | Figures | CPU (s) | Run |
-|---|---|---|---|---|
 | comparator | all four | threshold_ps 0 | not recorded | comparator bench outside CI, schematic |
 | sub_line | ss_cold | no figure, the DCO leaves its range (one ring edge between 1 and 2.5 ns on band 0) | 49 | sub_line bench outside CI, schematic (doc/notes/sub_line_trim_span.md) |
 | sub_line | ff_hot | trim_span_pct 11.80 (band 15) | 193 | as above |
@@ -52,10 +72,12 @@ These runs came before benches/at_crossing.sh. The comparator, sub-line and divi
 | crossing | ss_cold | 0.749 GHz at band 0, fine 63 | 16 (both) | `signoff sim signoff/hanvern.toml crossing --corner tt`, schematic |
 | crossing | ff_hot | 5.363 GHz at band 15, fine 0 | | as above |
 
+At ss_cold the ring ran under 0.75 GHz on band 0, so the 1.1 ns measuring window of the first band held a single edge and the model bench stopped. At ff_hot the slowest band ran at 5.37 GHz. At ss_rc_low and ff_rc_high the model bench completed, with relock_ns within 1000 ns and peaking under 2 dB at both. The bandwidth was inside 7 to 13 MHz at ss_rc_low but 13.14 MHz at ff_rc_high, and the vernier did not settle, as at tt, ss and ff with the one-stage sub cell.
+
 ## Clock of the divider_fast bench
 
-The divider_fast bench takes its clock from the process letter of the corner name (4.2 GHz on SS, 7.0 GHz on FF), not from the ring at that corner. The model band tables put the ring's top, band 0 at fine 63, at 6.73 GHz at ss_rc_low and 11.58 GHz at ff_hot. At those two crossings the divider has therefore not been run at the fastest clock that the ring can give. At ff_rc_high (top 4.92 GHz) and ss_cold (top 0.749 GHz) the bench's clock is above the ring's top.
+The divider_fast bench takes its clock from the process letter of the corner name (4.2 GHz on SS, 7.0 GHz on FF), not from the ring at that corner. With the present cells the ring reaches 7.81 GHz at ss_rc_low (model band table, band 0 at fine 63) and 9.34 GHz at ff_hot (model band table), so at those two crossings the divider has not been run at the fastest clock that the ring can give. With the earlier cells the tops were 6.73 and 11.58 GHz. At ss_cold (top 2.82 GHz, crossing bench) and ff_rc_high (band 0 at 2.96 GHz at fine 32) the bench's clock is above the ring's top.
 
 ## Not run
 
-The loop and hop_kick benches were not run at any crossing because of their cost. The oscillator and pushing benches were not run there either, and only the crossing bench's two band extremes cover the oscillator at ss_cold and ff_hot. The model bench gives no loop figures at ss_cold and ff_hot, and the sub_line bench none at ss_cold, because the DCO leaves its range there. The logic bench has no corner.
+The loop, hop_kick and oscillator benches were not run at any crossing because of their cost, and only the crossing bench's two band extremes cover the oscillator at ss_cold and ff_hot. The comparator, divider and divider_fast benches were not run again with the present cells, because they use none of the cells that changed. The logic bench has no corner.

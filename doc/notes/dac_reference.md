@@ -108,7 +108,25 @@ That holds the range at tt, ss and ff, but at the crossings it moves the wrong w
 
 The cause is not the kind of reference. Ss hot and ff hot share vdd and temperature, and ss hot needs a higher current than ff hot to reach 4.0 GHz on band 0, while its resistors are 1.5 times larger and its transistors slower. A current set by a resistor, by thresholds or by both falls from ff to ss. The fix is a wider band range in band_bank, so that each crossing can be met with the current that the main corners need.
 
-
 ## The model bench with this DAC
 
 A whole sign-off run of a tree with this DAC and replica bias in analog/, before the switches were scaled, was started and stopped once its model bench had printed, because that bench missed peaking at tt: 7.65 dB (relock 870, 542 and 654 ns, bandwidth 8.85, 14.78 and 9.00 MHz, peaking 7.65, 0.61 and 0.99 dB at tt, ss and ff, schematic). The DAC's carries into bit 4 were then 1.0 to 2.9 LSB short (doc/notes/fine_dac_carry_step.md). With the switches scaled with their sources, as analog/fine_dac.sp now has them, the model bench on a copy gave relock 442, 634 and 706 ns, bandwidth 9.03, 9.82 and 12.72 MHz and peaking 8.93, 0.53 and 0.82 dB, and the pushing bench 0.18, 0.094 and 0.38% of f for 1% of vdd (own runs, schematic). The tt peaking does not come from the DAC's steps: the phase-step episodes of the model bench at tt show the locked loop toggling the TDC code every two reference cycles (stop-edge errors of 48 and 55 ps in turn), and after each positive step that four-cycle pattern stays in the response, which reads as 22 dB at a quarter of the reference in those episodes and 0.1 to 1.7 dB after the negative steps. The loop, oscillator at ff and hop-kick benches have not run with this DAC.
+
+## Figures in the tree
+
+These runs are on commit 89ca313, with this DAC, the faster replica bias and the two-stage sub cell in analog/ (schematic). The pushing and oscillator figures come from `signoff sim signoff/hanvern.toml BENCH --corner CORNER`, the others from the block benches at tt.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| pushing (%/%) | 0.1805 (band 2) | 0.0944 (band 1) | 0.3772 (band 5) | pushing bench, 52, 46 and 44 CPU s |
+| range_low (GHz) | 2.035 | 1.879 | OSC_FF_LOW | oscillator bench |
+| range_high (GHz) | 5.093 | 4.591 | OSC_FF_HIGH | oscillator bench |
+| band_overlap (%) | 44.36 | 36.41 | OSC_FF_OVERLAP | oscillator bench |
+| band holding 4.0 GHz | 3 | 2 | OSC_FF_BAND | oscillator bench |
+| fine LSB there (MHz) | 7.96 | 6.49 | OSC_FF_LSB | oscillator bench |
+| gain error in the standard window (%) | +0.28 | | | benches/blocks/dac_step.sp, band 3, 162 s |
+| gain error in the loop bench's windows (%) | +0.11 | | | benches/blocks/fine_step.py tt 3, 792 CPU s, one stall rerun |
+| worst step of the DAC (LSB from the mean) | 0.012 | | | benches/blocks/fine_dnl.py tt, 14 CPU s |
+
+The oscillator bench took 1675 CPU s at tt (one stall rerun), 995 at ss and OSC_FF_CPU at ff. The loop and hop_kick benches were not run here.
+

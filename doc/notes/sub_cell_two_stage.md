@@ -14,13 +14,13 @@ The four sub cells and their four replicas in analog/sub_line.sp are all instanc
 
 ## Figures in the tree
 
-From `signoff sim signoff/hanvern.toml sub_line --corner CORNER` on commit 89ca313 (schematic), with the 4.0 GHz band taken as band 3 at tt and ss and band 8 at ff, as the bench then had it.
+From `signoff sim signoff/hanvern.toml sub_line --corner CORNER` on the cells of commit 89ca313 (schematic). The middle band is the highest band holding 4.0 GHz in the oscillator bench with these cells, band 3 at tt, band 2 at ss and band SUB_FF_BAND at ff. The least span and the worst balanced error come from band 15 at every corner.
 
 | Corner | trim_span (%) | sub_delay_balanced (ps) | Balance codes | Sub-line current (mA) | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 14.75 (band 15) | 0.374 (band 15) | 28 to 32 | 3.480 | 218 |
-| ss | 13.66 (band 15) | 1.168 (band 15) | 30 to 32 | 3.869 | 204 |
-| ff | 14.99 (band 15) | 0.912 (band 15) | 26 to 31 | 3.424 | 233 |
+| tt | 14.75 | 0.374 | 28 to 32 | 3.480 | 218 |
+| ss | 13.66 | 1.168 | 30 to 32 | 3.869 | 253 |
+| ff | 14.99 | 0.912 | 26 to 31 | 3.424 | 233 |
 
 ## Cost
 
