@@ -106,7 +106,7 @@ The reference current is the gate voltage difference of two devices in weak inve
 
 That holds the range at tt, ss and ff, but at the crossings it moves the wrong way. The crossing bench gave 2.807 GHz at ss cold on band 0 at fine 63 and 4.118 GHz at ff hot on band 15 at fine 0 with the first form of the reference, and 2.802 and 4.109 GHz with attempt 18 (schematic), against at least 4.0 and at most 3.0 GHz.
 
-The cause is not the kind of reference. Ss hot and ff hot share vdd and temperature, and ss hot needs a higher current than ff hot to reach 4.0 GHz on band 0, while its resistors are 1.5 times larger and its transistors slower. A current set by a resistor, by thresholds or by both falls from ff to ss. The fix is a wider band range in band_bank, so that each crossing can be met with the current that the main corners need.
+The cause is not the kind of reference. Ss hot and ff hot share vdd and temperature, and ss hot needs a higher current than ff hot to reach 4.0 GHz on band 0, while its resistors are 1.5 times larger and its transistors slower. A current set by a resistor, by thresholds or by both falls from ff to ss. The fix is a wider band range in band_bank, so that each crossing can be met with the current that the main corners need. The cold crossing with high resistors is short of range as well. At ff_rc_high band 0 runs at only 2.96 GHz at fine 32 (`benches/at_crossing.sh pushing ff_rc_high`, schematic), and the model and sub_line benches stop there (doc/crossings.md).
 
 ## The model bench with this DAC
 
@@ -114,19 +114,19 @@ A whole sign-off run of a tree with this DAC and replica bias in analog/, before
 
 ## Figures in the tree
 
-These runs are on commit 89ca313, with this DAC, the faster replica bias and the two-stage sub cell in analog/ (schematic). The pushing and oscillator figures come from `signoff sim signoff/hanvern.toml BENCH --corner CORNER`, the others from the block benches at tt.
+These runs use the cells of commit 89ca313, with this DAC, the faster replica bias and the two-stage sub cell in analog/ (schematic). The pushing and oscillator figures come from `signoff sim signoff/hanvern.toml BENCH --corner CORNER`, the others from the block benches at tt.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | pushing (%/%) | 0.1805 (band 2) | 0.0944 (band 1) | 0.3772 (band 5) | pushing bench, 52, 46 and 44 CPU s |
-| range_low (GHz) | 2.035 | 1.879 | OSC_FF_LOW | oscillator bench |
-| range_high (GHz) | 5.093 | 4.591 | OSC_FF_HIGH | oscillator bench |
-| band_overlap (%) | 44.36 | 36.41 | OSC_FF_OVERLAP | oscillator bench |
-| band holding 4.0 GHz | 3 | 2 | OSC_FF_BAND | oscillator bench |
-| fine LSB there (MHz) | 7.96 | 6.49 | OSC_FF_LSB | oscillator bench |
+| range_low (GHz) | 2.035 | 1.879 | 2.385 | oscillator bench |
+| range_high (GHz) | 5.093 | 4.591 | 5.933 | oscillator bench |
+| band_overlap (%) | 44.36 | 36.41 | 48.75 | oscillator bench |
+| highest band holding 4.0 GHz | 3 | 2 | 6 | oscillator bench |
+| fine LSB there (MHz) | 7.96 | 6.49 | 8.42 | oscillator bench |
 | gain error in the standard window (%) | +0.28 | | | benches/blocks/dac_step.sp, band 3, 162 s |
 | gain error in the loop bench's windows (%) | +0.11 | | | benches/blocks/fine_step.py tt 3, 792 CPU s, one stall rerun |
 | worst step of the DAC (LSB from the mean) | 0.012 | | | benches/blocks/fine_dnl.py tt, 14 CPU s |
 
-The oscillator bench took 1675 CPU s at tt (one stall rerun), 995 at ss and OSC_FF_CPU at ff. The loop and hop_kick benches were not run here.
+The oscillator bench took 1675 CPU s at tt (one stall rerun), 995 at ss and 2495 at ff. The loop and hop_kick benches were not run here.
 

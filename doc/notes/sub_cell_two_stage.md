@@ -14,13 +14,13 @@ The four sub cells and their four replicas in analog/sub_line.sp are all instanc
 
 ## Figures in the tree
 
-From `signoff sim signoff/hanvern.toml sub_line --corner CORNER` on the cells of commit 89ca313 (schematic). The middle band is the highest band holding 4.0 GHz in the oscillator bench with these cells, band 3 at tt, band 2 at ss and band SUB_FF_BAND at ff. The least span and the worst balanced error come from band 15 at every corner.
+From `signoff sim signoff/hanvern.toml sub_line --corner CORNER` on the cells of commit 89ca313 (schematic). The middle band is the highest band holding 4.0 GHz in the oscillator bench with these cells, band 3 at tt, band 2 at ss and band 6 at ff. The least span and the worst balanced error come from band 15 at every corner, so the earlier runs with band 3 at ss and band 8 at ff gave the same two figures.
 
 | Corner | trim_span (%) | sub_delay_balanced (ps) | Balance codes | Sub-line current (mA) | CPU (s) |
 |---|---|---|---|---|---|
 | tt | 14.75 | 0.374 | 28 to 32 | 3.480 | 218 |
 | ss | 13.66 | 1.168 | 30 to 32 | 3.869 | 253 |
-| ff | 14.99 | 0.912 | 26 to 31 | 3.424 | 233 |
+| ff | 14.99 | 0.912 | 26 to 31 | 3.424 | 247 |
 
 ## Cost
 
