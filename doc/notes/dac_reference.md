@@ -124,7 +124,7 @@ These runs use the cells of commit 89ca313, with this DAC, the faster replica bi
 | band_overlap (%) | 44.36 | 36.41 | 48.75 | oscillator bench |
 | highest band holding 4.0 GHz | 3 | 2 | 6 | oscillator bench |
 | fine LSB there (MHz) | 7.96 | 6.49 | 8.42 | oscillator bench |
-| gain error in the standard window (%) | +0.28 | | | benches/blocks/dac_step.sp, band 3, 162 s |
+| gain error in the standard window (%) | +0.28 | | | `benches/run_block.sh benches/blocks/dac_step.sp tt`, band 3, 162 s of ngspice analysis time |
 | gain error in the loop bench's windows (%) | +0.11 | | | benches/blocks/fine_step.py tt 3, 792 CPU s, one stall rerun |
 | worst step of the DAC (LSB from the mean) | 0.012 | | | benches/blocks/fine_dnl.py tt, 14 CPU s |
 
