@@ -73,6 +73,8 @@ class Corner:
     folder: Path
     cpu_s: float = 0.0
     stalls: int = 0
+    simulated_s: float = 0.0
+    time_points: int = 0
     runs: list = field(default_factory=list)
 
     @classmethod
@@ -135,12 +137,22 @@ class Corner:
                    if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line.lower()]
             stalled = any("timestep too small" in line.lower() for line in bad)
             if process.returncode == 0 and not bad:
+                self.simulated_s += t_end
+                self.time_points += count_rows(self.folder / f"{name}.txt")
                 break
             if not stalled or attempt == len(steps) - 1:
                 raise BenchError(f"ngspice run {name} failed ({process.returncode}): "
                                  + (bad[0].strip() if bad else f"see {log}"))
             log.rename(self.folder / f"{name}.stall{attempt + 1}.log")
         return self.folder / f"{name}.txt", t_end
+
+
+def count_rows(path):
+    """Time points in a wrdata file with its name line, or 0 when the deck wrote none."""
+    if not path.is_file():
+        return 0
+    with open(path) as data:
+        return max(0, sum(1 for _ in data) - 1)
 
 
 def transistor_count(top, files):

@@ -212,6 +212,36 @@ def lock_figures(reference, stop, period, last=10, settle_band=5e-12):
     )
 
 
+def _finite(differences):
+    differences = np.asarray(differences, dtype=float)
+    if differences.ndim != 1 or not np.all(np.isfinite(differences)):
+        raise EdgeError("differences must be a 1-d array of finite times")
+    return differences
+
+
+def settled_length(differences, last, band):
+    """Fewest leading cycles whose last `last` differences lie within a peak-to-peak band."""
+    differences = _finite(differences)
+    if last < 1 or not band > 0:
+        raise EdgeError("need a window of at least one cycle and a positive band")
+    for length in range(last, differences.size + 1):
+        if np.ptp(differences[length - last:length]) <= band:
+            return length
+    raise EdgeError(f"no {last} successive cycles lie within {band * 1e12:.2f} ps")
+
+
+def held_frequency(differences, held, period, target):
+    """Oscillator frequency over the first cycles, in which the logic holds its preset: a stop
+    edge that comes later every cycle means a slow oscillator."""
+    differences = _finite(differences)
+    if held < 1 or differences.size <= held:
+        raise EdgeError(f"{differences.size} differences, need more than {held}")
+    if not period > 0 or not target > 0:
+        raise EdgeError("period and target must be positive")
+    drift = (differences[held] - differences[0]) / held
+    return target * period / (period + drift)
+
+
 def adjacent_spacing(edges_by_phase, period):
     """Mean spacing of each phase to the next, the last phase wrapping to
     phase 0 of the next cycle, and the worst error against period/phases."""

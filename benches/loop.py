@@ -20,12 +20,20 @@ REF_PERIOD = 4e-9
 TARGET_HZ = 4.0e9
 RATIO = 16
 RELEASE = 0.2e-9
-# the first stop edge lands this much later than the tdc line's midpoint; the flops decide some
-# 15 to 25 ps after their clock edge, so the lock point is earlier and the start error larger
-START_OFFSET = 30e-12
-T_END = 100e-9
+# The first stop edge lands this much later than the tdc line's midpoint. The flops decide some
+# 15 to 25 ps after their clock edge, so the lock point is about 28 ps earlier and the start error
+# near 40 ps.
+START_OFFSET = 12e-12
+AIMED_START_ERROR = 40e-12
 FIRST_STOP_AFTER = 6e-9
 PROBE_EDGE = 1.5e-9
+HELD_END = 5.5e-9
+HELD_WINDOW = 1.5e-9
+SPREAD_MARGIN = 2e-12
+EXTRA_CYCLES = 1
+MOST_CYCLES = 24
+MODEL_QUIET = 5e-9
+MODEL_END = 120e-9
 SEARCH_BANDS = [0, 5, 10, 15]
 
 # Runs start on the ladder of deck.Corner.run at the maximum step they completed at in every run
@@ -145,76 +153,195 @@ def transistors(corner):
     return deck.transistor_count("core", files) + 16 * deck.transistor_count("sa_flop", files)
 
 
+def interpolated_preset(lower, lower_hz, upper_hz, target_hz):
+    """Fine code at which the oscillator meets the target, from held runs on codes lower and lower + 1."""
+    if not (numpy.isfinite(lower_hz) and numpy.isfinite(upper_hz) and upper_hz > lower_hz):
+        raise BenchError(f"held runs give {lower_hz / 1e9:.5f} and {upper_hz / 1e9:.5f} GHz on codes "
+                         f"{lower} and {lower + 1}, which do not rise with the code")
+    return lower + (target_hz - lower_hz) / (upper_hz - lower_hz)
+
+
+def held_run(corner, codes, name):
+    """The loop deck on a whole code with the loop gains at zero: the ring frequency at the end of
+    the run, the stop edges, and the tdc tap times after the first reference edge."""
+    library = deck.build_logic(corner.folder / "logic", {**codes, "KP_Q8": 0, "KI_Q12": 0}, f"{name}.so")
+    ring = ["xcore.xclocking.ph0", "xcore.xclocking.ph8"]
+    probes = ["ref_clk", "stop"] + ring + [f"xcore.xtdc.tap{i}" for i in range(16)]
+    data, _ = corner.run(name, loop_deck(corner, name, library, PROBE_EDGE, HELD_END, probes), HELD_END,
+                         first_step(corner, "timing"))
+    t, columns = deck.edges.read_wrdata(data, t_end=HELD_END)
+    half = corner.vdd / 2
+    stop = deck.edges.crossings(t, columns["v(stop)"], half, "rise")
+    start = deck.edges.crossings(t, columns["v(ref_clk)"], half, "rise")
+    taps = [numpy.sort(numpy.concatenate([deck.edges.crossings(t, columns[f"v(xcore.xtdc.tap{i})"], half, edge)
+                                          for edge in ("rise", "fall")])) for i in range(16)]
+    if len(stop) == 0 or len(start) == 0 or any(len(x[x >= start[0]]) == 0 for x in taps):
+        raise BenchError(f"held run {name} lacks a stop, reference or tap edge")
+    differential = columns[f"v({ring[0]})"] - columns[f"v({ring[1]})"]
+    frequency = deck.measured_frequency(t, differential, HELD_END - HELD_WINDOW, HELD_END)
+    return SimpleNamespace(frequency=frequency, stop=stop, insertion=start[0] - PROBE_EDGE,
+                           taps=numpy.array([x[x >= start[0]][0] for x in taps]) - start[0])
+
+
+def held_pair(corner, codes, estimate):
+    """Held runs on the whole codes either side of the target, moved along when the target falls
+    outside the pair."""
+    held = {}
+    lower = int(numpy.floor(estimate))
+    for _ in range(3):
+        if not 0 <= lower <= 62:
+            raise BenchError(f"the held runs put the lock code near {lower}, outside the fine range")
+        for code in (lower, lower + 1):
+            if code not in held:
+                held[code] = held_run(corner, {**codes, "FINE": code, "FRAC": 0}, f"held{code}")
+        preset = interpolated_preset(lower, held[lower].frequency, held[lower + 1].frequency, TARGET_HZ)
+        if lower <= preset <= lower + 1:
+            return lower, preset, held[lower], held[lower + 1]
+        lower = int(numpy.floor(preset))
+    raise BenchError(f"no pair of held runs brackets {TARGET_HZ / 1e9} GHz (last code {preset:.3f})")
+
+
+def preset_first_stop(low, high, fraction):
+    """First stop edge after FIRST_STOP_AFTER at the preset, from the last stop edge of the two
+    held runs. The preset meets the target, so later edges follow at the reference period."""
+    edge = low.stop[-1]
+    if edge < deck.KICK:
+        raise BenchError(f"the held runs end before a stop edge of the running ring ({edge * 1e9:.4f} ns)")
+    partner = high.stop[numpy.argmin(numpy.abs(high.stop - edge))]
+    if abs(partner - edge) > REF_PERIOD / 4:
+        raise BenchError(f"the held runs end on different stop edges ({edge * 1e9:.4f} and {partner * 1e9:.4f} ns)")
+    edge += fraction * (partner - edge)
+    return edge + numpy.ceil((FIRST_STOP_AFTER - edge) / REF_PERIOD) * REF_PERIOD
+
+
+def model_from(folder, library, values, stop_at, t_end):
+    """Behavioural run whose reference starts once the dither runs, its first edge meeting the stop
+    edge at stop_at after it: a short run without reference finds the stop phase.
+
+    The sigma-delta leaves reset some 3 ns after release and dithers only from then, as on
+    transistors before their first reference edge, so an earlier reference would see the whole
+    code alone in its first cycle."""
+    quiet = loop_behavioural.RELEASE + MODEL_QUIET
+    short = quiet + 2 * REF_PERIOD
+    t, _, stop_wave, _ = behavioural_deck_run(folder, library, {**values, "ref_delay": 2 * short}, short)
+    stop = deck.edges.crossings(t, stop_wave, 0.5, "rise")
+    stop = stop[stop - stop_at > quiet]
+    if len(stop) == 0:
+        raise BenchError(f"behavioural run in {folder.name} gives no stop edge after {quiet * 1e9:.1f} ns")
+    return behavioural_deck_run(folder, library, {**values, "ref_delay": stop[0] - stop_at}, t_end)
+
+
+def predicted_cycles(corner, library, values, lsb):
+    """Behavioural run from the preset and the aimed start error, and the reference cycles that the
+    transistor run needs for its spread: the model's own last-cycle spread plus a margin is
+    reached, and a few cycles are added for what the model leaves out."""
+    lock_point = 8 * lsb + 2e-12
+    t, reference_wave, stop_wave, _ = model_from(corner.folder / "model", library, values,
+                                                 lock_point + AIMED_START_ERROR, MODEL_END)
+    reference = deck.edges.crossings(t, reference_wave, 0.5, "rise")
+    reference = reference[reference < MODEL_END - REF_PERIOD / 2]
+    model = deck.edges.lock_figures(reference, deck.edges.crossings(t, stop_wave, 0.5, "rise"), REF_PERIOD,
+                                    last=LAST)
+    needed = deck.edges.settled_length(model.differences, LAST, model.spread + SPREAD_MARGIN)
+    return model, min(MOST_CYCLES, needed + EXTRA_CYCLES)
+
+
+def settle_error_pct(differences, lock, model_differences, model_lock):
+    """Settle of the transistor loop against the model's, each taken from its own lock point, as a
+    normalised RMS difference in % of the model's."""
+    if not (numpy.isfinite(lock) and numpy.isfinite(model_lock)):
+        raise BenchError("a lock point is not a number")
+    return step_response.step_error_pct(numpy.asarray(differences, dtype=float) - lock,
+                                        numpy.asarray(model_differences, dtype=float) - model_lock)
+
+
 def full_run(corner):
     band, fine, fraction, kdco, _ = find_codes(corner)
     codes = dict(BAND=band, FINE=fine, FRAC=fraction, TRIM=32, RSEL=0, RATIO=RATIO, FALLBACK=0, CHOP=0)
 
-    # timing run: first stop edges and the tdc line, with the loop not yet acting
-    gains = dict(KP_Q8=0, KI_Q12=0)
-    library = deck.build_logic(corner.folder / "logic", {**codes, **gains}, "timing.so")
-    t_probe = FIRST_STOP_AFTER + 2 * REF_PERIOD + 0.5e-9
-    probes = ["ref_clk", "stop"] + [f"xcore.xtdc.tap{i}" for i in range(16)]
-    data, _ = corner.run("timing", loop_deck(corner, "timing", library, PROBE_EDGE, t_probe, probes), t_probe,
-                         first_step(corner, "timing"))
-    t, columns = deck.edges.read_wrdata(data, t_end=t_probe)
-    half = corner.vdd / 2
-    stop_edges = deck.edges.crossings(t, columns["v(stop)"], half, "rise")
-    start = deck.edges.crossings(t, columns["v(ref_clk)"], half, "rise")
-    taps = [numpy.sort(numpy.concatenate([deck.edges.crossings(t, columns[f"v(xcore.xtdc.tap{i})"], half, edge)
-                                          for edge in ("rise", "fall")])) for i in range(16)]
-    if len(stop_edges) == 0 or len(start) == 0 or any(len(x) == 0 for x in taps):
-        raise BenchError("timing run lacks a stop, reference or tap edge")
-    tap_times = [x[x >= start[0]][0] for x in taps]
-    lsb = (tap_times[15] - tap_times[0]) / 15
-    middle = (tap_times[7] + tap_times[8]) / 2 - start[0]
-    later = stop_edges[stop_edges > FIRST_STOP_AFTER]
-    if len(later) < 2:
-        raise BenchError(f"{len(later)} stop edges after {FIRST_STOP_AFTER * 1e9:.1f} ns in the timing run, need 2")
-    first_stop = later[0]
-
-    # The preset is corrected by the frequency of the loop deck itself, settled by 6 ns at tt. The
-    # gain search runs on the clocking deck, which lacks the tdc, comparators and logic and ran
-    # some 0.1% away at ss. The first stop edge moves with the new code from the time the ring starts.
-    held = stop_frequency(later)
-    searched = fine + fraction / 16
-    sixteenths = int(round((searched + (TARGET_HZ - held) / kdco) * 16))
+    # held runs either side of the target, which also give the tdc timing
+    lower, preset, low, high = held_pair(corner, codes, fine + fraction / 16)
+    sixteenths = int(round(preset * 16))
     codes.update(FINE=sixteenths // 16, FRAC=sixteenths % 16)
-    moved = (sixteenths / 16 - searched) * kdco / held
-    first_stop -= moved * (first_stop - deck.KICK)
-    anchor = (searched, held)
+    taps = (low.taps + high.taps) / 2
+    insertion = (low.insertion + high.insertion) / 2
+    lsb = (taps[15] - taps[0]) / 15
+    middle = (taps[7] + taps[8]) / 2
+    first_stop = preset_first_stop(low, high, preset - lower)
 
     # gains from the measured oscillator gain and tdc step
     kp_q8, ki_q12 = loop_gains.design(TARGET_HZ, RATIO, kdco, lsb, 10e6)[:2]
     library = deck.build_logic(corner.folder / "logic", {**codes, "KP_Q8": kp_q8, "KI_Q12": ki_q12}, "loop.so")
-    insertion = start[0] - PROBE_EDGE
-    reference_delay = first_stop - middle - START_OFFSET - insertion
 
-    data, _ = corner.run("loop", loop_deck(corner, "loop", library, reference_delay, T_END,
-                                           ["ref_clk", "stop"]), T_END, first_step=LOOP_STEP)
-    t, columns = deck.edges.read_wrdata(data, t_end=T_END)
+    # run length from the model
+    values = dict(f_base=TARGET_HZ - kdco * sixteenths / 16, kdco=kdco, lsb=lsb, ref_delay=1e-9,
+                  release=loop_behavioural.RELEASE)
+    model, reference_cycles = predicted_cycles(corner, library, values, lsb)
+
+    # transistor loop
+    first_reference = first_stop - middle - START_OFFSET
+    t_end = first_reference + (reference_cycles - 1) * REF_PERIOD + 0.6 * REF_PERIOD
+    before = (corner.simulated_s, corner.time_points)
+    data, _ = corner.run("loop", loop_deck(corner, "loop", library, first_reference - insertion, t_end,
+                                           ["ref_clk", "stop"]), t_end, first_step=LOOP_STEP)
+    loop_points = corner.time_points - before[1]
+    t, columns = deck.edges.read_wrdata(data, t_end=t_end)
+    half = corner.vdd / 2
     reference = deck.edges.crossings(t, columns["v(ref_clk)"], half, "rise")
-    reference = reference[reference < T_END - REF_PERIOD / 2]
+    reference = reference[reference < t_end - REF_PERIOD / 2]
     stop = deck.edges.crossings(t, columns["v(stop)"], half, "rise")
-    figures = deck.edges.lock_figures(reference, stop, REF_PERIOD)
+    figures = deck.edges.lock_figures(reference, stop, REF_PERIOD, last=LAST)
+    errors = figures.differences - figures.mean
+
+    # The model from the same start error, at the frequency that the transistors ran in the cycles
+    # before the loop acted, and on the same preset and gains.
+    f_start = deck.edges.held_frequency(figures.differences, HELD_CYCLES, REF_PERIOD, TARGET_HZ)
+    cycles_run = len(errors)
+    t_model = loop_behavioural.RELEASE + MODEL_QUIET + REF_PERIOD * (cycles_run + 2)
+    t, reference_wave, stop_wave, _ = model_from(corner.folder / "comparison", library,
+                                                 {**values, "f_base": f_start - kdco * sixteenths / 16},
+                                                 model.mean + errors[0], t_model)
+    model_reference = deck.edges.crossings(t, reference_wave, 0.5, "rise")
+    model_reference = model_reference[model_reference > loop_behavioural.RELEASE][:cycles_run]
+    if len(model_reference) < cycles_run:
+        raise BenchError(f"the model comparison run gives {len(model_reference)} reference cycles of {cycles_run}")
+    model_differences = deck.edges.edge_differences(model_reference, deck.edges.crossings(t, stop_wave, 0.5, "rise"),
+                                                    REF_PERIOD)
+    step_pct = settle_error_pct(figures.differences, figures.mean, model_differences, model.mean)
+    model_errors = model_differences - model.mean
+
     with open(corner.folder / "lock_differences.csv", "w") as out:
-        out.write("time_s,stop_minus_reference_s\n")
-        for when, difference in zip(reference, figures.differences):
-            out.write(f"{when:.6e},{difference:.6e}\n")
+        out.write("time_s,stop_minus_reference_s,model_minus_lock_s\n")
+        for row in zip(reference, figures.differences, model_errors):
+            out.write("{:.6e},{:.6e},{:.6e}\n".format(*row))
 
     print(f"lock_spread_ps = {figures.spread * 1e12:.3f}")
     print(f"start_error_ps = {figures.start_error * 1e12:.3f}")
     print(f"lock_time_ns = {(figures.lock_time - reference[0]) * 1e9:.3f}")
+    print("lock_run = full")
+    print(f"phase_step_error_pct = {step_pct:.3f}")
+    print("phase_step_run = full")
+    print(f"reference_cycles = {cycles_run}")
+    print(f"preset_drift_ps = {(figures.differences[HELD_CYCLES] - figures.differences[0]) / HELD_CYCLES * 1e12:.3f}")
+    print(f"model_lock_spread_ps = {model.spread * 1e12:.3f}")
     print(f"band = {band}")
     print(f"fine_code = {sixteenths / 16:.4f}")
+    print(f"held_codes = {lower}")
+    print(f"held_low_ghz = {low.frequency / 1e9:.5f}")
+    print(f"held_high_ghz = {high.frequency / 1e9:.5f}")
     print(f"kdco_mhz_per_lsb = {kdco / 1e6:.4f}")
-    print(f"anchor_code = {anchor[0]:.4f}")
-    print(f"anchor_ghz = {anchor[1] / 1e9:.5f}")
+    print(f"kdco_held_mhz_per_lsb = {(high.frequency - low.frequency) / 1e6:.4f}")
     print(f"tdc_lsb_ps = {lsb * 1e12:.3f}")
     print(f"kp_q8 = {kp_q8}")
     print(f"ki_q12 = {ki_q12}")
     print(f"transistors = {transistors(corner)}")
     print(f"stalls = {corner.stalls}")
-    print(f"cpu_s = {corner.cpu_s:.1f}")
+    print(f"simulated_ns = {corner.simulated_s * 1e9:.1f}")
+    print(f"time_points = {corner.time_points}")
+    print(f"loop_simulated_ns = {(corner.simulated_s - before[0]) * 1e9:.1f}")
+    print(f"loop_time_points = {loop_points}")
+    children = os.times()
+    print(f"cpu_s = {children.children_user + children.children_system:.1f}")
 
 
 def held_timing(corner, codes):
