@@ -255,6 +255,25 @@ def settle_error_pct(differences, lock, model_differences, model_lock):
                                         numpy.asarray(model_differences, dtype=float) - model_lock)
 
 
+def model_settle(corner, library, values, stop_at, start_error, count):
+    """Stop minus reference of the model over count cycles, from the start error that the
+    transistors showed. Each start error is taken from the mean of the run's own last cycles. An
+    oscillator off frequency holds the loop some picoseconds away from the lock point for a long
+    time, and that offset is not known before the run, so a second run corrects the aim."""
+    folder = corner.folder / "comparison"
+    t_end = loop_behavioural.RELEASE + MODEL_QUIET + REF_PERIOD * (count + 2)
+    for _ in range(2):
+        t, reference_wave, stop_wave, _ = model_from(folder, library, values, stop_at, t_end)
+        reference = deck.edges.crossings(t, reference_wave, 0.5, "rise")
+        reference = reference[reference > loop_behavioural.RELEASE][:count]
+        if len(reference) < count:
+            raise BenchError(f"the model comparison run gives {len(reference)} reference cycles of {count}")
+        differences = deck.edges.edge_differences(reference, deck.edges.crossings(t, stop_wave, 0.5, "rise"),
+                                                  REF_PERIOD)
+        stop_at += start_error - (differences[0] - differences[-LAST:].mean())
+    return differences
+
+
 def full_run(corner):
     band, fine, fraction, kdco, _ = find_codes(corner)
     codes = dict(BAND=band, FINE=fine, FRAC=fraction, TRIM=32, RSEL=0, RATIO=RATIO, FALLBACK=0, CHOP=0)
@@ -293,22 +312,13 @@ def full_run(corner):
     figures = deck.edges.lock_figures(reference, stop, REF_PERIOD, last=LAST)
     errors = figures.differences - figures.mean
 
-    # The model from the same start error, at the frequency that the transistors ran in the cycles
-    # before the loop acted, and on the same preset and gains.
+    # the model from the same start, frequency, preset and gains
     f_start = deck.edges.held_frequency(figures.differences, HELD_CYCLES, REF_PERIOD, TARGET_HZ)
-    cycles_run = len(errors)
-    t_model = loop_behavioural.RELEASE + MODEL_QUIET + REF_PERIOD * (cycles_run + 2)
-    t, reference_wave, stop_wave, _ = model_from(corner.folder / "comparison", library,
-                                                 {**values, "f_base": f_start - kdco * sixteenths / 16},
-                                                 model.mean + errors[0], t_model)
-    model_reference = deck.edges.crossings(t, reference_wave, 0.5, "rise")
-    model_reference = model_reference[model_reference > loop_behavioural.RELEASE][:cycles_run]
-    if len(model_reference) < cycles_run:
-        raise BenchError(f"the model comparison run gives {len(model_reference)} reference cycles of {cycles_run}")
-    model_differences = deck.edges.edge_differences(model_reference, deck.edges.crossings(t, stop_wave, 0.5, "rise"),
-                                                    REF_PERIOD)
-    step_pct = settle_error_pct(figures.differences, figures.mean, model_differences, model.mean)
-    model_errors = model_differences - model.mean
+    model_differences = model_settle(corner, library, {**values, "f_base": f_start - kdco * sixteenths / 16},
+                                     model.mean + figures.start_error, figures.start_error, len(errors))
+    model_lock = model_differences[-LAST:].mean()
+    step_pct = settle_error_pct(figures.differences, figures.mean, model_differences, model_lock)
+    model_errors = model_differences - model_lock
 
     with open(corner.folder / "lock_differences.csv", "w") as out:
         out.write("time_s,stop_minus_reference_s,model_minus_lock_s\n")
