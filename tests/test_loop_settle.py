@@ -3,7 +3,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from deck import BenchError
+from deck import BenchError, count_rows
 from edges import EdgeError, held_frequency, settled_length
 from loop import interpolated_preset, preset_first_stop, settle_error_pct
 
@@ -119,3 +119,17 @@ def test_settle_error_is_not_symmetric():
 def test_settle_error_fails_on_garbled_runs(transistor, lock, model):
     with pytest.raises((BenchError, EdgeError)):
         settle_error_pct(transistor, lock, model, 0.0)
+
+
+# time points of a run
+
+def test_rows_counted_without_the_name_line(tmp_path):
+    data = tmp_path / "loop.txt"
+    data.write_text("time v(ref_clk) v(stop)\n0 0 0\n1e-12 0.1 0\n2e-12 0.2 0.1\n")
+    assert count_rows(data) == 3
+
+
+def test_rows_of_a_deck_without_data(tmp_path):
+    assert count_rows(tmp_path / "missing.txt") == 0
+    (tmp_path / "empty.txt").write_text("")
+    assert count_rows(tmp_path / "empty.txt") == 0
