@@ -234,7 +234,7 @@ def model_from(folder, library, values, stop_at, t_end):
 def predicted_cycles(corner, library, values, lsb):
     """Behavioural run from the preset and the aimed start error, and the reference cycles that the
     transistor run needs for its spread: the model's own last-cycle spread plus a margin is
-    reached, and a few cycles are added for what the model leaves out."""
+    reached, and one cycle is added for what the model leaves out, up to MOST_CYCLES."""
     lock_point = 8 * lsb + 2e-12
     t, reference_wave, stop_wave, _ = model_from(corner.folder / "model", library, values,
                                                  lock_point + AIMED_START_ERROR, MODEL_END)
