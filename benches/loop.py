@@ -331,7 +331,7 @@ def full_run(corner):
     print("lock_run = full")
     print(f"phase_step_error_pct = {step_pct:.3f}")
     print("phase_step_run = full")
-    print(f"reference_cycles = {cycles_run}")
+    print(f"reference_cycles = {len(errors)}")
     print(f"preset_drift_ps = {(figures.differences[HELD_CYCLES] - figures.differences[0]) / HELD_CYCLES * 1e12:.3f}")
     print(f"model_lock_spread_ps = {model.spread * 1e12:.3f}")
     print(f"band = {band}")
