@@ -19,3 +19,7 @@ The sigma-delta leaves reset some three sd_clk cycles after the logic's reset is
 ## Start error of the comparison
 
 A loop whose oscillator is a fraction of a code off frequency holds its phase some picoseconds from the lock point for tens of cycles, until the integral path has taken up the offset. In a behavioural check with the oscillator 0.03% slow, the mean of the last ten of 24 cycles lay about 9 ps from the lock point of a run on frequency, so a model aimed from that lock point started 9 ps away from the transistors and differed by 32% from an identical model. The comparison run now takes its start error from the mean of its own last ten cycles, as the transistor run does, and is run a second time with the aim corrected; the same check then gave 6%.
+
+## Result and a crash in the print
+
+The run above (commit f1e397c, schematic, tt) settled on transistors, but the bench stopped with a NameError on its reference_cycles line after the transistor and model runs, so signoff printed no figures. The post-processing of commit 2e6cef9, which repairs that line, was then run on the data of the same run without running ngspice again. It gave a spread of 2.24 ps over the last ten of 24 reference cycles, a start error of 37.5 ps, a drift of -0.21 ps a cycle over the two held cycles, and 5.1% between the transistor settle and the model. The transistor loop took 102.6 ns of simulated time in 34,673 time points and 72 minutes of wall clock, and the whole bench 87 minutes, beside five to seven other runs on the machine. A sign-off figure needs a new run of the bench.
