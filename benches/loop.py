@@ -21,7 +21,7 @@ TARGET_HZ = 4.0e9
 RATIO = 16
 RELEASE = 0.2e-9
 # The first stop edge lands this much later than the tdc line's midpoint. The flops decide some
-# 15 to 25 ps after their clock edge, so the lock point is about 28 ps earlier and the start error
+# 15 to 25 ps after their clock edge, so the lock point is about 25 ps earlier and the start error
 # near 40 ps.
 START_OFFSET = 12e-12
 AIMED_START_ERROR = 40e-12

@@ -10,7 +10,7 @@ With the fine DAC and replica bias now in the tree, the ring settles at once. A 
 
 ## Fix
 
-The preset is the interpolated code, rounded to a sixteenth. The first stop edge of the loop run is taken from the last stop edge of the held runs, interpolated in the same way and carried on by whole reference periods, since the preset meets the target. The first reference edge comes 12 ps after the TDC midpoint less that stop edge, which puts the start about 40 ps from lock because the flops decide some 28 ps after the stop edge.
+The preset is the interpolated code, rounded to a sixteenth. The first stop edge of the loop run is taken from the last stop edge of the held runs, interpolated in the same way and carried on by whole reference periods, since the preset meets the target. The first reference edge comes 12 ps after the TDC midpoint less that stop edge, which puts the start about 40 ps from lock because the flops decide some 25 ps after the stop edge (37.5 ps in the run above).
 
 ## Behavioural model started too early
 
@@ -22,4 +22,4 @@ A loop whose oscillator is a fraction of a code off frequency holds its phase so
 
 ## Result and a crash in the print
 
-The run above (commit f1e397c, schematic, tt) settled on transistors, but the bench stopped with a NameError on its reference_cycles line after the transistor and model runs, so signoff printed no figures. The post-processing of commit 2e6cef9, which repairs that line, was then run on the data of the same run without running ngspice again. It gave a spread of 2.24 ps over the last ten of 24 reference cycles, a start error of 37.5 ps, a drift of -0.21 ps a cycle over the two held cycles, and 5.1% between the transistor settle and the model. The transistor loop took 102.6 ns of simulated time in 34,673 time points and 72 minutes of wall clock, and the whole bench 87 minutes, beside five to seven other runs on the machine. A sign-off figure needs a new run of the bench.
+The run above (code of commit 9eebd7e, schematic, tt) settled on transistors, but the bench stopped with a NameError on its reference_cycles line after the transistor and model runs, so signoff printed no figures. The post-processing of commit 2e6cef9, which repairs that line, was then run on the data of the same run without running ngspice again. It gave a spread of 2.24 ps over the last ten of 24 reference cycles, a start error of 37.5 ps, a drift of -0.21 ps a cycle over the two held cycles, and 5.1% between the transistor settle and the model. The transistor loop took 102.6 ns of simulated time in 34,673 time points and 72 minutes of wall clock, and the whole bench 87 minutes, beside five to seven other runs on the machine. A sign-off figure needs a new run of the bench.
