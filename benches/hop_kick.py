@@ -34,7 +34,8 @@ FINE_WINDOW = 2.5e-9
 PROBE_BANDS = (8, 0, 15)
 
 # The band nets stall the solver at a 5 ps step in most runs here, and a 3 ps step runs at the
-# same speed because the ring edges set the step, so every run starts at 3 ps.
+# same speed because the ring edges set the step, so every run starts at 3 ps. The stall ladder
+# is told so, because a run that stalls at 3 ps otherwise repeats that step once before 2 ps.
 FIRST_STEP = "3p"
 
 
@@ -166,7 +167,7 @@ def held_frequencies(corner, name, held):
     windows = list(zip(starts, [codes for codes, _ in held]))
     text = deck.stepped_deck(corner, name, windows, moment, f"{name}.txt")
     text = re.sub(r"(?m)^(\.tran \S+ \S+ \S+ )\S+", lambda m: f"{m[1]}{FIRST_STEP}", text)
-    data, _ = corner.run(name, text, moment)
+    data, _ = corner.run(name, text, moment, first_step=FIRST_STEP)
     t, columns = edges.read_wrdata(data, t_end=moment)
     v = next(iter(columns.values()))
     return [deck.measured_frequency(t, v, stop - deck.MEASURE, stop) for stop in stops]
@@ -194,7 +195,7 @@ def hop_deck(corner, name, before, after):
 
 def hop(corner, name, before, after):
     text, t_end = hop_deck(corner, name, before, after)
-    data, _ = corner.run(name, text, t_end)
+    data, _ = corner.run(name, text, t_end, first_step=FIRST_STEP)
     t, columns = edges.read_wrdata(data, t_end=t_end)
     ring = next(iter(columns.values()))
     times = edges.crossings(t, ring, 0.0, "rise")

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -144,3 +146,31 @@ def test_no_switching_driver_raises():
     t, columns = driver_columns(HOP - 7e-9 + 5e-12, HOP - 7e-9 + 25e-12)
     with pytest.raises(BenchError):
         hop_kick.driver_skew(t, {"v(xcore.fine0)": columns["v(xcore.fine0)"]}, HOP - 7e-9, 0.7)
+
+
+# stall ladder from the first step
+class StepRecorder:
+    vdd = 0.7
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.calls = []
+
+    def includes(self):
+        return ".include header.spice\n.include cells.spice"
+
+    def run(self, name, text, t_end, first_step=hop_kick.deck.STALL_STEPS[0]):
+        deck_step = re.search(r"(?m)^\.tran \S+ \S+ \S+ (\S+)", text)[1]
+        self.calls.append((name, first_step, deck_step))
+        raise BenchError("recorded")
+
+
+def test_runs_start_on_the_ladder_at_the_first_step(tmp_path):
+    corner = StepRecorder(tmp_path)
+    codes = hop_kick.deck.codes_for(band=8, fine=32)
+    with pytest.raises(BenchError):
+        hop_kick.held_frequencies(corner, "bands", [(codes, 1.5e-9)])
+    with pytest.raises(BenchError):
+        hop_kick.hop(corner, "hop_up", codes, hop_kick.deck.codes_for(band=7, fine=0))
+    assert corner.calls == [("bands", "3p", "3p"), ("hop_up", "3p", "3p")]
+    assert hop_kick.FIRST_STEP in hop_kick.deck.STALL_STEPS[1:]
