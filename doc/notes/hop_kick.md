@@ -1,6 +1,6 @@
 # Band hop kicks the ring past 10 ps
 
-The hop_kick bench (schematic, every DCO load) moves the band and the fine code together at one edge, as band_hop does, and compares the ring phase one reference period later with the phase it would have had at the frequency before the hop. With the vdd-independent fine DAC and the faster replica bias of commit 89ca313, the worst kick is 40.2 ps at tt, 24.0 ps at ss and 24.1 ps at ff, against 10 ps. The band step is 30.9, 38.3 and 24.3 LSB, which leaves a hysteresis of 15.6, 8.1 and 22.5 LSB against 8. All figures come from `signoff sim signoff/hanvern.toml hop_kick` at each corner on that tree.
+The hop_kick bench (schematic, every DCO load) moves the band and the fine code together at one edge, as band_hop does, and compares the ring phase one reference period later with the phase it would have had at the frequency before the hop. With the vdd-independent fine DAC and the faster replica bias of commit 89ca313, the worst kick is 40.2 ps at tt, 24.0 ps at ss and 24.1 ps at ff, against 10 ps. The band step is 30.9, 38.3 and 24.3 LSB, which leaves a hysteresis of 15.6, 8.1 and 22.5 LSB against 8. All figures come from `signoff sim signoff/hanvern.toml hop_kick` at each corner on that tree. The ff run was repeated once the bench started its stall ladder at 3 ps and gave the same figures with two stalled transients instead of four.
 
 | Corner | Hop | Codes | Kick (ps) | Residual (ppm) | Driver skew (ps) |
 |---|---|---|---|---|---|
