@@ -173,7 +173,7 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks jitter and lock in service
      - A DAC reference that does not follow vdd, built from the kit's devices and powered from vdd.
      - Oscillator bench printing the pushing at every corner, held by a project row at 0.5.
-     - A vdd-independent reference was built and run (doc/notes/dac_reference.md) but is not in the tree, because a fine-code step was still settling 1.5 ns later and the loop's code search would read a wrong gain. The pushing bench (ring deck with the sub-line loads) prints 6.40%/% at tt, and the row pushing is listed in signoff/pending.
+     - Built (R12). The fine DAC takes its current from a vdd-independent reference, with its sources on a low-impedance copy of the reference voltage and a faster replica bias (doc/notes/dac_reference.md). The pushing bench (ring deck with the sub-line loads) gives 0.181, 0.094 and 0.377% of f for 1% of vdd at tt, ss and ff (signoff sim, schematic), and the row pushing is met.
    * - R2
      - The strobe passes three gates and the data one, so the comparator decides about 26 ps off in each chopper setting, and a search in either polarity rails.
      - Blocks spacing_trimmed
@@ -185,13 +185,13 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks spacing_trimmed
      - Trim capacitance and switches sized against the whole sub-node load on every band.
      - Sub-line bench sweeping the trim at tt, ss and ff on band 0, the 4.0 GHz band and band 15, held by a project row at 12%.
-     - A two-stage sub cell met the row trim_span (14.56, 13.51 and 14.61%) but is withheld from the tree because the tt loop with it missed lock_typical (doc/notes/withheld_repairs.md). The one-stage cell in the tree gives 2.64, 1.85 and 2.79%, listed in signoff/pending.
+     - Built (R12). The two-stage sub cell with a trim bank on both stage outputs gives trim_span 14.75, 13.66 and 14.99% at tt, ss and ff (signoff sim, schematic), and the row is met.
    * - R4
      - The replica is driven by the smaller sub-node swing and runs slow, so balancing the pair leaves each sub delay short by half of its excess.
      - Blocks spacing_trimmed
      - A sub cell that switches hard enough for the sub node to reach the clamped swing, with the replica kept the same instance.
      - Sub-line bench, sub delay at the balancing trim code against 3T/16 on the three bands at tt, ss and ff, held by a project row at 2 ps.
-     - As R3: the two-stage cell met sub_delay_balanced (0.379, 0.866 and 0.823 ps) and is withheld; with the one-stage cell no trim code balances the pair at tt and ff, listed in signoff/pending.
+     - Built (R12). With the two-stage cell the sub delay at the balancing trim code lies within 0.374, 1.168 and 0.912 ps of 3T/16 at tt, ss and ff (signoff sim, schematic), and the row sub_delay_balanced is met.
    * - R5
      - The solver stalls with "timestep too small", and the benches answered with smaller steps. The ff loop stalled at 14.8 ns at every step.
      - Blocks lock_corners at ff
@@ -221,7 +221,7 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks range rows at the crossings
      - As R1, a reference that holds the range at every corner and crossing.
      - A short bench running the DCO at ss cold and ff hot, held by project rows (at least 4.0 GHz at ss cold, at most 3.0 GHz at ff hot).
-     - The crossing bench sets ss cold and ff hot itself and prints 0.749 GHz at band 0, fine 63 and 5.363 GHz at band 15, fine 0 with the divider reference in the tree (signoff sim, schematic). Both rows are listed in signoff/pending. The built vdd-independent reference gave 2.807 and 4.118 GHz; its current rises with temperature, so the band range must widen.
+     - The crossing bench sets ss cold and ff hot itself and printed 0.749 GHz at band 0, fine 63 and 5.363 GHz at band 15, fine 0 with the divider reference. With the vdd-independent reference now in the tree it gives 2.817 and 4.109 GHz (signoff sim, schematic), and both rows are listed in signoff/pending. The reference current rises with temperature, so the band range must widen (R16).
 
 Review of the revised plan
 --------------------------
@@ -310,3 +310,111 @@ Review of the work orders
      - Every order aims under 60 minutes; if the full tt settle alone keeps the run above, R7 stands as unmet with the measured time.
      - As R7.
      - As R7.
+
+Review of the calibrated loop
+-----------------------------
+
+The landed tree was read as a whole (every analog netlist, the withheld cells, the logic, the model and model bench, the loop, hop-kick and sub-line benches, the notes and open rows), the loop arithmetic and the band plan were worked by hand and in small Python models, and one finding (R10) was run on a copy of the tree with the model bench at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 20 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - R10
+     - The DAC took code[9:4] on the reference edge and the sigma-delta took code[3:0] three sd_clk edges later, so at every integer carry the DCO saw one fine LSB too many or too few for about 3.5 ns, one TDC LSB at the divider edge. This was the limit cycle behind the tt relock of 3754 ns.
+     - Blocks relock, peaking
+     - Band and the whole fine code cross to sd_clk as one word behind one toggle, which flips on any change of either, so the fine pins and the dither take the word on the same edge. The word's delay of three sd_clk cycles is in the loop's L(z) in model/loop_gains.py, and the unit gains were redesigned from it (KP_UNIT_Q8 37, KI_UNIT_Q12 9).
+     - Logic-bench case integer_carry, which compares the DAC code and dither across integer carries. Model bench at tt, ss and ff.
+     - Run. integer_carry passes with 10 carries up and 10 down and none off; the same case on a copy with the former timing flagged 74 of 74 carries. The model bench gives relock 654, 558 and 538 ns and peaking 0.46, 0.11 and 0.66 dB at tt, ss and ff (signoff sim, model fitted to the schematic). The logic fault tests/faults/fine_pins_early.patch puts the former timing back on the fine pins and the logic bench gives 2 failures with it.
+   * - R11
+     - tdc_gain read the step of one main phase 18% high at tt and 8% low at ss, because the lock point's place within one LSB biased it, and the loop gains are divided by it (bandwidth 14.96 MHz at ss).
+     - Blocks bandwidth
+     - One-cycle retimer steps, each read as twice the moved reading less the readings before and after it, with the filter held on the moved reading and the lock point swept over two LSB.
+     - Model bench row tdc_step_agreement (the logic's step against the step of the model's own TDC, at most 3%), and bandwidth at tt, ss and ff.
+     - Run. 0.63, 0.46 and 2.02% at tt, ss and ff; bandwidth 10.03, 10.60 and 10.12 MHz (signoff sim, model fitted to the schematic). The circuit fault tests/faults/fine_dac_msb_half.patch, rewritten for the present DAC, stops the model bench at every corner (at tt 34 of 37 ratio changes do not lock and the pull-in fails; at ss and ff the cold start finds no lock), so bandwidth fails there without a value. The tenfold TDC tap load no longer moves bandwidth out of range (10.73 and 11.17 MHz at tt and ss), because the step measurement follows it.
+   * - R12
+     - The repairs that meet pushing and trim span were built and withheld, so the DCO moved 6.4% of f for 1% of vdd and the one-stage sub cell trimmed 2.6%. One stage near 67 degrees sits close to its 90 degree limit and moves its delay by only a fraction of any load change.
+     - Blocks pushing, trim_span, sub_delay_balanced, vernier_settle
+     - The vdd-independent fine DAC with scaled switches, the faster replica bias and the two-stage sub cell with its sub_band_bank are in analog/. The four sub cells and their four replicas stay one identical cell. The sub line draws 1.18 times its former current (0.37 mW more at tt).
+     - Pushing, sub_line and oscillator benches at tt, ss and ff, and every other bench with the new cells.
+     - Run. Pushing 0.181, 0.094 and 0.377% of f for 1% of vdd; trim_span 14.75, 13.66 and 14.99%; sub_delay_balanced 0.374, 1.168 and 0.912 ps; range 2.035 to 5.093, 1.879 to 4.591 and 2.385 to 5.933 GHz with overlap 44.4, 36.4 and 48.8% at tt, ss and ff (signoff sim, schematic). doc/notes/sub_cell_two_stage.md gives the reason for two stages. doc/withheld/ is gone.
+   * - R13
+     - The tt loop settled from 55.9 ps with a slow tail, because its preset was 0.3% off frequency. The two-run form aimed its phase step from an estimated flop decision time and insertion delay, which move with the DAC, so at ss and ff the transistor cycles showed no clear correction.
+     - Blocks lock_typical, lock_corners, phase_step_agreement
+     - TT13
+     - lock_typical at most 7 ps at tt (project row lock_typical_margin), lock_corners and phase_step_agreement at tt, ss and ff in the loop bench.
+     - ST13
+   * - R14
+     - The comparator sets its bit with chop low when the replica edge is early, and rtl/vernier.sv read a set bit as a late pair, so the trim loop had positive feedback. No model case could show it, because the model's comparator took the logic's sense.
+     - Blocks spacing_trimmed
+     - The vernier reads a set bit with chop low as an early pair, and the model comparator follows with its threshold in place. The comparator is unchanged.
+     - comparator_sense bench (pair 0 with its comparator on the ring, the vernier in d_cosim tracking from trim codes 16 and 48) at tt, ss and ff, project row comparator_sense.
+     - Run. Before the repair every start moved away from balance (16 to 13 and 48 to 51 at each corner); after it, 16 to 19 and 48 to 45 at each corner with no wrong move (signoff sim, schematic). The binary search from mid-scale has not run on transistors.
+   * - R15
+     - The sign-off run took 94.5 of its 120 minutes with fstep outside it, and the benches still to come have no room.
+     - Blocks landing
+     - The timing run folded into the main run, only the vectors a bench reads saved, the tt settle shortened, fstep back in the run within its line, the oscillator and hop-kick benches shortened.
+     - The README's CPU table from the sign-off run, at most 50 CPU minutes for any bench at one corner and 400 for the whole run.
+     - Partly built. The tt loop folds its timing run into two held runs of the loop deck and takes its length from the model. The rest is not yet built, listed under run_budget in signoff/pending.
+   * - R16
+     - No binary 4-bit band bank meets both crossings with 8 codes of hysteresis at ss.
+     - Blocks the crossing rows
+     - A thermometer-decoded bank in a geometric series, or a DAC current set by a kit capacitor switched at the reference.
+     - Crossing bench, hop_hysteresis at every corner, band_overlap.
+     - Not yet built; waits until the whole specification is built. The crossing bench gives 2.817 GHz at ss cold and 4.109 GHz at ff hot with the present cells, listed in signoff/pending.
+   * - R17
+     - The band-hop kick has a part from the band step measured toward the slower neighbour, a part from the fine path trailing the band, and a 4-bit glitch at ff.
+     - Blocks hop_kick
+     - Both neighbours' steps measured, a fine path as fast as the band switch, a thermometer bank (R16).
+     - hop_kick at every corner.
+     - Not yet built; waits until the whole specification is built. HK17
+
+Review of the second work orders
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 20 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - V1
+     - Sixteen cycles after each switch both ways take 104 to 128 ns on transistors, more than one job may take.
+     - Blocks the fallback bench
+     - The switch to fallback inside the transistor cycles, the switch back on a short deck without the loop.
+     - Fallback bench within its line.
+     - Not yet built (fallback in signoff/pending).
+   * - V2
+     - The closed-loop benches' lines were below their own simulated time, and no work fixed the stalls.
+     - Blocks the run budget
+     - The stalls fixed in the comparator's flop, every bench at one step, the budget priced at 5 ps.
+     - stalls = 0 at every corner, the ladder removed.
+     - Not yet built (solver_stalls and run_budget in signoff/pending).
+   * - V3
+     - Locked rows had no work, and hop_hysteresis was parked after one attempt.
+     - Blocks release
+     - Both agreement rows worked at three corners, the tt run prints its phase-step comparison, hop_hysteresis measured again with the new DAC.
+     - Loop and hop_kick benches at tt, ss and ff.
+     - V3S
+   * - V4
+     - The spacing bench's budget and the layout fault's row did not add up.
+     - Blocks the spacing bench and the layout fault
+     - The spacing bench at its line of 26 CPU minutes, the layout fault caught by a short phase-path row.
+     - Spacing bench and the phase-path row.
+     - Not yet built (spacing and fault_layout in signoff/pending).
+   * - V5
+     - Some pending keys had no work that could close them.
+     - Blocks release
+     - Every such key closed by its work or kept with its reason.
+     - signoff/pending.
+     - Open. ratio_change_drift, cosim_calibrate, solver_stalls and phase_path_skew stay in signoff/pending with their reasons.

@@ -2,38 +2,25 @@
 
 Each row of the specification or of the project's configuration that is not met is listed here with its best figure and the attempts made on it, in order. Every attempt names the run that gave its figures, and all figures are from the schematic unless a line says otherwise. signoff/pending carries the same rows with their present figures.
 
-## pushing (at most 0.5% of f for 1% of vdd)
-
-In the tree: 6.40, 3.71 and 9.10 %/% at tt, ss and ff (pushing bench, sign-off run). The fine DAC's reference is a divider of vdd.
-
-1. DAC sources biased from the unit device of a vdd-independent reference, drains on the control node as before: 0.59 %/% at tt (benches/blocks/ring.sp, band 3, fine 32).
-2. A 300-fin slvt cascode between the sources and the control node: 0.43 %/% at tt (same deck).
-3. The wide reference device cascoded and the mirrors stacked, unit device cut to 7 fins: 0.17 %/% at tt on the ring deck, 0.164 at tt on a settled clocking deck and 0.131 at ss in the oscillator bench. The row is met there, but the reference was withheld, because a fine-code step was still settling 1.5 ns later.
-4. The DAC sources moved onto a low-impedance copy of the reference voltage and the replica bias made faster (1 kohm and 25 fF on vbp, 25 fF on vbn): 0.19, 0.12 and 0.38 %/% at tt, ss and ff (pushing bench, own runs), with the fine gain in the loop bench's windows within 0.7% of the settled gain at every corner (doc/notes/dac_reference.md, eighteen numbered attempts on the step). The row is met at every corner with it. The cells are kept in doc/withheld/ until the oscillator bench at ff and the loop, hop_kick and model benches have run with the new replica bias.
-
 ## crossing_ss_cold_high (at least 4.0 GHz) and crossing_ff_hot_low (at most 3.0 GHz)
 
-In the tree: 0.749 GHz at ss cold (band 0, fine 63) and 5.363 GHz at ff hot (band 15, fine 0) (crossing bench, sign-off run).
+In the tree: 2.817 GHz at ss cold (band 0, fine 63) and 4.109 GHz at ff hot (band 15, fine 0) (`signoff sim signoff/hanvern.toml crossing --corner tt`, own run with the vdd-independent fine DAC reference, the faster replica bias and the two-stage sub cell in analog/).
 
-1. The divider reference of the tree: the figures above.
+1. The divider reference of the fine DAC, as in the tree before: 0.749 and 5.363 GHz (crossing bench, sign-off run of commit 75bed78).
 2. The vdd-independent reference of pushing attempt 3: 2.807 and 4.118 GHz (crossing bench). Its current rises with temperature and falls with the resistor scale, so it falls from ff hot to ss cold, against what the range needs.
-3. The same reference with its sources on a copy of vref and the faster replica bias (pushing attempt 4): 2.802 and 4.109 GHz (crossing bench, own run). A stronger replica amplifier on top of it stopped the crossing bench's operating point at ss cold.
+3. The same reference with its sources on a copy of vref and the faster replica bias (doc/notes/dac_reference.md): 2.802 and 4.109 GHz (crossing bench, own run). This is the reference now in the tree. A stronger replica amplifier on top of it stopped the crossing bench's operating point at ss cold.
 
-Analysis (doc/notes/dac_reference.md): ss hot needs more DAC current than ff hot to reach 4.0 GHz on band 0, while its resistors are 1.5 times larger and its transistors slower, so no current set by a resistor, by thresholds or by both serves both crossings. Each crossing can only be met by a wider band range, which in turn raises the band step in fine codes, against hop_hysteresis below.
+Analysis (doc/notes/dac_reference.md): ss hot needs more DAC current than ff hot to reach 4.0 GHz on band 0, while its resistors are 1.5 times larger and its transistors slower, so no current set by a resistor, by thresholds or by both serves both crossings. Each crossing can only be met by a wider band range, which in turn raises the band step in fine codes and eats the hop hysteresis, which is met by only 0.12 codes at ss (8.12 against 8). Design review R16 gives the two routes, a thermometer band bank in a geometric series or a DAC current set by a switched capacitor, and the rows wait for them until the whole specification is built.
 
 ## hop_kick (at most 10 ps)
 
-In the tree: 53.3, 56.3 and 21.3 ps at tt, ss and ff (hop_kick bench, sign-off run).
+In the tree: 40.2, 24.0 and 24.1 ps at tt, ss and ff (`signoff sim signoff/hanvern.toml hop_kick` at each corner, own runs with the vdd-independent fine DAC and the faster replica bias).
 
-1. As built, the band and fine codes change at one edge: the figures above (doc/notes/hop_kick.md).
+1. As built, the band and fine codes change at one edge: 53.3, 56.3 and 21.3 ps with the divider-referenced DAC (sign-off run of commit 75bed78), and the figures above with the present DAC (doc/notes/hop_kick.md).
 2. Landing code of the hop up 4 codes lower, as a band step measured toward the faster neighbour would give (copy of the bench at tt): 23.4 ps.
 3. Landing code corrected and the band bits delayed 200 ps behind the fine bits (copy at tt): 9.3 ps. At ss the hop up with the band bits 800 ps late gave 2.0 ps with a 12.8 ps peak near 1 ns. A fixed delay cannot serve every corner, since the fine path lags about 0.3 ns at tt and 0.8 ns at ss.
 
-The repairs lie in band_search and band_hop (the step toward the band moved to) and in a band delay that tracks the replica bias, and none is built.
-
-## hop_hysteresis (at least 8 codes)
-
-In the tree: 16.0, -3.6 and 25.1 codes at tt, ss and ff (hop_kick bench, sign-off run). Only one attempt is recorded: the tree as built. The band step at ss is 49.9 codes, because the divider reference gives the fine DAC the least current at ss's low supply. The hop thresholds at codes 8 and 56 leave room for a step of about 38 codes. Moving the thresholds to 4 and 60 would still leave about 2 codes at ss and put the loop within 3 codes of the rails before a hop. The row waits on the fine DAC's reference, which sets the fine gain at ss.
+With the faster replica bias the fine step settles within about 0.7 ns at every corner, and 5 to 13 ps arise in the first 250 to 400 ps after a hop. The rest is the short landing of the hop up, which leaves the ring 0.67%, 0.16% and 0.41% fast at tt, ss and ff. The repairs lie in band_search and band_hop (the step toward the band moved to) and in a band delay that tracks the fine path, or a fine path as fast as the band switch (design review R17). None is built, and the row waits until the whole specification is built. Taking the landing step toward the faster band would cost about 1 code of the hop hysteresis at ss, an estimate from the residual frequency that was not run, so that repair also needs a narrower band step at ss (R16).
 
 ## phase_step_agreement (at most 20%)
 
@@ -55,11 +42,3 @@ The fstep bench is out of the sign-off run for the run budget: it repeats the lo
 1. The bench as built: 21.5% at ss (own run and the sign-off run of commit 6279665). The transistors moved by about half the model's step, as the offset crossed the short carry into bit 4 (doc/notes/fine_dac_carry_step.md). At tt the first stop edge read TDC count 5 instead of 8, because the flops decide sooner at tt than the 20 ps the aim allows for, and the oscillator, 0.2% fast, pulled the edge 11 ps earlier each cycle, so the TDC saturated in the third cycle and the bench gave no value (sign-off run).
 
 Only one attempt is recorded. The next are an offset of the opposite sign, which moves the edge toward the longer side of the TDC from where the aim lands, an aim taken from the flop decision time measured at the corner, and a preset fitted between two held runs of the loop deck on the whole codes either side of it.
-
-## trim_span, sub_delay_balanced, relock, vernier_settle, bandwidth
-
-The one-stage sub cell in the tree gives trim_span 2.64, 1.85 and 2.79% and balances the pair only at ss (0.99 ps). Through the model bench, which reads the trim step from the circuit, vernier_settle then has no value at any corner, and relock (3754 ns at tt) and bandwidth (14.96 MHz at ss) miss their limits (own runs of this tree).
-
-1. One stage with a booster pair, bleed sources and a 4 fF trim LSB: trim_span 6.82, 6.50 and 6.98% (doc/notes/sub_line_trim_span.md).
-2. Two stages with trim and band banks on both stage outputs: trim_span 14.56, 13.51 and 14.61% and sub_delay_balanced 0.379, 0.866 and 0.823 ps, and with it the model bench met relock, vernier_settle, bandwidth and peaking at every corner (sign-off run of the merged tree, commit c2eef5f). The tt loop then missed lock_typical at 11.1 ps, from a preset about 0.1% off frequency (doc/notes/loop_preset_anchor.md).
-3. The same two-stage cell with the preset read from the loop deck: lock_typical 9.88 ps at tt (own run). The cell is withheld until the two-run form at ss and ff has run with it (doc/notes/withheld_repairs.md).
