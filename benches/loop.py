@@ -3,6 +3,7 @@
 tt, and at ss and ff a behavioural settling run followed by ten transistor cycles."""
 
 import os
+import re
 import sys
 from types import SimpleNamespace
 
@@ -49,10 +50,15 @@ def stop_frequency(stop):
 HOLD = 11.5e-9
 CYCLES = 10
 STEP_LSB = 2
+SHIFT_EDGE = 3
+# A reference pulse moved by more than this from the low phase it is altered in would be cut
+# short or doubled, so the move after the first edge is clipped to it.
+REACH = 0.2e-9
 # reference cycles in which the logic still holds its preset
 HELD_CYCLES = 2
-# the tdc reads a stop edge as if it came this much later (20 to 27 ps at ss), so the cycles aim
-# their phase step from tap 7 less this delay, where the loop settles
+# The tdc reads a stop edge as if it came this much later (20 to 27 ps at ss), so the first edge
+# is aimed at tap 7 less this delay. The estimate moves with the corner and the DAC, and only
+# sets the first edge, whose tdc count places the second.
 FLOP_DECISION = 20e-12
 BEHAVIOURAL_START_OFFSET = 40e-12
 BEHAVIOURAL_END = 160e-9
@@ -301,39 +307,84 @@ def settle(corner):
                            settling=settling, held=int(round(final * 16)))
 
 
+def stepped_reference(corner):
+    """The reference source of the loop deck as two pulse sources, one moved earlier than the
+    other, and a select pulse that hands over from the first to the second in a low phase. All
+    three start parked and are set by alter during the run."""
+    high = REF_PERIOD / 2 - 15e-12
+    parked = f"pulse(0 {{vdd}} 1.0 15p 15p {high:.6e} {REF_PERIOD:.6e})"
+    return "\n".join([f"vref ref_before 0 {parked}",
+                      f"vref_step ref_after 0 {parked}",
+                      "vselect select 0 pulse(0 {vdd} 1.0 1p 1p 1 2)",
+                      f"bref ref_source 0 v={{v(select) > {corner.vdd / 2:.4f} ? v(ref_after) : v(ref_before)}}"])
+
+
 def cycles(corner, settled, step_lsb, code_offset=0):
     """Ten transistor cycles from the settled codes, moved by code_offset sixteenths, with the
-    first stop edge aimed step_lsb tdc steps after the lock point; then the model over the same
-    cycles from the same first error. Returns the records and the faults found.
+    reference moved step_lsb tdc steps earlier at edge SHIFT_EDGE; then the model over the same
+    cycles from the same state. Returns the records and the faults found.
 
     The logic holds its preset until two reference edges have passed, and the reference starts
-    only after a pause in the run at the end of the hold, at a phase set from the last stop edge.
-    The divider restarts on the reset pin, so the reset is released early as in the tt runs and
-    the divider runs through the hold."""
+    only after a pause in the run at the end of the hold, at a phase set from the last stop edge
+    and the estimated flop decision time. A second pause after the first edge reads its tdc count
+    and moves the reference so that the second edge meets the lock point that count shows. The
+    divider restarts on the reset pin, so the reset is released early as in the tt runs and the
+    divider runs through the hold."""
     preset = settled.held + code_offset
     codes = {**settled.codes, "FINE": preset // 16, "FRAC": preset % 16}
     taps, lsb = settled.taps, settled.lsb
     library = deck.build_logic(corner.folder / "logic", {**codes, **settled.gains}, "cycles.so")
-    offset = taps[7] - FLOP_DECISION + step_lsb * lsb + settled.insertion
+    offset = taps[7] - FLOP_DECISION + settled.insertion
+    shift = step_lsb * lsb
     pause = HOLD - 0.2e-9
     t_end = pause + 0.3e-9 + REF_PERIOD * CYCLES + offset + 0.3e-9
     high = REF_PERIOD / 2 - 15e-12
+    half = corner.vdd / 2
+
+    def pulse(source, delay):
+        return f"alter @{source}[pulse] = [ 0 {corner.vdd:.4f} $&{delay} 1.5e-11 1.5e-11 {high:.6e} {REF_PERIOD:.6e} ]"
 
     # the period is taken as the target's, which the settled codes meet to about 0.1%
+    corrections = step_response.count_corrections(taps)
+    count = " + ".join(f"(v(tdc{i})[latest] gt {half:.4f})" for i in range(16))
     run = [f"stop when time > {pause:.4e}",
            "run",
-           f"meas tran stop_last when v(stop)={corner.vdd / 2:.4f} rise=last",
+           f"meas tran stop_last when v(stop)={half:.4f} rise=last",
            f"let edges = ceil(({pause + 0.3e-9 + offset:.6e} - stop_last) / {REF_PERIOD:.6e})",
            f"let delay = stop_last + edges * {REF_PERIOD:.6e} - {offset:.6e}",
-           "print delay",
-           f"alter @vref[pulse] = [ 0 {corner.vdd:.4f} $&delay 1.5e-11 1.5e-11 {high:.6e} {REF_PERIOD:.6e} ]",
+           f"let reread = delay + {REF_PERIOD / 2 + 0.4e-9:.6e}",
+           pulse("vref", "delay"),
+           "delete all",
+           "stop when time > $&reread",
+           "resume",
+           "",
+           f"meas tran stop_first when v(stop)={half:.4f} rise=last",
+           "let latest = length(time) - 1",
+           "compose corrections values " + " ".join(f"{c:.6e}" for c in corrections),
+           f"let count = {count}",
+           f"let moved = delay + (stop_first - stop_last) / edges - {REF_PERIOD:.6e} + corrections[count]",
+           f"if moved > delay + {REACH:.4e}",
+           f"let moved = delay + {REACH:.4e}",
+           "end",
+           f"if moved < delay - {REACH:.4e}",
+           f"let moved = delay - {REACH:.4e}",
+           "end",
+           f"let after = moved - {shift:.6e}",
+           f"let handover = moved + {(SHIFT_EDGE - 0.25) * REF_PERIOD:.6e}",
+           "print delay count moved",
+           pulse("vref", "moved"),
+           pulse("vref_step", "after"),
+           f"alter @vselect[pulse] = [ 0 {corner.vdd:.4f} $&handover 1e-12 1e-12 1 2 ]",
            "delete all",
            "resume"]
     probes = (["ref_clk", "stop", "dither_n"] + [f"fine{i}_n" for i in range(6)] + [f"tdc{i}" for i in range(16)])
-    data, _ = corner.run("cycles", loop_deck(corner, "cycles", library, 1.0, t_end, probes, run=run), t_end,
-                         first_step=CYCLES_STEP.get(corner.name, deck.STALL_STEPS[0]))
+    text = loop_deck(corner, "cycles", library, 1.0, t_end, probes, run=run)
+    parked = deck.reference_source(1.0).splitlines()[0]
+    if parked not in text:
+        raise BenchError("loop deck lacks the reference source line")
+    text = text.replace(parked, stepped_reference(corner))
+    data, _ = corner.run("cycles", text, t_end, first_step=CYCLES_STEP.get(corner.name, deck.STALL_STEPS[0]))
     t, columns = deck.edges.read_wrdata(data, t_end=t_end)
-    half = corner.vdd / 2
     reference = deck.edges.crossings(t, columns["v(ref_clk)"], half, "rise")
     falls = deck.edges.crossings(t, columns["v(ref_clk)"], half, "fall")
     reference = reference[reference > pause][:CYCLES]
@@ -356,28 +407,35 @@ def cycles(corner, settled, step_lsb, code_offset=0):
         faults.append(f"divider counts {sorted(set(counts.tolist()))} against {RATIO}")
     if numpy.any((tdc == 0) | (tdc == 16)):
         faults.append(f"tdc saturated in cycle {int(numpy.flatnonzero((tdc == 0) | (tdc == 16))[0])}")
-    result = SimpleNamespace(faults=faults, errors=None, codes=cycle_codes, preset=preset / 16, step_pct=None)
+    result = SimpleNamespace(faults=faults, errors=None, codes=cycle_codes, preset=preset / 16, step_pct=None,
+                             shift=shift)
     if faults:
         return result
     result.errors = differences - (taps[7] + step_response.sampling_offset(differences, tdc, taps))
 
-    # The model over the same cycles, from the same error relative to its own lock point and at
-    # the frequency that the transistors ran in the cycles before the loop acted. At ss the bias
-    # still creeps for tens of nanoseconds after the hold, so the oscillator is some 0.1% off the
-    # fitted code when the reference starts, and the model would otherwise start from lock in
-    # frequency while the transistors do not.
-    result.preset_drift = (differences[HELD_CYCLES] - differences[0]) / HELD_CYCLES
+    # The model runs the same cycles with its first edge as far from its own lock point and its
+    # reference moved at the same edge, so it reaches the step in the state the transistors do.
+    # It runs at the frequency that the transistors ran in the held cycles. At ss the bias still
+    # creeps for tens of nanoseconds after the hold, so the oscillator is some 0.1% off the fitted
+    # code when the reference starts.
+    result.preset_drift = step_response.stop_drift(reference, differences, REF_PERIOD, 0, HELD_CYCLES)
     f_start = TARGET_HZ * REF_PERIOD / (REF_PERIOD + result.preset_drift)
-    values = {**settled.values, "f_base": f_start - settled.kdco * preset / 16}
+    values = {**settled.values, "f_base": f_start - settled.kdco * preset / 16, "ref_shift": shift,
+              "shift_edge": SHIFT_EDGE}
     folder = corner.folder / "model"
     t_model = loop_behavioural.RELEASE + 0.2e-9 + REF_PERIOD * (CYCLES + 2)
-    t, reference_wave, stop_wave, _ = behavioural_from(folder, library, values,
-                                                       settled.settling.mean + result.errors[0], t_model)
+    first = settled.settling.mean + result.errors[1] - result.preset_drift
+    t, reference_wave, stop_wave, _ = behavioural_from(folder, library, values, first, t_model)
     model_reference = deck.edges.crossings(t, reference_wave, 0.5, "rise")
     model_reference = model_reference[model_reference > loop_behavioural.RELEASE][:CYCLES]
     model = deck.edges.edge_differences(model_reference, deck.edges.crossings(t, stop_wave, 0.5, "rise"),
                                         REF_PERIOD) - settled.settling.mean
-    result.step_pct = step_response.step_error_pct(result.errors, model)
+    result.model = model
+    result.step_pct = step_response.step_error_pct(result.errors[SHIFT_EDGE:], model[SHIFT_EDGE:])
+    with open(corner.folder / "cycles_model.csv", "w") as out:
+        out.write("cycle,transistor_error_s,model_error_s\n")
+        for row in zip(range(CYCLES), result.errors, model):
+            out.write("{},{:.6e},{:.6e}\n".format(*row))
     return result
 
 
@@ -396,12 +454,24 @@ def print_settled(corner, settled):
     print(f"cpu_s = {children.children_user + children.children_system:.1f}")
 
 
+def simulated_ns(corner):
+    """Transistor time simulated by the runs of this bench, reruns after a stall included."""
+    total = 0.0
+    for name, _ in corner.runs:
+        found = re.search(r"(?m)^\.tran \S+ (\S+)", (corner.folder / f"{name}.sp").read_text())
+        if not found:
+            raise BenchError(f"{name}.sp has no .tran line")
+        total += float(found[1])
+    return total * 1e9
+
+
 def two_run(corner):
     settled = settle(corner)
     result = cycles(corner, settled, STEP_LSB)
     faults = list(result.faults)
     if not faults:
-        fault = step_response.correction_fault(result.errors, result.codes, settled.held / 16)
+        fault = step_response.correction_fault(result.errors[SHIFT_EDGE:], result.codes[SHIFT_EDGE:],
+                                               settled.held / 16)
         if fault:
             faults.append(fault)
 
@@ -411,10 +481,15 @@ def two_run(corner):
     if result.step_pct is not None:
         print(f"phase_step_error_pct = {result.step_pct:.3f}")
         print("phase_step_run = cycles")
-        print(f"step_start_error_ps = {result.errors[0] * 1e12:.3f}")
+        print(f"lock_entry_error_ps = {result.errors[1] * 1e12:.3f}")
+        print(f"reference_shift_ps = {result.shift * 1e12:.3f}")
+        print(f"step_start_error_ps = {result.errors[SHIFT_EDGE] * 1e12:.3f}")
         print(f"step_end_error_ps = {result.errors[-1] * 1e12:.3f}")
+        print(f"model_step_start_error_ps = {result.model[SHIFT_EDGE] * 1e12:.3f}")
+        print(f"model_step_end_error_ps = {result.model[-1] * 1e12:.3f}")
         print(f"preset_drift_ps = {result.preset_drift * 1e12:.3f}")
     print(f"fine_code = {settled.held / 16:.4f}")
+    print(f"simulated_ns = {simulated_ns(corner):.1f}")
     print_settled(corner, settled)
     if faults:
         raise BenchError("transistor cycles: " + "; ".join(faults))

@@ -1,9 +1,12 @@
 behavioural closed loop around the loop logic
 
-.param f_base=3.808e9 kdco=6e6 lsb=6p ref_delay=1n release=0.5n
+.param f_base=3.808e9 kdco=6e6 lsb=6p ref_delay=1n release=0.5n ref_shift=0 shift_edge=1000
 
-* reference
-vref ref_a 0 pulse(0 1 {ref_delay} 1p 1p 1.999n 4n)
+* reference, moved earlier by ref_shift from edge shift_edge on
+vref ref_before 0 pulse(0 1 {ref_delay} 1p 1p 1.999n 4n)
+vref_step ref_after 0 pulse(0 1 {ref_delay-ref_shift} 1p 1p 1.999n 4n)
+vselect select 0 pulse(0 1 {ref_delay+(shift_edge-0.25)*4n} 1p 1p 1 2)
+bref ref_a 0 v={v(select) > 0.5 ? v(ref_after) : v(ref_before)}
 vreset reset_a 0 pwl(0 0 {release} 0 {release+1p} 1)
 vzero zero_a 0 0
 aref [ref_a reset_a zero_a] [ref_d reset_d zero] to_digital

@@ -126,3 +126,33 @@ def frequency_correction_fault(codes, preset, held, settle=2):
         return f"the code moved {shift:+.3f} lsb from the preset, away from the held code {held:.3f}"
     return None
 
+
+
+def count_corrections(taps, lock_tap=7):
+    """Move of the sampling instant from the lock point for each tdc count from 0 to the number of
+    taps: the middle of the interval that the count places it in, less the time of the lock tap.
+    The two saturated counts are taken half a step beyond the end taps."""
+    taps = _times(taps, "taps")
+    if taps.size < 2 or np.any(np.diff(taps) <= 0):
+        raise EdgeError("taps must be at least two increasing times")
+    if not 0 <= lock_tap < taps.size:
+        raise EdgeError(f"lock tap {lock_tap} lies outside {taps.size} taps")
+    step = (taps[-1] - taps[0]) / (taps.size - 1)
+    bounds = np.concatenate([[taps[0] - step], taps, [taps[-1] + step]])
+    return (bounds[:-1] + bounds[1:]) / 2 - taps[lock_tap]
+
+
+def stop_drift(reference, differences, period, first=0, last=2):
+    """Drift of the stop edge a reference period while the codes are held, from the stop edges
+    of reference cycles first and last. It is read from the stop edges alone, so a move of the
+    reference between those cycles does not enter it."""
+    reference = _times(reference, "reference edges")
+    differences = _times(differences, "differences")
+    if reference.shape != differences.shape:
+        raise EdgeError("need one difference for each reference edge")
+    if not period > 0:
+        raise EdgeError("period must be positive")
+    if not 0 <= first < last < reference.size:
+        raise EdgeError(f"cycles {first} and {last} do not lie in order within {reference.size}")
+    stop = reference + differences
+    return float((stop[last] - stop[first]) / (last - first) - period)

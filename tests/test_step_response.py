@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from edges import EdgeError
-from step_response import (correction_fault, cycle_means, divider_counts, frequency_correction_fault, sampled_counts,
-                           sampling_offset, step_error_pct)
+from step_response import (correction_fault, count_corrections, cycle_means, divider_counts, frequency_correction_fault,
+                           sampled_counts, sampling_offset, step_error_pct, stop_drift)
 
 PS = 1e-12
 NS = 1e-9
@@ -203,3 +203,62 @@ def test_frequency_correction_bad_input():
     with pytest.raises(EdgeError):
         frequency_correction_fault(np.array([33.0, np.nan, 32.0]), 33.0, 32.0)
 
+
+
+# move of the reference from the count of one edge
+
+def test_count_corrections_known():
+    corrections = count_corrections(TAPS)
+    assert corrections.size == 17
+    assert corrections[8] == pytest.approx(3 * PS)
+    assert corrections[7] == pytest.approx(-3 * PS)
+    assert corrections[12] == pytest.approx(27 * PS)
+    assert corrections[0] == pytest.approx(-45 * PS)
+    assert corrections[16] == pytest.approx(51 * PS)
+
+
+def test_count_corrections_unequal_taps():
+    taps = np.array([0, 4, 12, 20]) * PS
+    assert count_corrections(taps, lock_tap=2) == pytest.approx(np.array([-15.33, -10, -4, 4, 11.33]) * PS, abs=0.01 * PS)
+
+
+def test_count_corrections_place_the_lock_point():
+    # a stop edge that read count c from a sampling instant at the lock tap plus x lands at the
+    # lock tap once the reference moves by the correction of c
+    counts = np.array([3, 8, 13])
+    instants = (TAPS[counts - 1] + TAPS[counts]) / 2
+    assert instants - count_corrections(TAPS)[counts] == pytest.approx(np.full(3, TAPS[7]))
+
+
+@pytest.mark.parametrize("taps, lock_tap", [(TAPS[::-1], 7), ([1 * PS], 0), ([1 * PS, np.nan], 0), (TAPS, 16)])
+def test_count_corrections_bad_input(taps, lock_tap):
+    with pytest.raises(EdgeError):
+        count_corrections(np.array(taps), lock_tap)
+
+
+# drift of the held oscillator
+
+def test_stop_drift_known():
+    reference = 4 * NS * np.arange(4)
+    differences = 30 * PS + 2.5 * PS * np.arange(4)
+    assert stop_drift(reference, differences, 4 * NS) == pytest.approx(2.5 * PS)
+    assert stop_drift(reference, -differences, 4 * NS) == pytest.approx(-2.5 * PS)
+
+
+def test_stop_drift_ignores_a_moved_reference():
+    reference = 4 * NS * np.arange(3) + np.array([0, 12, 12]) * PS
+    stop = 30 * PS + 4.001 * NS * np.arange(3)
+    assert stop_drift(reference, stop - reference, 4 * NS) == pytest.approx(1 * PS)
+
+
+@pytest.mark.parametrize("first, last", [(2, 0), (0, 5), (1, 1)])
+def test_stop_drift_bad_cycles(first, last):
+    with pytest.raises(EdgeError):
+        stop_drift(4 * NS * np.arange(3), np.zeros(3), 4 * NS, first, last)
+
+
+def test_stop_drift_garbled():
+    with pytest.raises(EdgeError):
+        stop_drift(4 * NS * np.arange(3), np.array([0, np.nan, 0]), 4 * NS)
+    with pytest.raises(EdgeError):
+        stop_drift(4 * NS * np.arange(3), np.zeros(2), 4 * NS)
