@@ -54,6 +54,9 @@ SHIFT_EDGE = 3
 # A reference pulse moved by more than this from the low phase it is altered in would be cut
 # short or doubled, so the move after the first edge is clipped to it.
 REACH = 0.2e-9
+# compose reads a negative entry as a subtraction from the one before, so the count corrections
+# are written with this added
+BIAS = 1e-9
 # reference cycles in which the logic still holds its preset
 HELD_CYCLES = 2
 # The tdc reads a stop edge as if it came this much later (20 to 27 ps at ss), so the first edge
@@ -360,9 +363,9 @@ def cycles(corner, settled, step_lsb, code_offset=0):
            "",
            f"meas tran stop_first when v(stop)={half:.4f} rise=last",
            "let latest = length(time) - 1",
-           "compose corrections values " + " ".join(f"{c:.6e}" for c in corrections),
+           "compose corrections values " + " ".join(f"{c + BIAS:.6e}" for c in corrections),
            f"let count = {count}",
-           f"let moved = delay + (stop_first - stop_last) / edges - {REF_PERIOD:.6e} + corrections[count]",
+           f"let moved = delay + (stop_first - stop_last) / edges - {REF_PERIOD:.6e} + corrections[count] - {BIAS:.1e}",
            f"if moved > delay + {REACH:.4e}",
            f"let moved = delay + {REACH:.4e}",
            "end",
