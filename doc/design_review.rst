@@ -347,9 +347,9 @@ The landed tree was read as a whole (every analog netlist, the withheld cells, t
    * - R13
      - The tt loop settled from 55.9 ps with a slow tail, because its preset was 0.3% off frequency. The two-run form aimed its phase step from an estimated flop decision time and insertion delay, which move with the DAC, so at ss and ff the transistor cycles showed no clear correction.
      - Blocks lock_typical, lock_corners, phase_step_agreement
-     - TT13
+     - At tt the preset is interpolated between two held runs of the loop deck on the whole codes either side of the target, which also give the TDC timing in place of the separate timing run, the start is aimed 40 ps from lock, and the run length comes from the behavioural loop. At ss and ff the transistor cycles place their second edge on the lock point shown by the first edge's TDC count, then move the reference exactly two TDC steps at edge 3, and the model runs the same sequence. Both use the gains of R10.
      - lock_typical at most 7 ps at tt (project row lock_typical_margin), lock_corners and phase_step_agreement at tt, ss and ff in the loop bench.
-     - ST13
+     - Run (own runs, schematic; the sign-off figures are in the README). At tt 2.24 ps from a 37.5 ps start in 24 cycles, 5.1% against the model from the same start (data of the tt loop bench run, processed again after a print line failed). At ss and ff lock_corners 0.678 and 0.63 ps and lock_start_error 42.9 and 41.6 ps from the settling runs, and the transistor cycles corrected the step with the right sign at both. phase_step_agreement 6.99% at ff, and 24.5% at ss, missed there and listed in signoff/pending. The tt bench took about 87 CPU minutes against its line of 40.
    * - R14
      - The comparator sets its bit with chop low when the replica edge is early, and rtl/vernier.sv read a set bit as a late pair, so the trim loop had positive feedback. No model case could show it, because the model's comparator took the logic's sense.
      - Blocks spacing_trimmed
@@ -373,7 +373,7 @@ The landed tree was read as a whole (every analog netlist, the withheld cells, t
      - Blocks hop_kick
      - Both neighbours' steps measured, a fine path as fast as the band switch, a thermometer bank (R16).
      - hop_kick at every corner.
-     - Not yet built; waits until the whole specification is built. HK17
+     - Not yet built; waits until the whole specification is built. With the present DAC the hop_kick bench gives 40.2, 24.0 and 24.1 ps at tt, ss and ff (own runs, schematic), listed in signoff/pending.
 
 Review of the second work orders
 --------------------------------
@@ -405,7 +405,7 @@ Review of the second work orders
      - Blocks release
      - Both agreement rows worked at three corners, the tt run prints its phase-step comparison, hop_hysteresis measured again with the new DAC.
      - Loop and hop_kick benches at tt, ss and ff.
-     - V3S
+     - Partly met. phase_step_agreement has a value at tt, ss and ff and is met at tt and ff (R13). freq_step_agreement has not run since the fstep bench left the sign-off run. hop_hysteresis with the new DAC is 15.62, 8.12 and 22.50 codes at tt, ss and ff, met without a further attempt.
    * - V4
      - The spacing bench's budget and the layout fault's row did not add up.
      - Blocks the spacing bench and the layout fault

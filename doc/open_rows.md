@@ -24,6 +24,8 @@ With the faster replica bias the fine step settles within about 0.7 ns at every 
 
 ## phase_step_agreement (at most 20%)
 
+In the tree: 5.1% at tt, 24.5% at ss and 6.99% at ff (attempt 6 below), so the row is missed at ss alone.
+
 lock_corners and lock_start_error at ss and ff come from the behavioural settling run, and the loop bench fails at a corner if its ten transistor cycles miss a divider count, saturate the TDC or fail to correct the step. phase_step_agreement compares those cycles with the model. The attempts below were made for the bench as a whole.
 
 1. Preset from the short-window code search: the TDC saturated within a few cycles at ss (doc/notes/loop_settled_preset.md).
@@ -34,6 +36,7 @@ lock_corners and lock_start_error at ss and ff come from the behavioural settlin
 The fine DAC steps short by about 0.7 LSB at the carry into bit 4 at ss, where the ss lock code lies (doc/notes/fine_dac_carry_step.md), so a linear model of the code cannot follow the transistors there.
 
 5. The fine DAC's switches scaled with their sources, so every step is within 0.02 LSB (whole sign-off run of commit daa722e on the branch fine_dac_switches): 14.4% at ss and 33.7% at ff, but the ss transistor cycles ended at -21.9 ps from +19.7 ps, so the bench's correction check failed there; not in the tree (doc/notes/fine_dac_carry_step.md).
+6. The first edge of the transistor cycles places the second on the lock point read from its TDC count, and the reference then moves exactly two TDC steps earlier at edge 3. The model runs the same sequence from the transistors' error and drift (doc/notes/loop_cycles_step_aim.md), with the code word of the logic and its gains, and with the scaled DAC switches, the faster replica bias and the two-stage sub cell in analog/. `signoff sim signoff/hanvern.toml loop --corner ss` and `--corner ff` (own runs, schematic) gave 6.99% at ff, which is met, and 24.5% at ss. At ss both runs corrected the step with the right sign (transistors +15.9 to -13.8 ps, model +16.6 to -9.7 ps), but the oscillator ran 0.085% fast at the preset and its bias kept creeping, which the model at one frequency does not follow. At tt the full transistor settle against the model from the same start gave 5.1% (data of an own run of the tt loop bench, schematic). The next attempts are a model that follows the measured drift, or a longer hold at ss.
 
 ## freq_step_agreement (at most 20%)
 
