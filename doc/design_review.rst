@@ -209,7 +209,7 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks landing
      - CPU seconds printed by every bench, the two-run form at ss and ff, the doubled-wire rerun as a make target.
      - The whole CI run under 60 minutes on 8 cores, with a table of each bench's CPU at each corner in the README.
-     - Every bench prints cpu_s, and the README tables them. The whole `bash .ci/run` of commit 75bed78 took 94.5 minutes on 8 cores (spec 88 minutes, faults 5) and 438 CPU minutes of benches, not met for the 60 minutes; the fstep bench was taken out of the sign-off run for it. The tt loop (83.5 CPU minutes) and the ff loop (82.8) set the wall time.
+     - Every bench prints cpu_s, and the README tables them. The whole `bash .ci/run` of commit 46b9836 took 95.7 minutes on 8 cores (spec 84 minutes, faults 11) and 470 CPU minutes, not met for the 60 minutes. The fstep bench is out of the sign-off run for it. The tt loop (77.6 CPU minutes) and the ff loop (78.3) set the wall time.
    * - R8
      - The block-bench helper failed clean runs whose measures start with error.
      - Wrong verdicts on block benches
@@ -331,13 +331,13 @@ The landed tree was read as a whole (every analog netlist, the withheld cells, t
      - Blocks relock, peaking
      - Band and the whole fine code cross to sd_clk as one word behind one toggle, which flips on any change of either, so the fine pins and the dither take the word on the same edge. The word's delay of three sd_clk cycles is in the loop's L(z) in model/loop_gains.py, and the unit gains were redesigned from it (KP_UNIT_Q8 37, KI_UNIT_Q12 9).
      - Logic-bench case integer_carry, which compares the DAC code and dither across integer carries. Model bench at tt, ss and ff.
-     - Run. integer_carry passes with 10 carries up and 10 down and none off; the same case on a copy with the former timing flagged 74 of 74 carries. The model bench gives relock 654, 558 and 538 ns and peaking 0.46, 0.11 and 0.66 dB at tt, ss and ff (signoff sim, model fitted to the schematic). The logic fault tests/faults/fine_pins_early.patch puts the former timing back on the fine pins and the logic bench gives 2 failures with it.
+     - Run (signoff sim and the sign-off run of commit 46b9836). integer_carry passes with 10 carries up and 10 down and none off; the same case on a copy with the former timing flagged 74 of 74 carries. The model bench gives relock 654, 558 and 538 ns and peaking 0.46, 0.11 and 0.66 dB at tt, ss and ff (signoff sim, model fitted to the schematic). The logic fault tests/faults/fine_pins_early.patch puts the former timing back on the fine pins and the logic bench gives 2 failures with it.
    * - R11
      - tdc_gain read the step of one main phase 18% high at tt and 8% low at ss, because the lock point's place within one LSB biased it, and the loop gains are divided by it (bandwidth 14.96 MHz at ss).
      - Blocks bandwidth
      - One-cycle retimer steps, each read as twice the moved reading less the readings before and after it, with the filter held on the moved reading and the lock point swept over two LSB.
      - Model bench row tdc_step_agreement (the logic's step against the step of the model's own TDC, at most 3%), and bandwidth at tt, ss and ff.
-     - Run. 0.63, 0.46 and 2.02% at tt, ss and ff; bandwidth 10.03, 10.60 and 10.12 MHz (signoff sim, model fitted to the schematic). The circuit fault tests/faults/fine_dac_msb_half.patch, rewritten for the present DAC, stops the model bench at every corner (at tt 34 of 37 ratio changes do not lock and the pull-in fails; at ss and ff the cold start finds no lock), so bandwidth fails there without a value. The tenfold TDC tap load no longer moves bandwidth out of range (10.73 and 11.17 MHz at tt and ss), because the step measurement follows it.
+     - Run. 0.63, 0.46 and 2.02% at tt, ss and ff; bandwidth 10.03, 10.60 and 10.12 MHz (signoff sim, model fitted to the schematic). The circuit fault tests/faults/fine_dac_msb_half.patch, rewritten for the present DAC, stops the model bench at every corner (at tt 34 of 37 ratio changes do not lock and the pull-in fails; at ss and ff the cold start finds no lock), so bandwidth has no value there, and signoff does not count that as the fault caught (the fault stays in signoff/pending). The tenfold TDC tap load no longer moves bandwidth out of range (10.73 and 11.17 MHz at tt and ss), because the step measurement follows it.
    * - R12
      - The repairs that meet pushing and trim span were built and withheld, so the DCO moved 6.4% of f for 1% of vdd and the one-stage sub cell trimmed 2.6%. One stage near 67 degrees sits close to its 90 degree limit and moves its delay by only a fraction of any load change.
      - Blocks pushing, trim_span, sub_delay_balanced, vernier_settle
@@ -349,7 +349,7 @@ The landed tree was read as a whole (every analog netlist, the withheld cells, t
      - Blocks lock_typical, lock_corners, phase_step_agreement
      - At tt the preset is interpolated between two held runs of the loop deck on the whole codes either side of the target, which also give the TDC timing in place of the separate timing run, the start is aimed 40 ps from lock, and the run length comes from the behavioural loop. At ss and ff the transistor cycles place their second edge on the lock point shown by the first edge's TDC count, then move the reference exactly two TDC steps at edge 3, and the model runs the same sequence. Both use the gains of R10.
      - lock_typical at most 7 ps at tt (project row lock_typical_margin), lock_corners and phase_step_agreement at tt, ss and ff in the loop bench.
-     - Run (own runs, schematic; the sign-off figures are in the README). At tt 2.24 ps from a 37.5 ps start in 24 cycles, 5.1% against the model from the same start (data of the tt loop bench run, processed again after a print line failed). At ss and ff lock_corners 0.678 and 0.63 ps and lock_start_error 42.9 and 41.6 ps from the settling runs, and the transistor cycles corrected the step with the right sign at both. phase_step_agreement 6.99% at ff, and 24.5% at ss, missed there and listed in signoff/pending. The tt bench took about 87 CPU minutes against its line of 40.
+     - Run (sign-off run of commit 46b9836, schematic). At tt 2.24 ps from a 37.5 ps start in 24 cycles, and 5.1% against the model from the same start. At ss and ff lock_corners 0.678 and 0.630 ps and lock_start_error 42.9 and 41.6 ps from the settling runs, and the transistor cycles corrected the step with the right sign at both. phase_step_agreement 6.99% at ff, and 24.5% at ss, missed there and listed in signoff/pending. The tt bench took 77.6 CPU minutes against its line of 40.
    * - R14
      - The comparator sets its bit with chop low when the replica edge is early, and rtl/vernier.sv read a set bit as a late pair, so the trim loop had positive feedback. No model case could show it, because the model's comparator took the logic's sense.
      - Blocks spacing_trimmed

@@ -20,65 +20,76 @@ Hanvern is an integer-N all-digital PLL for the ASAP7 predictive kit that delive
 
 ## Results
 
-The figures below come from one whole `bash .ci/run` on a clean clone of commit 75bed78 (the sign-off run); the later commits change documents only. The fstep bench is out of the sign-off run for the run budget (signoff/outside.toml), and its figures come from the sign-off run of commit 6279665. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench. The loop bench finds its own band and fine code by short transistor runs, corrects the preset by the frequency of the loop deck itself at that code (doc/notes/loop_preset_anchor.md), sets its gains from the measured oscillator gain and TDC LSB, and starts at least 30 ps from lock. At tt every loop figure comes from the full transistor run. At ss and ff the loop uses the two-run form: lock_spread_ps and start_error_ps come from the behavioural settling run fitted at that corner, and the phase-step figures from ten reference cycles on transistors that follow it, which must keep every divider count and TDC code in range and correct the step. The fstep bench uses the same two-run form at every corner, with the transistor cycles started in phase and the fine code 0.2% of frequency off the settled code.
+The figures below come from one whole `bash .ci/run` on a clean clone of commit 46b9836 (the sign-off run); the later commits change documents and plots only. The fstep bench is out of the sign-off run for the run budget (signoff/outside.toml), and its figures come from the sign-off run of commit 6279665, before the cells and logic of this tree. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench.
+
+The loop bench finds its band and fine code by short transistor runs, sets its gains from the measured oscillator gain and TDC LSB, and starts about 40 ps from lock. At tt the preset is interpolated between two held runs of the loop deck on the whole codes either side of 4.0 GHz, which also give the TDC timing (doc/notes/loop_held_pair.md), and every loop figure comes from the full transistor run, whose length the behavioural loop sets (24 reference cycles at most). The tt run also compares its settle with the model started from the same state. At ss and ff the loop uses the two-run form. lock_spread_ps and start_error_ps come from the behavioural settling run fitted at that corner. Ten reference cycles on transistors follow it: the first places the second on the lock point that its TDC count shows, the reference then moves two TDC steps earlier, and the model runs the same sequence (doc/notes/loop_cycles_step_aim.md). The cycles must keep every divider count and TDC code in range and correct the step, or the bench fails.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 3.0 | 2.083 | 2.026 | 2.737 | oscillator |
-| range_high (GHz) | at least 4.0 | 5.173 | 4.846 | 6.730 | oscillator |
-| band_overlap (%) | at least 10 | 39.6 | 33.2 | 45.5 | oscillator |
-| lock_typical, lock_corners (ps) | at most 10 | 5.97 (full transistor run) | 1.44 (settling run) | 1.01 (settling run) | loop |
-| lock_start_error (ps) | at least 30 | 56.4 (full transistor run) | 40.8 (settling run) | 43.6 (settling run) | loop |
-| phase_step_agreement (%) | at most 20 | not printed | 137.9 (transistor cycles against the model) | 88.2 (transistor cycles against the model) | loop |
+| range_low (GHz) | at most 3.0 | 2.035 | 1.879 | 2.385 | oscillator |
+| range_high (GHz) | at least 4.0 | 5.093 | 4.591 | 5.933 | oscillator |
+| band_overlap (%) | at least 10 | 44.4 | 36.4 | 48.8 | oscillator |
+| lock_typical, lock_corners (ps) | at most 10 | 2.24 (full transistor run) | 0.678 (settling run) | 0.630 (settling run) | loop |
+| lock_typical_margin (ps) | at most 7 | 2.24 (full transistor run) | | | loop |
+| lock_start_error (ps) | at least 30 | 37.5 (full transistor run) | 42.9 (settling run) | 41.6 (settling run) | loop |
+| phase_step_agreement (%) | at most 20 | 5.1 (full transistor run against the model from the same start) | 24.5 (transistor cycles against the model) | 6.99 (transistor cycles against the model) | loop |
 | freq_step_agreement (%) | at most 20 | no value, the TDC saturated in the third cycle | 21.5 | no value, the TDC saturated in the fifth cycle | fstep, sign-off run of commit 6279665 |
-| relock (ns) | at most 1000 | 3754 | 514 | 514 | model |
-| vernier_settle (ns) | at most 500 | no value, the vernier rails | no value | no value | model |
-| bandwidth (MHz) | 7 to 13 | 9.07 | 14.96 | 8.63 | model |
-| peaking (dB) | at most 2 | 0.08 | 0.90 | 0.36 | model |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 10, 0 | | | logic (no corner) |
-| pushing (% of f for 1% of vdd) | at most 0.5 | 6.40 | 3.71 | 9.10 | pushing |
-| crossing_ss_cold_high, crossing_ff_hot_low (GHz) | at least 4.0, at most 3.0 | 0.749, 5.363 | | | crossing (sets SS at -40 C and FF at 125 C, 0.665 V) |
+| relock (ns) | at most 1000 | 654 | 558 | 538 | model |
+| relock_stretch (ns, stretch) | at most 500 | 654 | 558 | 538 | model |
+| vernier_settle (ns) | at most 500 | 248 | 248 | 248 | model |
+| bandwidth (MHz) | 7 to 13 | 10.03 | 10.60 | 10.12 | model |
+| peaking (dB) | at most 2 | 0.46 | 0.11 | 0.66 | model |
+| tdc_step_agreement (%) | at most 3 | 0.63 | 0.46 | 2.02 | model |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 11, 0 | | | logic (no corner) |
+| pushing (% of f for 1% of vdd) | at most 0.5 | 0.181 | 0.094 | 0.377 | pushing |
+| crossing_ss_cold_high, crossing_ff_hot_low (GHz) | at least 4.0, at most 3.0 | 2.817, 4.109 | | | crossing (sets SS at -40 C and FF at 125 C, 0.665 V) |
 | comparator_threshold (ps) | at most 3 | 0.000 | 0.000 | 0.000 | comparator |
-| trim_span (%) | at least 12 | 2.64 | 1.85 | 2.79 | sub_line |
-| sub_delay_balanced (ps) | at most 2 | no balancing code | 0.99 | no balancing code | sub_line |
+| comparator_sense (starts not moving toward balance) | at most 0 | 0 | 0 | 0 | comparator_sense |
+| trim_span (%) | at least 12 | 14.75 | 13.66 | 14.99 | sub_line |
+| sub_delay_balanced (ps) | at most 2 | 0.374 | 1.168 | 0.912 | sub_line |
 | divider_ratio_errors, divider_restart_errors | 0 | 0, 0 | 0, 0 | 0, 0 | divider |
 | divider_fast_errors | 0 | 0 | 0 | 0 | divider_fast |
-| hop_kick (ps) | at most 10 | 53.3 | 56.3 | 21.3 | hop_kick |
-| hop_hysteresis (lsb) | at least 8 | 16.0 | -3.6 | 25.1 | hop_kick |
+| hop_kick (ps) | at most 10 | 40.2 | 24.0 | 24.1 | hop_kick |
+| hop_hysteresis (lsb) | at least 8 | 15.6 | 8.1 | 22.5 | hop_kick |
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Highest band holding 4.0 GHz | 3 | 3 | 8 | oscillator |
-| Fine LSB there (MHz, % of 4 GHz) | 7.55, 0.189 | 6.07, 0.152 | 8.15, 0.204 | oscillator |
-| Preset band and fine code of the loop | 3, 33.1875 | 2, 15.8125 | 8, 39.375 | loop |
+| Highest band holding 4.0 GHz | 3 | 2 | 6 | oscillator |
+| Fine LSB there (MHz, % of 4 GHz) | 7.96, 0.199 | 6.49, 0.162 | 8.42, 0.211 | oscillator |
+| Preset band and fine code of the loop | 3, 43.125 | 1, 19.4375 | 5, 28.0 | loop |
 | TDC LSB (ps) | 6.32 | 8.19 | 5.30 | loop |
-| Loop gains KP_Q8, KI_Q12 | 32, 10 | 60, 19 | 27, 8 | loop |
+| Loop gains KP_Q8, KI_Q12 | 29, 7 | 44, 11 | 22, 6 | loop |
+| Sub-line current (mA) | 3.48 | 3.87 | 3.42 | sub_line |
 | Comparator threshold, worst of 8 mismatch seeds (ps) | 0.75 | | | comparator |
+| Trim codes from 16 and from 48 | 16 to 19, 48 to 45 | 16 to 19, 48 to 45 | 16 to 19, 48 to 45 | comparator_sense |
 | Divider delay, input to output edge (ps) | 59.0 | 88.1 | 40.1 | divider |
 
-The logic bench (Verilator around the real-number models, at no corner) ran its 10 cases with no failure, and the Icarus reset test found no unknown output after reset. doc/logic.md describes the logic, its register map and the cases, and doc/model.md the model bench. doc/crossings.md gives the runs at the four crossings, and doc/open_rows.md every row not met with its best figure and the attempts made on it.
+The logic bench (Verilator around the real-number models, at no corner) ran its 11 cases with no failure, and the Icarus reset test found no unknown output after reset. doc/logic.md describes the logic, its register map and the cases, and doc/model.md the model bench. doc/crossings.md gives the runs at the four crossings, and doc/open_rows.md every row not met with its best figure and the attempts made on it.
 
-CPU minutes of each bench at each corner in the sign-off run, on 8 cores, including the reruns of stalled transients (four, in the ff divider, divider_fast and hop_kick runs). A bench takes more CPU when the machine is full: the ss loop took 53.2 CPU minutes in an own run beside four to eight others and 46.1 in this sign-off run, against 69.8 in the sign-off run of commit 6279665, in which the fstep bench ran beside it.
+CPU minutes of each bench at each corner in the sign-off run, on 8 cores, including the reruns of stalled transients (five, in the tt oscillator, ff divider, divider_fast and hop_kick runs). A bench takes more CPU when the machine is full.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 83.5 | 46.1 | 82.8 |
-| oscillator | 21.4 | 16.3 | 39.0 |
-| pushing | 0.8 | 0.8 | 0.8 |
-| crossing | 0.4 |  |  |
-| model | 4.5 | 4.7 | 5.2 |
-| logic (build 0.6, run 0.3) | 0.9 |  |  |
-| comparator | 2.6 | 0.2 | 0.3 |
-| sub_line | 1.6 | 3.1 | 1.7 |
-| divider | 11.4 | 12.2 | 15.7 |
-| divider_fast | 4.2 | 4.6 | 5.2 |
-| hop_kick | 19.1 | 16.6 | 32.5 |
+| loop | 77.6 | 46.7 | 78.3 |
+| oscillator | 27.1 | 16.4 | 39.5 |
+| hop_kick | 19.6 | 17.6 | 31.4 |
+| divider | 10.6 | 10.4 | 14.1 |
+| divider_fast | 4.0 | 4.3 | 4.0 |
+| model | 5.9 | 5.0 | 6.5 |
+| comparator_sense | 3.7 | 3.8 | 6.1 |
+| sub_line | 3.6 | 3.7 | 5.3 |
+| comparator | 1.8 | 0.2 | 0.2 |
+| pushing | 0.9 | 1.0 | 1.0 |
+| crossing | 0.9 |  |  |
+| logic (build 0.7, run 0.3) | 1.0 |  |  |
 
-The sign-off run took 94.5 minutes of wall clock (spec 88 minutes, faults 5, the rest building and the pytest cases), above the plan's 60 (finding R7, not met) and within the 120 that CI allows, and 438 CPU minutes of benches, within the plan's 500. The tt loop and the ff loop, each a chain of runs that waits on the one before, set the wall time; every other bench had ended 49 minutes in. The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665, against its line of 23, so it is out of the sign-off run until it fits.
+The sign-off run took 95.7 minutes of wall clock (spec 84 minutes, faults 11, the rest building and the pytest cases), above the plan's 60 (finding R7, not met) and within the 120 that CI allows, and 470 CPU minutes in all. The tt loop (102.6 ns of transistor loop after two 5.5 ns held runs and the code search) and the ff loop (settling run, then 111.9 ns of transistor decks) set the wall time. Both are over their lines of 40 and 28 CPU minutes. The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665, against its line of 28, so it is out of the sign-off run until it fits.
+
+That run ended in SIGNOFF FAIL on two lines of signoff/pending, both mended after it: the key of crossing_ss_cold_high had run into its reason, so signoff read another key, and the key of the circuit fault fine_dac_msb_half had been taken out, although signoff does not count the fault as caught (the model bench stops at every corner with it, so bandwidth has no value rather than a failing one). Every other failing item of the run was on the pending list.
 
 ![Lock transient](doc/lock_transient.png)
 
-The plot shows the retimed divider edge against the buffered reference at the TDC inputs, one point a reference cycle, from the loop bench at tt. doc/tuning_curve.png shows the oscillator bench's band table at tt.
+The plot shows the retimed divider edge against the buffered reference at the TDC inputs, one point a reference cycle, from the loop bench at tt in the sign-off run. doc/tuning_curve.png shows the oscillator bench's band table at tt from the same run.
 
 The rows that are not met, and every part of the specification not built yet, are listed in signoff/pending with their reasons.
 
@@ -106,8 +117,8 @@ The fstep bench, which is out of the sign-off run for the run budget, runs one c
 |---|---|
 | analog/ | One subcircuit a file. Leaves are listed in signoff/hanvern.toml; dco, sub_line, sub_cell, phase_path, tdc, bb_comparator, divider, clocking and core are higher levels included by the benches |
 | rtl/ | Synthesisable logic: sequencer, band search, lock detection, band hop, vernier, mode switch, registers, the phase path, and the d_cosim top (doc/logic.md) |
-| benches/ | Command benches (loop, fstep (in signoff/outside.toml, out of the sign-off run), oscillator, pushing, crossing, model, logic, comparator, sub_line, divider, divider_fast, hop_kick), the behavioural loop, block benches in benches/blocks, benches/at_crossing.sh for runs at the crossings, and the edge-time extractor |
+| benches/ | Command benches (loop, fstep (in signoff/outside.toml, out of the sign-off run), oscillator, pushing, crossing, model, logic, comparator, comparator_sense, sub_line, divider, divider_fast, hop_kick), the behavioural loop, block benches in benches/blocks, benches/at_crossing.sh for runs at the crossings, and the edge-time extractor |
 | model/ | Loop gain design, real-number models of the oscillator, divider, TDC and sub line |
 | signoff/ | Configuration, the locked limits copy and the pending list |
 | tests/ | pytest cases of every bench measurement, with their inputs in tests/cases, and the planted faults in tests/faults |
-| doc/ | Design review, open rows, crossings, design notes, withheld cells (doc/withheld) and plots |
+| doc/ | Design review, open rows, crossings, design notes and plots |
