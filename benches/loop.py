@@ -3,7 +3,6 @@
 tt, and at ss and ff a behavioural settling run followed by ten transistor cycles."""
 
 import os
-import re
 import sys
 from types import SimpleNamespace
 
@@ -594,17 +593,6 @@ def print_settled(corner, settled):
     print(f"cpu_s = {children.children_user + children.children_system:.1f}")
 
 
-def simulated_ns(corner):
-    """Transistor time simulated by the runs of this bench, reruns after a stall included."""
-    total = 0.0
-    for name, _ in corner.runs:
-        found = re.search(r"(?m)^\.tran \S+ (\S+)", (corner.folder / f"{name}.sp").read_text())
-        if not found:
-            raise BenchError(f"{name}.sp has no .tran line")
-        total += float(found[1])
-    return total * 1e9
-
-
 def two_run(corner):
     settled = settle(corner)
     result = cycles(corner, settled, STEP_LSB)
@@ -629,7 +617,8 @@ def two_run(corner):
         print(f"model_step_end_error_ps = {result.model[-1] * 1e12:.3f}")
         print(f"preset_drift_ps = {result.preset_drift * 1e12:.3f}")
     print(f"fine_code = {settled.held / 16:.4f}")
-    print(f"simulated_ns = {simulated_ns(corner):.1f}")
+    print(f"simulated_ns = {corner.simulated_s * 1e9:.1f}")
+    print(f"time_points = {corner.time_points}")
     print_settled(corner, settled)
     if faults:
         raise BenchError("transistor cycles: " + "; ".join(faults))
