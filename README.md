@@ -83,7 +83,7 @@ CPU minutes of each bench at each corner in the sign-off run, on 8 cores, includ
 | crossing | 0.9 |  |  |
 | logic (build 0.7, run 0.3) | 1.0 |  |  |
 
-The sign-off run took 95.7 minutes of wall clock (spec 84 minutes, faults 11, the rest building and the pytest cases), above the plan's 60 (finding R7, not met) and within the 120 that CI allows, and 470 CPU minutes in all. The tt loop (102.6 ns of transistor loop after two 5.5 ns held runs and the code search) and the ff loop (settling run, then 111.9 ns of transistor decks with the rerun of one stalled deck; the bench now prints the simulated time of completed runs and their time points, as the tt loop does) set the wall time. Both are over their lines of 40 and 28 CPU minutes. The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665, against its line of 28, so it is out of the sign-off run until it fits.
+The sign-off run took 95.7 minutes of wall clock (spec 84 minutes, faults 11, the rest building and the pytest cases), above the plan's 60 (finding R7, not met) and within the 120 that CI allows, and 470 CPU minutes in all. The tt loop (102.6 ns of transistor loop after two 5.5 ns held runs and the code search) and the ff loop (settling run, then 111.9 ns of transistor decks with the rerun of one stalled deck; the bench now prints the simulated time of completed runs and their time points, as the tt loop does) set the wall time. Both are over their lines of 40 and 28 CPU minutes. The oscillator (57 ns of ring and clocking decks a corner, two band tables of 16 codes), hop_kick (44 ns a corner, four decks) and divider with divider_fast (293 ns, and 74 to 124 ns) benches are also over their lines of 10, 8 and 6 CPU minutes, as in the sign-off runs before; they are to be shortened by sharing their power-ups and saving only the vectors they read (finding R15, run_budget in signoff/pending). Simulated times are read from the .tran lines of the sign-off run's decks. The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665, against its line of 28, so it is out of the sign-off run until it fits.
 
 That run ended in SIGNOFF FAIL on two lines of signoff/pending, both mended after it: the key of crossing_ss_cold_high had run into its reason, so signoff read another key, and the key of the circuit fault fine_dac_msb_half had been taken out, although signoff does not count the fault as caught (the model bench stops at every corner with it, so bandwidth has no value rather than a failing one). Every other failing item of the run was on the pending list.
 
