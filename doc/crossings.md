@@ -29,6 +29,7 @@ Every figure is from the schematic. The sub_line, pushing and model runs use the
 | pushing | ff_rc_high | pushing_pct_per_pct 0.741 on band 0 at 2.96 GHz, the fastest band at fine 32 | 40 | `benches/at_crossing.sh pushing ff_rc_high` |
 | model | ss_rc_low | failed on one model assertion ("divider: ratio 0 outside 8 to 31 at 1993000", at 1.993 us before the loop cases), although the model run itself reached its end. The band table gave 3.46 to 7.81 GHz from band 15 at fine 0 to band 0 at fine 63 | 422 | `benches/at_crossing.sh model ss_rc_low` |
 | model | ff_rc_high | failed in the band table: "oscillator gave 1 edges between 1.89e-08 and 2e-08 s" | 203 | `benches/at_crossing.sh model ff_rc_high` |
+| model | ss_rc_low, again with the logic of commit 85e2443 (code word, TDC step, vernier sense) | ran to its end without an assertion: band 12, fine 19.36, relock_failures 16 of the ratio changes (no relock_ns), vernier_settle_ns 248, bandwidth_mhz 7.680, peaking_db 0.000, tdc_step_error_pct 0.398 | 347 | `benches/at_crossing.sh model ss_rc_low` |
 | model | ss_cold | failed in the band table: "oscillator gave 1 edges between 1.29e-08 and 1.4e-08 s" | 149 | `benches/at_crossing.sh model ss_cold` |
 | model | ff_hot | failed in the band table: "no band holds 4.000 GHz with 8 fine codes of headroom (bands span 4.105 to 9.344 GHz)" | 187 | `benches/at_crossing.sh model ff_hot` |
 | crossing | ss_cold | ss_cold_high_ghz 2.8165 at band 0, fine 63 | 45 (both) | `signoff sim signoff/hanvern.toml crossing --corner tt` |
@@ -49,7 +50,7 @@ Where the sub line runs, it still trims. Its least span is 12.5% at ss_rc_low an
 
 The supply pushing is 0.12 and 0.18% of f for 1% of vdd at the hot crossings. At ff_rc_high it is 0.74%/% on band 0 at 2.96 GHz, where the DAC current is lowest. That figure is not taken at 4.0 GHz, which the DCO cannot reach there.
 
-The model bench gives no loop figures at any crossing now. At ss_cold, ff_hot and ff_rc_high its band table stops because the DCO leaves its range, and at ss_rc_low a model assertion fires when the divider model reads ratio 0 at 1.993 us. The same bench ran to its figures at ss_rc_low with the earlier cells, whose band table reached 6.73 GHz against 7.81 GHz now. The cause of the assertion has not been looked into.
+The model bench gives no loop figures at any crossing now. At ss_cold, ff_hot and ff_rc_high its band table stops because the DCO leaves its range, and at ss_rc_low a model assertion fires when the divider model reads ratio 0 at 1.993 us. The same bench ran to its figures at ss_rc_low with the earlier cells, whose band table reached 6.73 GHz against 7.81 GHz now. The cause of the assertion has not been looked into. With the logic of commit 85e2443 the same crossing ran to its end without the assertion, but 16 ratio changes failed to relock, and the cause has not been looked into either.
 
 At ss_cold both the sub_line deck and the ring deck of the pushing bench failed to find an operating point on band 15, while bands 0 and 3 and the crossing bench's band 0 ran. Op-only runs of the pushing deck (schematic) failed the same way with rshunt at 1e12, with 200 gmin and source steps and with a .nodeset of the band bits, and also on bands 1 and 8, while band 14 converged. The cause is not yet known (doc/notes/crossing_band15_operating_point.md).
 
