@@ -50,7 +50,7 @@ Where the sub line runs, it still trims. Its least span is 12.5% at ss_rc_low an
 
 The supply pushing is 0.12 and 0.18% of f for 1% of vdd at the hot crossings. At ff_rc_high it is 0.74%/% on band 0 at 2.96 GHz, where the DAC current is lowest. That figure is not taken at 4.0 GHz, which the DCO cannot reach there.
 
-The model bench gives no loop figures at any crossing now. At ss_cold, ff_hot and ff_rc_high its band table stops because the DCO leaves its range, and at ss_rc_low a model assertion fires when the divider model reads ratio 0 at 1.993 us. The same bench ran to its figures at ss_rc_low with the earlier cells, whose band table reached 6.73 GHz against 7.81 GHz now. The cause of the assertion has not been looked into. With the logic of commit 85e2443 the same crossing ran to its end without the assertion, but 16 ratio changes failed to relock, and the cause has not been looked into either.
+The model bench gave no loop figures at any crossing with the logic before the code word. At ss_cold, ff_hot and ff_rc_high its band table stops because the DCO leaves its range, and at ss_rc_low a model assertion fires when the divider model reads ratio 0 at 1.993 us. The same bench ran to its figures at ss_rc_low with the earlier cells, whose band table reached 6.73 GHz against 7.81 GHz now. The cause of the assertion has not been looked into. With the logic of commit 85e2443 the same crossing ran to its end without the assertion, but 16 ratio changes failed to relock, and the cause has not been looked into either.
 
 At ss_cold both the sub_line deck and the ring deck of the pushing bench failed to find an operating point on band 15, while bands 0 and 3 and the crossing bench's band 0 ran. Op-only runs of the pushing deck (schematic) failed the same way with rshunt at 1e12, with 200 gmin and source steps and with a .nodeset of the band bits, and also on bands 1 and 8, while band 14 converged. The cause is not yet known (doc/notes/crossing_band15_operating_point.md).
 
