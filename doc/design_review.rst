@@ -337,7 +337,7 @@ The landed tree was read as a whole (every analog netlist, the withheld cells, t
      - Blocks bandwidth
      - One-cycle retimer steps, each read as twice the moved reading less the readings before and after it, with the filter held on the moved reading and the lock point swept over two LSB.
      - Model bench row tdc_step_agreement (the logic's step against the step of the model's own TDC, at most 3%), and bandwidth at tt, ss and ff.
-     - Run. 0.63, 0.46 and 2.02% at tt, ss and ff; bandwidth 10.03, 10.60 and 10.12 MHz (signoff sim, model fitted to the schematic). The circuit fault tests/faults/fine_dac_msb_half.patch, rewritten for the present DAC, stops the model bench at every corner (at tt 34 of 37 ratio changes do not lock and the pull-in fails; at ss and ff the cold start finds no lock), so bandwidth has no value there, and signoff does not count that as the fault caught (the fault stays in signoff/pending). The tenfold TDC tap load no longer moves bandwidth out of range (10.73 and 11.17 MHz at tt and ss), because the step measurement follows it.
+     - Run. 0.63, 0.46 and 2.02% at tt, ss and ff; bandwidth 10.03, 10.60 and 10.12 MHz (signoff sim, model fitted to the schematic). The circuit fault tests/faults/fine_dac_msb_half.patch, rewritten for the present DAC, stops the model bench at every corner (at tt 34 of 37 ratio changes do not lock and the pull-in fails; at ss and ff the cold start finds no lock), so bandwidth has no value there, and signoff does not count that as the fault caught (the fault stays in signoff/pending). The top source at 20, 56 and 64 of 32 fins also stopped the bench at tt, ss and ff (signoff sim on patched copies). The tenfold TDC tap load no longer moves bandwidth out of range (10.73 and 11.17 MHz at tt and ss), because the step measurement follows it.
    * - R12
      - The repairs that meet pushing and trim span were built and withheld, so the DCO moved 6.4% of f for 1% of vdd and the one-stage sub cell trimmed 2.6%. One stage near 67 degrees sits close to its 90 degree limit and moves its delay by only a fraction of any load change.
      - Blocks pushing, trim_span, sub_delay_balanced, vernier_settle

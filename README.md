@@ -87,6 +87,8 @@ The sign-off run took 95.7 minutes of wall clock (spec 84 minutes, faults 11, th
 
 That run ended in SIGNOFF FAIL on two lines of signoff/pending, both mended after it: the key of crossing_ss_cold_high had run into its reason, so signoff read another key, and the key of the circuit fault fine_dac_msb_half had been taken out, although signoff does not count the fault as caught (the model bench stops at every corner with it, so bandwidth has no value rather than a failing one). Every other failing item of the run was on the pending list.
 
+The CI run of commit 15c5194, with those mends and no change to a cell, bench or logic file, passed in 95.4 minutes (5721 s).
+
 ![Lock transient](doc/lock_transient.png)
 
 The plot shows the retimed divider edge against the buffered reference at the TDC inputs, one point a reference cycle, from the loop bench at tt in the sign-off run. doc/tuning_curve.png shows the oscillator bench's band table at tt from the same run.

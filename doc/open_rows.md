@@ -45,3 +45,16 @@ The fstep bench is out of the sign-off run for the run budget: it repeats the lo
 1. The bench as built: 21.5% at ss (own run and the sign-off run of commit 6279665). The transistors moved by about half the model's step, as the offset crossed the short carry into bit 4 (doc/notes/fine_dac_carry_step.md). At tt the first stop edge read TDC count 5 instead of 8, because the flops decide sooner at tt than the 20 ps the aim allows for, and the oscillator, 0.2% fast, pulled the edge 11 ps earlier each cycle, so the TDC saturated in the third cycle and the bench gave no value (sign-off run).
 
 Only one attempt is recorded. The next are an offset of the opposite sign, which moves the edge toward the longer side of the TDC from where the aim lands, an aim taken from the flop decision time measured at the corner, and a preset fitted between two held runs of the loop deck on the whole codes either side of it.
+
+## relock_stretch (at most 500 ns, stretch)
+
+The model bench gives relock 654, 558 and 538 ns at tt, ss and ff with the gains in rtl/hanvern_logic.sv (KP_UNIT_Q8 37, KI_UNIT_Q12 9), from the sign-off run of commit 46b9836. The row is a stretch goal and gates nothing. Three other gain pairs were run on copies of commit 15c5194 (signoff sim of the model bench, model fitted to the schematic).
+
+| KP_UNIT_Q8, KI_UNIT_Q12 | relock (ns) tt, ss, ff | bandwidth (MHz) tt, ss, ff | peaking (dB) tt, ss, ff |
+|---|---|---|---|
+| 37, 9 (in the tree) | 654, 558, 538 | 10.03, 10.60, 10.12 | 0.46, 0.11, 0.66 |
+| 37, 14 | 554, 358, 362 | 8.93, 12.33, 10.76 | 0.77, 0.86, 1.18 |
+| 46, 11 | 542, 522, 446 | 13.34, 14.99, 13.12 | 0.47, 0.10, 0.12 |
+| 30, 9 | 934, 514, 434 | 7.49, 7.66, 7.15 | 0.28, 0.28, 1.31 |
+
+No pair meets 500 ns at tt, and the pair 46, 11 also misses bandwidth at every corner. The slowest tt change ends at ratio 13 with every pair (16 to 13 or 15 to 13), where the locked loop keeps the stop error near 4 ps rms against about 1 ps at ratios 14 to 16 (doc/notes/model_relock_limit_cycle.md), so the tt figure is set by the excursions of that limit cycle past 10 ps rather than by the approach to lock. The pair 37, 14 meets the stretch goal at ss and ff and keeps bandwidth and peaking within their limits, but it changes every transistor loop figure and was not run on the loop bench, so the tree keeps 37, 9. The next attempt is the dither at ratio 13: the limit cycle there, not the gains.

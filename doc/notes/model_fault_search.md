@@ -44,6 +44,14 @@ The two-stage sub cell, the vdd-independent fine DAC, the code word and the swep
 
 The TDC tap 7 load at 190 fins no longer moves the bandwidth. The logic now measures the longer step within 1.6% of the model's own (tdc_step_bias_pct -0.96 at tt and -1.56 at ss), so the loop gains follow the LSB. A patched copy gave bandwidth 10.73 MHz at tt and 11.17 MHz at ss, relock 650 and 706 ns, and peaking 0.34 and 0.16 dB, all met, with 410 and 353 CPU seconds. The ff run was not made.
 
-The fine DAC's bit 5 at 64 fins, which doubles the measured fine gain and keeps the DAC rising, stopped the bench at tt with no comparator strobe after the cold start, so it was not run at ss and ff.
+Three more weights of the fine DAC's bit 5 (Nsource5) were run on patched copies at tt, ss and ff (signoff sim of the model bench on a copy of commit 15c5194, schematic). None let the bench print a bandwidth.
+
+| Nsource5 | measured fine gain | tt | ss | ff |
+|---|---|---|---|---|
+| 20 of 32 fins | 0.63 times | no lock within 60000 cycles of the 1% frequency step | no comparator strobe after the cold start | no comparator strobe after the cold start |
+| 56 of 32 fins | 1.75 times | no comparator strobe after the cold start | no comparator strobe after the cold start | no lock within 60000 cycles of the 1% frequency step |
+| 64 of 32 fins | 2 times | no comparator strobe after the cold start | lock lost in the phase steps | no comparator strobe after the cold start |
+
+Only the stop message of each run was read, not its log. A heavier bit 5 leaves a gap in the fine range at code 32, which no code reaches, and a lighter one folds the range there and raises the loop gains by the inverse of the measured gain; either is a likely reason why the cold start or the frequency step finds no lock. A change of the bandwidth by the 30% that the limits allow at every corner needs a bit 5 at least 1.3 times too heavy or too light, and every such weight tried breaks the DAC at code 32 badly enough to stop the bench first.
 
 The loop gains are set from the fine gain between codes 16 and 48, which is the weight of bit 5 alone, and from the measured TDC step. A slip can therefore move the bandwidth only through bit 5 or through the local slope of the lower bits, and each such slip either breaks the DAC's rise from code 31 to 32 or moves only the corners whose lock code lies in the segment it changes (tt and ff lock between codes 32 and 48, ss between 16 and 31).
