@@ -39,6 +39,11 @@ CONTROLS = (
     + ["restart"]
 )
 
+# supply branches of the core and of the clocking block, tied to the one bench supply node
+# except in the power bench
+CORE_SUPPLIES = ["vdd_ring", "vdd_sub", "vdd_cmp", "vdd_path", "vdd_div", "vdd_tdc"]
+CLOCKING_SUPPLIES = ["vdd_ring", "vdd_sub", "vdd_path", "vdd_div", "vdd_tdc"]
+
 CORE_PORTS = (
     ["ref_pin"]
     + [name + "_n" for name in CONTROLS]
@@ -46,7 +51,8 @@ CORE_PORTS = (
     + [f"tdc{i}" for i in range(16)]
     + [f"cmp{s}" for s in range(4)]
     + [f"phase{k}" for k in range(16)]
-    + ["vdd", "vss"]
+    + CORE_SUPPLIES
+    + ["vss"]
 )
 
 
@@ -266,15 +272,26 @@ CLOCKING_PORTS = (
 )
 
 
-def clocking_instance():
+def supply_nodes(ports, supplies=None):
+    """Bench node of each supply port: the one supply node unless supplies names another."""
+    supplies = supplies or {}
+    unknown = sorted(set(supplies) - set(ports))
+    if unknown:
+        raise BenchError(f"no supply port {' '.join(unknown)}")
+    return " ".join(supplies.get(port, "supply") for port in ports)
+
+
+def clocking_instance(supplies=None):
     """Oscillator, sub line, phase paths, divider and retimer, without TDC and comparators."""
-    return "xcore " + " ".join(CLOCKING_PORTS) + " supply 0 clocking"
+    return ("xcore " + " ".join(CLOCKING_PORTS) + " " + supply_nodes(CLOCKING_SUPPLIES, supplies)
+            + " 0 clocking")
 
 
-def core_instance():
+def core_instance(supplies=None):
     """The core on the bench supply node, which is not named vdd because ngspice's parameter
     substitution turns a node named like the vdd parameter into a separate node on long lines."""
-    return "xcore " + " ".join(CORE_PORTS[:-2]) + " supply 0 core"
+    signals = CORE_PORTS[:-len(CORE_SUPPLIES) - 1]
+    return "xcore " + " ".join(signals) + " " + supply_nodes(CORE_SUPPLIES, supplies) + " 0 core"
 
 
 def periods(t, v, start, stop):
@@ -335,3 +352,47 @@ def frequencies(corner, name, code_list, first_step=STALL_STEPS[0]):
     t, columns = edges.read_wrdata(data, t_end=t_end)
     v = next(iter(columns.values()))
     return [measured_frequency(t, v, stop - MEASURE, stop) for stop in stops]
+
+
+def saving_only(text, vectors):
+    """The deck with a .save line ahead of its .tran line, so that ngspice keeps only these vectors."""
+    line = ".save " + " ".join(vectors)
+    text, found = re.subn(r"(?m)^(\.tran )", lambda m: f"{line}\n{m[1]}", text, count=1)
+    if not found:
+        raise BenchError("deck has no .tran line to save ahead of")
+    return text
+
+
+def held_deck(corner, title, windows, t_end, data):
+    """stepped_deck keeping only the ring pair that wrdata reads."""
+    return saving_only(stepped_deck(corner, title, windows, t_end, data), ["v(xcore.ph0)", "v(xcore.ph8)"])
+
+
+def short_frequency(t, v, start, stop):
+    """Mean frequency from the rising and the falling zero crossings in a window, each set read
+    alone where it holds two or more, so a window of 1.5 periods is enough."""
+    estimates = []
+    for edge in ("rise", "fall"):
+        times = edges.crossings(t, v, 0.0, edge)
+        times = times[(times >= start) & (times <= stop)]
+        if len(times) >= 2:
+            estimates.append((len(times) - 1) / (times[-1] - times[0]))
+    if not estimates:
+        raise BenchError(f"oscillator gave no whole period between {start:.4g} and {stop:.4g} s")
+    return sum(estimates) / len(estimates)
+
+
+def held_frequencies(corner, name, held, first_step=STALL_STEPS[0]):
+    """Frequency of each (codes, length, settle) window after the power-up window, over the part
+    of it after settle. The first entry is held through power-up and read over its last MEASURE."""
+    starts, reads, stops, moment = [0.0], [POWER_UP - MEASURE], [POWER_UP], POWER_UP
+    for _, length, settle in held[1:]:
+        starts.append(moment)
+        reads.append(moment + settle)
+        moment += length
+        stops.append(moment)
+    windows = list(zip(starts, [codes for codes, _, _ in held]))
+    data, _ = corner.run(name, held_deck(corner, name, windows, moment, f"{name}.txt"), moment, first_step)
+    t, columns = edges.read_wrdata(data, t_end=moment)
+    v = next(iter(columns.values()))
+    return [short_frequency(t, v, read, stop) for read, stop in zip(reads, stops)]

@@ -22,21 +22,34 @@ HIGH = 56 * 16
 MID = 512
 BEND_SHIFT = 10 + 11
 
-# transient plan: power-up, then a span for the frequency before the hop
+# hop plan on one power-up: a span for the frequency before each hop and one period after it
 FIT_SPAN = 1.5e-9
-HOP_TIME = deck.POWER_UP + FIT_SPAN
-AFTER = 0.4e-9
+AFTER = 0.3e-9
+HOP_UP = deck.POWER_UP + FIT_SPAN
+RETURN = HOP_UP + REFERENCE_PERIOD + AFTER
 
-# fine codes take longer to settle than band codes
-BAND_WINDOW = 1.5e-9
-FINE_WINDOW = 2.5e-9
+# The return to the codes of the hop down moves the band bank back, so the fit span waits for the
+# fine path and the band nodes to settle first.
+RETURN_SETTLE = 1.0e-9
+HOP_DOWN = RETURN + RETURN_SETTLE + FIT_SPAN
+HOP_END = HOP_DOWN + REFERENCE_PERIOD + AFTER
 
-PROBE_BANDS = (8, 0, 15)
+# The band probes only pick the band that the step run checks, so they run shorter. The slowest
+# band is held through power-up, which has the longest window for its few edges.
+PROBE_BANDS = (15, 0, 8)
+PROBE_POWER_UP = 5.0e-9
+PROBE_WINDOW = 1.0e-9
+PROBE_MEASURE = 0.7e-9
+
+# a fine step settles within 0.7 ns, and its window ends with the usual measuring span
+FINE_WINDOW = 0.7e-9 + deck.MEASURE
 
 # The band nets stall the solver at a 5 ps step in most runs here, and a 3 ps step runs at the
-# same speed because the ring edges set the step, so every run starts at 3 ps. The stall ladder
-# is told so, because a run that stalls at 3 ps otherwise repeats that step once before 2 ps.
+# same speed because the ring edges set the step, so runs start at 3 ps. At ff every deck of the
+# bench also stalled at 3 ps, some of them several nanoseconds in, so ff starts at 2 ps. The stall
+# ladder is told the first step, because a run that stalls at 3 ps otherwise repeats that step.
 FIRST_STEP = "3p"
+CORNER_FIRST_STEP = {"ff": "2p"}
 
 
 def band_holding(probes, target=TARGET_HZ):
@@ -135,20 +148,23 @@ def residual_ppm(times, hop, period=REFERENCE_PERIOD, span=FIT_SPAN, tail=1.0e-9
     return 1e6 * (f_end / f_before - 1)
 
 
-def driver_skew(t, columns, hop, vdd):
-    """Spread of the mid-supply crossings of the code-driver outputs that switch at the hop."""
+def driver_skew(t, columns, hop, vdd, until=None):
+    """Spread of the mid-supply crossings of the code-driver outputs that switch at the hop and
+    hold until the next code change, if any."""
+    if until is None:
+        until = t[-1] + 1.0
     moments = []
     for name, wave in columns.items():
         if not re.fullmatch(r"(v\()?xcore\.(band|fine)\d\)?", name):
             continue
         wave = np.asarray(wave)
         before = wave[np.searchsorted(t, hop - 10e-12)]
-        after = wave[-1]
+        after = wave[min(np.searchsorted(t, until), len(t)) - 1]
         if abs(after - before) < vdd / 2:
             continue
         edge = "rise" if after > before else "fall"
         found = edges.crossings(t, wave, vdd / 2, edge)
-        found = found[found > hop - 10e-12]
+        found = found[(found > hop - 10e-12) & (found < until)]
         if not len(found):
             raise BenchError(f"{name} never crosses mid-supply after the hop")
         moments.append(found[0])
@@ -157,69 +173,80 @@ def driver_skew(t, columns, hop, vdd):
     return max(moments) - min(moments)
 
 
-def held_frequencies(corner, name, held):
-    """Frequency at the end of each (codes, length) window, the first being power-up."""
-    starts, moment = [0.0], deck.POWER_UP
+def held_frequencies(corner, name, held, power_up=deck.POWER_UP, measure=deck.MEASURE,
+                     first_step=FIRST_STEP):
+    """Frequency at the end of each (codes, length) window, the first being power-up and measured
+    over the usual span."""
+    starts, moment = [0.0], power_up
     for _, length in held[1:]:
         starts.append(moment)
         moment += length
     stops = starts[1:] + [moment]
     windows = list(zip(starts, [codes for codes, _ in held]))
     text = deck.stepped_deck(corner, name, windows, moment, f"{name}.txt")
-    text = re.sub(r"(?m)^(\.tran \S+ \S+ \S+ )\S+", lambda m: f"{m[1]}{FIRST_STEP}", text)
-    data, _ = corner.run(name, text, moment, first_step=FIRST_STEP)
+    text = re.sub(r"(?m)^(\.tran \S+ \S+ \S+ )\S+", lambda m: f"{m[1]}{first_step}", text)
+    text = deck.saving_only(text, ["v(xcore.ph0)", "v(xcore.ph8)"])
+    data, _ = corner.run(name, text, moment, first_step=first_step)
     t, columns = edges.read_wrdata(data, t_end=moment)
     v = next(iter(columns.values()))
-    return [deck.measured_frequency(t, v, stop - deck.MEASURE, stop) for stop in stops]
+    spans = [deck.MEASURE] + [measure] * (len(stops) - 1)
+    return [deck.measured_frequency(t, v, stop - span, stop) for stop, span in zip(stops, spans)]
 
 
-def hop_deck(corner, name, before, after):
+def hop_deck(corner, name, windows):
     text = (deck.ROOT / "benches" / "hop_kick.sp").read_text()
     codes = "\n".join([
-        deck.stepped_controls([(0.0, before), (HOP_TIME, after)], corner.vdd),
+        deck.stepped_controls(windows, corner.vdd),
         deck.clocking_instance(),
         deck.samplers(),
         deck.start_conditions(corner.vdd),
     ]) + "\n"
     (corner.folder / f"{name}_codes.sp").write_text(codes)
-    t_end = HOP_TIME + REFERENCE_PERIOD + AFTER
     text = text.replace(".include corner.sp\n.include cells.sp", corner.includes())
     text = text.replace(".include codes.sp", f".include {name}_codes.sp")
-    text = re.sub(r"(?m)^\.param hop=.*$", f".param hop={HOP_TIME:.4e}", text)
-    text = re.sub(r"(?m)^(\.tran \S+ )\S+", lambda m: f"{m[1]}{t_end:.4e}", text)
-    text = text.replace("wrdata hop.txt", f"wrdata {name}.txt")
+    text = re.sub(r"(?m)^\.param hop_up=.*$", f".param hop_up={HOP_UP:.4e} hop_down={HOP_DOWN:.4e}", text)
+    text = re.sub(r"(?m)^(\.tran \S+ )\S+", lambda m: f"{m[1]}{HOP_END:.4e}", text)
+    text = text.replace("wrdata hops.txt", f"wrdata {name}.txt")
     if ".include corner.sp" in text or f"{name}_codes.sp" not in text:
         raise BenchError("hop_kick.sp lacks its .include lines")
-    return text, t_end
+    return text
 
 
-def hop(corner, name, before, after):
-    text, t_end = hop_deck(corner, name, before, after)
-    data, _ = corner.run(name, text, t_end, first_step=FIRST_STEP)
-    t, columns = edges.read_wrdata(data, t_end=t_end)
+def hops(corner, name, up_from, up_to, down_from, down_to, first_step=FIRST_STEP):
+    """Kick, residual and driver skew of the hop up and then the hop down, on one power-up."""
+    windows = [(0.0, up_from), (HOP_UP, up_to), (RETURN, down_from), (HOP_DOWN, down_to)]
+    data, _ = corner.run(name, hop_deck(corner, name, windows), HOP_END, first_step=first_step)
+    t, columns = edges.read_wrdata(data, t_end=HOP_END)
     ring = next(iter(columns.values()))
     times = edges.crossings(t, ring, 0.0, "rise")
-    error, after_edges, errors = phase_error(times, HOP_TIME)
-    with open(corner.folder / f"{name}.csv", "w") as out:
-        out.write("t_after_hop_ps,phase_error_ps\n")
-        for moment, value in zip(after_edges, errors):
-            out.write(f"{(moment - HOP_TIME) * 1e12:.2f},{value * 1e12:.3f}\n")
-    return error, residual_ppm(times, HOP_TIME), driver_skew(t, columns, HOP_TIME, corner.vdd)
+
+    results = []
+    for label, hop, until in (("up", HOP_UP, RETURN), ("down", HOP_DOWN, HOP_END)):
+        held = times[times < until]
+        error, after_edges, errors = phase_error(held, hop)
+        with open(corner.folder / f"hop_{label}.csv", "w") as out:
+            out.write("t_after_hop_ps,phase_error_ps\n")
+            for moment, value in zip(after_edges, errors):
+                out.write(f"{(moment - hop) * 1e12:.2f},{value * 1e12:.3f}\n")
+        results.append((error, residual_ppm(held, hop), driver_skew(t, columns, hop, corner.vdd, until)))
+    return results
 
 
 def main():
     corner = Corner.from_environment()
+    first_step = CORNER_FIRST_STEP.get(corner.name, FIRST_STEP)
 
     # band holding the target at mid code
-    probes = held_frequencies(corner, "bands", [(deck.codes_for(band=b, fine=32), BAND_WINDOW)
-                                                for b in PROBE_BANDS])
+    probes = held_frequencies(corner, "bands", [(deck.codes_for(band=b, fine=32), PROBE_WINDOW)
+                                                for b in PROBE_BANDS],
+                              power_up=PROBE_POWER_UP, measure=PROBE_MEASURE, first_step=first_step)
     band = band_holding(dict(zip(PROBE_BANDS, probes)))
     for attempt in range(3):
         f_neighbour, f_low, f_high = held_frequencies(corner, f"step{band}", [
             (deck.codes_for(band=band + 1, fine=32), 0.0),
             (deck.codes_for(band=band, fine=16), FINE_WINDOW),
             (deck.codes_for(band=band, fine=48), FINE_WINDOW),
-        ])
+        ], first_step=first_step)
         middle = (f_low + f_high) / 2
         if middle >= TARGET_HZ > f_neighbour:
             break
@@ -234,10 +261,11 @@ def main():
     up_landing = whole_code(landing(up_code, step, gain32, 1))
     down_landing = whole_code(landing(down_code, step, gain32, -1))
 
-    kick_up, residual_up, skew_up = hop(corner, "hop_up", deck.codes_for(band=band, fine=56),
-                                        deck.codes_for(band=band - 1, fine=up_landing))
-    kick_down, residual_down, skew_down = hop(corner, "hop_down", deck.codes_for(band=band, fine=7),
-                                              deck.codes_for(band=band + 1, fine=down_landing))
+    (kick_up, residual_up, skew_up), (kick_down, residual_down, skew_down) = hops(
+        corner, "hops",
+        deck.codes_for(band=band, fine=56), deck.codes_for(band=band - 1, fine=up_landing),
+        deck.codes_for(band=band, fine=7), deck.codes_for(band=band + 1, fine=down_landing),
+        first_step=first_step)
 
     with open(corner.folder / "hop_kick.csv", "w") as out:
         out.write("hop,band_from,fine_from,band_to,fine_to,kick_ps,residual_ppm,driver_skew_ps\n")
@@ -254,6 +282,8 @@ def main():
     print(f"hysteresis_codes = {hysteresis(step, gain32):.2f}")
     print(f"band_step_lsb = {step / 16:.2f}")
     print(f"stalls = {corner.stalls}")
+    print(f"simulated_ns = {corner.simulated_s * 1e9:.1f}")
+    print(f"time_points = {corner.time_points}")
     print(f"cpu_s = {corner.cpu_s:.1f}")
 
 

@@ -1,6 +1,6 @@
-band hop of the transistor oscillator with all its loads
+band hops of the transistor oscillator with all its loads
 
-.param hop=7.5n
+.param hop_up=7.5n hop_down=14.3n
 
 * corner and cells
 .include corner.sp
@@ -9,15 +9,19 @@ band hop of the transistor oscillator with all its loads
 * supply
 vsupply supply 0 pwl(0 0 100p {vdd})
 
-* codes before and after the hop, sampler loads and ring start
+* codes about each hop, sampler loads and ring start
 .include codes.sp
 
-.tran 1p 12n 0 3p uic
+* ring and code drivers only
+.save v(xcore.ph0) v(xcore.ph8) v(xcore.band0) v(xcore.band1) v(xcore.band2) v(xcore.band3)
++ v(xcore.fine0) v(xcore.fine1) v(xcore.fine2) v(xcore.fine3) v(xcore.fine4) v(xcore.fine5)
+
+.tran 1p 18.6n 0 3p uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata hop.txt v(xcore.ph0)-v(xcore.ph8) v(xcore.band0) v(xcore.band1) v(xcore.band2) v(xcore.band3) v(xcore.fine0) v(xcore.fine1) v(xcore.fine2) v(xcore.fine3) v(xcore.fine4) v(xcore.fine5) v(xcore.vbp) v(xcore.vbn)
+wrdata hops.txt v(xcore.ph0)-v(xcore.ph8) v(xcore.band0) v(xcore.band1) v(xcore.band2) v(xcore.band3) v(xcore.fine0) v(xcore.fine1) v(xcore.fine2) v(xcore.fine3) v(xcore.fine4) v(xcore.fine5)
 .endc
 .end

@@ -197,7 +197,7 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks lock_corners at ff
      - The cause found in the smallest deck that stalls and fixed in the circuit.
      - Oscillator and loop benches at one maximum step print stalls = 0 at every corner. The step ladder is removed.
-     - The smallest stalling deck was found and two fixes were built and withdrawn (doc/notes/solver_stall_search.md). The runs that stalled in every run start at the step where they completed, and the sign-off run of commit 75bed78 had no stall in the loop and oscillator benches and four in the ff divider, divider_fast and hop_kick runs. At 4 and 5 ps the tt loop deck still stalls once the comparators strobe, and not with their sa_flops taken out, which is the lead for the fix. The step ladder stays and the stalls are listed in signoff/pending.
+     - The smallest stalling deck was found and two fixes were built and withdrawn (doc/notes/solver_stall_search.md). The runs that stalled in every run start at the step where they completed, and the sign-off run of commit 75bed78 had no stall in the loop and oscillator benches and four in the ff divider, divider_fast and hop_kick runs. A metastability filter in the comparator, so that its flop reads only a resolved race, took the comparator bench decks at 5 ps from 7 of 8 stalling to none and ran the ss loop at 5 ps with no stall, but the tt settle still stalled at 5 ps during power-up, the ff timing run stalled at 3 ps, and ff phase-step agreement went from 6.99 to 34.1%, so it was withdrawn (doc/notes/solver_stall_search.md). The step ladder stays and the stalls are listed in signoff/pending.
    * - R6
      - The loop has no frequency acquisition, so 0.7% of preset error at ss saturates the TDC and the loop never locks.
      - Blocks lock_corners at ss
@@ -361,7 +361,7 @@ The landed tree was read as a whole (every analog netlist, the withheld cells, t
      - Blocks landing
      - The timing run folded into the main run, only the vectors a bench reads saved, the tt settle shortened, fstep back in the run within its line, the oscillator and hop-kick benches shortened.
      - The README's CPU table from the sign-off run, at most 50 CPU minutes for any bench at one corner and 400 for the whole run.
-     - Partly built. The tt loop folds its timing run into two held runs of the loop deck and takes its length from the model. The rest is not yet built, listed under run_budget in signoff/pending.
+     - Partly built. The tt loop folds its timing run into two held runs of the loop deck and takes its length from the model. The oscillator steps one deck a corner through its 32 code sets after one power-up (40.7, 53.2 and 32.9 ns, 57 before) and hop_kick runs both hops in one deck (35.2 ns, 43.8 before), each saving only the vectors it reads, both still above their simulated-time lines (runs of each bench alone, schematic). The rest is not yet built, listed under run_budget in signoff/pending.
    * - R16
      - No binary 4-bit band bank meets both crossings with 8 codes of hysteresis at ss.
      - Blocks the crossing rows

@@ -171,6 +171,7 @@ def test_runs_start_on_the_ladder_at_the_first_step(tmp_path):
     with pytest.raises(BenchError):
         hop_kick.held_frequencies(corner, "bands", [(codes, 1.5e-9)])
     with pytest.raises(BenchError):
-        hop_kick.hop(corner, "hop_up", codes, hop_kick.deck.codes_for(band=7, fine=0))
-    assert corner.calls == [("bands", "3p", "3p"), ("hop_up", "3p", "3p")]
+        hop_kick.hops(corner, "hops", codes, hop_kick.deck.codes_for(band=7, fine=0), codes,
+                      hop_kick.deck.codes_for(band=9, fine=0))
+    assert corner.calls == [("bands", "3p", "3p"), ("hops", "3p", "3p")]
     assert hop_kick.FIRST_STEP in hop_kick.deck.STALL_STEPS[1:]

@@ -51,6 +51,8 @@ The loop bench finds its band and fine code by short transistor runs, sets its g
 | divider_fast_errors | 0 | 0 | 0 | 0 | divider_fast |
 | hop_kick (ps) | at most 10 | 40.2 | 24.0 | 24.1 | hop_kick |
 | hop_hysteresis (lsb) | at least 8 | 15.6 | 8.1 | 22.5 | hop_kick |
+| power (mW) | at most 32 | 5.20 | | | power, own run (below) |
+| power_fallback (mW, stretch) | none | 5.11 | | | power, own run (below) |
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -65,6 +67,20 @@ The loop bench finds its band and fine code by short transistor runs, sets its g
 | Divider delay, input to output edge (ps) | 59.0 | 88.1 | 40.1 | divider |
 
 The logic bench (Verilator around the real-number models, at no corner) ran its 11 cases with no failure, and the Icarus reset test found no unknown output after reset. doc/logic.md describes the logic, its register map and the cases, and doc/model.md the model bench. doc/crossings.md gives the runs at the four crossings, and doc/open_rows.md every row not met with its best figure and the attempts made on it.
+
+The power bench holds every analog block at tt with the codes that give 4.0 GHz (band 3 from the oscillator bench, fine 43 from the loop preset), the reference at 250 MHz, the comparators strobing and all 16 phase paths into their samplers. Each supply branch of the core is fed through its own 0 V source, and the power is averaged over one reference cycle with 16 phases and then over one reference cycle after the odd gates are closed and the strobes stopped. The figures below are schematic and come from `signoff sim signoff/hanvern.toml power --corner tt` on this tree (11.0 ns simulated, 3734 time points, no stall, 3.4 CPU minutes against the run budget's line of 3). The line was priced at about 5 ns, which cannot hold the two whole reference cycles and the power-up. The samplers are fed from the bench supply and are not counted.
+
+| Branch | 16 phases (mW) | Fallback (mW) | Budget (mW) |
+|---|---|---|---|
+| Ring core, replica bias and fine DAC | 1.296 | 1.297 | 2.0 |
+| Sub line, 4 sub and 4 replica cells | 2.524 | 2.512 | 4.0 |
+| Comparators | 0.036 | 0.005 | 0.1 |
+| Phase paths and clock converters | 1.301 | 1.253 | 2.0 |
+| Divider, retimer and prescaler | 0.031 | 0.031 | 1.0 |
+| TDC, reference buffer and code drivers | 0.012 | 0.011 | 0.5 |
+| Total | 5.200 | 5.108 | 9.6 |
+
+The ring ran at 3.9999 GHz with 16 phases and at 3.9991 GHz in fallback. The sub-line bias is still settling, so its current falls by 0.5% between the two windows without any change of mode.
 
 CPU minutes of each bench at each corner in the sign-off run, on 8 cores, including the reruns of stalled transients (five, in the tt oscillator, ff divider, divider_fast and hop_kick runs). A bench takes more CPU when the machine is full.
 
@@ -83,7 +99,7 @@ CPU minutes of each bench at each corner in the sign-off run, on 8 cores, includ
 | crossing | 0.9 |  |  |
 | logic (build 0.7, run 0.3) | 1.0 |  |  |
 
-The sign-off run took 95.7 minutes of wall clock (spec 84 minutes, faults 11, the rest building and the pytest cases), above the plan's 60 (finding R7, not met) and within the 120 that CI allows, and 470 CPU minutes in all. The tt loop (102.6 ns of transistor loop after two 5.5 ns held runs and the code search) and the ff loop (settling run, then 111.9 ns of transistor decks with the rerun of one stalled deck; the bench now prints the simulated time of completed runs and their time points, as the tt loop does) set the wall time. Both are over their lines of 40 and 28 CPU minutes. The oscillator (57 ns of ring and clocking decks a corner, two band tables of 16 codes), hop_kick (44 ns a corner, four decks) and divider with divider_fast (293 ns, and 74 to 124 ns) benches are also over their lines of 10, 8 and 6 CPU minutes, as in the sign-off runs before; they are to be shortened by sharing their power-ups and saving only the vectors they read (finding R15, run_budget in signoff/pending). Simulated times are read from the .tran lines of the sign-off run's decks. The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665, against its line of 28, so it is out of the sign-off run until it fits.
+The sign-off run took 95.7 minutes of wall clock (spec 84 minutes, faults 11, the rest building and the pytest cases), above the plan's 60 (finding R7, not met) and within the 120 that CI allows, and 470 CPU minutes in all. The tt loop (102.6 ns of transistor loop after two 5.5 ns held runs and the code search) and the ff loop (settling run, then 111.9 ns of transistor decks with the rerun of one stalled deck; the bench now prints the simulated time of completed runs and their time points, as the tt loop does) set the wall time. Both are over their lines of 40 and 28 CPU minutes. The oscillator (57 ns of ring and clocking decks a corner, two band tables of 16 codes), hop_kick (44 ns a corner, four decks) and divider with divider_fast (293 ns, and 74 to 124 ns) benches are also over their lines of 10, 8 and 6 CPU minutes, as in the sign-off runs before; they are to be shortened by sharing their power-ups and saving only the vectors they read (finding R15, run_budget in signoff/pending). Simulated times are read from the .tran lines of the sign-off run's decks. The oscillator bench now steps one deck a corner through all 32 code sets after a single power-up, changing either the band or the fine code at each window, and saves only the ring pair that it reads. Run alone through `signoff sim` on this tree (schematic), it took 9.7, 6.9 and 11.3 CPU minutes at tt, ss and ff for 40.7, 53.2 and 32.9 simulated ns (13,766, 10,852 and 16,653 time points), against its line of 10 CPU minutes and about 25 ns. The tt run includes one stalled attempt at 5 ps, after which the bench starts tt at 3 ps. The windows settle for 0.3 to 1.1 ns after each step, longest at ss, so the ss table holds the most simulated time. Its range figures agree with the table above within 0.03%, and its band overlaps are 45.1, 37.1 and 48.5%. The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665, against its line of 28, so it is out of the sign-off run until it fits.
 
 That run ended in SIGNOFF FAIL on two lines of signoff/pending, both mended after it: the key of crossing_ss_cold_high had run into its reason, so signoff read another key, and the key of the circuit fault fine_dac_msb_half had been taken out, although signoff does not count the fault as caught (the model bench stops at every corner with it, so bandwidth has no value rather than a failing one). Every other failing item of the run was on the pending list.
 
@@ -119,7 +135,7 @@ The fstep bench, which is out of the sign-off run for the run budget, runs one c
 |---|---|
 | analog/ | One subcircuit a file. Leaves are listed in signoff/hanvern.toml; dco, sub_line, sub_cell, phase_path, tdc, bb_comparator, divider, clocking and core are higher levels included by the benches |
 | rtl/ | Synthesisable logic: sequencer, band search, lock detection, band hop, vernier, mode switch, registers, the phase path, and the d_cosim top (doc/logic.md) |
-| benches/ | Command benches (loop, fstep (in signoff/outside.toml, out of the sign-off run), oscillator, pushing, crossing, model, logic, comparator, comparator_sense, sub_line, divider, divider_fast, hop_kick), the behavioural loop, block benches in benches/blocks, benches/at_crossing.sh for runs at the crossings, and the edge-time extractor |
+| benches/ | Command benches (loop, fstep (in signoff/outside.toml, out of the sign-off run), oscillator, pushing, crossing, model, logic, comparator, comparator_sense, sub_line, divider, divider_fast, hop_kick, power), the behavioural loop, block benches in benches/blocks, benches/at_crossing.sh for runs at the crossings, and the edge-time extractor |
 | model/ | Loop gain design, real-number models of the oscillator, divider, TDC and sub line |
 | signoff/ | Configuration, the locked limits copy and the pending list |
 | tests/ | pytest cases of every bench measurement, with their inputs in tests/cases, and the planted faults in tests/faults |

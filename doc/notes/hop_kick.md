@@ -2,6 +2,8 @@
 
 The hop_kick bench (schematic, every DCO load) moves the band and the fine code together at one edge, as band_hop does, and compares the ring phase one reference period later with the phase it would have had at the frequency before the hop. With the vdd-independent fine DAC and the faster replica bias of commit 89ca313, the worst kick is 40.2 ps at tt, 24.0 ps at ss and 24.1 ps at ff, against 10 ps. The band step is 30.9, 38.3 and 24.3 LSB, which leaves a hysteresis of 15.6, 8.1 and 22.5 LSB against 8. All figures come from `signoff sim signoff/hanvern.toml hop_kick` at each corner on that tree. The ff run was repeated once the bench started its stall ladder at 3 ps and gave the same figures with two stalled transients instead of four.
 
+The bench now runs both hops in one deck after one power-up, and three decks a corner simulate 35.2 ns in place of four decks and 43.8 ns. Runs of that bench outside the sign-off run gave the same worst kicks (40.2, 24.0 and 24.1 ps at tt, ss and ff) and hysteresis (15.7, 8.1 and 22.5 LSB), with one count more of band step at tt. The kick of the ss hop down moved from 10.7 to 9.9 ps, because the hop down now comes 14.3 ns into the run instead of 7.5 ns and its fit holds less of the power-up drift. The ff runs start at 2 ps, where the 3 ps start stalled in all three decks.
+
 | Corner | Hop | Codes | Kick (ps) | Residual (ppm) | Driver skew (ps) |
 |---|---|---|---|---|---|
 | tt | up | band 2 to 1, code 56 to 24 | -40.2 | +6657 | 3.3 |

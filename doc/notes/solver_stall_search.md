@@ -50,3 +50,28 @@ A comparator bench deck (two bb_comparators with their edge drivers, from the co
 At ss none of the eight stalled, with or without the change. ngspice's default charge tolerance, 1e-14 C, is a hundred times the charge on the 0.15 fF nodes of this kit at 0.7 V, so the truncation error of those nodes barely limits the step; at 1e-16 C it does. The same change on the first 2.5 ns of the ff oscillator table (the band0 stalls) removed the stall at 3 ps (1097 time points against 833 with the step pinned at 3 ps) but not at 5 ps; at 1e-17 C neither stalled, with 2188 and 2265 points. On the tt loop deck at 3 ps, 1e-16 C took 298 CPU seconds for 8 ns with 2791 points, against 341 seconds and 2712 points without it, with other runs beside each. At 5 ps with 1e-16 C the tt loop deck ran past the comparators' first strobe, where it had stalled at 17.57 ns without it, to 18.7 ns when it was stopped, but its steps are then set by the truncation error and the run went slower than at 3 ps (about 53 against 37 CPU seconds a nanosecond).
 
 So a charge tolerance of 1e-16 C is the candidate repair of the stalls: it does not make the runs shorter, but it may let every run keep one step and drop the ladder. It changes every transistor figure a little, and needs a whole sign-off run before it goes into the [spice] options of signoff/hanvern.toml; that has not been run.
+
+## Metastability filter in the comparator
+
+A metastability filter between the arbiter and the flop was built and withdrawn. Each side's win output passed the other grant through a pmos gated by its own grant, so it rose only once its grant was a threshold below the other, and the strobe also waited for either win output (the first clock-buffer stage became a nor). The flop read the win levels through two inverters instead of the grants. The comparator bench decks of the charge-tolerance table above, at 5 ps and tt, gave:
+
+| Comparator | tt decks that stalled |
+|---|---|
+| reading the grants | 7 of 8 |
+| filter, flop reading the win outputs | 1 of 8 |
+| filter, flop reading the win outputs through two inverters | 0 of 8 |
+
+The one deck that still stalled with the bare win outputs did so as the flop fired on a resolved race while its win output was still rising, at 0.63 V, from a grant that was itself still recovering.
+
+The filter moved neither threshold nor sense. The comparator bench gave 0 ps at tt, ss and ff and 0.8125 ps worst over the 8 seeds (0.75 ps without it), with every seed within 0.125 ps of its value without it; the seeds draw an offset for each transistor in netlist order, so the flop's draws moved with the added devices. The comparator-sense bench moved from codes 16 and 48 toward balance at tt, ss and ff. Its tt deck at 5 ps stalled when the first strobe fired, with the race resolved and the flop's inputs at the rails, and ran past that point with a charge tolerance of 1e-16 C, so that stall lies in the flop's regeneration at a 5 ps step and not in a close race.
+
+The loop bench with the filter (runs of the bench outside the sign-off run, schematic):
+
+| Corner | Steps | Stalls | Result |
+|---|---|---|---|
+| tt | 5 ps first | the full settle at 6.02 ns, before the comparators are enabled | completed at 3 ps: lock spread 2.07 ps, phase-step agreement 4.8% |
+| ss | 5 ps for every run | none | lock spread 0.68 ps, phase-step agreement 10.5% (24.5% in the sign-off run of commit 46b9836, transistor cycles at 3 ps), 18.9 CPU minutes |
+| ff | 5 ps first | the held timing run at 0.28 ns at 5 ps, at 10.4 ns at 3 ps, and on its last point at 2 ps | the same timing deck with the comparator as built completes at 3 ps |
+| ff | timing and transistor cycles at 2 ps, the timing run ending 1 ps later | one, in the settling run at 3 ps | lock spread 1.67 ps, phase-step agreement 34.1% (6.99% in the sign-off run), 46.8 CPU minutes |
+
+So the filter took the strobe out of the stalls of the comparator bench and of the ss loop, and the ss transistor cycles ran at 5 ps and met phase-step agreement. It did not remove the other stalls (the tt settle and the ff timing run, the latter made worse at 3 ps), and at ff the transistor cycles corrected the step to 6.2 ps where the model ended at 14.6 ps, so phase-step agreement, met at ff, was missed. The filter was withdrawn, and the ff cycles with it are the next thing to look at: whether the later strobe or the 2 ps timing run moved the ff preset.
