@@ -20,7 +20,7 @@ Hanvern is an integer-N all-digital PLL for the ASAP7 predictive kit that delive
 
 ## Results
 
-The figures below come from one whole `bash .ci/run` on a clean clone of commit 46b9836 (the sign-off run); the later commits change documents and plots only. The fstep bench is out of the sign-off run for the run budget (signoff/outside.toml), and its figures come from the sign-off run of commit 6279665, before the cells and logic of this tree. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench.
+The figures below come from one whole `bash .ci/run` on a clean clone of commit 7dc4541 (the sign-off run); the later commits change documents only. Every bench that this commit left as it was gave the same figures as the sign-off run of commit 46b9836 before it. The fstep bench is out of the sign-off run for the run budget (signoff/outside.toml), and its figures come from the sign-off run of commit 6279665, before the cells and logic of this tree. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench.
 
 The loop bench finds its band and fine code by short transistor runs, sets its gains from the measured oscillator gain and TDC LSB, and starts about 40 ps from lock. At tt the preset is interpolated between two held runs of the loop deck on the whole codes either side of 4.0 GHz, which also give the TDC timing (doc/notes/loop_held_pair.md), and every loop figure comes from the full transistor run, whose length the behavioural loop sets (24 reference cycles at most). The tt run also compares its settle with the model started from the same state. At ss and ff the loop uses the two-run form. lock_spread_ps and start_error_ps come from the behavioural settling run fitted at that corner. Ten reference cycles on transistors follow it: the first places the second on the lock point that its TDC count shows, the reference then moves two TDC steps earlier, and the model runs the same sequence (doc/notes/loop_cycles_step_aim.md). The cycles must keep every divider count and TDC code in range and correct the step, or the bench fails.
 
@@ -28,7 +28,7 @@ The loop bench finds its band and fine code by short transistor runs, sets its g
 |---|---|---|---|---|---|
 | range_low (GHz) | at most 3.0 | 2.035 | 1.879 | 2.385 | oscillator |
 | range_high (GHz) | at least 4.0 | 5.093 | 4.591 | 5.933 | oscillator |
-| band_overlap (%) | at least 10 | 44.4 | 36.4 | 48.8 | oscillator |
+| band_overlap (%) | at least 10 | 45.1 | 37.1 | 48.5 | oscillator |
 | lock_typical, lock_corners (ps) | at most 10 | 2.24 (full transistor run) | 0.678 (settling run) | 0.630 (settling run) | loop |
 | lock_typical_margin (ps) | at most 7 | 2.24 (full transistor run) | | | loop |
 | lock_start_error (ps) | at least 30 | 37.5 (full transistor run) | 42.9 (settling run) | 41.6 (settling run) | loop |
@@ -50,14 +50,14 @@ The loop bench finds its band and fine code by short transistor runs, sets its g
 | divider_ratio_errors, divider_restart_errors | 0 | 0, 0 | 0, 0 | 0, 0 | divider |
 | divider_fast_errors | 0 | 0 | 0 | 0 | divider_fast |
 | hop_kick (ps) | at most 10 | 40.2 | 24.0 | 24.1 | hop_kick |
-| hop_hysteresis (lsb) | at least 8 | 15.6 | 8.1 | 22.5 | hop_kick |
-| power (mW) | at most 32 | 5.20 | | | power, own run (below) |
-| power_fallback (mW, stretch) | none | 5.11 | | | power, own run (below) |
+| hop_hysteresis (lsb) | at least 8 | 15.7 | 8.1 | 22.5 | hop_kick |
+| power (mW) | at most 32 | 5.20 | | | power |
+| power_fallback (mW, stretch) | none | 5.11 | | | power |
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Highest band holding 4.0 GHz | 3 | 2 | 6 | oscillator |
-| Fine LSB there (MHz, % of 4 GHz) | 7.96, 0.199 | 6.49, 0.162 | 8.42, 0.211 | oscillator |
+| Fine LSB there (MHz, % of 4 GHz) | 7.99, 0.200 | 6.52, 0.163 | 8.44, 0.211 | oscillator |
 | Preset band and fine code of the loop | 3, 43.125 | 1, 19.4375 | 5, 28.0 | loop |
 | TDC LSB (ps) | 6.32 | 8.19 | 5.30 | loop |
 | Loop gains KP_Q8, KI_Q12 | 29, 7 | 44, 11 | 22, 6 | loop |
@@ -68,7 +68,7 @@ The loop bench finds its band and fine code by short transistor runs, sets its g
 
 The logic bench (Verilator around the real-number models, at no corner) ran its 11 cases with no failure, and the Icarus reset test found no unknown output after reset. doc/logic.md describes the logic, its register map and the cases, and doc/model.md the model bench. doc/crossings.md gives the runs at the four crossings, and doc/open_rows.md every row not met with its best figure and the attempts made on it.
 
-The power bench holds every analog block at tt with the codes that give 4.0 GHz (band 3 from the oscillator bench, fine 43 from the loop preset), the reference at 250 MHz, the comparators strobing and all 16 phase paths into their samplers. Each supply branch of the core is fed through its own 0 V source, and the power is averaged over one reference cycle with 16 phases and then over one reference cycle after the odd gates are closed and the strobes stopped. The figures below are schematic and come from `signoff sim signoff/hanvern.toml power --corner tt` on this tree (11.0 ns simulated, 3734 time points, no stall, 3.4 CPU minutes against the run budget's line of 3). The line was priced at about 5 ns, which cannot hold the two whole reference cycles and the power-up. The samplers are fed from the bench supply and are not counted.
+The power bench holds every analog block at tt with the codes that give 4.0 GHz (band 3 from the oscillator bench, fine 43 from the loop preset), the reference at 250 MHz, the comparators strobing and all 16 phase paths into their samplers. Each supply branch of the core is fed through its own 0 V source, and the power is averaged over one reference cycle with 16 phases and then over one reference cycle after the odd gates are closed and the strobes stopped. The figures below are schematic and come from the sign-off run (11.0 ns simulated, 3734 time points, no stall, 4.4 CPU minutes against the run budget's line of 3). The line was priced at about 5 ns, which cannot hold the two whole reference cycles and the power-up. The samplers are fed from the bench supply and are not counted.
 
 | Branch | 16 phases (mW) | Fallback (mW) | Budget (mW) |
 |---|---|---|---|
@@ -82,28 +82,27 @@ The power bench holds every analog block at tt with the codes that give 4.0 GHz 
 
 The ring ran at 3.9999 GHz with 16 phases and at 3.9991 GHz in fallback. The sub-line bias is still settling, so its current falls by 0.5% between the two windows without any change of mode.
 
-CPU minutes of each bench at each corner in the sign-off run, on 8 cores, including the reruns of stalled transients (five, in the tt oscillator, ff divider, divider_fast and hop_kick runs). A bench takes more CPU when the machine is full.
+CPU minutes of each bench at each corner in the sign-off run, on 8 cores with nothing else running, including the reruns of stalled transients (three, in the ff loop, divider and divider_fast runs), with the simulated time of the benches that print it. A bench takes more CPU when the machine is full (the sign-off run of commit 46b9836 took 470 CPU minutes for much the same work).
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| loop | 77.6 | 46.7 | 78.3 |
-| oscillator | 27.1 | 16.4 | 39.5 |
-| hop_kick | 19.6 | 17.6 | 31.4 |
-| divider | 10.6 | 10.4 | 14.1 |
-| divider_fast | 4.0 | 4.3 | 4.0 |
-| model | 5.9 | 5.0 | 6.5 |
-| comparator_sense | 3.7 | 3.8 | 6.1 |
-| sub_line | 3.6 | 3.7 | 5.3 |
-| comparator | 1.8 | 0.2 | 0.2 |
-| pushing | 0.9 | 1.0 | 1.0 |
-| crossing | 0.9 |  |  |
-| logic (build 0.7, run 0.3) | 1.0 |  |  |
+| Bench | tt | ss | ff | Simulated ns (tt, ss, ff) |
+|---|---|---|---|---|
+| loop | 43.6 | 25.3 | 43.5 | 131.6, 97.5, 97.4 |
+| oscillator | 11.3 | 9.4 | 12.9 | 40.7, 53.2, 32.9 |
+| hop_kick | 8.2 | 7.5 | 12.4 | 35.2 each |
+| divider | 4.5 | 4.5 | 6.8 | |
+| divider_fast | 1.8 | 2.3 | 2.7 | |
+| power | 4.4 | | | 11.0 |
+| model | 3.4 | 3.2 | 3.6 | |
+| comparator_sense | 2.2 | 2.1 | 2.7 | |
+| sub_line | 2.0 | 2.1 | 2.4 | |
+| comparator | 1.2 | 0.1 | 0.1 | |
+| pushing | 0.5 | 0.5 | 0.4 | |
+| crossing | 0.3 | | | |
+| logic | 0.2 | | | |
 
-The sign-off run took 95.7 minutes of wall clock (spec 84 minutes, faults 11, the rest building and the pytest cases), above the plan's 60 (finding R7, not met) and within the 120 that CI allows, and 470 CPU minutes in all. The tt loop (102.6 ns of transistor loop after two 5.5 ns held runs and the code search) and the ff loop (settling run, then 111.9 ns of transistor decks with the rerun of one stalled deck; the bench now prints the simulated time of completed runs and their time points, as the tt loop does) set the wall time. Both are over their lines of 40 and 28 CPU minutes. The oscillator (57 ns of ring and clocking decks a corner, two band tables of 16 codes), hop_kick (44 ns a corner, four decks) and divider with divider_fast (293 ns, and 74 to 124 ns) benches are also over their lines of 10, 8 and 6 CPU minutes, as in the sign-off runs before; they are to be shortened by sharing their power-ups and saving only the vectors they read (finding R15, run_budget in signoff/pending). Simulated times are read from the .tran lines of the sign-off run's decks. The oscillator bench now steps one deck a corner through all 32 code sets after a single power-up, changing either the band or the fine code at each window, and saves only the ring pair that it reads. Run alone through `signoff sim` on this tree (schematic), it took 9.7, 6.9 and 11.3 CPU minutes at tt, ss and ff for 40.7, 53.2 and 32.9 simulated ns (13,766, 10,852 and 16,653 time points), against its line of 10 CPU minutes and about 25 ns. The tt run includes one stalled attempt at 5 ps, after which the bench starts tt at 3 ps. The windows settle for 0.3 to 1.1 ns after each step, longest at ss, so the ss table holds the most simulated time. Its range figures agree with the table above within 0.03%, and its band overlaps are 45.1, 37.1 and 48.5%. The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665, against its line of 28, so it is out of the sign-off run until it fits.
+The sign-off run took 52.5 minutes of wall clock (spec 47 minutes, faults 5, the rest building and the pytest cases) and 228 CPU minutes of benches, within the plan's 60 (finding R7) and the 120 that CI allows. The tt and ff loops set the wall time, and they are over their lines of 40 and 28 CPU minutes, as are the ss and ff oscillator, hop_kick at tt and ff, the divider benches together (6.3, 6.8 and 9.5 against 6) and the power bench (finding R15, run_budget in signoff/pending). The oscillator now steps one deck a corner through all 32 code sets after a single power-up, changing either the band or the fine code at each window, and hop_kick runs both hops in one deck after one power-up; both save only the vectors they read and are still above their simulated-time lines of about 25 ns and a few ns a hop. The oscillator's windows settle for 0.3 to 1.1 ns after each step, longest at ss, so the ss table holds the most simulated time. The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665, against its line of 28, so it is out of the sign-off run until it fits.
 
-That run ended in SIGNOFF FAIL on two lines of signoff/pending, both mended after it: the key of crossing_ss_cold_high had run into its reason, so signoff read another key, and the key of the circuit fault fine_dac_msb_half had been taken out, although signoff does not count the fault as caught (the model bench stops at every corner with it, so bandwidth has no value rather than a failing one). Every other failing item of the run was on the pending list.
-
-The CI run of commit 15c5194, with those mends and no change to a cell, bench or logic file, passed in 95.4 minutes (5721 s).
+The sign-off run ended in SIGNOFF OPEN (spec 25 of 40 items passed, faults 1 of 3), and every item that failed is on signoff/pending.
 
 ![Lock transient](doc/lock_transient.png)
 
