@@ -100,7 +100,7 @@ CPU minutes of each bench at each corner in the sign-off run, on 8 cores with no
 | crossing | 0.3 | | | |
 | logic | 0.2 | | | |
 
-The sign-off run took 52.5 minutes of wall clock (spec 47 minutes, faults 5, the rest building and the pytest cases) and 228 CPU minutes of benches, within the plan's 60 (finding R7) and the 120 that CI allows. The tt and ff loops set the wall time, and they are over their lines of 40 and 28 CPU minutes, as are the oscillator at tt and ff, hop_kick at tt and ff, the divider benches together (6.3, 6.8 and 9.5 against 6) and the power bench (finding R15, run_budget in signoff/pending). The oscillator now steps one deck a corner through all 32 code sets after a single power-up, changing either the band or the fine code at each window, and hop_kick runs both hops in one deck after one power-up; both save only the vectors they read and are still above their simulated-time lines of about 25 ns and a few ns a hop. The oscillator's windows settle for 0.3 to 1.1 ns after each step, longest at ss, so the ss table holds the most simulated time. The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665, against its line of 28, so it is out of the sign-off run until it fits.
+The sign-off run took 52.5 minutes of wall clock (spec 47 minutes, faults 5, the rest building and the pytest cases) and 228 CPU minutes of benches, within the plan's 60 (finding R7) and the 120 that CI allows. The tt and ff loops set the wall time, and they are over their lines of 40 and 28 CPU minutes, as are the oscillator at tt and ff, hop_kick at tt and ff, the divider benches together (6.3, 6.8 and 9.5 against 6) and the power bench (finding R15, run_budget in signoff/pending). The oscillator now steps one deck a corner through all 32 code sets after a single power-up, changing either the band or the fine code at each window, and hop_kick runs both hops in one deck after one power-up; both save only the vectors they read and are still above their simulated-time lines of about 25 ns and a few ns a hop. Saving only the vectors read does not shorten a run: 4 ns of the tt loop deck took 68.1 CPU seconds with every vector kept and 68.7 with the two that the bench reads, and wrote the same data (two runs side by side on a copy of the sign-off run's deck). The oscillator's windows settle for 0.3 to 1.1 ns after each step, longest at ss, so the ss table holds the most simulated time. The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665, against its line of 28, so it is out of the sign-off run until it fits.
 
 The sign-off run ended in SIGNOFF OPEN (spec 25 of 40 items passed, faults 1 of 3), and every item that failed is on signoff/pending.
 
