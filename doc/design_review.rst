@@ -197,7 +197,7 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks lock_corners at ff
      - The cause found in the smallest deck that stalls and fixed in the circuit.
      - Oscillator and loop benches at one maximum step print stalls = 0 at every corner. The step ladder is removed.
-     - The smallest stalling deck was found and two fixes were built and withdrawn (doc/notes/solver_stall_search.md). The runs that stalled in every run start at the step where they completed, and the sign-off run of commit 75bed78 had no stall in the loop and oscillator benches and four in the ff divider, divider_fast and hop_kick runs. A metastability filter in the comparator, so that its flop reads only a resolved race, took the comparator bench decks at 5 ps from 7 of 8 stalling to none and ran the ss loop at 5 ps with no stall, but the tt settle still stalled at 5 ps during power-up, the ff timing run stalled at 3 ps, and ff phase-step agreement went from 6.99 to 34.1%, so it was withdrawn (doc/notes/solver_stall_search.md). The step ladder stays and the stalls are listed in signoff/pending.
+     - The smallest stalling deck was found and two fixes were built and withdrawn (doc/notes/solver_stall_search.md). The runs that stalled in every run start at the step where they completed, and the sign-off run of commit 75bed78 had no stall in the loop and oscillator benches and four in the ff divider, divider_fast and hop_kick runs. A metastability filter in the comparator, so that its flop reads only a resolved race, took the comparator bench decks at 5 ps from 7 of 8 stalling to none and ran the ss loop at 5 ps with no stall, but the tt settle still stalled at 5 ps during power-up and the ff timing run stalled at 3 ps, and with that run at 2 ps ff phase-step agreement went from 6.99 to 34.1% (35.3% without the filter at the same step), so it was withdrawn (doc/notes/solver_stall_search.md). The step ladder stays and the stalls are listed in signoff/pending.
    * - R6
      - The loop has no frequency acquisition, so 0.7% of preset error at ss saturates the TDC and the loop never locks.
      - Blocks lock_corners at ss

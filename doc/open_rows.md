@@ -38,7 +38,7 @@ The fine DAC steps short by about 0.7 LSB at the carry into bit 4 at ss, where t
 5. The fine DAC's switches scaled with their sources, so every step is within 0.02 LSB (whole sign-off run of commit daa722e on the branch fine_dac_switches): 14.4% at ss and 33.7% at ff, but the ss transistor cycles ended at -21.9 ps from +19.7 ps, so the bench's correction check failed there; not in the tree (doc/notes/fine_dac_carry_step.md).
 6. The first edge of the transistor cycles places the second on the lock point read from its TDC count, and the reference then moves exactly two TDC steps earlier at edge 3. The model runs the same sequence from the transistors' error and drift (doc/notes/loop_cycles_step_aim.md), with the code word of the logic and its gains, and with the scaled DAC switches, the faster replica bias and the two-stage sub cell in analog/. `signoff sim signoff/hanvern.toml loop --corner ss` and `--corner ff` (own runs, schematic) gave 6.99% at ff, which is met, and 24.5% at ss. At ss both runs corrected the step with the right sign (transistors +15.9 to -13.8 ps, model +16.6 to -9.7 ps), but the oscillator ran 0.085% fast at the preset and its bias kept creeping, which the model at one frequency does not follow. At tt the full transistor settle against the model from the same start gave 5.1% (data of an own run of the tt loop bench, schematic). The next attempts are a model that follows the measured drift, or a longer hold at ss.
 
-7. A metastability filter in the comparator, so that its flop reads only a resolved race, let the ss runs go at 5 ps with no stall, and the ss cycles gave 10.5%. At ff, with the timing run and the cycles at 2 ps, the transistor cycles corrected the step to 6.2 ps where the model ended at 14.6 ps, 34.1%, so the row was missed at ff and the filter was withdrawn (runs outside the sign-off run, doc/notes/solver_stall_search.md).
+7. A metastability filter in the comparator, so that its flop reads only a resolved race, let the ss runs go at 5 ps with no stall, and the ss cycles gave 10.5%. At ff, with the timing run and the cycles at 2 ps, the transistor cycles corrected the step to 6.2 ps where the model ended at 14.6 ps, 34.1%, so the row was missed at ff and the filter was withdrawn. Without the filter and with only the ff timing run at 2 ps the bench gave 35.3%, so the ff figure follows the step of the timing run that sets the preset (fine code 27.81 at 2 ps, 28.0 at 3 ps), and the 6.99% of the sign-off run is not robust to it (runs outside the sign-off run, doc/notes/solver_stall_search.md).
 
 ## freq_step_agreement (at most 20%)
 
