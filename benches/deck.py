@@ -363,11 +363,6 @@ def saving_only(text, vectors):
     return text
 
 
-def held_deck(corner, title, windows, t_end, data):
-    """stepped_deck keeping only the ring pair that wrdata reads."""
-    return saving_only(stepped_deck(corner, title, windows, t_end, data), ["v(xcore.ph0)", "v(xcore.ph8)"])
-
-
 def short_frequency(t, v, start, stop):
     """Mean frequency from the rising and the falling zero crossings in a window, each set read
     alone where it holds two or more, so a window of 1.5 periods is enough."""
@@ -392,7 +387,8 @@ def held_frequencies(corner, name, held, first_step=STALL_STEPS[0]):
         moment += length
         stops.append(moment)
     windows = list(zip(starts, [codes for codes, _, _ in held]))
-    data, _ = corner.run(name, held_deck(corner, name, windows, moment, f"{name}.txt"), moment, first_step)
+    text = saving_only(stepped_deck(corner, name, windows, moment, f"{name}.txt"), ["v(xcore.ph0)", "v(xcore.ph8)"])
+    data, _ = corner.run(name, text, moment, first_step)
     t, columns = edges.read_wrdata(data, t_end=moment)
     v = next(iter(columns.values()))
     return [short_frequency(t, v, read, stop) for read, stop in zip(reads, stops)]
