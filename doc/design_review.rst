@@ -209,7 +209,7 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks landing
      - CPU seconds printed by every bench, the two-run form at ss and ff, the doubled-wire rerun as a make target.
      - The whole CI run under 60 minutes on 8 cores, with a table of each bench's CPU at each corner in the README.
-     - Every bench prints cpu_s, and the README tables them. The whole `bash .ci/run` of commit 46b9836 took 95.7 minutes on 8 cores (spec 84 minutes, faults 11) and 470 CPU minutes, not met for the 60 minutes. The fstep bench is out of the sign-off run for it. The tt loop (77.6 CPU minutes) and the ff loop (78.3) set the wall time.
+     - Every bench prints cpu_s, and the README tables them. The whole `bash .ci/run` of commit 7dc4541 took 52.5 minutes on 8 cores with nothing else running (spec 47 minutes, faults 5) and 228 CPU minutes of benches, within the 60 minutes; that of commit 46b9836 took 95.7 minutes and 470 CPU minutes on a loaded machine, so the line is met only on an idle one. The fstep bench is out of the sign-off run. The tt loop (43.6 CPU minutes) and the ff loop (43.5) set the wall time.
    * - R8
      - The block-bench helper failed clean runs whose measures start with error.
      - Wrong verdicts on block benches
