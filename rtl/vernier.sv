@@ -29,10 +29,23 @@ module vernier #(
   logic [3:0]      late, near_rail;
   logic [3:0][5:0] kept, tracked;
   logic [3:0][3:0] next_score;
+  logic [3:0]      cmp_meta, cmp_sync;
+
+  // The comparators strobe on the ring, asynchronous to ref_clk, so every decision reads the
+  // second flop. SETTLE and TRACK each span more than the two cycles of latency.
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      cmp_meta <= '0;
+      cmp_sync <= '0;
+    end else begin
+      cmp_meta <= cmp;
+      cmp_sync <= cmp_meta;
+    end
+  end
 
   // A set comparator bit with chop low means the replica edge came first, so the pair is early
   // and needs a higher code. The chopper swaps the inputs, so the sense flips with it.
-  assign late = chop ? cmp : ~cmp;
+  assign late = chop ? cmp_sync : ~cmp_sync;
 
   function automatic logic railed(input logic [5:0] value);
     return value <= 6'd2 || value >= 6'd61;
