@@ -493,6 +493,58 @@ module logic_bench;
     check(losses == 0, "no loss of lock");
   endtask
 
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // Tracking after a step of the pair offsets, with comparator offsets under one trim step. Four
+  // agreeing decisions nine cycles apart move a code, so each code must reach the codes either side
+  // of its new balance within 45 cycles a code of distance, and then stay there.
+  task automatic vernier_track_case();
+    int  cycles, limit, strays;
+    int  start [4], arrival [4], limits [4];
+    real balance [4], low [4], high [4];
+    cold_start(16, 120000, cycles);
+    check(cycles < 120000, "lock");
+
+    balance           = '{40.5, 24.5, 36.5, 27.5};
+    comparator_offset = '{0.15, -0.1, 0.05, -0.15};
+    limit = 0;
+    for (int s = 0; s < 4; s++) begin
+      real spread;
+      spread         = magnitude(comparator_offset[s]) / TRIM_STEP;
+      low[s]         = $floor(balance[s] - spread);
+      high[s]        = $ceil(balance[s] + spread);
+      start[s]       = int'(trim[6*s +: 6]);
+      limits[s]      = 45 * $rtoi($ceil(magnitude(balance[s] - real'(start[s])))) + 45;
+      arrival[s]     = -1;
+      pair_offset[s] = (32.0 - balance[s]) * TRIM_STEP;
+      if (limits[s] > limit) limit = limits[s];
+    end
+
+    for (cycles = 1; cycles <= limit; cycles++) begin
+      @(posedge ref_clk);
+      for (int s = 0; s < 4; s++)
+        if (arrival[s] < 0 && real'(trim[6*s +: 6]) >= low[s] && real'(trim[6*s +: 6]) <= high[s])
+          arrival[s] = cycles;
+    end
+    for (int s = 0; s < 4; s++) begin
+      $display("  pair %0d from %0d to %0d after %0d cycles, limit %0d", s, start[s], trim[6*s +: 6],
+               arrival[s], limits[s]);
+      check(arrival[s] > 0 && arrival[s] <= limits[s],
+            $sformatf("pair %0d within %0.0f to %0.0f by %0d cycles", s, low[s], high[s], limits[s]));
+    end
+
+    strays = 0;
+    repeat (360) begin
+      @(posedge ref_clk);
+      for (int s = 0; s < 4; s++)
+        if (real'(trim[6*s +: 6]) < low[s] || real'(trim[6*s +: 6]) > high[s]) strays++;
+    end
+    check(strays == 0, $sformatf("%0d pair cycles off the balance in the 360 cycles after", strays));
+    check(losses == 0, "no loss of lock");
+  endtask
+
   initial begin
     begin_case("cold_start_16");
     cold_start_case(16);
@@ -537,6 +589,10 @@ module logic_bench;
     begin_case("integer_carry");
     carry_case();
     end_case("integer_carry");
+
+    begin_case("vernier_track");
+    vernier_track_case();
+    end_case("vernier_track");
 
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
