@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Structural check of the comparator inputs in the logic as Yosys synthesises it. Every bit of cmp
-must drive the data pin of exactly one flop and nothing else, and that flop must drive the data pin
-of exactly one more flop on the same clock, ref_clk."""
+"""Comparator inputs of the logic as Yosys synthesises it: each cmp bit through two flops on ref_clk."""
 
 import json
 import resource

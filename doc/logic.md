@@ -44,6 +44,8 @@ In lock, a fine code at 56 or above moves to the next faster band and one below 
 
 ### Vernier and fallback
 
+Each comparator bit strobes on the ring, asynchronously to ref_clk, so it passes a two-flop synchroniser on ref_clk (cmp_meta, cmp_sync) and every decision reads the second flop. A decision therefore sees the comparator as sampled two reference edges before it. The trims follow the code one cycle after a decision (mode_switch), so the comparator has 2 cycles after the trim moves in a search step and 6 in tracking, and one cycle more after a chopper change.
+
 Each pair is searched in 6 steps with the chopper off and again with it on, 5 reference cycles a step, and the mean of the two codes is kept. vernier_fail is set when either search or the mean ends within 2 codes of a rail, which also catches a stuck comparator (its two searches rail in opposite directions). Tracking then takes one decision every 9 cycles with the chopper swapped at each, and moves a code after a net score of 4. An early pair raises its code. With CALIBRATE at 0 the vernier skips the search and tracks from TRIM, which the transistor sense bench (benches/comparator_sense.py) uses to start at codes 16 and 48.
 
 Fallback closes the odd gates and stops the comparator strobes. The gate cells switch only while their own phase is low, so the logic only changes the gate bits. Leaving fallback puts the vernier's codes back on the trims, waits 5 cycles and then opens the gates and restarts tracking.
@@ -65,7 +67,7 @@ With CALIBRATE at 0 (the default of hanvern_cosim) the codes come from the param
 | stop | in | Retimed divider edge, the TDC stop |
 | reset_n | in | Asynchronous reset, released on each clock |
 | tdc[15:0] | in | TDC thermometer code |
-| cmp[3:0] | in | Pair comparators, set with chop low when the replica edge is early and with chop high when it is late |
+| cmp[3:0] | in | Pair comparators, set with chop low when the replica edge is early and with chop high when it is late, asynchronous to ref_clk |
 | reg_addr[3:0], reg_wdata[7:0], reg_write | in | Register write on ref_clk |
 | reg_rdata[7:0] | out | Register read data, combinational from reg_addr |
 | locked | out | Lock indicator |
@@ -121,7 +123,23 @@ The cases, each from reset, and their results from `signoff sim signoff/hanvern.
 | refused_write | Ratios 17 and 11, address 14 and a stored-code address refused and flagged, nothing stored lost, still locked | pass |
 | fallback | Gates closed and strobes stopped within 4 cycles, lock held, trims held, gates reopened only after the reload wait | pass |
 | integer_carry | A 0.8% drift and back in lock. At every integer carry or borrow of the code, the sum of fine and dither over the next four sd_clk edges lies within one LSB of four times the codes before and after | pass, 10 carries up and 10 down |
+| vernier_track | In tracking after a cold start, the pair offsets step to balance codes of 40.5, 24.5, 36.5 and 27.5 with comparator offsets of 0.15, -0.1, 0.05 and -0.15 ps. Every trim must reach the two codes either side of its balance within 45 cycles a code of distance plus 45, and stay there for 360 cycles | pass, 434 to 614 cycles for 13 to 17 codes (36.1 cycles a code) |
 
-The bench printed failures = 0, cases = 11 and unknown_outputs = 0, with 19.5 s of simulation CPU and 37.7 s to build. With the fine code split as it was before the code word (code[9:4] on the reference edge, the fraction through the toggle), the integer_carry case flagged all 74 carries on a copy of the tree. The logic fault (tests/faults/hop_band_early.patch) moves the band of a hop one cycle before its fine offset. Before the code word a patched copy printed failures = 5. With the code word the band reaches the pins with the next toggle, so it shows early only if the code also moved in that cycle, and a patched copy printed failures = 0 (doc/notes/logic_code_word.md).
+The bench printed failures = 0, cases = 12 and unknown_outputs = 0, with 11.4 s of simulation CPU and 16.8 s to build (commit 294a08b). On a copy of the tree with TRACK at 15 (a decision every 16 cycles), vernier_track failed 5 checks and every other case passed. With the fine code split as it was before the code word (code[9:4] on the reference edge, the fraction through the toggle), the integer_carry case flagged all 74 carries on a copy of the tree. The logic fault (tests/faults/hop_band_early.patch) moves the band of a hop one cycle before its fine offset. Before the code word a patched copy printed failures = 5. With the code word the band reaches the pins with the next toggle, so it shows early only if the code also moved in that cycle, and a patched copy printed failures = 0 (doc/notes/logic_code_word.md).
 
 These figures hold for the logic around the stated model values above. The specification's relock, vernier, bandwidth and peaking rows come from the model bench (doc/model.md), which fits the models to block runs at each corner.
+
+## Comparator synchroniser check
+
+A zero-delay, two-state bench cannot show a comparator bit that reaches a register without its synchroniser, so this check is made on the synthesised netlist. tests/test_cmp_synchroniser.py synthesises hanvern_logic from rtl/ as the rtl target does (read_slang, then synth with -flatten) and writes it as JSON. benches/cmp_synchroniser.py then requires each bit of cmp to drive the data pin of exactly one flop and no other cell or port, and that flop to drive the data pin of exactly one more flop, both clocked by ref_clk. The test runs with the other pytest cases (`make test`), and `build/venv/bin/python benches/cmp_synchroniser.py` checks the tree on its own and prints cmp_faults.
+
+The test also requires the checker to reject these netlists:
+
+| Case | Fault | Checker result |
+|---|---|---|
+| tests/cases/synchroniser/score_reads_cmp0.patch, applied to a copy of rtl/ | The tracking score of pair 0 reads cmp[0] beside the synchroniser | cmp[0] drives an XOR gate and cmp_meta[0] |
+| tests/cases/synchroniser/single_flop.sv | Decisions read the first flop | Every first flop drives logic |
+| The netlist of rtl/ with ref_clk taken as sd_clk | Synchroniser on another clock | Every bit is not on ref_clk |
+| A missing file, truncated JSON, another top, no cmp port, a 3-bit cmp, cells without connections, a synthesis that fails | No netlist to judge | NetlistError |
+
+The flow's constraint that declares cmp asynchronous is not written yet.
