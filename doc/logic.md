@@ -44,9 +44,9 @@ In lock, a fine code at 56 or above moves to the next faster band and one below 
 
 ### Vernier and fallback
 
-Each comparator bit strobes on the ring, asynchronously to ref_clk, so it passes a two-flop synchroniser on ref_clk (cmp_meta, cmp_sync) and every decision reads the second flop. A decision therefore sees the comparator as sampled two reference edges before it. The trims follow the code one cycle after a decision (mode_switch), so the comparator has 2 cycles after the trim moves in a search step and 6 in tracking, and one cycle more after a chopper change.
-
 Each pair is searched in 6 steps with the chopper off and again with it on, 5 reference cycles a step, and the mean of the two codes is kept. vernier_fail is set when either search or the mean ends within 2 codes of a rail, which also catches a stuck comparator (its two searches rail in opposite directions). Tracking then takes one decision every 9 cycles with the chopper swapped at each, and moves a code after a net score of 4. An early pair raises its code. With CALIBRATE at 0 the vernier skips the search and tracks from TRIM, which the transistor sense bench (benches/comparator_sense.py) uses to start at codes 16 and 48.
+
+The comparators strobe on the ring, asynchronously to ref_clk, so each bit passes a two-flop synchroniser on ref_clk (cmp_meta, cmp_sync) and every decision reads the second flop. A decision therefore sees the comparator as sampled two reference edges before it. The trims follow the code one cycle after a decision (mode_switch), so the comparator has 2 cycles after the trim moves in a search step and 6 in tracking, and one cycle more after a chopper change.
 
 Fallback closes the odd gates and stops the comparator strobes. The gate cells switch only while their own phase is low, so the logic only changes the gate bits. Leaving fallback puts the vernier's codes back on the trims, waits 5 cycles and then opens the gates and restarts tracking.
 
