@@ -149,3 +149,109 @@ def test_worst_without_balance_gives_no_error_figure():
 def test_fill_sets_band_and_codes():
     text = sub_line.fill((1, 2, 3, 63), 15)
     assert ".param band=15 fine=32 trim0=1 trim1=2 trim2=3 trim3=63" in text
+
+
+# trim steps
+
+def sweep(name):
+    """Codes and pair errors in seconds from a sweep case; a field that is not a number is
+    passed on as read."""
+    codes, errors = [], []
+    for line in (CASES / name).read_text().splitlines()[2:]:
+        code, error = line.split(",")
+        codes.append(int(code))
+        try:
+            errors.append(float(error) * PS)
+        except ValueError:
+            errors.append(error)
+    return codes, errors
+
+
+def test_step_figures_known_answer():
+    figures = sub_line.step_figures(*sweep("steps_known.csv"))
+    assert figures["largest"] / PS == pytest.approx(3.0, rel=1e-6)
+    assert figures["mean"] / PS == pytest.approx(18 / 16, rel=1e-6)
+    assert figures["ratio"] == pytest.approx(3.0 / (18 / 16), rel=1e-6)
+    assert figures["at_code"] == 32
+
+
+@pytest.mark.parametrize("name, at_code", [("steps_big_early.csv", 25), ("steps_big_late.csv", 39)])
+def test_step_figures_picks_the_largest_early_and_late(name, at_code):
+    figures = sub_line.step_figures(*sweep(name))
+    assert figures["at_code"] == at_code
+    assert figures["largest"] / PS == pytest.approx(2.5, rel=1e-6)
+    assert figures["mean"] / PS == pytest.approx((14 + 2.5 + 1.8) / 16, rel=1e-6)
+
+
+def test_step_against_the_trend_counts_by_magnitude():
+    figures = sub_line.step_figures(*sweep("steps_against.csv"))
+    assert figures["at_code"] == 30
+    assert figures["largest"] / PS == pytest.approx(2.2, rel=1e-6)
+    assert figures["mean"] / PS == pytest.approx((15 + 2.2) / 16, rel=1e-6)
+    assert figures["ratio"] == pytest.approx(2.2 / ((15 + 2.2) / 16), rel=1e-6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("steps_missing.csv", "missing \\[31\\]"),
+    ("steps_garbled.csv", "not a number"),
+    ("steps_flat.csv", "mean trim step is zero"),
+])
+def test_step_figures_bad_sweep_raises(name, message):
+    with pytest.raises(BenchError, match=message):
+        sub_line.step_figures(*sweep(name))
+
+
+def test_step_figures_repeated_code_raises():
+    codes, errors = sweep("steps_known.csv")
+    codes[5] = codes[4]
+    with pytest.raises(BenchError, match="once each"):
+        sub_line.step_figures(codes, errors)
+
+
+def test_stitch_removes_pair_offsets():
+    codes, errors = sub_line.stitch([{1: 0.0, 2: 1.0, 3: 2.0}, {3: 7.0, 4: 10.0}, {4: -1.0, 5: -0.5}])
+    assert codes == [1, 2, 3, 4, 5]
+    assert errors == pytest.approx([0.0, 1.0, 2.0, 5.0, 5.5])
+
+
+def test_stitch_without_shared_code_raises():
+    with pytest.raises(BenchError, match="does not share"):
+        sub_line.stitch([{1: 0.0, 2: 1.0}, {3: 7.0, 4: 10.0}])
+
+
+def test_schedule_covers_the_sweep_once_a_pair():
+    schedule, reads = sub_line.step_schedule()
+    for pair, start in enumerate(sub_line.STEP_STARTS):
+        assert [codes[pair] for codes in schedule] == list(range(start, start + len(schedule)))
+    assert sorted(set(code for codes in schedule for code in codes)) == list(sub_line.STEP_CODES)
+    assert all(stop - start >= sub_line.STEP_READ * 0.999 for start, stop in reads)
+    assert all(later[0] > earlier[1] for earlier, later in zip(reads, reads[1:]))
+
+
+def test_schedule_settles_longer_where_bit_4_turns_off():
+    schedule, reads = sub_line.step_schedule()
+    settles = [later[0] - earlier[1] for earlier, later in zip(reads, reads[1:])]
+    long = [codes for codes, settle in zip(schedule[1:], settles) if settle > sub_line.STEP_SETTLE * 1.5]
+    assert long == [(28, 32, 36, 40)]
+
+
+def test_fill_steps_walks_each_pair_up():
+    schedule, reads = sub_line.step_schedule()
+    text = sub_line.fill_steps(schedule, reads, 3)
+    assert ".param band=3 fine=32 trim0=24 trim1=28 trim2=32 trim3=36" in text
+    assert f".tran 1p {reads[-1][1]:.4e} 0 2p" in text
+    line = next(line for line in text.splitlines() if line.startswith("vt1_5 "))
+    last = f"{reads[-2][1]:.4e} {{vdd}} {reads[-2][1] + 10e-12:.4e} 0)"
+    assert line.startswith("vt1_5 nt1_5 0 pwl(0 {vdd} ") and line.endswith(last)
+
+
+def test_read_steps_known_answer_from_stepped_waves():
+    schedule, reads = sub_line.step_schedule()
+    t, columns = read_wrdata(CASES / "steps.dat")
+    codes, errors = sub_line.read_steps(t, list(columns.values()), schedule, reads)
+    assert codes == list(sub_line.STEP_CODES)
+    assert [(b - a) / PS for a, b in zip(errors, errors[1:])] == pytest.approx(
+        [3.0 if code == 32 else 1.0 for code in codes[1:]], abs=0.05)
+    figures = sub_line.step_figures(codes, errors)
+    assert figures["ratio"] == pytest.approx(3.0 / (18 / 16), rel=0.02)
+    assert figures["at_code"] == 32
