@@ -23,8 +23,9 @@ WINDOW = (1.0e-9, 2.5e-9)
 # trim codes of the first run at each band
 SPAN_CODES = (0, MID, TOP, 16)
 
-# step sweep: pair s walks up from STEP_STARTS[s] one code a window, so the pairs share their
-# end codes and one deck covers 24 to 40; the first window also holds the power-up
+# step sweep
+# Each pair walks up one code a window from its own start, so neighbouring pairs share an end
+# code and one deck covers 24 to 40. The first window also holds the power-up.
 STEP_CODES = range(24, 41)
 STEP_STARTS = (24, 28, 32, 36)
 STEP_FIRST = 1.5e-9
@@ -32,7 +33,7 @@ STEP_READ = 0.9e-9
 STEP_SETTLE = 0.6e-9
 
 # A trim cap switched off keeps the charge of that moment, and its inner nodes recover through
-# the 200 kOhm bias resistors, about 0.65 ns a time constant for bits 3 and 4 at tt. The window
+# the 200 kOhm bias resistors, about 0.55 ns a time constant for bits 3 and 4 at tt. The window
 # that turns off bit 3 or higher therefore settles for longer.
 STEP_SETTLE_LONG = 3.0e-9
 STEP_LONG_BIT = 3
