@@ -228,7 +228,7 @@ def test_schedule_covers_the_sweep_once_a_pair():
     assert all(later[0] > earlier[1] for earlier, later in zip(reads, reads[1:]))
 
 
-def test_schedule_settles_longer_where_bit_4_turns_off():
+def test_schedule_settles_longer_where_bit_3_or_above_turns_off():
     schedule, reads = sub_line.step_schedule()
     settles = [later[0] - earlier[1] for earlier, later in zip(reads, reads[1:])]
     long = [codes for codes, settle in zip(schedule[1:], settles) if settle > sub_line.STEP_SETTLE * 1.5]
