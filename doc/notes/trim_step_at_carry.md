@@ -6,7 +6,7 @@ The balance of the sub-line pairs sits at codes 26 to 32 over the bands and corn
 
 ## Figures
 
-The sub_line bench sweeps codes 24 to 40 on the 4.0 GHz band in one stepped deck and prints the largest step of the pair error between adjacent codes, the code that step goes into, the mean step and their ratio (trim_step_ratio). Steps are taken by magnitude. All figures below are from the schematic, from `signoff sim signoff/hanvern.toml sub_line` at each corner on commit 4a0322a.
+The sub_line bench sweeps codes 24 to 40 on the 4.0 GHz band in one stepped deck and prints the largest step of the pair error between adjacent codes, the code that step goes into, the mean step and their ratio (trim_step_ratio). Steps are taken by magnitude. All figures below are from the schematic, from `signoff sim signoff/hanvern.toml sub_line` at each corner on commit 4a0322a. A second set of runs on commit 44ef472 gave the same figures with 155.5, 146.9 and 167.0 s of bench CPU at tt, ss and ff.
 
 | Corner | Band | Largest step (ps) | Into code | Mean step (ps) | trim_step_ratio | Bench CPU (s) |
 |---|---|---|---|---|---|---|
@@ -20,7 +20,7 @@ The row holds the ratio to at most 2, so it fails at every corner with the prese
 
 Each pair walks four codes upward from its own start (24, 28, 32 and 36), one code a window, so the deck needs five windows for all 16 steps. Each pair's sweep is shifted to meet the one before at the code that they share (28, 32 and 36), which removes the pair-to-pair offsets of a few hundredths of a picosecond, so every step is read on one pair. The step from 31 to 32 is read on the second pair.
 
-A capacitor that is switched off keeps the charge of that moment, and its inner nodes then recover through the 200 kOhm bias resistors. After bits 3 and 4 turn off at code 32, the pair error takes about 2 ns to come within 0.03 ps of its final value at tt, with a time constant of about 0.55 ns. It approaches from below at tt and from above at ss and ff. The window that turns off bit 3 or higher therefore settles for 3.0 ns and the other windows settle for 0.6 ns. The first window holds the power-up for 1.5 ns. Each read lasts 0.9 ns. The deck simulates 10.8 ns, and ngspice takes 61 to 68 s of it at each corner.
+A capacitor that is switched off keeps the charge of that moment, and its inner nodes then recover through the 200 kOhm bias resistors. After bits 3 and 4 turn off at code 32, the pair error takes about 2 ns to come within 0.03 ps of its final value at tt, with a time constant of about 0.55 ns. It approaches from below at tt and from above at ss and ff. The window that turns off bit 3 or higher therefore settles for 3.0 ns and the other windows settle for 0.6 ns. The first window holds the power-up for 1.5 ns. Each read lasts 0.9 ns. The deck simulates 10.8 ns, and ngspice reported 58 to 68 s of analysis time for it at each corner over both sets of runs.
 
 The windows were checked against held runs of the same four codes (6 ns, read from 4.5 to 6.0 ns) at each corner. The pair errors of the last two windows agree within 0.007 ps, and the step from 31 to 32 agrees within 0.007 ps (2.402 against 2.409 ps at tt, 2.533 against 2.529 at ss, 2.206 against 2.205 at ff). The first window reads up to 0.030 ps high, because the pairs are still creeping after the power-up, and this moves the steps into 25, 29, 33 and 37 by as much. It does not move the largest step, and it changes the mean by less than 0.5%.
 
