@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/hanvern.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup rtl test signoff check lock plots behavioural logic clean
+.PHONY: all setup rtl test signoff check lock plots spacing spacing-sources behavioural logic clean
 
 all: rtl test
 
@@ -44,6 +44,15 @@ lock: setup
 plots: setup
 	signoff sim $(CONFIG) oscillator --corner tt
 	$(PYTHON) doc/plots/tuning_curve.py build/signoff/hanvern.sim.oscillator/spec/oscillator/tt/tuning.csv doc/tuning_curve.png
+
+# phase spacing over the mismatch seeds at tt, and the spacings of its worst seed
+spacing: setup rtl
+	signoff sim $(CONFIG) spacing --corner tt
+	$(PYTHON) doc/plots/spacing.py build/signoff/hanvern.sim.spacing/spec/spacing/tt/spacings.csv doc/spacing.png
+
+# spacing at tt with mismatch on one group at a time, outside the sign-off run
+spacing-sources: setup rtl
+	$(PYTHON) benches/spacing_sources.py --jobs 5
 
 # closed loop on behavioural oscillator, divider and TDC around the real logic
 behavioural: setup

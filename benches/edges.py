@@ -242,9 +242,13 @@ def held_frequency(differences, held, period, target):
     return target * period / (period + drift)
 
 
-def adjacent_spacing(edges_by_phase, period):
+def adjacent_spacing(edges_by_phase, period, ordered=True):
     """Mean spacing of each phase to the next, the last phase wrapping to
-    phase 0 of the next cycle, and the worst error against period/phases."""
+    phase 0 of the next cycle, and the worst error against period/phases.
+
+    With ordered left true, edges out of phase order fail. Edges already
+    paired into cycles can pass ordered=False, so that a phase that passed
+    its neighbour gives a negative spacing instead."""
     phases = [_edge_times(edges, f"phase {k}") for k, edges in enumerate(edges_by_phase)]
     count = len(phases)
     if count < 2:
@@ -260,7 +264,7 @@ def adjacent_spacing(edges_by_phase, period):
     # cycle by cycle, phase 0 first
     grid = np.column_stack(phases)
     order = grid.ravel()
-    if np.any(np.diff(order) <= 0):
+    if ordered and np.any(np.diff(order) <= 0):
         bad = int(np.argmax(np.diff(order) <= 0))
         raise EdgeError(f"phase {(bad + 1) % count} edge in cycle {(bad + 1) // count} is out of order")
 
