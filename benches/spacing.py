@@ -62,8 +62,11 @@ def windows(corner):
     close = start + (CYCLES + 0.5) / TARGET_HZ
     return start, close, close + CLOSED_SETTLE + (CYCLES + 0.5) / TARGET_HZ
 
-# the transient stalled at 5 ps once the comparators strobed (comparator_sense)
-SEARCH_STEP = {"ff": "2p"}
+# The search stalled at 5 ps once the comparators strobed (comparator_sense), and at ff also at
+# 2 ps, the last step of the ladder, while it ran to the end at 1.5 ps. Corner.run keeps the deck's
+# own step on a first attempt from the top of the ladder, so the ff search starts below the
+# ladder and falls back onto it after a stall.
+SEARCH_STEP = {"tt": "3p", "ss": "3p", "ff": "1.5p"}
 MEASURE_STEP = deck.STALL_STEPS[0]
 
 TRIMMED_HALF = (3, 5, 7, 9)
@@ -217,7 +220,7 @@ def path_of(name):
     return f"xcore.{name}"
 
 
-def search_deck(corner, draws, library, band, fine, name, t_end, reset_until):
+def search_deck(corner, draws, library, band, fine, name, t_end, reset_until, step="5p"):
     text = replaced(SEARCH.read_text(), [
         (r"(?m)^\.param band=.*$", f".param band={band} fine={fine} ref_period={REF_PERIOD:.4e} "
                                    f"release={reset_until:.4e}"),
@@ -225,7 +228,7 @@ def search_deck(corner, draws, library, band, fine, name, t_end, reset_until):
         (r"(?m)^\.include header\.spice\n\.include cells\.spice$", corner.includes()),
         (r'simulation="spacing_cosim\.so"', f'simulation="{library}"'),
         (r"(?m)^wrdata waves\.txt", f"wrdata {name}.txt"),
-        (r"(?m)^\.tran 1p \S+", f".tran 1p {t_end:.4e}"),
+        (r"(?m)^\.tran 1p \S+ 0 \S+", f".tran 1p {t_end:.4e} 0 {step}"),
     ], SEARCH.name)
     vectors = ["v(ph0)", "v(ph8)", "v(searched)"] + [f"v(trim{s}_{k})" for s in range(4) for k in range(6)]
     return deck.saving_only(draws.deck(text, path_of), vectors)
@@ -257,7 +260,7 @@ def run_seed(corner, bodies, library, seed, groups):
     result = Seed(seed)
     draws = mismatch.Mismatch(bodies, seed, groups=groups)
     band, fine, gain = AIM.get(corner.name, AIM["tt"])
-    step = SEARCH_STEP.get(corner.name, "3p")
+    step = SEARCH_STEP.get(corner.name, "2p")
 
     # frequency at the corner's codes, logic held in reset, and again at each new band
     start = release(corner.name)
@@ -279,8 +282,8 @@ def run_seed(corner, bodies, library, seed, groups):
 
     # search
     name = f"seed{seed}_search"
-    data, _ = corner.run(name, search_deck(corner, draws, library, band, fine, name, search_end, start),
-                         search_end, step)
+    data, _ = corner.run(name, search_deck(corner, draws, library, band, fine, name, search_end, start, step),
+                         search_end, step if step in deck.STALL_STEPS else deck.STALL_STEPS[0])
     t, columns = edges.read_wrdata(data, t_end=search_end)
     moment = search_end - READ_BEFORE_END
     if np.interp(moment, t, columns["v(searched)"]) < corner.vdd / 2:
