@@ -53,14 +53,19 @@ def release(corner):
 # measurement windows after power-up and the kick into the ring at deck.KICK
 SETTLE = {"tt": 4.0e-9, "ss": 5.0e-9, "ff": 4.0e-9}
 CYCLES = 3
-CLOSED_SETTLE = 2 / TARGET_HZ
 
 
-def windows(corner):
-    """16 phases from SETTLE to the gate closing, fallback from CLOSED_SETTLE after it to the end."""
+def windows(corner, frequency=TARGET_HZ):
+    """Start of the 16-phase window, gate closing, start of the fallback window two periods later,
+    and end of the run.
+
+    A seed whose ring cannot reach the target runs slower, so the windows are made of periods of
+    the slower of the target and the given frequency, less 5%."""
+    period = 1 / (0.95 * min(frequency, TARGET_HZ))
     start = SETTLE.get(corner, SETTLE["ss"])
-    close = start + (CYCLES + 0.5) / TARGET_HZ
-    return start, close, close + CLOSED_SETTLE + (CYCLES + 0.5) / TARGET_HZ
+    close = start + (CYCLES + 0.5) * period
+    fallback = close + 2 * period
+    return start, close, fallback, fallback + (CYCLES + 0.5) * period
 
 # The search stalled at 5 ps once the comparators strobed (comparator_sense), and at ff also at
 # 2 ps, the last step of the ladder, while it ran to the end at 1.5 ps. Corner.run keeps the deck's
@@ -68,6 +73,9 @@ def windows(corner):
 # ladder and falls back onto it after a stall.
 SEARCH_STEP = {"tt": "3p", "ss": "3p", "ff": "1.5p"}
 MEASURE_STEP = deck.STALL_STEPS[0]
+
+# a seed further than this from the target is counted as off target
+TARGET_TOLERANCE = 0.02
 
 TRIMMED_HALF = (3, 5, 7, 9)
 COMPLEMENT_HALF = (11, 13, 15, 1)
@@ -234,13 +242,13 @@ def search_deck(corner, draws, library, band, fine, name, t_end, reset_until, st
     return deck.saving_only(draws.deck(text, path_of), vectors)
 
 
-def measure_deck(corner, draws, band, fine, codes, name):
+def measure_deck(corner, draws, band, fine, codes, name, frequency=TARGET_HZ):
     opened = deck.codes_for(band=band, fine=fine, gates=0xFF)
     for s, code in enumerate(codes):
         for k in range(6):
             opened[f"trim{s}_{k}"] = code >> k & 1
     closed = dict(opened, **{f"gate{j}": 0 for j in range(8)})
-    _, close, end = windows(corner.name)
+    _, close, _, end = windows(corner.name, frequency)
     text = replaced(MEASURE.read_text(), [
         (r"(?m)^\.include header\.spice\n\.include cells\.spice$", corner.includes()),
         (r"(?m)^\* @controls$", deck.stepped_controls([(0.0, opened), (close, closed)], corner.vdd)),
@@ -295,15 +303,15 @@ def run_seed(corner, bodies, library, seed, groups):
 
     # spacing, 16 phases and then fallback
     name = f"seed{seed}_measure"
-    start, close, end = windows(corner.name)
-    data, _ = corner.run(name, measure_deck(corner, draws, result.band, result.fine, result.codes, name),
-                         end, MEASURE_STEP)
+    start, close, fallback, end = windows(corner.name, result.search_hz)
+    data, _ = corner.run(name, measure_deck(corner, draws, result.band, result.fine, result.codes, name,
+                                            result.search_hz), end, MEASURE_STEP)
     t, columns = edges.read_wrdata(data, t_end=end)
     waves = [columns[f"v(phase{k})"] for k in range(16)]
     level = corner.vdd / 2
     result.trimmed, result.period = spacing_of(t, waves, list(range(16)), level, start, close)
     result.fallback, result.fallback_period = spacing_of(
-        t, waves[0::2], list(range(0, 16, 2)), level, close + CLOSED_SETTLE, end)
+        t, waves[0::2], list(range(0, 16, 2)), level, fallback, end)
     result.frequency_hz = 1 / result.period
     return result
 
@@ -352,6 +360,7 @@ def report(corner, results, groups):
     print(f"fallback_error_seed = {seed}")
     print(f"fallback_error_share_pct = {worst(fallback_share)[1]:.2f}")
     print(f"rail_codes = {rails}")
+    print(f"seeds_off_target = {sum(abs(r.frequency_hz / TARGET_HZ - 1) > TARGET_TOLERANCE for r in results)}")
     print(f"stalls = {corner.stalls}")
     print(f"simulated_ns = {corner.simulated_s * 1e9:.2f}")
     print(f"time_points = {corner.time_points}")

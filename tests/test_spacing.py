@@ -210,3 +210,12 @@ def test_local_gain_from_two_runs_on_one_band():
     assert spacing.local_gain((2, 40, 3.9e9), (3, 50, 4.0e9), 8e6) == 8e6
     assert spacing.local_gain((3, 40, 3.9e9), (3, 42, 4.0e9), 8e6) == 8e6
     assert spacing.local_gain((3, 40, 4.0e9), (3, 50, 3.9e9), 8e6) == 8e6
+
+
+def test_windows_hold_three_cycles_of_a_slow_seed():
+    for frequency in (4.0e9, 4.6e9, 2.7e9):
+        start, close, fallback, end = spacing.windows("tt", frequency)
+        period = 1 / min(frequency, 4.0e9)
+        assert close - start >= 3.5 * period
+        assert end - fallback >= 3.5 * period
+        assert fallback - close >= 2 * period
