@@ -80,9 +80,9 @@ def run_group(group, parallel):
                               stdout=out, stderr=err).returncode
 
 
-def run_groups(groups, parallel, jobs):
+def run_groups(groups, parallel, jobs, nominal=True):
     """Every group, and the cells without mismatch on one seed, at most jobs groups at a time."""
-    order = ["none"] + list(groups)
+    order = (["none"] if nominal else []) + list(groups)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         status = list(pool.map(lambda group: run_group(group, parallel), order))
     failed = [group for group, code in zip(order, status) if code != 0]
@@ -192,9 +192,10 @@ def main():
     parser.add_argument("--jobs", type=int, default=5, help="groups side by side")
     parser.add_argument("--full", help="run folder of the bench with every group, for the last row")
     parser.add_argument("--report-only", action="store_true")
+    parser.add_argument("--no-nominal", action="store_true", help="keep the run without mismatch already made")
     arguments = parser.parse_args()
     if not arguments.report_only:
-        run_groups(arguments.groups, arguments.parallel, arguments.jobs)
+        run_groups(arguments.groups, arguments.parallel, arguments.jobs, not arguments.no_nominal)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
     report(arguments.groups, arguments.full, commit)
