@@ -48,7 +48,7 @@ plots: setup
 # phase spacing over the mismatch seeds at tt, and the spacings of its worst seed
 spacing: setup rtl
 	signoff sim $(CONFIG) spacing --corner tt
-	$(PYTHON) doc/plots/spacing.py build/signoff/hanvern.sim.spacing/spec/spacing/tt/spacings.csv doc/spacing.png
+	$(PYTHON) doc/plots/spacing.py build/signoff/hanvern.sim.spacing/spec/spacing/tt/spacings.csv doc/spacing.png ", tt, schematic"
 
 # spacing at tt with mismatch on one group at a time, outside the sign-off run
 spacing-sources: setup rtl

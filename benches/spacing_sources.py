@@ -127,12 +127,12 @@ def summary(folder):
 
 def budget_text(lines):
     if not lines:
-        return "none"
+        return "no line"
     rss = math.sqrt(sum(value ** 2 for _, value in lines))
     return f"{rss:.1f}" if len(lines) > 1 else f"{lines[0][1]:.1f}"
 
 
-def report(groups, full, commit):
+def report(groups, full, commit, cells):
     rows = {group: summary(RUNS / group) for group in groups}
     lines = [
         "# Phase spacing by mismatch source",
@@ -145,7 +145,8 @@ def report(groups, full, commit):
         "because the spacings of a seed add up to its period. Worst is the largest error over the seeds.",
         "",
         f"The figures are from the schematic (transistors), made by `make spacing-sources` "
-        f"(benches/spacing_sources.py) on commit {commit}, one run folder a group under "
+        f"(benches/spacing_sources.py) with the bench of commit {commit} on the cells of commit {cells}, "
+        "one run folder a group under "
         "build/spacing_sources. The budget column is the plan's spacing budget at 4.0 GHz in ps "
         "sigma, with its lines for the sub line (sub and replica mismatch after trim 0.8, sub-cell input "
         "edge 0.5, trim step 0.3) added as a root sum of squares.",
@@ -198,7 +199,9 @@ def main():
         run_groups(arguments.groups, arguments.parallel, arguments.jobs, not arguments.no_nominal)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
-    report(arguments.groups, arguments.full, commit)
+    cells = subprocess.run(["git", "log", "-1", "--format=%h", "--", "analog"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    report(arguments.groups, arguments.full, commit, cells)
 
 
 if __name__ == "__main__":

@@ -41,3 +41,41 @@ Rising edges of each phase are taken at vdd/2 over three cycles. Each phase take
 | cpu_s, simulated_ns, time_points, stalls | Cost of the ngspice runs and reruns after a stall |
 
 The bench writes spacings.csv (16 spacings of every seed and 8 in fallback) and codes.csv to its run folder. `make spacing` runs it at tt and draws the 16 spacings of the worst seed to doc/spacing.png with doc/plots/spacing.py. The bench takes `--parallel N` to run seeds side by side, `--groups` to draw on some groups only and `--seeds` for other seeds. The sign-off run uses the defaults.
+
+## Results
+
+The tt figures are from `signoff sim signoff/hanvern.toml spacing --corner tt` with the bench of commit f5d7019, the ss figures from `benches/at_crossing.sh spacing ss` with the same bench (the header and cells that signoff writes, outside the sign-off run). Both are on the cells of commit 7dc4541 (schematic, transistors). Both rows are missed at both corners.
+
+| Figure | tt | ss |
+|---|---|---|
+| trimmed_error_ps (limit 5) | 19.972 (seed 3) | 12.744 (seed 6) |
+| fallback_error_ps (limit 4) | 8.396 (seed 3) | 6.332 (seed 3) |
+| trimmed_error_share_pct | 88.77 | 81.25 |
+| fallback_error_share_pct | 19.33 | 15.42 |
+| trimmed_half_error_ps | 12.294 | 7.975 |
+| complement_half_error_ps | 19.972 | 12.744 |
+| rail_codes | 0 | 0 |
+| seeds_off_target | 1 | 2 |
+| stalls | 5 | 0 |
+| simulated_ns | 275.90 | 305.94 |
+| time_points | 91949 | 95615 |
+| cpu_s | 1675.5 | 1434.4 |
+
+| Seed | tt band, fine | tt GHz | tt codes | tt trimmed, complement half, fallback (ps) | ss band, fine | ss GHz | ss codes | ss trimmed, complement half, fallback (ps) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 5, 30 | 3.931 | 32 22 28 27 | 5.27, 4.62, 3.77 | 2, 13 | 4.008 | 35 31 34 34 | 5.02, 4.77, 3.79 |
+| 2 | 2, 36 | 4.067 | 31 35 24 22 | 6.02, 3.07, 3.54 | 0, 36 | 4.048 | 38 37 31 31 | 4.30, 1.25, 3.05 |
+| 3 | 0, 63 | 2.778 | 16 15 27 50 | 19.97, 19.97, 8.40 | 0, 63 | 2.902 | 24 26 32 47 | 11.50, 11.50, 6.33 |
+| 4 | 6, 33 | 4.001 | 26 42 26 43 | 11.87, 11.87, 5.28 | 2, 16 | 4.056 | 33 40 30 39 | 10.01, 10.01, 4.59 |
+| 5 | 0, 63 | 4.003 | 36 27 32 31 | 7.52, 7.52, 4.61 | 0, 63 | 3.590 | 35 27 33 32 | 7.09, 6.90, 4.43 |
+| 6 | 3, 7 | 3.974 | 13 24 33 39 | 12.55, 12.55, 4.99 | 1, 8 | 3.984 | 21 32 35 34 | 12.74, 12.74, 4.16 |
+| 7 | 10, 33 | 4.074 | 46 50 39 45 | 4.38, 3.18, 3.81 | 5, 26 | 4.000 | 46 51 44 47 | 6.82, 5.14, 4.40 |
+| 8 | 3, 9 | 4.038 | 28 37 32 27 | 7.07, 5.90, 5.98 | 1, 17 | 4.011 | 30 36 38 31 | 3.10, 2.92, 4.81 |
+
+Seed 3 reaches only 2.78 GHz at tt and 2.90 GHz at ss at band 0 and fine code 63, and seed 5 only 3.59 GHz at ss, because the fine DAC's reference moves with the draws (doc/notes/spacing_dac_reference_mismatch.md). Their errors are taken against T/16 of the frequency they reach. Without those seeds the worst trimmed error is 12.55 ps at tt (seed 6) and 12.74 ps at ss (seed 6), and the worst fallback error 5.98 ps at tt (seed 8) and 4.81 ps at ss (seed 8), so both rows are missed without them too. In most seeds the worst spacing touches a complement phase (11, 13, 15 or 1), which no comparator sees (doc/notes/spacing_sub_line_after_trim.md). No found code lies within 2 of a rail.
+
+The bench takes about 28 CPU minutes at tt and 24 at ss for its 8 seeds, against the 18 minutes of its line in the plan's run budget. A seed costs three or four frequency runs of 4.7 ns, a search of 19.75 ns and a measurement of about 6.4 ns. The tt stalls were all in measurement runs at 5 ps, each rerun at 3 ps.
+
+![Spacings of the worst seed](spacing.png)
+
+doc/spacing.png shows the 16 spacings of seed 3 from the tt run above (signoff sim, bench of commit f5d7019, cells of commit 7dc4541, schematic). Even phases are blue, odd phases orange, and the grey band is T/16 plus or minus 5 ps. Seed 3 runs at 2.78 GHz, so its T/16 is 22.5 ps.
