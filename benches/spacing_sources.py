@@ -44,6 +44,10 @@ DESCRIPTION = {
 }
 
 
+def git(*arguments):
+    return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+
+
 def bench_entry():
     with open(ROOT / "signoff" / "hanvern.toml", "rb") as file:
         for bench in tomllib.load(file)["bench"]:
@@ -75,6 +79,8 @@ def run_group(group, parallel):
     folder = RUNS / group
     environment = prepare(folder, entry["cell"])
     extra = ["--seeds", "1"] if group == "none" else ["--parallel", str(parallel)]
+    (folder / "commit.txt").write_text(git("rev-parse", "--short", "HEAD") + ("+" if git("status", "--porcelain") else "")
+                                       + "\n")
     with open(folder / "command.log", "w") as out, open(folder / "command.err", "w") as err:
         return subprocess.run(entry["command"].split() + ["--groups", group] + extra, cwd=ROOT, env=environment,
                               stdout=out, stderr=err).returncode
@@ -117,7 +123,8 @@ def errors(path, kind):
 def summary(folder):
     """Sigma and worst of the trimmed and fallback errors, seeds and CPU time of one run folder."""
     values = figures(folder / "command.log")
-    row = {"cpu_s": values["cpu_s"], "seeds": int(values["seeds"])}
+    commit = folder / "commit.txt"
+    row = {"commit": commit.read_text().strip() if commit.is_file() else "not recorded", "cpu_s": values["cpu_s"], "seeds": int(values["seeds"]), "off": int(values.get("seeds_off_target", 0))}
     for kind in ("trimmed", "fallback"):
         found = errors(folder / "spacings.csv", kind)
         row[f"{kind}_sigma"] = float(np.sqrt(np.mean(found ** 2)))
@@ -145,35 +152,44 @@ def report(groups, full, commit, cells):
         "because the spacings of a seed add up to its period. Worst is the largest error over the seeds.",
         "",
         f"The figures are from the schematic (transistors), made by `make spacing-sources` "
-        f"(benches/spacing_sources.py) with the bench of commit {commit} on the cells of commit {cells}, "
+        f"(benches/spacing_sources.py, report of commit {commit}) on the cells of commit {cells}, "
         "one run folder a group under "
         "build/spacing_sources. The budget column is the plan's spacing budget at 4.0 GHz in ps "
         "sigma, with its lines for the sub line (sub and replica mismatch after trim 0.8, sub-cell input "
         "edge 0.5, trim step 0.3) added as a root sum of squares.",
         "",
         "| Group | Transistors drawn | Trimmed sigma (ps) | Trimmed worst (ps) | Budget, trimmed | "
-        "Fallback sigma (ps) | Fallback worst (ps) | Budget, fallback | Seeds | CPU (s) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "Fallback sigma (ps) | Fallback worst (ps) | Budget, fallback | Seeds | Off target | CPU (s) | Bench commit |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for group in groups:
         row = rows[group]
         trimmed, fallback = BUDGET[group]
         lines.append(f"| {group} | {DESCRIPTION[group]} | {row['trimmed_sigma']:.2f} | {row['trimmed_worst']:.2f} | "
                      f"{budget_text(trimmed)} | {row['fallback_sigma']:.2f} | {row['fallback_worst']:.2f} | "
-                     f"{budget_text(fallback)} | {row['seeds']} | {row['cpu_s']:.0f} |")
+                     f"{budget_text(fallback)} | {row['seeds']} | {row['off']} | {row['cpu_s']:.0f} | {row['commit']} |")
     rss_trimmed = math.sqrt(sum(rows[g]["trimmed_sigma"] ** 2 for g in groups))
     rss_fallback = math.sqrt(sum(rows[g]["fallback_sigma"] ** 2 for g in groups))
     lines.append(f"| root sum of squares | | {rss_trimmed:.2f} | | {BUDGET_RSS[0]:.1f} | {rss_fallback:.2f} | | "
-                 f"{BUDGET_RSS[1]:.1f} | | |")
+                 f"{BUDGET_RSS[1]:.1f} | | | | |")
     row = summary(RUNS / "none")
     lines.append(f"| none | no transistor drawn, one seed | {row['trimmed_sigma']:.2f} | {row['trimmed_worst']:.2f} | | "
-                 f"{row['fallback_sigma']:.2f} | {row['fallback_worst']:.2f} | | 1 | {row['cpu_s']:.0f} |")
+                 f"{row['fallback_sigma']:.2f} | {row['fallback_worst']:.2f} | | 1 | {row['off']} | {row['cpu_s']:.0f} | {row['commit']} |")
     if full:
         row = summary(Path(full))
         lines.append(f"| all groups together | every group above | {row['trimmed_sigma']:.2f} | "
                      f"{row['trimmed_worst']:.2f} | {BUDGET_RSS[0]:.1f} | {row['fallback_sigma']:.2f} | "
-                     f"{row['fallback_worst']:.2f} | {BUDGET_RSS[1]:.1f} | {row['seeds']} | {row['cpu_s']:.0f} |")
+                     f"{row['fallback_worst']:.2f} | {BUDGET_RSS[1]:.1f} | {row['seeds']} | {row['off']} | {row['cpu_s']:.0f} | {row['commit']} |")
     lines += [
+        "",
+        "A seed whose ring cannot reach 4.0 GHz at any band and fine code is measured at the frequency it "
+        "reaches, and its errors are taken against T/16 of that frequency. The column off target counts "
+        "the seeds more than 2% from 4.0 GHz. The row all groups together is the bench with every group "
+        f"drawn, from {full}." if full else "",
+        "",
+        "The bench commit is the one the group ran with, a plus sign marking changes not yet committed. "
+        "The bench changed between those commits in its ff step, its measurement windows (5% longer "
+        "from commit f5d7019, and sized for a slow seed) and its seeds_off_target figure.",
         "",
         "Note that a group's sigma also holds the spacing error that the present cells give with no "
         "mismatch at all (the row none), since every run carries it. The root sum of squares therefore "
@@ -197,11 +213,8 @@ def main():
     arguments = parser.parse_args()
     if not arguments.report_only:
         run_groups(arguments.groups, arguments.parallel, arguments.jobs, not arguments.no_nominal)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip()
-    cells = subprocess.run(["git", "log", "-1", "--format=%h", "--", "analog"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    report(arguments.groups, arguments.full, commit, cells)
+    report(arguments.groups, arguments.full, git("rev-parse", "--short", "HEAD"),
+           git("log", "-1", "--format=%h", "--", "analog"))
 
 
 if __name__ == "__main__":

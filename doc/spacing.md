@@ -78,4 +78,4 @@ The bench takes about 28 CPU minutes at tt and 24 at ss for its 8 seeds, against
 
 ![Spacings of the worst seed](spacing.png)
 
-doc/spacing.png shows the 16 spacings of seed 3 from the tt run above (signoff sim, bench of commit f5d7019, cells of commit 7dc4541, schematic). Even phases are blue, odd phases orange, and the grey band is T/16 plus or minus 5 ps. Seed 3 runs at 2.78 GHz, so its T/16 is 22.5 ps.
+doc/spacing.png shows the 16 spacings of seed 3 from the tt run above (signoff sim, bench of commit f5d7019, cells of commit 7dc4541, schematic). Spacings from an even phase to the next are blue, those from an odd phase orange, and the grey band is T/16 plus or minus 5 ps. Seed 3 runs at 2.78 GHz, so its T/16 is 22.5 ps.
