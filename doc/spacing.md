@@ -74,6 +74,21 @@ The tt figures are from `signoff sim signoff/hanvern.toml spacing --corner tt` w
 
 Seed 3 reaches only 2.78 GHz at tt and 2.90 GHz at ss at band 0 and fine code 63, and seed 5 only 3.59 GHz at ss, because the fine DAC's reference moves with the draws (doc/notes/spacing_dac_reference_mismatch.md). Their errors are taken against T/16 of the frequency they reach. Without those seeds the worst trimmed error is 12.55 ps at tt (seed 6) and 12.74 ps at ss (seed 6), and the worst fallback error 5.98 ps at tt (seed 8) and 4.81 ps at ss (seed 8), so both rows are missed without them too. In most seeds the worst spacing touches a complement phase (11, 13, 15 or 1), which no comparator sees (doc/notes/spacing_sub_line_after_trim.md). No found code lies within 2 of a rail.
 
+At ff the bench was run outside the sign-off run in two parts with the bench of commit 67e0814, because a run of its 8 seeds one after another would not have ended in time. `benches/at_crossing.sh spacing ff` ran seeds 1 to 6 and was stopped in seed 7, so it printed no figures, and its seeds were evaluated from their saved waves with the bench's own functions (read_trims, windows, spacing_of, half_errors). The bench with `--seeds 5 6 7 8 --parallel 3`, with the same header and cells, ran seeds 5 to 8 and gave the same figures for seeds 5 and 6 as the evaluation of the first part. The ff search runs at a 1.5 ps step and took 15 reruns after stalls in the four seeds of the second part.
+
+| Seed | ff band, fine | ff GHz | ff codes | ff trimmed, complement half, fallback (ps) |
+|---|---|---|---|---|
+| 1 | 9, 0 | 4.023 | 23 7 13 13 | 5.27, 3.64, 6.01 |
+| 2 | 7, 17 | 4.093 | 3 22 0 0 | 12.16, 11.09, 5.03 |
+| 3 | 0, 63 | 3.211 | 1 8 10 46 | 28.97, 25.67, 12.47 |
+| 4 | 11, 23 | 4.037 | 16 47 19 44 | 12.90, 12.90, 4.87 |
+| 5 | 5, 53 | 4.060 | 40 24 32 34 | 8.11, 7.56, 4.25 |
+| 6 | 9, 26 | 4.023 | 24 0 22 55 | 23.80, 15.86, 7.98 |
+| 7 | 15, 0 | 4.191 | 49 51 35 42 | 3.33, 3.33, 4.68 |
+| 8 | 8, 27 | 4.002 | 19 40 26 20 | 9.51, 8.01, 7.52 |
+
+At ff the worst trimmed error is 28.97 ps and the worst fallback error 12.47 ps (both seed 3, which reaches only 3.21 GHz), and 23.80 and 7.98 ps without it (seed 6). Four codes lie within 2 of a rail (seed 2 twice, seeds 3 and 6 once), and most codes sit below mid-scale, so the trim range is short at ff under mismatch. Seed 7 runs at 4.19 GHz at band 15 and fine code 0, the slowest codes, and seeds 2, 3 and 7 are more than 2% from 4.0 GHz. The second part took 1558 CPU seconds for its four seeds (146.8 ns, 84143 time points), and the first part 2219 CPU seconds for six seeds and part of the seventh.
+
 The bench takes about 28 CPU minutes at tt and 24 at ss for its 8 seeds, against the 18 minutes of its line in the plan's run budget. A seed costs three or four frequency runs of 4.7 ns, a search of 19.75 ns and a measurement of about 6.4 ns. The tt stalls were all in measurement runs at 5 ps, each rerun at 3 ps.
 
 ![Spacings of the worst seed](spacing.png)
