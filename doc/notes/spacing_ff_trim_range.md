@@ -4,7 +4,7 @@ At ff, with the 15 mV draws of the spacing bench, the vernier search ended on co
 
 ## Cause
 
-A low code is a short sub delay, so at ff the sub delay of these pairs runs long against 3T/16 even at the bottom of the trim. The sub_line bench without mismatch put the ff balance at codes 27 to 31, so the mismatch of the sub and replica cells and of the ring uses up the lower half of the span. The bands chosen at ff also differ widely between seeds (0 to 15), because the fine DAC reference moves the ring frequency (doc/notes/spacing_dac_reference_mismatch.md), and the sub line's band bank follows the band and not the frequency.
+A low code is a short sub delay, so at ff the sub delay of these pairs runs long against 3T/16 even at the bottom of the trim. The sub_line bench without mismatch put the ff balance at codes 27 to 31, so the mismatch of the sub and replica cells and of the ring uses up the lower half of the span. The bands chosen at ff also differ widely between seeds (0 to 15), because the fine DAC reference moves the ring frequency (doc/notes/spacing_dac_reference_mismatch.md). Whether the band itself moves the balance code was not separated in these runs.
 
 ## Fix
 
