@@ -2,7 +2,6 @@
 """Adjacent spacing of the 16 phases and of the 8 fallback phases at 4.0 GHz, over fixed mismatch
 seeds, with the trim codes that the vernier search finds through the transistor comparators."""
 
-import argparse
 import math
 import re
 import shutil

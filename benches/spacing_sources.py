@@ -10,7 +10,6 @@ import math
 import os
 import re
 import subprocess
-import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,10 +17,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-import mismatch  # noqa: E402
-
 RUNS = ROOT / "build" / "spacing_sources"
 TARGET = ROOT / "doc" / "spacing_sources.md"
 GROUPS = ("ring", "sub", "comparator", "path")

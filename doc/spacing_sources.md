@@ -2,7 +2,7 @@
 
 The spacing bench was run at tt with the 15 mV threshold draws kept on one group of transistors at a time and every other transistor left at its nominal threshold. The search, the measurement and the draws are those of the bench (benches/spacing.py), so a group's figures show what its mismatch alone leaves after the vernier trims the pairs. Sigma is the RMS of the adjacent spacing errors of all seeds (16 a seed trimmed, 8 in fallback), whose mean is zero because the spacings of a seed add up to its period. Worst is the largest error over the seeds.
 
-The figures are from the schematic (transistors), made by `make spacing-sources` (benches/spacing_sources.py, report of commit 8b1d42b) on the cells of commit 7dc4541, one run folder a group under build/spacing_sources. The budget column is the plan's spacing budget at 4.0 GHz in ps sigma, with its lines for the sub line (sub and replica mismatch after trim 0.8, sub-cell input edge 0.5, trim step 0.3) added as a root sum of squares.
+The figures are from the schematic (transistors), made by `make spacing-sources` (benches/spacing_sources.py, report of commit 483a90c) on the cells of commit 7dc4541, one run folder a group under build/spacing_sources. The budget column is the plan's spacing budget at 4.0 GHz in ps sigma, with its lines for the sub line (sub and replica mismatch after trim 0.8, sub-cell input edge 0.5, trim step 0.3) added as a root sum of squares.
 
 | Group | Transistors drawn | Trimmed sigma (ps) | Trimmed worst (ps) | Budget, trimmed | Fallback sigma (ps) | Fallback worst (ps) | Budget, fallback | Seeds | Off target | CPU (s) | Bench commit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
