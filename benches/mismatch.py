@@ -17,15 +17,17 @@ SEEDS = tuple(range(1, 9))
 # groups of the clocking block and the comparators, by instance path under the clocking
 # instance xcore; code drivers, divider, retimer, prescaler, samplers and the dummy converters
 # are not listed and get no draw
+# The fine DAC is left undrawn: its draws move the ring by up to half its frequency, past what
+# the bands reach, and the spacing is judged at 4.0 GHz (doc/notes/spacing_dac_reference_mismatch.md).
 GROUPS = {
-    "ring": [r"xcore\.xdco\."],
+    "ring": [r"xcore\.xdco\.(?!xdac\.)"],
     "sub": [r"xcore\.xsub\.x(sub|replica)\d\."],
     "comparator": [r"xcmp\d\.", r"xcore\.x(clk|rclk)(6|8|10|12)\."],
     "path": [r"xcore\.xpath\d+\."],
 }
 
 RULE = ("delvtrand {sigma:g} mV sigma, one draw a transistor keyed by seed and instance path, "
-        "on the ring with its band banks, fine DAC and bias, the sub and replica cells with their "
+        "on the ring with its band banks and replica bias, the sub and replica cells with their "
         "banks, the comparators with the converters feeding them, and the 16 phase paths")
 
 

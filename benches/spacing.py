@@ -40,8 +40,6 @@ READ_BEFORE_END = 60e-12
 # Both decks power up and kick the ring at deck.KICK. The logic leaves reset once the converter
 # biases have settled, and the frequency runs hold it in reset.
 RELEASE = {"tt": 3.5e-9, "ss": 4.5e-9, "ff": 3.5e-9}
-PROBE_SPAN = 1.2e-9
-PROBE_SETTLE = 0.4e-9
 SEARCH_SETTLE = 2e-9
 
 
@@ -71,7 +69,9 @@ def windows(corner, frequency=TARGET_HZ):
 # own step on a first attempt from the top of the ladder, so the ff search starts below the
 # ladder and falls back onto it after a stall.
 SEARCH_STEP = {"tt": "3p", "ss": "3p", "ff": "1.5p"}
-MEASURE_STEP = deck.STALL_STEPS[0]
+# The measurement stalled at 5 ps on the band nets in five of eight tt seeds (as the other
+# clocking decks do), and at ff also at 3 ps, so it starts lower on the ladder.
+MEASURE_STEP = {"tt": "3p", "ss": "3p", "ff": "2p"}
 
 # a seed further than this from the target is counted as off target
 TARGET_TOLERANCE = 0.02
@@ -88,7 +88,6 @@ class Seed:
     band: int = 0
     fine: int = 0
     codes: list = field(default_factory=list)
-    probe_hz: float = math.nan
     search_hz: float = math.nan
     frequency_hz: float = math.nan
     trimmed: edges.Spacing = None
@@ -182,22 +181,6 @@ def aimed(band, fine, frequency, gain):
     return band, int(min(max(round(wanted), 0), TOP_CODE))
 
 
-def corrected(fine, frequency, gain):
-    """Fine code for the target on the same band."""
-    if not (math.isfinite(frequency) and frequency > 0):
-        raise BenchError(f"frequency {frequency} is no frequency")
-    return int(min(max(round(fine + (TARGET_HZ - frequency) / gain), 0), TOP_CODE))
-
-
-def local_gain(first, second, gain):
-    """Fine gain from two (band, fine, frequency) runs on one band at least 4 codes apart, else
-    the corner's gain."""
-    if first[0] != second[0] or abs(second[1] - first[1]) < 4:
-        return gain
-    measured = (second[2] - first[2]) / (second[1] - first[1])
-    return measured if measured > gain / 3 else gain
-
-
 # decks
 
 def build_logic(folder):
@@ -269,25 +252,11 @@ def run_seed(corner, bodies, library, seed, groups):
     band, fine, gain = AIM.get(corner.name, AIM["tt"])
     step = SEARCH_STEP.get(corner.name, "2p")
 
-    # frequency at the corner's codes, logic held in reset, and again at each new band
+    # The search runs at the corner's codes for 4.0 GHz, and its own ring frequency aims the
+    # measurement. The vernier balances a ratio of delays, so a search a few percent off the target
+    # finds the same codes, and a separate frequency run would cost a power-up a seed.
     start = release(corner.name)
-    probe_end = start + PROBE_SPAN
     search_end = start + SEARCH_CYCLES * REF_PERIOD
-    probes = []
-    for attempt in range(3):
-        name = f"seed{seed}_probe{attempt}"
-        data, _ = corner.run(name, search_deck(corner, draws, library, band, fine, name, probe_end, 1.0),
-                             probe_end)
-        t, columns = edges.read_wrdata(data, t_end=probe_end)
-        probes.append((band, fine, deck.short_frequency(t, columns["v(ph0)-v(ph8)"], start + PROBE_SETTLE,
-                                                        probe_end)))
-        band, fine = aimed(band, fine, probes[-1][2], gain)
-        if band == probes[-1][0]:
-            break
-    result.probe_hz = probes[-1][2]
-    result.band = band
-
-    # search
     name = f"seed{seed}_search"
     data, _ = corner.run(name, search_deck(corner, draws, library, band, fine, name, search_end, start, step),
                          search_end, step if step in deck.STALL_STEPS else deck.STALL_STEPS[0])
@@ -298,13 +267,14 @@ def run_seed(corner, bodies, library, seed, groups):
     result.codes = read_trims(t, [columns[f"v(trim{s}_{k})"] for s in range(4) for k in range(6)],
                               corner.vdd, moment)
     result.search_hz = deck.measured_frequency(t, columns["v(ph0)-v(ph8)"], start + SEARCH_SETTLE, search_end)
-    result.fine = corrected(fine, result.search_hz, local_gain(probes[-1], (band, fine, result.search_hz), gain))
+    result.band, result.fine = aimed(band, fine, result.search_hz, gain)
 
     # spacing, 16 phases and then fallback
     name = f"seed{seed}_measure"
     start, close, fallback, end = windows(corner.name, result.search_hz)
     data, _ = corner.run(name, measure_deck(corner, draws, result.band, result.fine, result.codes, name,
-                                            result.search_hz), end, MEASURE_STEP)
+                                            result.search_hz), end,
+                         MEASURE_STEP.get(corner.name, "2p"))
     t, columns = edges.read_wrdata(data, t_end=end)
     waves = [columns[f"v(phase{k})"] for k in range(16)]
     level = corner.vdd / 2
@@ -335,7 +305,6 @@ def report(corner, results, groups):
         rails += railed
         print(f"seed{n}_band = {r.band}")
         print(f"seed{n}_fine = {r.fine}")
-        print(f"seed{n}_probe_ghz = {r.probe_hz / 1e9:.4f}")
         print(f"seed{n}_search_ghz = {r.search_hz / 1e9:.4f}")
         print(f"seed{n}_frequency_ghz = {r.frequency_hz / 1e9:.4f}")
         for s, code in enumerate(r.codes):

@@ -32,7 +32,7 @@ BUDGET = {
 BUDGET_RSS = (1.6, 1.1)
 
 DESCRIPTION = {
-    "ring": "delay cells, band banks, fine DAC and replica bias",
+    "ring": "delay cells, band banks and replica bias",
     "sub": "sub and replica cells with their band and trim banks",
     "comparator": "bb_comparator with its sa_flop, and the clock converters feeding it",
     "path": "the 16 phase paths (converter, gate, buffer)",

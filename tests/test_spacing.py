@@ -137,7 +137,8 @@ def test_draw_sigma():
 
 @pytest.mark.parametrize("path, group", [
     ("xcore.xdco.xstage0.nleft", "ring"),
-    ("xcore.xdco.xdac.nsource0", "ring"),
+    ("xcore.xdco.xdac.nsource0", None),
+    ("xcore.xdco.xbias.namp_tail", "ring"),
     ("xcore.xsub.xsub0.xtrim_a.nswitch0", "sub"),
     ("xcore.xsub.xreplica3.nleft_a", "sub"),
     ("xcore.xsub.ndummy0", None),
@@ -197,19 +198,6 @@ def test_unknown_group_fails():
 def test_deck_without_marker_fails():
     with pytest.raises(BenchError):
         mismatch.Mismatch(BODIES, 1).deck("title\nxdco a b supply 0 dco\n", spacing.path_of)
-
-
-def test_fine_correction_keeps_the_band():
-    assert spacing.corrected(30, 3.92e9, 8e6) == 40
-    assert spacing.corrected(60, 3.8e9, 8e6) == 63
-    assert spacing.corrected(2, 4.2e9, 8e6) == 0
-
-
-def test_local_gain_from_two_runs_on_one_band():
-    assert spacing.local_gain((3, 40, 3.9e9), (3, 50, 4.0e9), 8e6) == pytest.approx(10e6)
-    assert spacing.local_gain((2, 40, 3.9e9), (3, 50, 4.0e9), 8e6) == 8e6
-    assert spacing.local_gain((3, 40, 3.9e9), (3, 42, 4.0e9), 8e6) == 8e6
-    assert spacing.local_gain((3, 40, 4.0e9), (3, 50, 3.9e9), 8e6) == 8e6
 
 
 def test_windows_hold_three_cycles_of_a_slow_seed():

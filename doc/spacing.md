@@ -4,24 +4,23 @@ The spacing bench (benches/spacing.py) measures the adjacent spacing of the 16 p
 
 | Group | Transistors drawn |
 |---|---|
-| ring | delay cells, band banks, fine DAC and replica bias (`xcore.xdco`) |
+| ring | delay cells, band banks and replica bias (`xcore.xdco`, all but `xdac`) |
 | sub | sub and replica cells with their band and trim banks (`xcore.xsub.xsub0` to `xsub3`, `xreplica0` to `xreplica3`) |
 | comparator | the four bb_comparators with their sa_flops (`xcmp0` to `xcmp3`) and the clock converters feeding them (`xcore.xclk6` to `xclk12`, `xcore.xrclk6` to `xrclk12`) |
 | path | the 16 phase paths, converter, gate and buffer (`xcore.xpath0` to `xpath15`) |
 
-Code drivers, divider, prescaler, retimer, samplers, the dummy converters and the sub line's dummy input devices take no draw.
+Code drivers, the fine DAC, divider, prescaler, retimer, samplers, the dummy converters and the sub line's dummy input devices take no draw. The fine DAC is left out because its draws moved the ring by up to half its frequency, so that some seeds could not reach 4.0 GHz on any band (doc/notes/spacing_dac_reference_mismatch.md), and the rows are judged at 4.0 GHz.
 
 ## Decks
 
-Each seed runs three kinds of deck, one after another.
+Each seed runs two decks, one after another.
 
-1. Frequency runs (benches/spacing_search.sp with the logic held in reset) at the band and fine code that give 4.0 GHz in the model bench. A fine code outside 4 to 59 moves the band by one for every 7% and the run is repeated at the new band, at most three runs.
-2. The search (benches/spacing_search.sp) holds the ring, the sub line with its replicas, the eight clock converters that feed the comparators and the four bb_comparators, wired as in analog/core.sp and analog/clocking.sp. The converter inputs that the deck leaves out are 0.5 fF a pin on their nodes, and the retimer inputs on c6 to c12 are 2-fin inverters. The vernier, the mode switch and the strobe enable run in d_cosim (benches/spacing_cosim.sv, one 6-bit input vector and one 27-bit output vector) with CALIBRATE at 1, so the six-step binary search from mid-scale runs in each chopper polarity and keeps the mean. The codes are read from the 24 trim driver outputs 60 ps before the end of the run, after `searched` has risen.
-3. The measurement (benches/spacing_measure.sp) holds the clocking block of analog/clocking.sp with a sampler on each phase, at the band, the fine code corrected for the frequency of the search run and the found trim codes. The odd gates are open for 3.5 cycles and then closed.
+1. The search (benches/spacing_search.sp) holds the ring, the sub line with its replicas, the eight clock converters that feed the comparators and the four bb_comparators, wired as in analog/core.sp and analog/clocking.sp. The converter inputs that the deck leaves out are 0.5 fF a pin on their nodes, and the retimer inputs on c6 to c12 are 2-fin inverters. The vernier, the mode switch and the strobe enable run in d_cosim (benches/spacing_cosim.sv, one 6-bit input vector and one 27-bit output vector) with CALIBRATE at 1, so the six-step binary search from mid-scale runs in each chopper polarity and keeps the mean. The codes are read from the 24 trim driver outputs 60 ps before the end of the run, after `searched` has risen. The search runs at the band and fine code that give 4.0 GHz in the model bench at the corner, and the frequency of its ring sets the codes of the measurement. A fine code outside 4 to 59 moves the band by one for every 7%.
+2. The measurement (benches/spacing_measure.sp) holds the clocking block of analog/clocking.sp with a sampler on each phase, at the band and fine code aimed from the search run and the found trim codes. The odd gates are open for 3.5 cycles and then closed.
 
 The logic runs on a 4 GHz bench clock. Each search decision reads the comparator bit from the second synchroniser flop five clock cycles after the code moved, so the strobe it reads came at least one ring cycle after the trims had settled. A faster clock would leave less than a ring cycle between the trim change and the strobe that is read.
 
-Both decks power up from zero under a supply ramp with a kick into the ring at 3 ns (doc/notes/spacing_operating_point.md). The logic leaves reset at 3.5 ns at tt and ff and at 4.5 ns at ss. The ff search runs at a 1.5 ps maximum step, below the stall ladder, because it stalled at 2 ps. The other decks start on the ladder of deck.Corner.run.
+Both decks power up from zero under a supply ramp with a kick into the ring at 3 ns (doc/notes/spacing_operating_point.md). The logic leaves reset at 3.5 ns at tt and ff and at 4.5 ns at ss. The ff search runs at a 1.5 ps maximum step, below the stall ladder, because it stalled at 2 ps. The measurement starts at 3 ps at tt and ss and at 2 ps at ff, because it stalled on the band nets at 5 ps in five of eight tt seeds and at 3 ps at ff. The search decks at tt and ss start at 3 ps.
 
 ## Figures
 
