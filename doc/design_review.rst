@@ -411,10 +411,54 @@ Review of the second work orders
      - Blocks the spacing bench and the layout fault
      - The spacing bench at its line of 26 CPU minutes, the layout fault caught by a short phase-path row.
      - Spacing bench and the phase-path row.
-     - Not yet built (spacing and fault_layout in signoff/pending).
+     - Partly built. The spacing bench is in the sign-off run, over its line at 33.6, 33.9 and 50.3 CPU minutes at tt, ss and ff (sign-off run of commit e4c8af3, run_budget in signoff/pending). The layout fault is not yet built (fault_layout in signoff/pending).
    * - V5
      - Some pending keys had no work that could close them.
      - Blocks release
      - Every such key closed by its work or kept with its reason.
      - signoff/pending.
      - Open. ratio_change_drift, cosim_calibrate, solver_stalls and phase_path_skew stay in signoff/pending with their reasons.
+
+Review of the loop at every corner
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 20 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - R18
+     - Eight mismatched rings with real clock converters put the eight main phases 2.17 ps sigma off T/8 with the ring alone, and 4 of 8 seeds over the 4 ps of spacing_fallback. The symmetric loads sit near 0.3 V source-gate and the tail near threshold, so one 15 mV draw moves a stage's current by tens of percent.
+     - Blocks spacing_fallback
+     - A ring line of 1.0 ps sigma in the spacing budget, and the stage's current and swing made less sensitive to threshold by circuit means within the symmetric-load stage. No device or cell is written as parallel copies to average the draw.
+     - The spacing bench's fallback figure at tt, ss and ff over 8 seeds, and its split by source (make spacing-sources, doc/spacing_sources.md).
+     - Run, not met. spacing_fallback 5.62, 4.76 and 8.12 ps at tt, ss and ff (spacing bench, sign-off run of commit e4c8af3, schematic), listed in signoff/pending. With draws on one group at a time at tt the ring gave 2.46 ps sigma and the phase paths 1.62 ps sigma in fallback (doc/spacing_sources.md, runs that also drew the fine DAC). The ring stage is not yet changed.
+   * - R19
+     - The sub cell's first pair switches at the ring's differential crossing, while the outputs and comparator inputs come through self-biased converters, and only one half of each odd pair is compared. A ring-node offset o puts the trimmed odd phase about o/2 off and its complement about 1.5 o off.
+     - Blocks spacing_trimmed
+     - The sub cells and the outputs take the same edge. Comparing the other halves with trims of their own would change the specified architecture and waits for a review of its own.
+     - The spacing bench prints the error of the trimmed odd phases (3, 5, 7, 9) and of their complements (11, 13, 15, 1) apart.
+     - Run, not met. spacing_trimmed 12.32, 13.07 and 25.63 ps at tt, ss and ff, with the complement half at 12.32, 13.07 and 17.96 ps against 10.34, 7.14 and 25.63 ps for the trimmed half (spacing bench, sign-off run of commit e4c8af3, schematic), listed in signoff/pending. The same-edge repair is not yet built.
+   * - R20
+     - cmp[3:0] changes at the comparators' strobe, asynchronous to ref_clk, and reached the vernier's code, result, score and first registers on one edge, so a decision near balance could load a code of 31 as 0 or 63.
+     - Blocks spacing_trimmed, vernier_settle
+     - Each comparator bit passes a two-flop synchroniser on ref_clk (rtl/vernier.sv), every decision reads the second flop, and the latency lies inside SETTLE and TRACK. The flow's constraint that declares cmp asynchronous comes with the flow bench.
+     - tests/test_cmp_synchroniser.py synthesises the logic with Yosys and checks that each cmp bit drives exactly the data pin of one flop on ref_clk, which drives one more. The patched case tests/cases/synchroniser/score_reads_cmp0.patch and a single-flop module must fail it. The logic bench's vernier_track case checks that tracking still reaches a known balance.
+     - Fixed and run. tests/test_cmp_synchroniser.py passes on the tree and rejects both cases. In the sign-off run of commit e4c8af3 the logic bench gave 0 failures in 12 cases, the model bench vernier_settle 248 ns at tt, ss and ff, and comparator_sense moved from 16 to 19 and from 48 to 45 with no wrong move at every corner. The flow constraint is not yet built.
+   * - R21
+     - The phase gate's pass device is gated by in_bar, which falls one inverter delay after in rises while the NAND already conducts, so an enable arriving within about 5 ps after a rising edge can give a runt.
+     - Blocks fallback_glitches
+     - Each odd enable retimed on the falling edge of its own phase, or the latch closed before the NAND's clock input rises, alike on all 16 paths.
+     - A gate bench that steps the enable in 1 ps steps across 20 ps either side of the rising edge, both ways, at tt, ss and ff, with runts held to 0 by a project row.
+     - Not yet built (fallback_glitches in signoff/pending). The gate is unchanged.
+   * - R22
+     - The balance sits at trim codes 28 to 32, where the binary trim steps unevenly at the carry from 31 to 32, because the wire and switch junction on each inner node are a large share of the small bits. Tracking toggles across that step.
+     - Blocks spacing_trimmed
+     - The upper bits as thermometer or segmented elements, each one cell on its own decoded line with one switch of its full width, or the nominal balance moved off the major carry.
+     - The sub-line bench sweeps codes 24 to 40 in unit steps on the 4.0 GHz band at tt, ss and ff, and the project row trim_step_ratio holds the largest step to at most twice the mean step.
+     - Run, not met. trim_step_ratio 2.751, 2.785 and 2.932 at tt, ss and ff, the largest step into code 32 at every corner (sub_line bench, sign-off run of commit e4c8af3, schematic), listed in signoff/pending. The repair and the rerun with doubled wires are not yet built.

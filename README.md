@@ -20,7 +20,7 @@ Hanvern is an integer-N all-digital PLL for the ASAP7 predictive kit that delive
 
 ## Results
 
-The figures below come from one whole `bash .ci/run` on a clean clone of commit 7dc4541 (the sign-off run); the later commits change documents only. Every bench that this commit left as it was gave the same figures as the sign-off run of commit 46b9836 before it. The fstep bench is out of the sign-off run for the run budget (signoff/outside.toml), and its figures come from the sign-off run of commit 6279665, before the cells and logic of this tree. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench.
+The figures below come from one whole `bash .ci/run` on a clean clone of commit e4c8af3 (the sign-off run); the later commits change documents, pending reasons and doc/spacing.png only. Every bench that this tree left as it was gave the same figures as the sign-off run of commit 7dc4541 before it. The frequency-step row now names the cycles bench, which is not built yet. The fstep bench that ran it before stays outside the sign-off run (signoff/outside.toml), and its last figures come from the sign-off run of commit 6279665, before the cells and logic of this tree. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench.
 
 The loop bench finds its band and fine code by short transistor runs, sets its gains from the measured oscillator gain and TDC LSB, and starts about 40 ps from lock. At tt the preset is interpolated between two held runs of the loop deck on the whole codes either side of 4.0 GHz, which also give the TDC timing (doc/notes/loop_held_pair.md), and every loop figure comes from the full transistor run, whose length the behavioural loop sets (24 reference cycles at most). The tt run also compares its settle with the model started from the same state. At ss and ff the loop uses the two-run form. lock_spread_ps and start_error_ps come from the behavioural settling run fitted at that corner. Ten reference cycles on transistors follow it: the first places the second on the lock point that its TDC count shows, the reference then moves two TDC steps earlier, and the model runs the same sequence (doc/notes/loop_cycles_step_aim.md). The cycles must keep every divider count and TDC code in range and correct the step, or the bench fails.
 
@@ -33,20 +33,23 @@ The loop bench finds its band and fine code by short transistor runs, sets its g
 | lock_typical_margin (ps) | at most 7 | 2.24 (full transistor run) | | | loop |
 | lock_start_error (ps) | at least 30 | 37.5 (full transistor run) | 42.9 (settling run) | 41.6 (settling run) | loop |
 | phase_step_agreement (%) | at most 20 | 5.1 (full transistor run against the model from the same start) | 24.5 (transistor cycles against the model) | 6.99 (transistor cycles against the model) | loop |
-| freq_step_agreement (%) | at most 20 | no value, the TDC saturated in the third cycle | 21.5 | no value, the TDC saturated in the fifth cycle | fstep, sign-off run of commit 6279665 |
+| freq_step_agreement (%) | at most 20 | no value, the TDC saturated in the third cycle | 21.5 | no value, the TDC saturated in the fifth cycle | cycles (not built); figures of the fstep bench, sign-off run of commit 6279665 |
 | relock (ns) | at most 1000 | 654 | 558 | 538 | model |
 | relock_stretch (ns, stretch) | at most 500 | 654 | 558 | 538 | model |
 | vernier_settle (ns) | at most 500 | 248 | 248 | 248 | model |
 | bandwidth (MHz) | 7 to 13 | 10.03 | 10.60 | 10.12 | model |
 | peaking (dB) | at most 2 | 0.46 | 0.11 | 0.66 | model |
 | tdc_step_agreement (%) | at most 3 | 0.63 | 0.46 | 2.02 | model |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 11, 0 | | | logic (no corner) |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 12, 0 | | | logic (no corner) |
 | pushing (% of f for 1% of vdd) | at most 0.5 | 0.181 | 0.094 | 0.377 | pushing |
 | crossing_ss_cold_high, crossing_ff_hot_low (GHz) | at least 4.0, at most 3.0 | 2.817, 4.109 | | | crossing (sets SS at -40 C and FF at 125 C, 0.665 V) |
 | comparator_threshold (ps) | at most 3 | 0.000 | 0.000 | 0.000 | comparator |
 | comparator_sense (starts not moving toward balance) | at most 0 | 0 | 0 | 0 | comparator_sense |
+| spacing_trimmed (ps) | at most 5 | 12.32 | 13.07 | 25.63 | spacing (8 mismatch seeds) |
+| spacing_fallback (ps) | at most 4 | 5.62 | 4.76 | 8.12 | spacing (8 mismatch seeds) |
 | trim_span (%) | at least 12 | 14.75 | 13.66 | 14.99 | sub_line |
 | sub_delay_balanced (ps) | at most 2 | 0.374 | 1.168 | 0.912 | sub_line |
+| trim_step_ratio | at most 2 | 2.751 | 2.785 | 2.932 | sub_line (codes 24 to 40 on the 4.0 GHz band) |
 | divider_ratio_errors, divider_restart_errors | 0 | 0, 0 | 0, 0 | 0, 0 | divider |
 | divider_fast_errors | 0 | 0 | 0 | 0 | divider_fast |
 | hop_kick (ps) | at most 10 | 40.2 | 24.0 | 24.1 | hop_kick |
@@ -68,7 +71,7 @@ The loop bench finds its band and fine code by short transistor runs, sets its g
 
 The logic bench (Verilator around the real-number models, at no corner) ran its 11 cases with no failure, and the Icarus reset test found no unknown output after reset. doc/logic.md describes the logic, its register map and the cases, and doc/model.md the model bench. doc/crossings.md gives the runs at the four crossings, and doc/open_rows.md every row not met with its best figure and the attempts made on it.
 
-The power bench holds every analog block at tt with the codes that give 4.0 GHz (band 3 from the oscillator bench, fine 43 from the loop preset), the reference at 250 MHz, the comparators strobing and all 16 phase paths into their samplers. Each supply branch of the core is fed through its own 0 V source, and the power is averaged over one reference cycle with 16 phases and then over one reference cycle after the odd gates are closed and the strobes stopped. The figures below are schematic and come from the sign-off run (11.0 ns simulated, 3734 time points, no stall, 4.4 CPU minutes against the run budget's line of 3). The line was priced at about 5 ns, which cannot hold the two whole reference cycles and the power-up. The samplers are fed from the bench supply and are not counted.
+The power bench holds every analog block at tt with the codes that give 4.0 GHz (band 3 from the oscillator bench, fine 43 from the loop preset), the reference at 250 MHz, the comparators strobing and all 16 phase paths into their samplers. Each supply branch of the core is fed through its own 0 V source, and the power is averaged over one reference cycle with 16 phases and then over one reference cycle after the odd gates are closed and the strobes stopped. The figures below are schematic and come from the sign-off run (11.0 ns simulated, 3734 time points, no stall, 4.0 CPU minutes against the run budget's line of 5). The line was priced at about 5 ns, which cannot hold the two whole reference cycles and the power-up. The samplers are fed from the bench supply and are not counted.
 
 | Branch | 16 phases (mW) | Fallback (mW) | Budget (mW) |
 |---|---|---|---|
@@ -82,27 +85,32 @@ The power bench holds every analog block at tt with the codes that give 4.0 GHz 
 
 The ring ran at 3.9999 GHz with 16 phases and at 3.9991 GHz in fallback. The sub-line bias is still settling, so its current falls by 0.5% between the two windows without any change of mode.
 
-CPU minutes of each bench at each corner in the sign-off run, on 8 cores with nothing else running, including the reruns of stalled transients (three, in the ff loop, divider and divider_fast runs), with the simulated time of the benches that print it. A bench takes more CPU when the machine is full (the sign-off run of commit 46b9836 took 470 CPU minutes for much the same work).
+The spacing bench gives every transistor of the ring with its band banks and replica bias, the sub and replica cells with their banks, the comparators with the converters that feed them and the 16 phase paths one threshold draw of 15 mV sigma from each of 8 fixed seeds. For each seed the vernier logic in d_cosim runs its binary search through the four transistor comparators, and the 16 phases and then the 8 fallback phases are measured at 4.0 GHz into their samplers with the found codes. The worst trimmed spacing lands mostly on the complement odd phases, which no comparator sees, and the ring and the phase paths set the fallback error (doc/spacing.md, doc/spacing_sources.md). The fine DAC takes no draw, because with one its current moved the ring by up to half its frequency and some seeds could not reach 4.0 GHz on any band (doc/notes/spacing_dac_reference_mismatch.md, listed as fine_dac_mismatch in signoff/pending). At ff the measurement landed 2.8 to 5.0% above 4.0 GHz, and the errors there are taken against T/16 of the measured period.
+
+![Spacings of the worst seed](doc/spacing.png)
+
+CPU minutes of each bench at each corner in the sign-off run, on 8 cores with nothing else running beside it, with the simulated time of the benches that print it. Every bench of the run shares the cores, so a bench takes more CPU than when run alone (the sign-off run of commit 7dc4541 gave the loop 43.6, 25.3 and 43.5).
 
 | Bench | tt | ss | ff | Simulated ns (tt, ss, ff) |
 |---|---|---|---|---|
-| loop | 43.6 | 25.3 | 43.5 | 131.6, 97.5, 97.4 |
-| oscillator | 11.3 | 9.4 | 12.9 | 40.7, 53.2, 32.9 |
-| hop_kick | 8.2 | 7.5 | 12.4 | 35.2 each |
-| divider | 4.5 | 4.5 | 6.8 | |
-| divider_fast | 1.8 | 2.3 | 2.7 | |
-| power | 4.4 | | | 11.0 |
-| model | 3.4 | 3.2 | 3.6 | |
-| comparator_sense | 2.2 | 2.1 | 2.7 | |
-| sub_line | 2.0 | 2.1 | 2.4 | |
-| comparator | 1.2 | 0.1 | 0.1 | |
-| pushing | 0.5 | 0.5 | 0.4 | |
+| loop | 49.3 | 31.4 | 50.3 | 131.6, 97.5, 97.4 |
+| spacing | 33.6 | 33.9 | 50.3 | 209.0, 225.0, 209.0 |
+| oscillator | 9.7 | 7.7 | 12.8 | 40.7, 53.2, 32.9 |
+| hop_kick | 12.0 | 10.9 | 13.4 | 35.2 each |
+| divider | 5.5 | 5.0 | 6.7 | |
+| divider_fast | 1.9 | 2.1 | 2.2 | |
+| power | 4.0 | | | 11.0 |
+| model | 2.8 | 2.3 | 3.1 | |
+| comparator_sense | 2.1 | 1.9 | 2.5 | |
+| sub_line | 4.3 | 3.9 | 3.7 | 25.8 each |
+| comparator | 1.5 | 0.1 | 0.1 | |
+| pushing | 0.5 | 0.4 | 0.4 | |
 | crossing | 0.3 | | | |
-| logic | 0.2 | | | |
+| logic | 0.3 | | | |
 
-The sign-off run took 52.5 minutes of wall clock (spec 47 minutes, faults 5, the rest building and the pytest cases) and 228 CPU minutes of benches, within the plan's 60 (finding R7) and the 120 that CI allows. The tt and ff loops set the wall time, and they are over their lines of 40 and 28 CPU minutes, as are the oscillator at tt and ff, hop_kick at tt and ff, the divider benches together (6.3, 6.8 and 9.5 against 6) and the power bench (finding R15, run_budget in signoff/pending). The oscillator now steps one deck a corner through all 32 code sets after a single power-up, changing either the band or the fine code at each window, and hop_kick runs both hops in one deck after one power-up; both save only the vectors they read and are still above their simulated-time lines of about 25 ns and a few ns a hop. Saving only the vectors read does not shorten a run: 4 ns of the tt loop deck took 68.1 CPU seconds with every vector kept and 68.7 with the two that the bench reads, and wrote the same data (two runs side by side on a copy of the sign-off run's deck). The oscillator's windows settle for 0.3 to 1.1 ns after each step, longest at ss, so the ss table holds the most simulated time. The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665, against its line of 28, so it is out of the sign-off run until it fits.
+The sign-off run took 64.1 minutes of wall clock (spec 58.2 minutes, faults 5.0, the rest building and the pytest cases) and about 373 CPU minutes of benches, within the plan's budget of about 430 and the 120 minutes that CI allows. The tt and ff loops and the ff spacing bench set the wall time, and each is over the plan's 45 CPU minutes for one job. Over their lines are the loop at every corner, the spacing bench at every corner (18), the oscillator at tt and ff, hop_kick at every corner, the divider benches together and the sub_line bench (run_budget in signoff/pending). The spacing bench simulates a search deck of 19.75 ns and a measurement deck of about 6.4 ns a seed, and its ff search runs at a 1.5 ps step because it stalled at 2 ps. The sub_line bench gained the trim sweep of codes 24 to 40 (10.8 ns in one deck after one power-up). Saving only the vectors read does not shorten a run: 4 ns of the tt loop deck took 68.1 CPU seconds with every vector kept and 68.7 with the two that the bench reads (two runs side by side on a copy of the deck of the sign-off run of commit 7dc4541). The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665.
 
-The sign-off run ended in SIGNOFF OPEN (spec 25 of 40 items passed, faults 1 of 3), and every item that failed is on signoff/pending.
+The sign-off run ended in SIGNOFF OPEN (spec 25 of 41 items passed, faults 1 of 3), and every item that failed is on signoff/pending.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -124,7 +132,12 @@ The tests, as CI runs them: build the logic from source, run the pytest cases, t
 
 `bash .ci/run` installs the system packages that these need and then runs `make check`.
 
-The fstep bench, which is out of the sign-off run for the run budget, runs one corner at a time from signoff/outside.toml, which includes the sign-off configuration:
+The spacing bench at tt with its plot of the worst seed (doc/spacing.png), and its split by mismatch source at tt (doc/spacing_sources.md), which runs the bench once for each group of transistors and is not part of CI:
+
+    make spacing
+    make spacing-sources
+
+The fstep bench, which no row names now, runs one corner at a time from signoff/outside.toml, which includes the sign-off configuration:
 
     signoff sim signoff/outside.toml fstep --corner ss
 
@@ -134,7 +147,7 @@ The fstep bench, which is out of the sign-off run for the run budget, runs one c
 |---|---|
 | analog/ | One subcircuit a file. Leaves are listed in signoff/hanvern.toml; dco, sub_line, sub_cell, phase_path, tdc, bb_comparator, divider, clocking and core are higher levels included by the benches |
 | rtl/ | Synthesisable logic: sequencer, band search, lock detection, band hop, vernier, mode switch, registers, the phase path, and the d_cosim top (doc/logic.md) |
-| benches/ | Command benches (loop, fstep (in signoff/outside.toml, out of the sign-off run), oscillator, pushing, crossing, model, logic, comparator, comparator_sense, sub_line, divider, divider_fast, hop_kick, power), the behavioural loop, block benches in benches/blocks, benches/at_crossing.sh for runs at the crossings, and the edge-time extractor |
+| benches/ | Command benches (loop, spacing, fstep (in signoff/outside.toml, out of the sign-off run), oscillator, pushing, crossing, model, logic, comparator, comparator_sense, sub_line, divider, divider_fast, hop_kick, power), the threshold draws by seed and instance path (mismatch.py), the structural check of the comparator synchronisers (cmp_synchroniser.py), the behavioural loop, block benches in benches/blocks, benches/at_crossing.sh for runs at the crossings, and the edge-time extractor |
 | model/ | Loop gain design, real-number models of the oscillator, divider, TDC and sub line |
 | signoff/ | Configuration, the locked limits copy and the pending list |
 | tests/ | pytest cases of every bench measurement, with their inputs in tests/cases, and the planted faults in tests/faults |

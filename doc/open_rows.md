@@ -60,3 +60,13 @@ The model bench gives relock 654, 558 and 538 ns at tt, ss and ff with the gains
 | 30, 9 | 934, 514, 434 | 7.49, 7.66, 7.15 | 0.28, 0.28, 1.31 |
 
 No pair meets 500 ns at tt, and the pair 46, 11 also misses bandwidth at every corner. The slowest tt change ends at ratio 13 with every pair (16 to 13 or 15 to 13), where the locked loop keeps the stop error near 4 ps rms against about 1 ps at ratios 14 to 16 (doc/notes/model_relock_limit_cycle.md), so the tt figure is set by the excursions of that limit cycle past 10 ps rather than by the approach to lock. The pair 37, 14 meets the stretch goal at ss and ff and keeps bandwidth and peaking within their limits, but it changes every transistor loop figure and was not run on the loop bench, so the tree keeps 37, 9. The next attempt is the dither at ratio 13: the limit cycle there, not the gains.
+
+## spacing_trimmed (at most 5 ps) and spacing_fallback (at most 4 ps)
+
+In the tree: 12.32, 13.07 and 25.63 ps trimmed and 5.62, 4.76 and 8.12 ps in fallback at tt, ss and ff (spacing bench, sign-off run of commit e4c8af3, doc/spacing.md). These are the first figures of the sixteen phases over mismatch, on the cells of commit 7dc4541, and no repair of the cells has been tried yet.
+
+The split by source at tt (doc/spacing_sources.md) puts the trimmed error first on the ring with its band banks and bias (3.08 ps sigma, with the fine DAC drawn) and on the sub and replica cells (2.90 ps sigma, against about 1.0 ps in the budget), and the fallback error on the ring (2.46 ps sigma against 1.0) and the phase paths (1.62 ps sigma against 0.5). The trimmed error lands mostly on the complement odd phases, which no comparator sees (design review R19). The repairs that the review gives are the ring stage made less sensitive to threshold (R18), one edge for the sub cells and the outputs (R19) and an even trim (R22).
+
+## trim_step_ratio (at most 2)
+
+In the tree: 2.751, 2.785 and 2.932 at tt, ss and ff, with the largest step into code 32 at every corner (sub_line bench, sign-off run of commit e4c8af3, doc/notes/trim_step_at_carry.md). This is the first measurement, and no repair has been tried. The repair candidates are the upper bits as thermometer or segmented elements, each one cell on its own decoded line, or the balance moved off the major carry (design review R22).

@@ -43,53 +43,56 @@ The bench writes spacings.csv (16 spacings of every seed and 8 in fallback) and 
 
 ## Results
 
-The tt figures are from `signoff sim signoff/hanvern.toml spacing --corner tt` with the bench of commit f5d7019, the ss figures from `benches/at_crossing.sh spacing ss` with the same bench (the header and cells that signoff writes, outside the sign-off run). Both are on the cells of commit 7dc4541 (schematic, transistors). Both rows are missed at both corners.
+The figures below are from the sign-off run of commit e4c8af3 (one whole `bash .ci/run` on a clean clone, schematic, cells of commit 7dc4541). Both rows are missed at every corner. The machine ran every bench of the sign-off run at once, so the CPU seconds are higher than on an idle machine.
 
-| Figure | tt | ss |
-|---|---|---|
-| trimmed_error_ps (limit 5) | 19.972 (seed 3) | 12.744 (seed 6) |
-| fallback_error_ps (limit 4) | 8.396 (seed 3) | 6.332 (seed 3) |
-| trimmed_error_share_pct | 88.77 | 81.25 |
-| fallback_error_share_pct | 19.33 | 15.42 |
-| trimmed_half_error_ps | 12.294 | 7.975 |
-| complement_half_error_ps | 19.972 | 12.744 |
-| rail_codes | 0 | 0 |
-| seeds_off_target | 1 | 2 |
-| stalls | 5 | 0 |
-| simulated_ns | 275.90 | 305.94 |
-| time_points | 91949 | 95615 |
-| cpu_s | 1675.5 | 1434.4 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| trimmed_error_ps (limit 5) | 12.320 (seed 6) | 13.065 (seed 6) | 25.627 (seed 6) |
+| fallback_error_ps (limit 4) | 5.621 (seed 8) | 4.764 (seed 4) | 8.122 (seed 6) |
+| trimmed_error_share_pct | 79.58 | 83.73 | 170.98 |
+| fallback_error_share_pct | 18.23 | 15.32 | 27.11 |
+| trimmed_half_error_ps | 10.336 | 7.139 | 25.627 |
+| complement_half_error_ps | 12.320 | 13.065 | 17.959 |
+| rail_codes | 0 | 0 | 1 |
+| seeds_off_target | 0 | 0 | 8 |
+| stalls | 0 | 0 | 0 |
+| simulated_ns | 208.96 | 225.02 | 208.95 |
+| time_points | 77316 | 83016 | 140096 |
+| cpu_s | 2014.2 | 2035.4 | 3019.9 |
 
-| Seed | tt band, fine | tt GHz | tt codes | tt trimmed, complement half, fallback (ps) | ss band, fine | ss GHz | ss codes | ss trimmed, complement half, fallback (ps) |
-|---|---|---|---|---|---|---|---|---|
-| 1 | 5, 30 | 3.931 | 32 22 28 27 | 5.27, 4.62, 3.77 | 2, 13 | 4.008 | 35 31 34 34 | 5.02, 4.77, 3.79 |
-| 2 | 2, 36 | 4.067 | 31 35 24 22 | 6.02, 3.07, 3.54 | 0, 36 | 4.048 | 38 37 31 31 | 4.30, 1.25, 3.05 |
-| 3 | 0, 63 | 2.778 | 16 15 27 50 | 19.97, 19.97, 8.40 | 0, 63 | 2.902 | 24 26 32 47 | 11.50, 11.50, 6.33 |
-| 4 | 6, 33 | 4.001 | 26 42 26 43 | 11.87, 11.87, 5.28 | 2, 16 | 4.056 | 33 40 30 39 | 10.01, 10.01, 4.59 |
-| 5 | 0, 63 | 4.003 | 36 27 32 31 | 7.52, 7.52, 4.61 | 0, 63 | 3.590 | 35 27 33 32 | 7.09, 6.90, 4.43 |
-| 6 | 3, 7 | 3.974 | 13 24 33 39 | 12.55, 12.55, 4.99 | 1, 8 | 3.984 | 21 32 35 34 | 12.74, 12.74, 4.16 |
-| 7 | 10, 33 | 4.074 | 46 50 39 45 | 4.38, 3.18, 3.81 | 5, 26 | 4.000 | 46 51 44 47 | 6.82, 5.14, 4.40 |
-| 8 | 3, 9 | 4.038 | 28 37 32 27 | 7.07, 5.90, 5.98 | 1, 17 | 4.011 | 30 36 38 31 | 3.10, 2.92, 4.81 |
+| Seed | Corner | Band, fine | Search GHz | Measured GHz | Codes | Trimmed, trimmed half, complement half, fallback (ps) |
+|---|---|---|---|---|---|---|
+| 1 | tt | 3, 49 | 3.983 | 4.015 | 29 19 24 23 | 5.74, 5.74, 3.99, 4.40 |
+| 2 | tt | 3, 9 | 4.301 | 4.075 | 36 37 28 27 | 5.58, 5.58, 3.97, 3.34 |
+| 3 | tt | 3, 10 | 4.295 | 4.025 | 26 24 35 47 | 7.69, 5.61, 7.69, 4.12 |
+| 4 | tt | 4, 36 | 4.366 | 4.030 | 25 39 25 39 | 12.00, 5.10, 12.00, 5.42 |
+| 5 | tt | 4, 38 | 4.355 | 4.040 | 36 29 34 31 | 5.77, 5.71, 5.77, 3.92 |
+| 6 | tt | 3, 20 | 4.211 | 4.037 | 15 25 33 39 | 12.32, 10.34, 12.32, 4.78 |
+| 7 | tt | 4, 38 | 4.353 | 4.036 | 39 39 32 34 | 4.52, 4.20, 4.52, 5.50 |
+| 8 | tt | 4, 11 | 4.567 | 4.055 | 29 37 34 29 | 6.23, 6.23, 4.93, 5.62 |
+| 1 | ss | 1, 40 | 3.882 | 4.008 | 31 29 32 31 | 6.44, 6.44, 4.89, 3.98 |
+| 2 | ss | 1, 21 | 4.016 | 4.022 | 39 37 33 33 | 4.77, 4.77, 1.82, 2.87 |
+| 3 | ss | 1, 5 | 4.125 | 4.017 | 31 31 37 42 | 5.26, 4.22, 5.26, 3.83 |
+| 4 | ss | 2, 30 | 4.235 | 4.018 | 32 40 29 39 | 10.18, 6.65, 10.18, 4.76 |
+| 5 | ss | 2, 32 | 4.218 | 4.018 | 36 30 34 34 | 5.38, 5.31, 5.38, 3.35 |
+| 6 | ss | 1, 7 | 4.106 | 4.006 | 23 32 36 35 | 13.06, 7.14, 13.06, 4.07 |
+| 7 | ss | 1, 4 | 4.128 | 4.012 | 38 40 35 37 | 4.35, 4.35, 3.33, 3.94 |
+| 8 | ss | 2, 29 | 4.242 | 4.016 | 31 36 39 33 | 4.16, 2.59, 4.16, 4.66 |
+| 1 | ff | 6, 12 | 4.457 | 4.131 | 16 3 7 8 | 7.95, 7.95, 7.16, 7.26 |
+| 2 | ff | 8, 12 | 5.019 | 4.200 | 27 33 16 12 | 6.17, 6.17, 5.37, 3.88 |
+| 3 | ff | 7, 34 | 4.545 | 4.116 | 20 14 32 57 | 10.27, 5.93, 10.27, 4.75 |
+| 4 | ff | 7, 28 | 4.597 | 4.113 | 16 45 19 39 | 14.79, 7.44, 14.79, 4.64 |
+| 5 | ff | 7, 27 | 4.601 | 4.113 | 39 27 33 31 | 7.38, 7.38, 6.35, 4.15 |
+| 6 | ff | 8, 27 | 4.882 | 4.170 | 32 2 20 47 | 25.63, 25.63, 17.96, 8.12 |
+| 7 | ff | 7, 6 | 4.786 | 4.122 | 41 39 24 31 | 6.27, 6.27, 5.48, 7.72 |
+| 8 | ff | 8, 8 | 5.051 | 4.165 | 23 38 28 22 | 9.14, 9.14, 8.04, 7.03 |
 
-Seed 3 reaches only 2.78 GHz at tt and 2.90 GHz at ss at band 0 and fine code 63, and seed 5 only 3.59 GHz at ss, because the fine DAC's reference moves with the draws (doc/notes/spacing_dac_reference_mismatch.md). Their errors are taken against T/16 of the frequency they reach. Without those seeds the worst trimmed error is 12.55 ps at tt (seed 6) and 12.74 ps at ss (seed 6), and the worst fallback error 5.98 ps at tt (seed 8) and 4.81 ps at ss (seed 8), so both rows are missed without them too. In most seeds the worst spacing touches a complement phase (11, 13, 15 or 1), which no comparator sees (doc/notes/spacing_sub_line_after_trim.md). No found code lies within 2 of a rail.
+The worst trimmed spacing touches a complement odd phase (11, 13, 15 or 1), which no comparator sees, in 5, 5 and 2 of the 8 seeds at tt, ss and ff (design review R19, doc/notes/spacing_sub_line_after_trim.md). At ff the codes sit below mid-scale in most pairs and one code (seed 6, pair 1 at 2) lies within 2 of a rail (doc/notes/spacing_ff_trim_range.md). The mismatch raises the ring's frequency at the corner's codes by up to 14% at tt, 6% at ss and 26% at ff (search GHz above; the draws on the replica bias alone moved it by about 8% in the earlier runs below), so the measurement lands on another band. At ff the aim from the search run, which takes a band as 7% of frequency, put every seed 2.8 to 5.0% above 4.0 GHz, and the errors there are taken against T/16 of the measured period. A second measurement aimed from the first would bring the ff seeds to 4.0 GHz at the cost of one more measurement deck a seed, and was not built.
 
-At ff the bench was run outside the sign-off run in two parts with the bench of commit 67e0814, because a run of its 8 seeds one after another would not have ended in time. `benches/at_crossing.sh spacing ff` ran seeds 1 to 6 and was stopped in seed 7, so it printed no figures, and its seeds were evaluated from their saved waves with the bench's own functions (read_trims, windows, spacing_of, half_errors). The bench with `--seeds 5 6 7 8 --parallel 3`, with the same header and cells, ran seeds 5 to 8 and gave the same figures for seeds 5 and 6 as the evaluation of the first part. The ff search runs at a 1.5 ps step and took 15 reruns after stalls in the four seeds of the second part.
+Each seed costs one search deck of 19.75 ns and one measurement deck of about 6.4 ns. The bench is over its line of 18 CPU minutes a corner at every corner (33.6, 33.9 and 50.3 in the sign-off run above), and the ff search at a 1.5 ps step is its most costly part.
 
-| Seed | ff band, fine | ff GHz | ff codes | ff trimmed, complement half, fallback (ps) |
-|---|---|---|---|---|
-| 1 | 9, 0 | 4.023 | 23 7 13 13 | 5.27, 3.64, 6.01 |
-| 2 | 7, 17 | 4.093 | 3 22 0 0 | 12.16, 11.09, 5.03 |
-| 3 | 0, 63 | 3.211 | 1 8 10 46 | 28.97, 25.67, 12.47 |
-| 4 | 11, 23 | 4.037 | 16 47 19 44 | 12.90, 12.90, 4.87 |
-| 5 | 5, 53 | 4.060 | 40 24 32 34 | 8.11, 7.56, 4.25 |
-| 6 | 9, 26 | 4.023 | 24 0 22 55 | 23.80, 15.86, 7.98 |
-| 7 | 15, 0 | 4.191 | 49 51 35 42 | 3.33, 3.33, 4.68 |
-| 8 | 8, 27 | 4.002 | 19 40 26 20 | 9.51, 8.01, 7.52 |
-
-At ff the worst trimmed error is 28.97 ps and the worst fallback error 12.47 ps (both seed 3, which reaches only 3.21 GHz), and 23.80 and 7.98 ps without it (seed 6). Four codes lie within 2 of a rail (seed 2 twice, seeds 3 and 6 once), and most codes sit below mid-scale, so the trim range is short at ff under mismatch. Seed 7 runs at 4.19 GHz at band 15 and fine code 0, the slowest codes, and seeds 2, 3 and 7 are more than 2% from 4.0 GHz. The second part took 1558 CPU seconds for its four seeds (146.8 ns, 84143 time points), and the first part 2219 CPU seconds for six seeds and part of the seventh.
-
-The bench takes about 28 CPU minutes at tt and 24 at ss for its 8 seeds, against the 18 minutes of its line in the plan's run budget. A seed costs three or four frequency runs of 4.7 ns, a search of 19.75 ns and a measurement of about 6.4 ns. The tt stalls were all in measurement runs at 5 ps, each rerun at 3 ps.
+Earlier runs with the fine DAC drawn as well (bench of commits f5d7019 and 67e0814, outside or through `signoff sim`) gave 19.97, 12.74 and 28.97 ps trimmed and 8.40, 6.33 and 12.47 ps in fallback at tt, ss and ff, with one to three seeds unable to reach 4.0 GHz (doc/notes/spacing_dac_reference_mismatch.md). The by-source split in doc/spacing_sources.md comes from those runs, so its ring group includes the fine DAC.
 
 ![Spacings of the worst seed](spacing.png)
 
-doc/spacing.png shows the 16 spacings of seed 3 from the tt run above (signoff sim, bench of commit f5d7019, cells of commit 7dc4541, schematic). Spacings from an even phase to the next are blue, those from an odd phase orange, and the grey band is T/16 plus or minus 5 ps. Seed 3 runs at 2.78 GHz, so its T/16 is 22.5 ps.
+doc/spacing.png shows the 16 spacings of seed 6 at tt from the sign-off run of commit e4c8af3 (schematic). Spacings from an even phase to the next are blue, those from an odd phase orange, and the grey band is T/16 plus or minus 5 ps.
