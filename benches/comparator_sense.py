@@ -38,18 +38,23 @@ FIRST_STEP = {"ff": "2p"}
 LEAST_ERROR = 1e-12
 
 
-def build_logic(folder, trim):
-    """d_cosim library of the vernier top starting at one trim code."""
+def build_library(folder, top, sources, parameters=()):
+    """d_cosim library of one top module, built through vlnggen in its own folder."""
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    arguments = ["ngspice", "vlnggen", "--", "--top-module", "vernier_cosim", f"-GTRIM={trim}"]
-    arguments += [str(path) for path in SOURCES]
+    arguments = ["ngspice", "vlnggen", "--", "--top-module", top] + [f"-G{p}" for p in parameters]
+    arguments += [str(path) for path in sources]
     with open(folder / "build.log", "w") as log:
         status = subprocess.run(arguments, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     if status != 0 or not (folder / ".so").is_file():
         raise BenchError(f"logic build failed, see {folder / 'build.log'}")
-    (folder / ".so").rename(folder / "vernier_cosim.so")
-    return folder / "vernier_cosim.so"
+    (folder / ".so").rename(folder / f"{top}.so")
+    return folder / f"{top}.so"
+
+
+def build_logic(folder, trim):
+    """d_cosim library of the vernier top starting at one trim code."""
+    return build_library(folder, "vernier_cosim", SOURCES, [f"TRIM={trim}"])
 
 
 def fill(template, corner, band, library, name):

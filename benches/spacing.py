@@ -4,8 +4,6 @@ seeds, with the trim codes that the vernier search finds through the transistor 
 
 import math
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
@@ -184,15 +182,7 @@ def aimed(band, fine, frequency, gain):
 # decks
 
 def build_logic(folder):
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    arguments = ["ngspice", "vlnggen", "--", "--top-module", "spacing_cosim"] + [str(p) for p in SOURCES]
-    with open(folder / "build.log", "w") as log:
-        status = subprocess.run(arguments, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    if status != 0 or not (folder / ".so").is_file():
-        raise BenchError(f"logic build failed, see {folder / 'build.log'}")
-    (folder / ".so").rename(folder / "spacing_cosim.so")
-    return folder / "spacing_cosim.so"
+    return comparator_sense.build_library(folder, "spacing_cosim", SOURCES)
 
 
 def replaced(text, replacements, source):
