@@ -411,7 +411,7 @@ Review of the second work orders
      - Blocks the spacing bench and the layout fault
      - The spacing bench at its line of 26 CPU minutes, the layout fault caught by a short phase-path row.
      - Spacing bench and the phase-path row.
-     - Partly built. The spacing bench is in the sign-off run, over its line at 33.6, 33.9 and 50.3 CPU minutes at tt, ss and ff (sign-off run of commit e4c8af3, run_budget in signoff/pending). The layout fault is not yet built (fault_layout in signoff/pending).
+     - Partly built. The spacing bench is in the sign-off run, over its line at 23.6, 23.6 and 39.2 CPU minutes at tt, ss and ff (whole run of commit 0e57086, run_budget in signoff/pending). The layout fault is not yet built (fault_layout in signoff/pending).
    * - V5
      - Some pending keys had no work that could close them.
      - Blocks release

@@ -89,26 +89,26 @@ The spacing bench gives every transistor of the ring with its band banks and rep
 
 ![Spacings of the worst seed](doc/spacing.png)
 
-CPU minutes of each bench at each corner in the sign-off run, on 8 cores with nothing else running beside it, with the simulated time of the benches that print it. Every bench of the run shares the cores, so a bench takes more CPU than when run alone (the sign-off run of commit 7dc4541 gave the loop 43.6, 25.3 and 43.5).
+CPU minutes of each bench at each corner in a second whole `bash .ci/run` on a clean clone of the final commit 0e57086, on 8 cores with nothing else running, with the simulated time of the benches that print it. That run gave every figure of the sign-off run of commit e4c8af3 again. Every bench of the run shares the cores, so a bench takes more CPU than when run alone, and more again on a loaded machine (the run of e4c8af3, whose first minute overlapped a stopped earlier attempt, gave the loop 49.3, 31.4 and 50.3 and the spacing bench 33.6, 33.9 and 50.3).
 
 | Bench | tt | ss | ff | Simulated ns (tt, ss, ff) |
 |---|---|---|---|---|
-| loop | 49.3 | 31.4 | 50.3 | 131.6, 97.5, 97.4 |
-| spacing | 33.6 | 33.9 | 50.3 | 209.0, 225.0, 209.0 |
-| oscillator | 9.7 | 7.7 | 12.8 | 40.7, 53.2, 32.9 |
-| hop_kick | 12.0 | 10.9 | 13.4 | 35.2 each |
-| divider | 5.5 | 5.0 | 6.7 | |
-| divider_fast | 1.9 | 2.1 | 2.2 | |
-| power | 4.0 | | | 11.0 |
-| model | 2.8 | 2.3 | 3.1 | |
-| comparator_sense | 2.1 | 1.9 | 2.5 | |
-| sub_line | 4.3 | 3.9 | 3.7 | 25.8 each |
-| comparator | 1.5 | 0.1 | 0.1 | |
-| pushing | 0.5 | 0.4 | 0.4 | |
+| loop | 40.5 | 22.9 | 40.9 | 131.6, 97.5, 97.4 |
+| spacing | 23.6 | 23.6 | 39.2 | 209.0, 225.0, 209.0 |
+| oscillator | 7.8 | 6.1 | 9.6 | 40.7, 53.2, 32.9 |
+| hop_kick | 7.8 | 7.1 | 12.0 | 35.2 each |
+| divider | 4.7 | 4.7 | 6.5 | |
+| divider_fast | 1.7 | 2.0 | 2.2 | |
+| power | 3.0 | | | 11.0 |
+| model | 2.4 | 2.1 | 2.6 | |
+| comparator_sense | 2.1 | 1.8 | 2.4 | |
+| sub_line | 2.7 | 2.5 | 2.9 | 25.8 each |
+| comparator | 1.0 | 0.1 | 0.1 | |
+| pushing | 0.4 | 0.4 | 0.4 | |
 | crossing | 0.3 | | | |
-| logic | 0.3 | | | |
+| logic | 0.2 | | | |
 
-The sign-off run took 64.1 minutes of wall clock (spec 58.2 minutes, faults 5.0, the rest building and the pytest cases) and about 373 CPU minutes of benches, within the plan's budget of about 430 and the 120 minutes that CI allows. The tt and ff loops and the ff spacing bench set the wall time, and each is over the plan's 45 CPU minutes for one job. Over their lines are the loop at every corner, the spacing bench at every corner (18), the oscillator at tt and ff, hop_kick at every corner, the divider benches together and the sub_line bench (run_budget in signoff/pending). The spacing bench simulates a search deck of 19.75 ns and a measurement deck of about 6.4 ns a seed, and its ff search runs at a 1.5 ps step because it stalled at 2 ps. The sub_line bench gained the trim sweep of codes 24 to 40 (10.8 ns in one deck after one power-up). Saving only the vectors read does not shorten a run: 4 ns of the tt loop deck took 68.1 CPU seconds with every vector kept and 68.7 with the two that the bench reads (two runs side by side on a copy of the deck of the sign-off run of commit 7dc4541). The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665.
+That run took 53.0 minutes of wall clock (spec 47.1 minutes, faults 5.0, the rest building and the pytest cases) and 290 CPU minutes of benches, within the plan's budget of about 430 and the 120 minutes that CI allows, and no job took over 45 CPU minutes. The tt and ff loops and the ff spacing bench set the wall time. Over their lines in the plan's run budget are the ff loop (40.9 against 28), the spacing bench at every corner (against 18), hop_kick at ff (12.0 against 8) and the divider benches together (6.4, 6.7 and 8.7 against 6), listed under run_budget in signoff/pending. The spacing bench simulates a search deck of 19.75 ns and a measurement deck of about 6.4 ns a seed, and its ff search runs at a 1.5 ps step because it stalled at 2 ps. The sub_line bench gained the trim sweep of codes 24 to 40 (10.8 ns in one deck after one power-up). Saving only the vectors read does not shorten a run: 4 ns of the tt loop deck took 68.1 CPU seconds with every vector kept and 68.7 with the two that the bench reads (two runs side by side on a copy of the deck of the sign-off run of commit 7dc4541). The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665.
 
 The sign-off run ended in SIGNOFF OPEN (spec 25 of 41 items passed, faults 1 of 3), and every item that failed is on signoff/pending.
 

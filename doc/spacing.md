@@ -89,7 +89,7 @@ The figures below are from the sign-off run of commit e4c8af3 (one whole `bash .
 
 The worst trimmed spacing touches a complement odd phase (11, 13, 15 or 1), which no comparator sees, in 5, 5 and 2 of the 8 seeds at tt, ss and ff (design review R19, doc/notes/spacing_sub_line_after_trim.md). At ff the codes sit below mid-scale in most pairs and one code (seed 6, pair 1 at 2) lies within 2 of a rail (doc/notes/spacing_ff_trim_range.md). The mismatch raises the ring's frequency at the corner's codes by up to 14% at tt, 6% at ss and 26% at ff (search GHz above; the draws on the replica bias alone moved it by about 8% in the earlier runs below), so the measurement lands on another band. At ff the aim from the search run, which takes a band as 7% of frequency, put every seed 2.8 to 5.0% above 4.0 GHz, and the errors there are taken against T/16 of the measured period. A second measurement aimed from the first would bring the ff seeds to 4.0 GHz at the cost of one more measurement deck a seed, and was not built.
 
-Each seed costs one search deck of 19.75 ns and one measurement deck of about 6.4 ns. The bench is over its line of 18 CPU minutes a corner at every corner (33.6, 33.9 and 50.3 in the sign-off run above), and the ff search at a 1.5 ps step is its most costly part.
+Each seed costs one search deck of 19.75 ns and one measurement deck of about 6.4 ns. The bench is over its line of 18 CPU minutes a corner at every corner (33.6, 33.9 and 50.3 in the sign-off run above, 23.6, 23.6 and 39.2 in a second whole run on commit 0e57086 that gave the same figures), and the ff search at a 1.5 ps step is its most costly part.
 
 Earlier runs with the fine DAC drawn as well (bench of commits f5d7019 and 67e0814, outside or through `signoff sim`) gave 19.97, 12.74 and 28.97 ps trimmed and 8.40, 6.33 and 12.47 ps in fallback at tt, ss and ff, with one to three seeds unable to reach 4.0 GHz (doc/notes/spacing_dac_reference_mismatch.md). The by-source split in doc/spacing_sources.md comes from those runs, so its ring group includes the fine DAC.
 
