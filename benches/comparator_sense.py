@@ -3,7 +3,6 @@
 and the vernier logic in d_cosim tracking from a low and a high trim code."""
 
 import math
-import re
 import shutil
 import subprocess
 
@@ -67,11 +66,7 @@ def fill(template, corner, band, library, name):
         (r"(?m)^wrdata waves\.txt", f"wrdata {name}.txt"),
         (r"(?m)^\.tran 1p \S+", f".tran 1p {T_END:.4e}"),
     ]
-    for pattern, value in replacements:
-        template, found = re.subn(pattern, lambda _: value, template, count=1)
-        if not found:
-            raise BenchError(f"comparator_sense.sp has no match for {pattern}")
-    return template
+    return deck.replaced(template, replacements, "comparator_sense.sp")
 
 
 def sample_times(period=REF_PERIOD, first=FIRST_SAMPLE, stop=T_END):

@@ -121,8 +121,14 @@ class Corner:
         step. Most stalls seen so far came during power-up with the TSPC and gate nodes on slow
         clocks, and their cause is not known. Each rerun is counted in self.stalls, and a stall
         at the smallest step fails the run. A run that stalled at the larger steps in every run
-        so far can start lower on the ladder with first_step."""
-        steps = STALL_STEPS[STALL_STEPS.index(first_step):]
+        so far can start lower on the ladder with first_step, or below its last step, where a
+        stall fails the run."""
+        if first_step in STALL_STEPS:
+            steps = STALL_STEPS[STALL_STEPS.index(first_step):]
+        elif picoseconds(first_step) < picoseconds(STALL_STEPS[-1]):
+            steps = [first_step]
+        else:
+            raise ValueError(f"first step {first_step} is neither on the stall ladder nor below it")
         for attempt, step in enumerate(steps):
             if attempt:
                 self.stalls += 1
@@ -151,6 +157,22 @@ class Corner:
                                  + (bad[0].strip() if bad else f"see {log}"))
             log.rename(self.folder / f"{name}.stall{attempt + 1}.log")
         return self.folder / f"{name}.txt", t_end
+
+
+def picoseconds(step):
+    """A step such as 1.5p as a number of picoseconds."""
+    if not step.endswith("p"):
+        raise ValueError(f"step {step} is not in picoseconds")
+    return float(step[:-1])
+
+
+def replaced(text, replacements, source):
+    """The text with each (pattern, value) replaced once; a pattern that is not found fails."""
+    for pattern, value in replacements:
+        text, found = re.subn(pattern, lambda _: value, text, count=1)
+        if not found:
+            raise BenchError(f"{source} has no match for {pattern}")
+    return text
 
 
 def count_rows(path):

@@ -3,7 +3,6 @@
 seeds, with the trim codes that the vernier search finds through the transistor comparators."""
 
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
@@ -63,9 +62,8 @@ def windows(corner, frequency=TARGET_HZ):
     return start, close, fallback, fallback + (CYCLES + 0.5) * period
 
 # The search stalled at 5 ps once the comparators strobed (comparator_sense), and at ff also at
-# 2 ps, the last step of the ladder, while it ran to the end at 1.5 ps. Corner.run keeps the deck's
-# own step on a first attempt from the top of the ladder, so the ff search starts below the
-# ladder and falls back onto it after a stall.
+# 2 ps, the last step of the ladder, while it ran to the end at 1.5 ps, so the ff search starts
+# below the ladder.
 SEARCH_STEP = {"tt": "3p", "ss": "3p", "ff": "1.5p"}
 # The measurement stalled at 5 ps on the band nets in five of eight tt seeds (as the other
 # clocking decks do), and at ff also at 3 ps, so it starts lower on the ladder.
@@ -185,14 +183,6 @@ def build_logic(folder):
     return comparator_sense.build_library(folder, "spacing_cosim", SOURCES)
 
 
-def replaced(text, replacements, source):
-    for pattern, value in replacements:
-        text, found = re.subn(pattern, lambda _: value, text, count=1)
-        if not found:
-            raise BenchError(f"{source} has no match for {pattern}")
-    return text
-
-
 def path_of(name):
     """Hierarchical path of a top-level instance, as it sits in the core."""
     if name == "xcore" or name.startswith("xcmp"):
@@ -200,8 +190,8 @@ def path_of(name):
     return f"xcore.{name}"
 
 
-def search_deck(corner, draws, library, band, fine, name, t_end, reset_until, step="5p"):
-    text = replaced(SEARCH.read_text(), [
+def search_deck(corner, draws, library, band, fine, name, t_end, reset_until, step):
+    text = deck.replaced(SEARCH.read_text(), [
         (r"(?m)^\.param band=.*$", f".param band={band} fine={fine} ref_period={REF_PERIOD:.4e} "
                                    f"release={reset_until:.4e}"),
         (r"(?m)^\* @start$", deck.start_conditions(corner.vdd, ring="")),
@@ -221,7 +211,7 @@ def measure_deck(corner, draws, band, fine, codes, name, frequency=TARGET_HZ):
             opened[f"trim{s}_{k}"] = code >> k & 1
     closed = dict(opened, **{f"gate{j}": 0 for j in range(8)})
     _, close, _, end = windows(corner.name, frequency)
-    text = replaced(MEASURE.read_text(), [
+    text = deck.replaced(MEASURE.read_text(), [
         (r"(?m)^\.include header\.spice\n\.include cells\.spice$", corner.includes()),
         (r"(?m)^\* @controls$", deck.stepped_controls([(0.0, opened), (close, closed)], corner.vdd)),
         (r"(?m)^\* @clocking$", deck.clocking_instance()),
@@ -249,7 +239,7 @@ def run_seed(corner, bodies, library, seed, groups):
     search_end = start + SEARCH_CYCLES * REF_PERIOD
     name = f"seed{seed}_search"
     data, _ = corner.run(name, search_deck(corner, draws, library, band, fine, name, search_end, start, step),
-                         search_end, step if step in deck.STALL_STEPS else deck.STALL_STEPS[0])
+                         search_end, step)
     t, columns = edges.read_wrdata(data, t_end=search_end)
     moment = search_end - READ_BEFORE_END
     if np.interp(moment, t, columns["v(searched)"]) < corner.vdd / 2:

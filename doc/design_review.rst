@@ -462,3 +462,47 @@ Review of the loop at every corner
      - The upper bits as thermometer or segmented elements, each one cell on its own decoded line with one switch of its full width, or the nominal balance moved off the major carry.
      - The sub-line bench sweeps codes 24 to 40 in unit steps on the 4.0 GHz band at tt, ss and ff, and the project row trim_step_ratio holds the largest step to at most twice the mean step.
      - Run, not met. trim_step_ratio 2.751, 2.785 and 2.932 at tt, ss and ff, the largest step into code 32 at every corner (sub_line bench, sign-off run of commit e4c8af3, schematic), listed in signoff/pending. The repair and the rerun with doubled wires are not yet built.
+
+Review of the third work orders
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 20 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - U1
+     - A frequency-step bench and a fallback bench that each repeat the loop bench's searches and held runs would bring the whole run to about 460 CPU minutes.
+     - Blocks landing
+     - One cycles bench serves freq_step_agreement, fallback_lock and fallback_glitches from one preset, priced at 40 CPU minutes a corner, and the ff runs move from 2 to 3 ps through the charge tolerance before it is added.
+     - The cycles bench in the sign-off run, and the README's CPU table.
+     - Not yet built. The locked rows name the cycles bench, and the three rows are in signoff/pending.
+   * - U2
+     - phase_step_agreement at ss (24.5%) had no work, and a single step at ff puts the timing run at 2 ps, where ff gave 34.1 to 35.3%.
+     - Blocks release
+     - The cycles work takes phase_step_agreement too, and a single step stands only where every met row stays met.
+     - The loop bench and the cycles bench at tt, ss and ff.
+     - Not yet built. phase_step_agreement is 24.48% at ss in the whole run of commit 0e57086 and listed in signoff/pending.
+   * - U3
+     - A logic-bench case cannot show the unsynchronised comparator bits, because the bench is zero-delay and two-state.
+     - Blocks R20's test
+     - A structural test of the synthesised logic that each cmp bit drives exactly one flop, with a netlist case that must fail it.
+     - tests/test_cmp_synchroniser.py with tests/cases/synchroniser/score_reads_cmp0.patch and single_flop.sv.
+     - Built and run. The test passes on the tree and rejects both cases (pytest in the whole run of commit 0e57086).
+   * - U4
+     - A second comparator and trim a pair would change the specified architecture without review.
+     - Blocks R19's fix
+     - The same-edge route of R19 is built first, and comparing the other halves waits for a review of its own.
+     - The spacing bench's trimmed and complement halves.
+     - Open. The halves are measured (R19), and neither route is built yet.
+   * - U5
+     - Repeated unit cells for the trim's upper bits would average the mismatch draw that the plan forbids averaging.
+     - Blocks R22's fix
+     - The upper bits as thermometer or segmented elements, each one cell on its own decoded line with one switch of its full width.
+     - trim_step_ratio in the sub-line bench, and the spacing bench.
+     - Not yet built. trim_step_ratio misses at every corner and is listed in signoff/pending.

@@ -65,3 +65,24 @@ def test_stall_at_the_last_step_fails_from_any_start(tmp_path, monkeypatch):
 def test_unknown_first_step_fails(tmp_path):
     with pytest.raises(ValueError):
         corner_in(tmp_path).run("a", DECK, 1e-9, first_step="4p")
+
+
+def test_step_below_the_ladder_runs_alone(tmp_path, monkeypatch):
+    run, seen = fake_ngspice(stall_at=set())
+    monkeypatch.setattr(deck.subprocess, "run", run)
+    corner_in(tmp_path).run("a", DECK, 1e-9, first_step="1.5p")
+    assert seen == ["1.5p"]
+
+
+def test_stall_below_the_ladder_fails_without_a_coarser_rerun(tmp_path, monkeypatch):
+    run, seen = fake_ngspice(stall_at={"1.5p"})
+    monkeypatch.setattr(deck.subprocess, "run", run)
+    with pytest.raises(BenchError):
+        corner_in(tmp_path).run("a", DECK, 1e-9, first_step="1.5p")
+    assert seen == ["1.5p"]
+
+
+def test_replaced_fails_on_a_missing_pattern():
+    assert deck.replaced("a b", [(r"a", "c")], "deck") == "c b"
+    with pytest.raises(BenchError):
+        deck.replaced("a b", [(r"x", "c")], "deck")
