@@ -45,20 +45,18 @@ Cseg2p outp xs2 {3.33f*cscale}
 Cseg2n outn ys2 {3.33f*cscale}
 Nswitch_s2 xs2 u2 ys2 vss nmos_rvt l=20n nfin=4
 
-* segment lines t4|t5 and t4&t5
-* 1 fin: a static line into one switch gate
-Nor_p1 or_mid t4 vdd vdd pmos_lvt l=20n nfin=1
-Nor_p2 or_n t5 or_mid vdd pmos_lvt l=20n nfin=1
-Nor_n1 or_n t4 vss vss nmos_lvt l=20n nfin=1
-Nor_n2 or_n t5 vss vss nmos_lvt l=20n nfin=1
-Nor_inv_p u0 or_n vdd vdd pmos_lvt l=20n nfin=1
-Nor_inv_n u0 or_n vss vss nmos_lvt l=20n nfin=1
-Nand_p1 and_n t4 vdd vdd pmos_lvt l=20n nfin=1
-Nand_p2 and_n t5 vdd vdd pmos_lvt l=20n nfin=1
-Nand_n1 and_n t4 and_mid vss nmos_lvt l=20n nfin=1
-Nand_n2 and_mid t5 vss vss nmos_lvt l=20n nfin=1
-Nand_inv_p u2 and_n vdd vdd pmos_lvt l=20n nfin=1
-Nand_inv_n u2 and_n vss vss nmos_lvt l=20n nfin=1
+* segment lines t4|t5 and t4&t5, each a transmission gate from t4 steered by t5
+* Every node is driven at every code. A NOR2 and a NAND2 leave a stack node floating at codes
+* 0 and 63, and the sub_line deck then finds no operating point at ss_cold.
+* 1 fin: static lines into one switch gate each
+Ninv_p t5_n t5 vdd vdd pmos_lvt l=20n nfin=1
+Ninv_n t5_n t5 vss vss nmos_lvt l=20n nfin=1
+Npass_or_n u0 t5_n t4 vss nmos_lvt l=20n nfin=1
+Npass_or_p u0 t5 t4 vdd pmos_lvt l=20n nfin=1
+Npull_up u0 t5_n vdd vdd pmos_lvt l=20n nfin=1
+Npass_and_n u2 t5 t4 vss nmos_lvt l=20n nfin=1
+Npass_and_p u2 t5_n t4 vdd pmos_lvt l=20n nfin=1
+Npull_down u2 t5_n vss vss nmos_lvt l=20n nfin=1
 
 * inner node bias, as in the band bank
 Rx0 x0 vss {200k*rscale}
@@ -90,10 +88,7 @@ Cxs1 xs1 vss {0.15f*cscale}
 Cys1 ys1 vss {0.15f*cscale}
 Cxs2 xs2 vss {0.15f*cscale}
 Cys2 ys2 vss {0.15f*cscale}
-Cor_mid or_mid vss {0.15f*cscale}
-Cor_n or_n vss {0.15f*cscale}
+Ct5_n t5_n vss {0.15f*cscale}
 Cu0 u0 vss {0.15f*cscale}
-Cand_mid and_mid vss {0.15f*cscale}
-Cand_n and_n vss {0.15f*cscale}
 Cu2 u2 vss {0.15f*cscale}
 .ends trim_bank
