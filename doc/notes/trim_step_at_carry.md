@@ -73,3 +73,5 @@ The bank loads every sub and replica cell, so the oscillator and power benches w
 | sub_line at ff_rc_high | failed on band 15 with "2 source edges between 1e-09 and 2.5e-09 s", a ring too slow for the window, as recorded in doc/crossings.md | 107.8 |
 
 The oscillator and power figures lie within 0.003 GHz, 0.03% and 0.01 mW of those in README.md. At ff_hot and ss_rc_low the spans rose from 12.61 and 12.48% and the balanced sub delay moved from 0.231 and 1.167 ps (doc/crossings.md).
+
+The spacing bench at tt with draws on the sub group alone, seeds 1 and 2 (`benches/spacing.py --groups sub --seeds 1 2`, cells prepared as benches/spacing_sources.py does, schematic), gave a worst trimmed spacing error of 3.930 ps and an RMS of 2.31 ps over the 32 spacings with the bank of commit 3197560 (trim codes 20 to 26, 423.2 s), against 3.629 and 2.42 ps with the bank before commit 3b64a95 (codes 26 to 32, 343.1 s). Two seeds show no change either way, and the eight-seed run was not made.
