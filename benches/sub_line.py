@@ -17,8 +17,9 @@ BAND_AT_4GHZ = {"tt": 3, "ss": 2, "ff": 6}
 FINE = 32
 MID = 32
 TOP = 63
-T_END = 2.5e-9
-WINDOW = (1.0e-9, 2.5e-9)
+# the window holds at least three rising edges of band 15 at ss (2.0 GHz)
+T_END = 3.0e-9
+WINDOW = (1.0e-9, 3.0e-9)
 
 # trim codes of the first run at each band
 SPAN_CODES = (0, MID, TOP, 16)

@@ -147,9 +147,9 @@ ikick ph0 ph8 pulse(0 100u 10p 5p 5p 20p 1)
 * on band 15 at ff with passives at 1.2
 .option rshunt=1e12
 
-.tran 1p 2.5n 0 2p
-.meas tran core_current avg i(vcore) from=1n to=2.5n
-.meas tran sub_current avg i(vsub) from=1n to=2.5n
+.tran 1p 3n 0 2p
+.meas tran core_current avg i(vcore) from=1n to=3n
+.meas tran sub_current avg i(vsub) from=1n to=3n
 .control
 set wr_singlescale
 set wr_vecnames
