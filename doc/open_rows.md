@@ -63,10 +63,32 @@ No pair meets 500 ns at tt, and the pair 46, 11 also misses bandwidth at every c
 
 ## spacing_trimmed (at most 5 ps) and spacing_fallback (at most 4 ps)
 
-In the tree: 12.32, 13.07 and 25.63 ps trimmed and 5.62, 4.76 and 8.12 ps in fallback at tt, ss and ff (spacing bench, sign-off run of commit e4c8af3, doc/spacing.md). These are the first figures of the sixteen phases over mismatch, on the cells of commit 7dc4541, and no repair of the cells has been tried yet.
+In the tree: 12.32, 13.07 and 25.63 ps trimmed and 5.62, 4.76 and 8.12 ps in fallback at tt, ss and ff (spacing bench, sign-off run of commit e4c8af3, doc/spacing.md), on the ring, sub and path cells of commit 7dc4541. The split by source at tt (doc/spacing_sources.md) puts the trimmed error on the ring (3.08 ps sigma) and on the sub and replica cells (2.90 ps sigma), and the fallback error on the ring (2.46 ps sigma against 1.0) and the phase paths (1.62 ps sigma against 0.5).
 
-The split by source at tt (doc/spacing_sources.md) puts the trimmed error first on the ring with its band banks and bias (3.08 ps sigma, with the fine DAC drawn) and on the sub and replica cells (2.90 ps sigma, against about 1.0 ps in the budget), and the fallback error on the ring (2.46 ps sigma against 1.0) and the phase paths (1.62 ps sigma against 0.5). The trimmed error lands mostly on the complement odd phases, which no comparator sees (design review R19). The repairs that the review gives are the ring stage made less sensitive to threshold (R18), one edge for the sub cells and the outputs (R19) and an even trim (R22).
+Attempts on the ring stage for the fallback row, each at tt with the ring group drawn over seeds 1 to 8 (doc/notes/ring_stage_mismatch.md, schematic, own runs):
+
+| Ring stage | Fallback worst (ps) | Fallback sigma (ps) | Other rows |
+|---|---|---|---|
+| Cells of commit f4ed92a | 7.94 | 2.46 | |
+| Controls on 1200 ohm, tail 60 fins on 200 ohm | 3.92 | 1.48 | not run |
+| Controls on 1200 ohm, tail 84 fins on 400 ohm, pair 78 fins | 3.66 | 1.29 | fine span 8.9% and band overlap -10.8% at tt, -156.6% at ss |
+| As above with 36-fin diodes | 4.12 | 1.51 | not run |
+| Controls on 600 ohm, tail 84 fins on 200 ohm, pair 78 fins | 5.54 | 1.82 | band overlap 4.68% at ss (limit 10) |
+
+No stage is in the tree. The fine code tunes the ring through the same tail current and control devices that the degeneration makes stiff, so each step toward the ring line shrank the fine span. Even a ring at its line would leave the fallback row to the phase paths, whose group alone gave a worst of 3.66 ps.
+
+Attempts on the sub cell for the trimmed row (doc/notes/sub_cell_input_edge.md), at tt over seeds 1 to 4 with the ring and sub groups drawn together (schematic, own runs):
+
+| Sub cell | Trimmed worst (ps) | Trimmed half (ps) | Complement half (ps) | Sigma (ps) |
+|---|---|---|---|---|
+| DC-coupled, commit f4ed92a | 9.48 | 5.62 | 9.48 | 3.54 |
+| First pair AC-coupled, gates at the input common mode | 6.73 | 6.73 | 6.42 | 3.13 |
+| First pair AC-coupled, gates biased from the second stage | 7.30 | 7.30 | 6.77 | 2.85 |
+| Both stages AC-coupled, each biased from its own output | 6.37 | 6.08 | 6.37 | 2.72 |
+
+The last cell with every group drawn over 8 seeds gave 9.77 ps trimmed (complement half 9.77, trimmed half 7.31) and 5.61 ps in fallback at tt. It is not in the tree. Merged with the converter of doc/notes/path_mismatch_ring_edges.md and the segmented trim bank, the loop bench at tt gave a lock spread of 8.73 ps and a start error of 10.5 ps (2.24 and 37.5 ps before), and the loop was not run with each cell alone. The next step is that pair of loop runs, then the spacing bench at ss and ff with the cell that keeps the loop.
 
 ## trim_step_ratio (at most 2)
 
-In the tree: 2.751, 2.785 and 2.932 at tt, ss and ff, with the largest step into code 32 at every corner (sub_line bench, sign-off run of commit e4c8af3, doc/notes/trim_step_at_carry.md). This is the first measurement, and no repair has been tried. The repair candidates are the upper bits as thermometer or segmented elements, each one cell on its own decoded line, or the balance moved off the major carry (design review R22).
+Met in the tree: 1.039, 1.045 and 1.059 at tt, ss and ff with the segmented trim bank (sub_line bench, own runs on commit 0a31ddf's cells, schematic, doc/notes/trim_step_at_carry.md), where the binary bank gave 2.751, 2.785 and 2.932 in the sign-off run of commit e4c8af3. The bank was not yet in a whole sign-off run.
+
