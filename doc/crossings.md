@@ -15,10 +15,14 @@ The crossings put one process corner at the supply and temperature of another, w
 
 ## Results
 
-Every figure is from the schematic. The sub_line, pushing and model runs use the cells of commit 89ca313, with the two-stage sub cell, the vdd-independent fine DAC and the faster replica bias. The divider and divider_fast benches use only div23, which that commit left unchanged, so their runs below still stand. The CPU column gives the bench's own cpu_s where it printed one and the script's run_cpu_s where the bench failed.
+Every figure is from the schematic. The first four sub_line rows use the segmented trim bank of commit 3197560 with the 2 ns window of commit 0a31ddf, run on commit 4b30f47 (own runs). The other sub_line rows and the pushing and model runs use the cells of commit 89ca313, with the two-stage sub cell, the vdd-independent fine DAC and the faster replica bias. The divider and divider_fast benches use only div23, which that commit left unchanged, so their runs below still stand. The CPU column gives the bench's own cpu_s where it printed one and the script's run_cpu_s where the bench failed.
 
 | Bench | Crossing | Figures | CPU (s) | Run |
 |---|---|---|---|---|
+| sub_line, with the segmented trim bank (cells of commit 4b30f47, window 1 to 3 ns) | ss_cold | failed at the initial operating point on band 15 ("Transient op failed, timestep too small"), as with the binary bank | 187 | `benches/at_crossing.sh sub_line ss_cold` |
+| sub_line, as above | ff_hot | trim_span_pct 12.935 (band 15 at 4.36 GHz), sub_delay_balanced_ps 0.362, trim_step_ratio 1.039 (largest step 0.387 ps into code 25), sub-line current 5.89 mA | 224 | `benches/at_crossing.sh sub_line ff_hot` |
+| sub_line, as above | ss_rc_low | trim_span_pct 12.858 (band 15), sub_delay_balanced_ps 1.222, trim_step_ratio 1.040 (largest step 0.453 ps into code 25), sub-line current 6.00 mA | 224 | `benches/at_crossing.sh sub_line ss_rc_low` |
+| sub_line, as above | ff_rc_high | failed on band 15 with "2 source edges between 1e-09 and 3e-09 s", a ring below about 1.5 GHz | 120 | `benches/at_crossing.sh sub_line ff_rc_high` |
 | sub_line | ss_cold | failed at the initial operating point on band 15 ("Transient op failed, timestep too small", trouble at node b0, at every step of the ladder), after bands 0 and 3 had run | 300 | `benches/at_crossing.sh sub_line ss_cold` |
 | sub_line | ff_hot | trim_span_pct 12.61 (band 15), sub_delay_balanced_ps 0.231, ring 4.35 to 8.97 GHz over bands 15 to 0 at fine 32, sub-line current 5.89 mA | 251 | `benches/at_crossing.sh sub_line ff_hot` |
 | sub_line | ss_rc_low | trim_span_pct 12.48 (band 15), sub_delay_balanced_ps 1.167, ring 3.64 to 7.56 GHz over bands 15 to 0 at fine 32, sub-line current 5.99 mA | 211 | `benches/at_crossing.sh sub_line ss_rc_low` |
@@ -46,7 +50,7 @@ The divider counts correctly at every crossing. Its clock-to-output delay follow
 
 The reference of the fine DAC sets its current from the gate voltage difference of two devices in weak inversion across a resistor, so the current rises with temperature and falls with the resistor scale (doc/notes/dac_reference.md). At the two hot crossings the ring therefore runs fast, and at ff_hot no band comes down to 4.0 GHz at fine 32. At the two cold crossings it runs slow. Band 0 reaches 2.82 GHz at fine 63 at ss_cold and only 2.96 GHz at fine 32 at ff_rc_high, where band 15 is too slow for the 1.5 ns window of the sub_line bench. The same cause keeps the crossing bench's two rows open (finding R16 of the design review).
 
-Where the sub line runs, it still trims. Its least span is 12.5% at ss_rc_low and 12.6% at ff_hot, both on band 15, and the balanced sub delay lies within 1.2 ps of 3T/16. The sub line draws about 5.9 mA at the hot crossings against 3.5 mA at tt, because its bias comes from the same replica bias as the ring.
+Where the sub line runs, it still trims. Its least span is 12.9% at ss_rc_low and ff_hot with the segmented trim bank (12.5% and 12.6% with the binary bank), both on band 15, and the balanced sub delay lies within 1.3 ps of 3T/16. The segmented bank steps evenly there too: its largest step around the balance is 1.04 times the mean step at both crossings, against at most 2 in the project row trim_step_ratio. The sub line draws about 5.9 mA at the hot crossings against 3.5 mA at tt, because its bias comes from the same replica bias as the ring.
 
 The supply pushing is 0.12 and 0.18% of f for 1% of vdd at the hot crossings. At ff_rc_high it is 0.74%/% on band 0 at 2.96 GHz, where the DAC current is lowest. That figure is not taken at 4.0 GHz, which the DCO cannot reach there.
 

@@ -86,7 +86,17 @@ Attempts on the sub cell for the trimmed row (doc/notes/sub_cell_input_edge.md),
 | First pair AC-coupled, gates biased from the second stage | 7.30 | 7.30 | 6.77 | 2.85 |
 | Both stages AC-coupled, each biased from its own output | 6.37 | 6.08 | 6.37 | 2.72 |
 
-The last cell with every group drawn over 8 seeds gave 9.77 ps trimmed (complement half 9.77, trimmed half 7.31) and 5.61 ps in fallback at tt. It is not in the tree. Merged with the converter of doc/notes/path_mismatch_ring_edges.md and the segmented trim bank, the loop bench at tt gave a lock spread of 8.73 ps and a start error of 10.5 ps (2.24 and 37.5 ps before), and the loop was not run with each cell alone. The next step is that pair of loop runs, then the spacing bench at ss and ff with the cell that keeps the loop.
+The last cell with every group drawn over 8 seeds gave 9.77 ps trimmed (complement half 9.77, trimmed half 7.31) and 5.61 ps in fallback at tt. It is not in the tree. Merged with the converter of doc/notes/path_mismatch_ring_edges.md and the segmented trim bank, the loop bench at tt gave a lock spread of 8.73 ps and a start error of 10.5 ps (2.24 and 37.5 ps before). Run apart on commit 4b30f47, the sub cell alone gave a start error of 5.73 ps, a lock spread of 7.27 ps and phase_step_agreement 24.4% at tt, with a preset drift of 5.13 ps a reference cycle, which loses three met rows; its slowly settling gate bias is the likely cause (doc/notes/sub_cell_input_edge.md).
+
+Attempt on the phase paths for both rows: the converter with capacitive-feedback preamplifiers (doc/notes/path_mismatch_ring_edges.md), with the segmented trim bank, every group drawn over 8 seeds (own runs on commit 4b30f47, schematic):
+
+| Corner | Trimmed worst (ps) | Fallback worst (ps) | Loop |
+|---|---|---|---|
+| tt | 9.697 | 5.549 | met, lock spread 3.789 ps, start error 38.91 ps |
+| ss | 9.237 | 4.361 | met but phase_step_agreement (23.5%, missed without it too) |
+| ff | not run to its end | not run to its end | stopped: the timing run reported a time step too small at its end time after a stall at 3 ps |
+
+It is not in the tree, because the ff loop bench gives no figure with it. Both rows stay open with the analysis of doc/spacing_sources.md: on the cells in the tree the ring leaves 2.35 ps sigma trimmed and 1.85 ps in fallback, the sub and replica cells 2.91 ps trimmed and the phase paths 1.49 and 1.60 ps, each against a budget line of 1.0 or 0.5 ps. Neither row can be met while the ring's line is missed, and each ring attempt that came near its line cost the fine span or the band overlap. The next steps are a ring stage whose fine tuning does not pass through the degenerated devices, a sub cell bias that settles within the loop bench's held runs, and the cause of the ff stall with the converter.
 
 ## trim_step_ratio (at most 2)
 

@@ -1,6 +1,6 @@
 # Phase path skew at the ring's own edges
 
-The cells described here are not in the tree. With this converter and the AC-coupled sub cell of sub_cell_input_edge.md merged together with the segmented trim bank, the loop bench at tt gave a lock spread of 8.73 ps and a start error of 10.5 ps, against 2.24 ps and 37.5 ps before, so lock_typical_margin (at most 7 ps) and lock_start_error (at least 30 ps) were lost (`signoff sim signoff/hanvern.toml loop --corner tt`, schematic, 3224 CPU s, preset drift 5.3 ps a reference cycle). Which of the two cells moved the loop was not isolated, so both wait for a loop run of each alone. The tree keeps the cells of commit f4ed92a for them.
+The cells described here are not in the tree. Merged with the AC-coupled sub cell of sub_cell_input_edge.md and the segmented trim bank, the loop bench at tt lost lock_start_error and lock_typical_margin; run apart, that was the sub cell's doing (sub_cell_input_edge.md). With this converter alone on commit 4b30f47 (segmented trim bank in the tree; `signoff sim signoff/hanvern.toml BENCH --corner C`, own runs, schematic) the loop gave a lock spread of 3.789 ps, a start error of 38.91 ps and phase_step_agreement 4.0% at tt (2694 CPU s, against 2.341 ps, 39.20 ps and 7.6% without it), and 1.355 ps, 46.21 ps and 23.5% at ss (1702 CPU s; phase_step_agreement misses at ss without it too). The spacing bench gave 9.697 ps trimmed and 5.549 ps in fallback at tt, and 9.237 and 4.361 ps at ss. At ff the loop bench stopped: its timing run stalled at 3 ps during power-up (0.50 ns), and its rerun at 2 ps ran to the end time of 20.5 ns and then reported a time step too small there, at node aout#branch_1_0 of the logic's output bridge, so the bench failed with no figure. Its cause was not looked into, and the converter waits for it with the row phase_path_skew still missed. The tree keeps the converter and phase buffer of commit f4ed92a.
 
 The phase path (clock_converter, phase_gate, phase_buffer) was sized against the path mismatch bench, which drove it with 24 ps trapezoids of 0.3 V and loaded it with 1 fF. That bench gave 0.54 to 0.58 ps sigma of edge skew over its 8 seeds, while the spacing bench with draws on the path group alone gave 1.64 ps sigma of one trimmed spacing and 1.62 ps in fallback at tt.
 

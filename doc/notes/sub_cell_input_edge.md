@@ -1,6 +1,6 @@
 # Sub cell input edge
 
-The cells described here are not in the tree. With this sub cell and the converter with preamplifiers of path_mismatch_ring_edges.md merged together with the segmented trim bank, the loop bench at tt gave a lock spread of 8.73 ps and a start error of 10.5 ps, against 2.24 ps and 37.5 ps before, so lock_typical_margin (at most 7 ps) and lock_start_error (at least 30 ps) were lost (`signoff sim signoff/hanvern.toml loop --corner tt`, schematic, 3224 CPU s, preset drift 5.3 ps a reference cycle). Which of the two cells moved the loop was not isolated, so both wait for a loop run of each alone. The tree keeps the cells of commit f4ed92a for them.
+The cells described here are not in the tree. With this sub cell and the converter with preamplifiers of path_mismatch_ring_edges.md merged together with the segmented trim bank, the loop bench at tt gave a lock spread of 8.73 ps and a start error of 10.5 ps, against 2.24 ps and 37.5 ps before, so lock_typical_margin (at most 7 ps) and lock_start_error (at least 30 ps) were lost (`signoff sim signoff/hanvern.toml loop --corner tt`, schematic, 3224 CPU s, preset drift 5.3 ps a reference cycle). Run apart on commit 4b30f47 (the segmented trim bank in the tree), the loop at tt gave with this sub cell alone a lock spread of 7.269 ps, a start error of 5.733 ps, phase_step_agreement 24.4% and a preset drift of 5.13 ps a reference cycle (2510 CPU s), which misses lock_start_error, lock_typical_margin and phase_step_agreement; with the converter alone 3.789 ps, 38.91 ps, 4.0% and -0.21 ps a cycle (2694 CPU s, all met); with neither 2.341 ps, 39.20 ps, 7.6% and 0.31 ps a cycle (2503 CPU s). So the sub cell moved the loop, and the converter did not. Likely cause, read from the drift and the settling of section Power-up and not tested by a run of its own: the loop bench takes its preset from held runs of a few nanoseconds each, and the gate common mode of this cell settles through 100 kohm into about 20 fF over several nanoseconds, so the sub cells' input load and the ring frequency still move when the closed loop starts from that preset; the preset then sits a drift of 5 ps a reference cycle off, and the start and the phase step are spent on it. Fix, not yet built: a bias that settles within the held runs without feeding the output back (a switched or precharged gate bias at power-up, or a lower-impedance bias from a replica of the stage's mean), then the loop run again before the spacing rows. The tree keeps the DC-coupled sub cell of commit f4ed92a.
 
 The sub cell's first pair was DC-coupled to the ring, so it switched where the two ring nodes of its input crossed each other. Every output and comparator input is taken through a self-biased, AC-coupled clock converter, which switches where each node crosses its own mean. With ring mismatch the two nodes of a pair sit at different means, and the two crossings differ by a few picoseconds with opposite sign on the complementary outputs. Because the comparator sees only one output of each pair and one trim code moves both, the trimmed odd phase landed about half that offset off and its complement about one and a half times.
 
