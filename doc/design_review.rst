@@ -437,13 +437,13 @@ Review of the loop at every corner
      - Blocks spacing_fallback
      - A ring line of 1.0 ps sigma in the spacing budget, and the stage's current and swing made less sensitive to threshold by circuit means within the symmetric-load stage. No device or cell is written as parallel copies to average the draw.
      - The spacing bench's fallback figure at tt, ss and ff over 8 seeds, and its split by source (make spacing-sources, doc/spacing_sources.md).
-     - Run, not met. spacing_fallback 5.62, 4.76 and 8.12 ps at tt, ss and ff (spacing bench, sign-off run of commit e4c8af3, schematic), listed in signoff/pending. With draws on one group at a time at tt the ring gave 2.46 ps sigma and the phase paths 1.62 ps sigma in fallback (doc/spacing_sources.md, runs that also drew the fine DAC). Four ring stages with resistor degeneration of the control devices and the tail were built and run (doc/notes/ring_stage_mismatch.md, doc/open_rows.md): the ring group's fallback sigma at tt fell to 1.29 to 1.82 ps, but each stage shrank the fine span or lost the band overlap at ss, so none is in the tree.
+     - Run, not met. spacing_fallback 5.61, 4.75 and 8.13 ps at tt, ss and ff (spacing bench, sign-off run of commit 036e11e, schematic), listed in signoff/pending. With draws on one group at a time at tt the ring gave 1.85 ps sigma and the phase paths 1.60 ps sigma in fallback (doc/spacing_sources.md; 2.46 and 1.62 ps in the earlier split that also drew the fine DAC). Four ring stages with resistor degeneration of the control devices and the tail were built and run (doc/notes/ring_stage_mismatch.md, doc/open_rows.md): the ring group's fallback sigma at tt fell to 1.29 to 1.82 ps, but each stage shrank the fine span or lost the band overlap at ss, so none is in the tree.
    * - R19
      - The sub cell's first pair switches at the ring's differential crossing, while the outputs and comparator inputs come through self-biased converters, and only one half of each odd pair is compared. A ring-node offset o puts the trimmed odd phase about o/2 off and its complement about 1.5 o off.
      - Blocks spacing_trimmed
      - The sub cells and the outputs take the same edge. Comparing the other halves with trims of their own would change the specified architecture and waits for a review of its own.
      - The spacing bench prints the error of the trimmed odd phases (3, 5, 7, 9) and of their complements (11, 13, 15, 1) apart.
-     - Run, not met. spacing_trimmed 12.32, 13.07 and 25.63 ps at tt, ss and ff, with the complement half at 12.32, 13.07 and 17.96 ps against 10.34, 7.14 and 25.63 ps for the trimmed half (spacing bench, sign-off run of commit e4c8af3, schematic), listed in signoff/pending. The same-edge repair was built and run (doc/notes/sub_cell_input_edge.md): a sub cell with both stages AC-coupled, each biased from its own output, took the trimmed figure at tt to 9.77 ps over 8 seeds, but alone it moved the tt loop out of lock_start_error, lock_typical_margin and phase_step_agreement, so it is not in the tree.
+     - Run, not met. spacing_trimmed 13.41, 13.21 and 26.77 ps at tt, ss and ff, with the complement half at 13.41, 13.21 and 19.05 ps against 10.75, 7.08 and 26.77 ps for the trimmed half (spacing bench, sign-off run of commit 036e11e, schematic), listed in signoff/pending. The same-edge repair was built and run (doc/notes/sub_cell_input_edge.md): a sub cell with both stages AC-coupled, each biased from its own output, took the trimmed figure at tt to 9.77 ps over 8 seeds, but alone it moved the tt loop out of lock_start_error, lock_typical_margin and phase_step_agreement, so it is not in the tree.
    * - R20
      - cmp[3:0] changes at the comparators' strobe, asynchronous to ref_clk, and reached the vernier's code, result, score and first registers on one edge, so a decision near balance could load a code of 31 as 0 or 63.
      - Blocks spacing_trimmed, vernier_settle
@@ -461,7 +461,7 @@ Review of the loop at every corner
      - Blocks spacing_trimmed
      - The upper bits as thermometer or segmented elements, each one cell on its own decoded line with one switch of its full width, or the nominal balance moved off the major carry.
      - The sub-line bench sweeps codes 24 to 40 in unit steps on the 4.0 GHz band at tt, ss and ff, and the project row trim_step_ratio holds the largest step to at most twice the mean step.
-     - Fixed and run. Bits 4 and 5 are three equal segments, each one cell on its own decoded line (t4 or t5, t5, t4 and t5) with one transmission gate of its full width, and bits 0 to 3 are sized against the wire and junction of their inner nodes (analog/trim_bank.sp, doc/notes/trim_step_at_carry.md). trim_step_ratio 1.039, 1.045 and 1.059 at tt, ss and ff (sub_line bench, own runs on the cells of commit 0a31ddf, schematic), where the binary bank gave 2.751, 2.785 and 2.932 in the sign-off run of commit e4c8af3; 1.039 and 1.040 at ff_hot and ss_rc_low (doc/crossings.md). The rerun with doubled wires is not yet built.
+     - Fixed and run. Bits 4 and 5 are three equal segments, each one cell on its own decoded line (t4 or t5, t5, t4 and t5) with one transmission gate of its full width, and bits 0 to 3 are sized against the wire and junction of their inner nodes (analog/trim_bank.sp, doc/notes/trim_step_at_carry.md). trim_step_ratio 1.039, 1.045 and 1.059 at tt, ss and ff (sub_line bench, sign-off run of commit 036e11e and own runs before it, schematic), where the binary bank gave 2.751, 2.785 and 2.932 in the sign-off run of commit e4c8af3; 1.039 and 1.040 at ff_hot and ss_rc_low (doc/crossings.md). The rerun with doubled wires is not yet built.
 
 Review of the third work orders
 -------------------------------

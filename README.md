@@ -20,49 +20,49 @@ Hanvern is an integer-N all-digital PLL for the ASAP7 predictive kit that delive
 
 ## Results
 
-The figures below come from one whole `bash .ci/run` on a clean clone of commit e4c8af3 (the sign-off run); the later commits change documents, pending reasons and doc/spacing.png only. Every bench that this tree left as it was gave the same figures as the sign-off run of commit 7dc4541 before it. The frequency-step row now names the cycles bench, which is not built yet. The fstep bench that ran it before stays outside the sign-off run (signoff/outside.toml), and its last figures come from the sign-off run of commit 6279665, before the cells and logic of this tree. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench.
+The figures below come from one whole `bash .ci/run` on a clean clone of commit 036e11e (the sign-off run); the later commits change documents, pending reasons and the plots only. That tree differs from the run of commit e4c8af3 before it in the trim bank of the sub line (segmented upper bits, doc/notes/trim_step_at_carry.md) and the sub_line bench's window; the divider, comparator, pushing and crossing benches gave the same figures as before. The frequency-step row now names the cycles bench, which is not built yet. The fstep bench that ran it before stays outside the sign-off run (signoff/outside.toml), and its last figures come from the sign-off run of commit 6279665, before the cells and logic of this tree. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench.
 
 The loop bench finds its band and fine code by short transistor runs, sets its gains from the measured oscillator gain and TDC LSB, and starts about 40 ps from lock. At tt the preset is interpolated between two held runs of the loop deck on the whole codes either side of 4.0 GHz, which also give the TDC timing (doc/notes/loop_held_pair.md), and every loop figure comes from the full transistor run, whose length the behavioural loop sets (24 reference cycles at most). The tt run also compares its settle with the model started from the same state. At ss and ff the loop uses the two-run form. lock_spread_ps and start_error_ps come from the behavioural settling run fitted at that corner. Ten reference cycles on transistors follow it: the first places the second on the lock point that its TDC count shows, the reference then moves two TDC steps earlier, and the model runs the same sequence (doc/notes/loop_cycles_step_aim.md). The cycles must keep every divider count and TDC code in range and correct the step, or the bench fails.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 3.0 | 2.035 | 1.879 | 2.385 | oscillator |
-| range_high (GHz) | at least 4.0 | 5.093 | 4.591 | 5.933 | oscillator |
-| band_overlap (%) | at least 10 | 45.1 | 37.1 | 48.5 | oscillator |
-| lock_typical, lock_corners (ps) | at most 10 | 2.24 (full transistor run) | 0.678 (settling run) | 0.630 (settling run) | loop |
-| lock_typical_margin (ps) | at most 7 | 2.24 (full transistor run) | | | loop |
-| lock_start_error (ps) | at least 30 | 37.5 (full transistor run) | 42.9 (settling run) | 41.6 (settling run) | loop |
-| phase_step_agreement (%) | at most 20 | 5.1 (full transistor run against the model from the same start) | 24.5 (transistor cycles against the model) | 6.99 (transistor cycles against the model) | loop |
+| range_low (GHz) | at most 3.0 | 2.036 | 1.880 | 2.386 | oscillator |
+| range_high (GHz) | at least 4.0 | 5.096 | 4.593 | 5.937 | oscillator |
+| band_overlap (%) | at least 10 | 45.1 | 37.0 | 48.4 | oscillator |
+| lock_typical, lock_corners (ps) | at most 10 | 2.341 (full transistor run) | 1.609 (settling run) | 1.729 (settling run) | loop |
+| lock_typical_margin (ps) | at most 7 | 2.341 (full transistor run) | | | loop |
+| lock_start_error (ps) | at least 30 | 39.2 (full transistor run) | 45.1 (settling run) | 43.6 (settling run) | loop |
+| phase_step_agreement (%) | at most 20 | 7.64 (full transistor run against the model from the same start) | 22.57 (transistor cycles against the model) | 56.99 (transistor cycles against the model; 6.99 with the binary trim bank) | loop |
 | freq_step_agreement (%) | at most 20 | no value, the TDC saturated in the third cycle | 21.5 | no value, the TDC saturated in the fifth cycle | cycles (not built); figures of the fstep bench, sign-off run of commit 6279665 |
-| relock (ns) | at most 1000 | 654 | 558 | 538 | model |
-| relock_stretch (ns, stretch) | at most 500 | 654 | 558 | 538 | model |
+| relock (ns) | at most 1000 | 642 | 542 | 510 | model |
+| relock_stretch (ns, stretch) | at most 500 | 642 | 542 | 510 | model |
 | vernier_settle (ns) | at most 500 | 248 | 248 | 248 | model |
-| bandwidth (MHz) | 7 to 13 | 10.03 | 10.60 | 10.12 | model |
-| peaking (dB) | at most 2 | 0.46 | 0.11 | 0.66 | model |
-| tdc_step_agreement (%) | at most 3 | 0.63 | 0.46 | 2.02 | model |
+| bandwidth (MHz) | 7 to 13 | 9.217 | 10.677 | 7.664 | model |
+| peaking (dB) | at most 2 | 0.041 | 0.174 | 0.554 | model |
+| tdc_step_agreement (%) | at most 3 | 1.394 | 0.264 | 0.605 | model |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 12, 0 | | | logic (no corner) |
 | pushing (% of f for 1% of vdd) | at most 0.5 | 0.181 | 0.094 | 0.377 | pushing |
 | crossing_ss_cold_high, crossing_ff_hot_low (GHz) | at least 4.0, at most 3.0 | 2.817, 4.109 | | | crossing (sets SS at -40 C and FF at 125 C, 0.665 V) |
 | comparator_threshold (ps) | at most 3 | 0.000 | 0.000 | 0.000 | comparator |
 | comparator_sense (starts not moving toward balance) | at most 0 | 0 | 0 | 0 | comparator_sense |
-| spacing_trimmed (ps) | at most 5 | 12.32 | 13.07 | 25.63 | spacing (8 mismatch seeds) |
-| spacing_fallback (ps) | at most 4 | 5.62 | 4.76 | 8.12 | spacing (8 mismatch seeds) |
-| trim_span (%) | at least 12 | 14.75 | 13.66 | 14.99 | sub_line |
-| sub_delay_balanced (ps) | at most 2 | 0.374 | 1.168 | 0.912 | sub_line |
-| trim_step_ratio | at most 2 | 2.751 | 2.785 | 2.932 | sub_line (codes 24 to 40 on the 4.0 GHz band) |
+| spacing_trimmed (ps) | at most 5 | 13.41 | 13.21 | 26.77 | spacing (8 mismatch seeds) |
+| spacing_fallback (ps) | at most 4 | 5.61 | 4.75 | 8.13 | spacing (8 mismatch seeds) |
+| trim_span (%) | at least 12 | 15.28 | 13.96 | 15.35 | sub_line |
+| sub_delay_balanced (ps) | at most 2 | 0.212 | 0.670 | 0.698 | sub_line |
+| trim_step_ratio | at most 2 | 1.039 | 1.045 | 1.059 | sub_line (codes 24 to 40 on the 4.0 GHz band) |
 | divider_ratio_errors, divider_restart_errors | 0 | 0, 0 | 0, 0 | 0, 0 | divider |
 | divider_fast_errors | 0 | 0 | 0 | 0 | divider_fast |
-| hop_kick (ps) | at most 10 | 40.2 | 24.0 | 24.1 | hop_kick |
-| hop_hysteresis (lsb) | at least 8 | 15.7 | 8.1 | 22.5 | hop_kick |
-| power (mW) | at most 32 | 5.20 | | | power |
-| power_fallback (mW, stretch) | none | 5.11 | | | power |
+| hop_kick (ps) | at most 10 | 40.4 | 24.2 | 24.2 | hop_kick |
+| hop_hysteresis (lsb) | at least 8 | 15.75 | 8.00 | 22.56 | hop_kick |
+| power (mW) | at most 32 | 5.21 | | | power |
+| power_fallback (mW, stretch) | none | 5.12 | | | power |
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Highest band holding 4.0 GHz | 3 | 2 | 6 | oscillator |
 | Fine LSB there (MHz, % of 4 GHz) | 7.99, 0.200 | 6.52, 0.163 | 8.44, 0.211 | oscillator |
-| Preset band and fine code of the loop | 3, 43.125 | 1, 19.4375 | 5, 28.0 | loop |
-| TDC LSB (ps) | 6.32 | 8.19 | 5.30 | loop |
+| Preset band and fine code of the loop | 3, 42.875 | 1, 19.125 | 5, 27.9375 | loop |
+| TDC LSB (ps) | 6.32 | 8.18 | 5.30 | loop |
 | Loop gains KP_Q8, KI_Q12 | 29, 7 | 44, 11 | 22, 6 | loop |
 | Sub-line current (mA) | 3.48 | 3.87 | 3.42 | sub_line |
 | Comparator threshold, worst of 8 mismatch seeds (ps) | 0.75 | | | comparator |
@@ -71,46 +71,46 @@ The loop bench finds its band and fine code by short transistor runs, sets its g
 
 The logic bench (Verilator around the real-number models, at no corner) ran its 11 cases with no failure, and the Icarus reset test found no unknown output after reset. doc/logic.md describes the logic, its register map and the cases, and doc/model.md the model bench. doc/crossings.md gives the runs at the four crossings, and doc/open_rows.md every row not met with its best figure and the attempts made on it.
 
-The power bench holds every analog block at tt with the codes that give 4.0 GHz (band 3 from the oscillator bench, fine 43 from the loop preset), the reference at 250 MHz, the comparators strobing and all 16 phase paths into their samplers. Each supply branch of the core is fed through its own 0 V source, and the power is averaged over one reference cycle with 16 phases and then over one reference cycle after the odd gates are closed and the strobes stopped. The figures below are schematic and come from the sign-off run (11.0 ns simulated, 3734 time points, no stall, 4.0 CPU minutes against the run budget's line of 5). The line was priced at about 5 ns, which cannot hold the two whole reference cycles and the power-up. The samplers are fed from the bench supply and are not counted.
+The power bench holds every analog block at tt with the codes that give 4.0 GHz (band 3 from the oscillator bench, fine 43 from the loop preset), the reference at 250 MHz, the comparators strobing and all 16 phase paths into their samplers. Each supply branch of the core is fed through its own 0 V source, and the power is averaged over one reference cycle with 16 phases and then over one reference cycle after the odd gates are closed and the strobes stopped. The figures below are schematic and come from the sign-off run (11.0 ns simulated, 3734 time points, no stall, 3.4 CPU minutes against the run budget's line of 5). The line was priced at about 5 ns, which cannot hold the two whole reference cycles and the power-up. The samplers are fed from the bench supply and are not counted.
 
 | Branch | 16 phases (mW) | Fallback (mW) | Budget (mW) |
 |---|---|---|---|
 | Ring core, replica bias and fine DAC | 1.296 | 1.297 | 2.0 |
-| Sub line, 4 sub and 4 replica cells | 2.524 | 2.512 | 4.0 |
-| Comparators | 0.036 | 0.005 | 0.1 |
-| Phase paths and clock converters | 1.301 | 1.253 | 2.0 |
+| Sub line, 4 sub and 4 replica cells | 2.522 | 2.512 | 4.0 |
+| Comparators | 0.035 | 0.004 | 0.1 |
+| Phase paths and clock converters | 1.312 | 1.264 | 2.0 |
 | Divider, retimer and prescaler | 0.031 | 0.031 | 1.0 |
 | TDC, reference buffer and code drivers | 0.012 | 0.011 | 0.5 |
-| Total | 5.200 | 5.108 | 9.6 |
+| Total | 5.209 | 5.119 | 9.6 |
 
-The ring ran at 3.9999 GHz with 16 phases and at 3.9991 GHz in fallback. The sub-line bias is still settling, so its current falls by 0.5% between the two windows without any change of mode.
+The ring ran at 4.0017 GHz with 16 phases and at 4.0007 GHz in fallback. The sub-line bias is still settling, so its current falls by 0.5% between the two windows without any change of mode.
 
 The spacing bench gives every transistor of the ring with its band banks and replica bias, the sub and replica cells with their banks, the comparators with the converters that feed them and the 16 phase paths one threshold draw of 15 mV sigma from each of 8 fixed seeds. For each seed the vernier logic in d_cosim runs its binary search through the four transistor comparators, and the 16 phases and then the 8 fallback phases are measured at 4.0 GHz into their samplers with the found codes. The worst trimmed spacing lands mostly on the complement odd phases, which no comparator sees, and the ring and the phase paths set the fallback error (doc/spacing.md, doc/spacing_sources.md). The fine DAC takes no draw, because with one its current moved the ring by up to half its frequency and some seeds could not reach 4.0 GHz on any band (doc/notes/spacing_dac_reference_mismatch.md, listed as fine_dac_mismatch in signoff/pending). At ff the measurement landed 2.8 to 5.0% above 4.0 GHz, and the errors there are taken against T/16 of the measured period.
 
 ![Spacings of the worst seed](doc/spacing.png)
 
-CPU minutes of each bench at each corner in a second whole `bash .ci/run` on a clean clone of the final commit 0e57086, on 8 cores with nothing else running, with the simulated time of the benches that print it. That run gave every figure of the sign-off run of commit e4c8af3 again. Every bench of the run shares the cores, so a bench takes more CPU than when run alone, and more again on a loaded machine (the run of e4c8af3, whose first minute overlapped a stopped earlier attempt, gave the loop 49.3, 31.4 and 50.3 and the spacing bench 33.6, 33.9 and 50.3).
+CPU minutes of each bench at each corner in the sign-off run (commit 036e11e, 8 cores with nothing else running), with the simulated time of the benches that print it. Every bench of the run shares the cores, so a bench takes more CPU than when run alone (the tt loop took 45.1 CPU minutes here and 41.7 alone on commit 4b30f47), and more again on a loaded machine.
 
 | Bench | tt | ss | ff | Simulated ns (tt, ss, ff) |
 |---|---|---|---|---|
-| loop | 40.5 | 22.9 | 40.9 | 131.6, 97.5, 97.4 |
-| spacing | 23.6 | 23.6 | 39.2 | 209.0, 225.0, 209.0 |
-| oscillator | 7.8 | 6.1 | 9.6 | 40.7, 53.2, 32.9 |
-| hop_kick | 7.8 | 7.1 | 12.0 | 35.2 each |
-| divider | 4.7 | 4.7 | 6.5 | |
-| divider_fast | 1.7 | 2.0 | 2.2 | |
-| power | 3.0 | | | 11.0 |
-| model | 2.4 | 2.1 | 2.6 | |
-| comparator_sense | 2.1 | 1.8 | 2.4 | |
-| sub_line | 2.7 | 2.5 | 2.9 | 25.8 each |
+| loop | 45.1 | 23.4 | 40.4 | 137.1, 97.5, 97.4 |
+| spacing | 27.1 | 27.4 | 46.2 | 209.0, 225.0, 209.0 |
+| oscillator | 9.1 | 7.1 | 10.6 | 40.7, 53.2, 32.9 |
+| hop_kick | 8.0 | 7.9 | 13.2 | 35.2 each |
+| divider | 4.3 | 4.2 | 5.9 | |
+| divider_fast | 1.6 | 1.9 | 2.0 | |
+| power | 3.4 | | | 11.0 |
+| model | 3.0 | 2.6 | 3.2 | |
+| comparator_sense | 2.1 | 2.1 | 3.0 | |
+| sub_line | 3.8 | 3.7 | 4.2 | 28.8 each |
 | comparator | 1.0 | 0.1 | 0.1 | |
-| pushing | 0.4 | 0.4 | 0.4 | |
+| pushing | 0.4 | 0.4 | 0.3 | |
 | crossing | 0.3 | | | |
 | logic | 0.2 | | | |
 
-That run took 53.0 minutes of wall clock (spec 47.1 minutes, faults 5.0, the rest building and the pytest cases) and 290 CPU minutes of benches, within the plan's budget of about 430 and the 120 minutes that CI allows, and no job took over 45 CPU minutes. The tt and ff loops and the ff spacing bench set the wall time. Over their lines in the plan's run budget are the ff loop (40.9 against 28), the spacing bench at every corner (against 18), hop_kick at ff (12.0 against 8) and the divider benches together (6.4, 6.7 and 8.7 against 6), listed under run_budget in signoff/pending. The spacing bench simulates a search deck of 19.75 ns and a measurement deck of about 6.4 ns a seed, and its ff search runs at a 1.5 ps step because it stalled at 2 ps. The sub_line bench gained the trim sweep of codes 24 to 40 (10.8 ns in one deck after one power-up). Saving only the vectors read does not shorten a run: 4 ns of the tt loop deck took 68.1 CPU seconds with every vector kept and 68.7 with the two that the bench reads (two runs side by side on a copy of the deck of the sign-off run of commit 7dc4541). The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665.
+That run took 58.0 minutes of wall clock (spec 51.1 minutes, faults 5.9, the rest building and the 464 pytest cases) and 320 CPU minutes of benches, within the plan's budget of about 430 and the 120 minutes that CI allows. Two jobs went over 45 CPU minutes: the tt loop (45.1) and the ff spacing bench (46.2). The tt loop and the ff spacing bench set the wall time. Over their lines in the plan's run budget are the tt and ff loops (45.1 against 40, 40.4 against 28), the spacing bench at every corner (against 18), the oscillator at ff (10.6 against 10), hop_kick at ff (13.2 against 8) and the divider benches together at ss and ff (6.1 and 7.9 against 6), listed under run_budget in signoff/pending. The spacing bench simulates a search deck of 19.75 ns and a measurement deck of about 6.4 ns a seed, and its ff search runs at a 1.5 ps step because it stalled at 2 ps. The sub_line bench runs its trim sweep of codes 24 to 40 in one deck after one power-up, and each band in a 2 ns window after power-up, so that band 15 at ss holds three rising edges. Saving only the vectors read does not shorten a run: 4 ns of the tt loop deck took 68.1 CPU seconds with every vector kept and 68.7 with the two that the bench reads (two runs side by side on a copy of the deck of the sign-off run of commit 7dc4541). The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665.
 
-The sign-off run ended in SIGNOFF OPEN (spec 25 of 41 items passed, faults 1 of 3), and every item that failed is on signoff/pending.
+The sign-off run ended in SIGNOFF OPEN (spec 26 of 41 items passed, faults 1 of 3), and every item that failed is on signoff/pending. Against the run of commit e4c8af3 the segmented trim bank met trim_step_ratio (spec 26 of 41 against 25), and it moved phase_step_agreement at ff from 6.99% to 56.99%, where the ff transistor cycles overshot the reference step; that row was already open at ss and stays on signoff/pending with both figures.
 
 ![Lock transient](doc/lock_transient.png)
 

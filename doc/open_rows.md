@@ -24,7 +24,7 @@ With the faster replica bias the fine step settles within about 0.7 ns at every 
 
 ## phase_step_agreement (at most 20%)
 
-In the tree: 5.1% at tt, 24.5% at ss and 6.99% at ff (attempt 6 below), so the row is missed at ss alone.
+In the tree: 7.64% at tt, 22.57% at ss and 56.99% at ff (loop bench, sign-off run of commit 036e11e, schematic). Before the segmented trim bank the run of commit 46b9836 gave 5.1%, 24.5% and 6.99% (attempt 6 below), so the row was missed at ss alone. With the bank the ff transistor cycles started 8.96 ps from lock against the model's 12.77 ps, after a preset drift of -1.27 ps a reference cycle, and ended 5.33 ps past it against the model's 0.34 ps. The ff figure was already sensitive to the run (34.1% at a 2 ps step, 6.99% at 3 ps), and no attempt has been made on it with the bank.
 
 lock_corners and lock_start_error at ss and ff come from the behavioural settling run, and the loop bench fails at a corner if its ten transistor cycles miss a divider count, saturate the TDC or fail to correct the step. phase_step_agreement compares those cycles with the model. The attempts below were made for the bench as a whole.
 
@@ -63,7 +63,7 @@ No pair meets 500 ns at tt, and the pair 46, 11 also misses bandwidth at every c
 
 ## spacing_trimmed (at most 5 ps) and spacing_fallback (at most 4 ps)
 
-In the tree: 12.32, 13.07 and 25.63 ps trimmed and 5.62, 4.76 and 8.12 ps in fallback at tt, ss and ff (spacing bench, sign-off run of commit e4c8af3, doc/spacing.md), on the ring, sub and path cells of commit 7dc4541. The split by source at tt (doc/spacing_sources.md) puts the trimmed error on the ring (3.08 ps sigma) and on the sub and replica cells (2.90 ps sigma), and the fallback error on the ring (2.46 ps sigma against 1.0) and the phase paths (1.62 ps sigma against 0.5).
+In the tree: 13.41, 13.21 and 26.77 ps trimmed and 5.61, 4.75 and 8.13 ps in fallback at tt, ss and ff (spacing bench, sign-off run of commit 036e11e, doc/spacing.md), on the ring and path cells of commit 7dc4541 and the sub line with the segmented trim bank. The run of commit e4c8af3 with the binary bank gave 12.32, 13.07 and 25.63 ps and 5.62, 4.76 and 8.12 ps. The split by source at tt on the present cells (doc/spacing_sources.md) puts the trimmed error on the sub and replica cells (2.91 ps sigma) and the ring (2.35 ps sigma), and the fallback error on the ring (1.85 ps sigma against 1.0) and the phase paths (1.60 ps sigma against 0.5). At ff four trim codes lie within 2 of a rail, because the segmented bank balances about 5 codes lower and its fixed loads were not moved back to mid-scale.
 
 Attempts on the ring stage for the fallback row, each at tt with the ring group drawn over seeds 1 to 8 (doc/notes/ring_stage_mismatch.md, schematic, own runs):
 
@@ -100,5 +100,5 @@ It is not in the tree, because the ff loop bench gives no figure with it. Both r
 
 ## trim_step_ratio (at most 2)
 
-Met in the tree: 1.039, 1.045 and 1.059 at tt, ss and ff with the segmented trim bank (sub_line bench, own runs on commit 0a31ddf's cells, schematic, doc/notes/trim_step_at_carry.md), where the binary bank gave 2.751, 2.785 and 2.932 in the sign-off run of commit e4c8af3. The bank was not yet in a whole sign-off run.
+Met in the tree: 1.039, 1.045 and 1.059 at tt, ss and ff with the segmented trim bank (sub_line bench, sign-off run of commit 036e11e, schematic, doc/notes/trim_step_at_carry.md), where the binary bank gave 2.751, 2.785 and 2.932 in the sign-off run of commit e4c8af3. What the bank moved elsewhere is listed in that note.
 

@@ -43,56 +43,56 @@ The bench writes spacings.csv (16 spacings of every seed and 8 in fallback) and 
 
 ## Results
 
-The figures below are from the sign-off run of commit e4c8af3 (one whole `bash .ci/run` on a clean clone, schematic, cells of commit 7dc4541). Both rows are missed at every corner. The machine ran every bench of the sign-off run at once, so the CPU seconds are higher than on an idle machine.
+The figures below are from the sign-off run of commit 036e11e (one whole `bash .ci/run` on a clean clone, schematic, cells of commit 3197560 with the segmented trim bank). Both rows are missed at every corner. The machine ran every bench of the sign-off run at once, so the CPU seconds are higher than on an idle machine.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| trimmed_error_ps (limit 5) | 12.320 (seed 6) | 13.065 (seed 6) | 25.627 (seed 6) |
-| fallback_error_ps (limit 4) | 5.621 (seed 8) | 4.764 (seed 4) | 8.122 (seed 6) |
-| trimmed_error_share_pct | 79.58 | 83.73 | 170.98 |
-| fallback_error_share_pct | 18.23 | 15.32 | 27.11 |
-| trimmed_half_error_ps | 10.336 | 7.139 | 25.627 |
-| complement_half_error_ps | 12.320 | 13.065 | 17.959 |
-| rail_codes | 0 | 0 | 1 |
+| trimmed_error_ps (limit 5) | 13.410 (seed 6) | 13.205 (seed 6) | 26.772 (seed 6) |
+| fallback_error_ps (limit 4) | 5.606 (seed 4) | 4.754 (seed 4) | 8.125 (seed 6) |
+| trimmed_error_share_pct | 86.63 | 84.77 | 178.68 |
+| fallback_error_share_pct | 18.15 | 15.26 | 27.13 |
+| trimmed_half_error_ps | 10.750 | 7.080 | 26.772 |
+| complement_half_error_ps | 13.410 | 13.205 | 19.046 |
+| rail_codes | 0 | 0 | 4 |
 | seeds_off_target | 0 | 0 | 8 |
 | stalls | 0 | 0 | 0 |
 | simulated_ns | 208.96 | 225.02 | 208.95 |
 | time_points | 77316 | 83016 | 140096 |
-| cpu_s | 2014.2 | 2035.4 | 3019.9 |
+| cpu_s | 1628.4 | 1645.4 | 2771.7 |
 
 | Seed | Corner | Band, fine | Search GHz | Measured GHz | Codes | Trimmed, trimmed half, complement half, fallback (ps) |
 |---|---|---|---|---|---|---|
-| 1 | tt | 3, 49 | 3.983 | 4.015 | 29 19 24 23 | 5.74, 5.74, 3.99, 4.40 |
-| 2 | tt | 3, 9 | 4.301 | 4.075 | 36 37 28 27 | 5.58, 5.58, 3.97, 3.34 |
-| 3 | tt | 3, 10 | 4.295 | 4.025 | 26 24 35 47 | 7.69, 5.61, 7.69, 4.12 |
-| 4 | tt | 4, 36 | 4.366 | 4.030 | 25 39 25 39 | 12.00, 5.10, 12.00, 5.42 |
-| 5 | tt | 4, 38 | 4.355 | 4.040 | 36 29 34 31 | 5.77, 5.71, 5.77, 3.92 |
-| 6 | tt | 3, 20 | 4.211 | 4.037 | 15 25 33 39 | 12.32, 10.34, 12.32, 4.78 |
-| 7 | tt | 4, 38 | 4.353 | 4.036 | 39 39 32 34 | 4.52, 4.20, 4.52, 5.50 |
-| 8 | tt | 4, 11 | 4.567 | 4.055 | 29 37 34 29 | 6.23, 6.23, 4.93, 5.62 |
-| 1 | ss | 1, 40 | 3.882 | 4.008 | 31 29 32 31 | 6.44, 6.44, 4.89, 3.98 |
-| 2 | ss | 1, 21 | 4.016 | 4.022 | 39 37 33 33 | 4.77, 4.77, 1.82, 2.87 |
-| 3 | ss | 1, 5 | 4.125 | 4.017 | 31 31 37 42 | 5.26, 4.22, 5.26, 3.83 |
-| 4 | ss | 2, 30 | 4.235 | 4.018 | 32 40 29 39 | 10.18, 6.65, 10.18, 4.76 |
-| 5 | ss | 2, 32 | 4.218 | 4.018 | 36 30 34 34 | 5.38, 5.31, 5.38, 3.35 |
-| 6 | ss | 1, 7 | 4.106 | 4.006 | 23 32 36 35 | 13.06, 7.14, 13.06, 4.07 |
-| 7 | ss | 1, 4 | 4.128 | 4.012 | 38 40 35 37 | 4.35, 4.35, 3.33, 3.94 |
-| 8 | ss | 2, 29 | 4.242 | 4.016 | 31 36 39 33 | 4.16, 2.59, 4.16, 4.66 |
-| 1 | ff | 6, 12 | 4.457 | 4.131 | 16 3 7 8 | 7.95, 7.95, 7.16, 7.26 |
-| 2 | ff | 8, 12 | 5.019 | 4.200 | 27 33 16 12 | 6.17, 6.17, 5.37, 3.88 |
-| 3 | ff | 7, 34 | 4.545 | 4.116 | 20 14 32 57 | 10.27, 5.93, 10.27, 4.75 |
-| 4 | ff | 7, 28 | 4.597 | 4.113 | 16 45 19 39 | 14.79, 7.44, 14.79, 4.64 |
-| 5 | ff | 7, 27 | 4.601 | 4.113 | 39 27 33 31 | 7.38, 7.38, 6.35, 4.15 |
-| 6 | ff | 8, 27 | 4.882 | 4.170 | 32 2 20 47 | 25.63, 25.63, 17.96, 8.12 |
-| 7 | ff | 7, 6 | 4.786 | 4.122 | 41 39 24 31 | 6.27, 6.27, 5.48, 7.72 |
-| 8 | ff | 8, 8 | 5.051 | 4.165 | 23 38 28 22 | 9.14, 9.14, 8.04, 7.03 |
+| 1 | tt | 3, 49 | 3.984 | 4.015 | 22 14 19 17 | 5.41, 5.41, 4.32, 4.44 |
+| 2 | tt | 3, 9 | 4.301 | 4.075 | 30 31 21 21 | 5.14, 5.14, 4.18, 3.37 |
+| 3 | tt | 3, 10 | 4.295 | 4.025 | 20 18 29 42 | 7.71, 5.43, 7.71, 4.11 |
+| 4 | tt | 4, 36 | 4.367 | 4.031 | 19 34 19 34 | 12.44, 5.08, 12.44, 5.61 |
+| 5 | tt | 4, 37 | 4.356 | 4.033 | 31 23 28 26 | 6.01, 5.96, 6.01, 3.94 |
+| 6 | tt | 3, 20 | 4.211 | 4.037 | 9 19 28 35 | 13.41, 10.75, 13.41, 4.78 |
+| 7 | tt | 4, 38 | 4.353 | 4.037 | 34 34 26 28 | 4.34, 4.04, 4.34, 5.51 |
+| 8 | tt | 4, 11 | 4.566 | 4.055 | 22 31 28 22 | 5.98, 5.98, 4.60, 5.59 |
+| 1 | ss | 1, 40 | 3.883 | 4.008 | 27 22 26 25 | 5.75, 5.75, 4.59, 3.98 |
+| 2 | ss | 1, 21 | 4.016 | 4.022 | 33 32 27 28 | 4.49, 4.49, 2.14, 2.95 |
+| 3 | ss | 1, 5 | 4.125 | 4.017 | 24 24 31 36 | 5.31, 4.31, 5.31, 3.82 |
+| 4 | ss | 2, 29 | 4.236 | 4.012 | 26 34 23 34 | 10.89, 6.39, 10.89, 4.75 |
+| 5 | ss | 2, 32 | 4.217 | 4.019 | 30 23 29 28 | 5.34, 5.29, 5.34, 3.28 |
+| 6 | ss | 1, 8 | 4.105 | 4.012 | 18 25 30 29 | 13.21, 7.08, 13.21, 4.07 |
+| 7 | ss | 1, 4 | 4.127 | 4.012 | 32 35 29 31 | 4.57, 4.57, 3.59, 3.93 |
+| 8 | ss | 2, 29 | 4.242 | 4.016 | 24 30 32 26 | 3.68, 2.70, 3.68, 4.66 |
+| 1 | ff | 6, 12 | 4.459 | 4.132 | 11 0 1 2 | 7.57, 7.57, 6.98, 7.34 |
+| 2 | ff | 8, 12 | 5.020 | 4.200 | 21 28 10 7 | 6.33, 6.33, 5.54, 3.89 |
+| 3 | ff | 7, 34 | 4.546 | 4.116 | 15 10 27 51 | 10.03, 6.76, 10.03, 4.75 |
+| 4 | ff | 7, 28 | 4.598 | 4.113 | 10 40 13 33 | 14.86, 7.32, 14.86, 4.66 |
+| 5 | ff | 7, 27 | 4.602 | 4.113 | 34 21 28 27 | 7.48, 7.48, 6.65, 4.15 |
+| 6 | ff | 8, 27 | 4.885 | 4.171 | 32 0 15 42 | 26.77, 26.77, 19.05, 8.12 |
+| 7 | ff | 7, 6 | 4.788 | 4.123 | 36 34 19 25 | 6.57, 6.57, 5.39, 7.72 |
+| 8 | ff | 8, 8 | 5.052 | 4.165 | 16 32 22 17 | 8.96, 8.96, 7.76, 7.01 |
 
-The worst trimmed spacing touches a complement odd phase (11, 13, 15 or 1), which no comparator sees, in 5, 5 and 2 of the 8 seeds at tt, ss and ff (design review R19, doc/notes/spacing_sub_line_after_trim.md). At ff the codes sit below mid-scale in most pairs and one code (seed 6, pair 1 at 2) lies within 2 of a rail (doc/notes/spacing_ff_trim_range.md). The mismatch raises the ring's frequency at the corner's codes by up to 14% at tt, 6% at ss and 26% at ff (search GHz above; the draws on the replica bias alone moved it by about 8% in the earlier runs below), so the measurement lands on another band. At ff the aim from the search run, which takes a band as 7% of frequency, put every seed 2.8 to 5.0% above 4.0 GHz, and the errors there are taken against T/16 of the measured period. A second measurement aimed from the first would bring the ff seeds to 4.0 GHz at the cost of one more measurement deck a seed, and was not built.
+The worst trimmed spacing touches a complement odd phase (11, 13, 15 or 1), which no comparator sees, in 5, 5 and 2 of the 8 seeds at tt, ss and ff (design review R19, doc/notes/spacing_sub_line_after_trim.md). At ff the codes sit below mid-scale in most pairs, and four codes lie within 2 of a rail (seed 1 with codes 0, 1 and 2, seed 6 with one at 0), where the binary bank in the sign-off run of commit e4c8af3 left one (seed 6 at 2; doc/notes/spacing_ff_trim_range.md). The segmented trim bank balances about 5 codes lower than the binary bank (22, 23 and 27 on bands 0, 3 and 15 at tt), and its fixed loads were not yet moved to bring the balance back to mid-scale (doc/notes/trim_step_at_carry.md). Against that run the trimmed figure moved from 12.32, 13.07 and 25.63 ps to 13.41, 13.21 and 26.77 ps, and the fallback figure stayed within 0.02 ps. The mismatch raises the ring's frequency at the corner's codes by up to 14% at tt, 6% at ss and 26% at ff (search GHz above; the draws on the replica bias alone moved it by about 8% in the earlier runs below), so the measurement lands on another band. At ff the aim from the search run, which takes a band as 7% of frequency, put every seed 2.8 to 5.0% above 4.0 GHz, and the errors there are taken against T/16 of the measured period. A second measurement aimed from the first would bring the ff seeds to 4.0 GHz at the cost of one more measurement deck a seed, and was not built.
 
-Each seed costs one search deck of 19.75 ns and one measurement deck of about 6.4 ns. The bench is over its line of 18 CPU minutes a corner at every corner (33.6, 33.9 and 50.3 in the sign-off run above, 23.6, 23.6 and 39.2 in a second whole run on commit 0e57086 that gave the same figures), and the ff search at a 1.5 ps step is its most costly part.
+Each seed costs one search deck of 19.75 ns and one measurement deck of about 6.4 ns. The bench is over its line of 18 CPU minutes a corner at every corner (27.1, 27.4 and 46.2 in the sign-off run above; 33.6, 33.9 and 50.3 in the sign-off run of commit e4c8af3 and 23.6, 23.6 and 39.2 in a whole run on commit 0e57086 with the binary bank), and the ff search at a 1.5 ps step is its most costly part.
 
-Earlier runs with the fine DAC drawn as well (bench of commits f5d7019 and 67e0814, outside or through `signoff sim`) gave 19.97, 12.74 and 28.97 ps trimmed and 8.40, 6.33 and 12.47 ps in fallback at tt, ss and ff, with one to three seeds unable to reach 4.0 GHz (doc/notes/spacing_dac_reference_mismatch.md). The by-source split in doc/spacing_sources.md comes from those runs, so its ring group includes the fine DAC.
+Earlier runs with the fine DAC drawn as well (bench of commits f5d7019 and 67e0814, outside or through `signoff sim`) gave 19.97, 12.74 and 28.97 ps trimmed and 8.40, 6.33 and 12.47 ps in fallback at tt, ss and ff, with one to three seeds unable to reach 4.0 GHz (doc/notes/spacing_dac_reference_mismatch.md). The by-source split in doc/spacing_sources.md was made again on the cells with the segmented trim bank, without the fine DAC drawn.
 
 ![Spacings of the worst seed](spacing.png)
 
-doc/spacing.png shows the 16 spacings of seed 6 at tt from the sign-off run of commit e4c8af3 (schematic). Spacings from an even phase to the next are blue, those from an odd phase orange, and the grey band is T/16 plus or minus 5 ps.
+doc/spacing.png shows the 16 spacings of seed 6 at tt from the sign-off run of commit 036e11e (schematic). Spacings from an even phase to the next are blue, those from an odd phase orange, and the grey band is T/16 plus or minus 5 ps.

@@ -75,3 +75,21 @@ The bank loads every sub and replica cell, so the oscillator and power benches w
 The oscillator and power figures lie within 0.003 GHz, 0.03% and 0.01 mW of those in README.md. At ff_hot and ss_rc_low the spans rose from 12.61 and 12.48% and the balanced sub delay moved from 0.231 and 1.167 ps (doc/crossings.md).
 
 The spacing bench at tt with draws on the sub group alone, seeds 1 and 2 (`benches/spacing.py --groups sub --seeds 1 2`, cells prepared as benches/spacing_sources.py does, schematic), gave a worst trimmed spacing error of 3.930 ps and an RMS of 2.31 ps over the 32 spacings with the bank of commit 3197560 (trim codes 20 to 26, 423.2 s), against 3.629 and 2.42 ps with the bank before commit 3b64a95 (codes 26 to 32, 343.1 s). Two seeds show no change either way, and the eight-seed run was not made.
+
+## What the bank moved in the sign-off run
+
+The sign-off run of commit 036e11e (one whole `bash .ci/run` on a clean clone, schematic) gave these moves against the run of commit e4c8af3 with the binary bank.
+
+| Row or figure | Binary bank | Segmented bank | Met |
+|---|---|---|---|
+| trim_step_ratio at tt, ss, ff | 2.751, 2.785, 2.932 | 1.039, 1.045, 1.059 | now met |
+| balance codes at tt on bands 0, 3, 15 | about 5 higher | 22, 23, 27 | (no row) |
+| trim codes within 2 of a rail in the ff spacing run | 1 | 4 (seed 1: 0, 1, 2; seed 6: 0) | (no row) |
+| spacing_trimmed at tt, ss, ff (ps) | 12.32, 13.07, 25.63 | 13.41, 13.21, 26.77 | missed before and after |
+| phase_step_agreement at ff (%) | 6.99 | 56.99 | lost at ff; the row was already open at ss |
+| bandwidth at tt, ss, ff (MHz) | 10.03, 10.60, 10.12 | 9.217, 10.677, 7.664 | met, ff near its floor of 7 |
+| lock_typical at tt (ps) | 2.24 | 2.341 | met |
+
+Cause, as far as read: the bank balances lower because its segment lines, transmission gates and inner-node caps add fixed load that the sub cell's fixed caps were not reduced for, so the ff seeds, whose measurement already lands 2.8 to 5.0% above 4.0 GHz and needs less sub delay, reach code 0. The phase-step figure at ff comes from ten transistor cycles whose start moved 3.8 ps from the model's (preset drift -1.27 ps a reference cycle); it was 34.1% at a 2 ps step with the binary bank, so it follows small changes of the ff run, and its cause with the new bank was not isolated.
+
+Fix, not yet built: the sub cell's fixed loads brought down by the bank's added load (about 1 fF less on each stage, estimated from the shift of 5 codes and the trim step at tt), which moves the balance back toward code 30, then the ff loop run again for the phase step. phase_step_agreement is on signoff/pending with both figures, and the spacing rows with theirs.
