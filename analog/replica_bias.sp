@@ -5,7 +5,7 @@
 * second one degenerated like the control devices
 Nmirror_diode ctl ctl vdd vdd pmos_slvt l=20n nfin=11
 Nmirror_control ctl ctl mirror_control vdd pmos_slvt l=20n nfin=17
-Rmirror_control vdd mirror_control {2541*rscale}
+Rmirror_control vdd mirror_control {1271*rscale}
 * 1 kohm and 25 fF: with the load gates on vbp, a fine-code step reaches vbp within 0.3 ns
 Rfilter ctl vbp {1k*rscale}
 Cvbp vbp vss {25f*cscale}
@@ -14,12 +14,12 @@ Cvbp vbp vss {25f*cscale}
 * 4 and 6 fins: one sixth of a load, with six times its degeneration
 Nrep_diode replica replica vdd vdd pmos_slvt l=20n nfin=4
 Nrep_control replica vbp rep_control vdd pmos_slvt l=20n nfin=6
-Rrep_control vdd rep_control {7200*rscale}
+Rrep_control vdd rep_control {3600*rscale}
 * 13 fins: one sixth of the pair, held fully on
 Nrep_input replica vdd rep_tail vss nmos_slvt l=20n nfin=13
 * 14 fins: one sixth of a tail
 Nrep_tail rep_tail vbn rep_source vss nmos_slvt l=20n nfin=14
-Rrep_tail rep_source vss {2400*rscale}
+Rrep_tail rep_source vss {1200*rscale}
 
 * amplifier holding replica at vbp
 * 4 fins: gain near 15 with the inputs at 0.4 V

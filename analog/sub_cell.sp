@@ -14,9 +14,9 @@ Ncontrol_an mid_n vbp control_an vdd pmos_slvt l=20n nfin=21
 Ndiode_ap mid_p mid_p vdd vdd pmos_slvt l=20n nfin=14
 Ncontrol_ap mid_p vbp control_ap vdd pmos_slvt l=20n nfin=21
 Ntail_a tail_a vbn source_a vss nmos_slvt l=20n nfin=49
-Rcontrol_an vdd control_an {2057*rscale}
-Rcontrol_ap vdd control_ap {2057*rscale}
-Rtail_a source_a vss {685.7*rscale}
+Rcontrol_an vdd control_an {1029*rscale}
+Rcontrol_ap vdd control_ap {1029*rscale}
+Rtail_a source_a vss {342.9*rscale}
 
 * second stage
 * 24 fins: the current density of a ring pair
@@ -27,9 +27,9 @@ Ncontrol_bn outn vbp control_bn vdd pmos_slvt l=20n nfin=21
 Ndiode_bp outp outp vdd vdd pmos_slvt l=20n nfin=14
 Ncontrol_bp outp vbp control_bp vdd pmos_slvt l=20n nfin=21
 Ntail_b tail_b vbn source_b vss nmos_slvt l=20n nfin=49
-Rcontrol_bn vdd control_bn {2057*rscale}
-Rcontrol_bp vdd control_bp {2057*rscale}
-Rtail_b source_b vss {685.7*rscale}
+Rcontrol_bn vdd control_bn {1029*rscale}
+Rcontrol_bp vdd control_bp {1029*rscale}
+Rtail_b source_b vss {342.9*rscale}
 
 * band and trim loads on both stages
 Xband_a mid_p mid_n b0 b1 b2 b3 vdd vss sub_band_bank
