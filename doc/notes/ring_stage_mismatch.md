@@ -31,3 +31,7 @@ Each figure is from the schematic, made by `benches/spacing_sources.py --groups 
 The first three stages shrink the fine span as described above, so only the last is kept. It takes the ring's fallback sigma from 2.46 to 1.82 ps and its worst fallback error from 7.94 to 5.54 ps. The ring line of 1.0 ps is not met.
 
 A faster deck was used for the sweeps: the dco at band 3 and fine 32 with the bench's draws on the delay cells and band banks (seeds 1 to 16, the replica bias left undrawn), a sub-cell input and a clock converter on every ring node, and the eight main phases read at the converters. On that deck the stage of commit f4ed92a gave 2.23 ps and split into tails 1.15 ps, controls 1.12, diodes 1.01 and input pairs 0.47 (seeds 1 to 8 for the split). With the controls on 1200 ohm and the tail on 200 ohm the controls fell to 0.27 ps, but the tails rose to 1.09 and the diodes stayed at 0.63. Once the control device is degenerated, the diode alone takes up any change of the tail current, so the tail matters more. Resistors on the diodes (150 to 600 ohm) and a tail of two devices in series gave no gain on the same deck. The kept stage gave 1.90 ps there.
+
+## Open at ss
+
+The kept stage still narrows the fine span at ss. The oscillator bench (schematic, cells of commit 1f0aec3) gave a span of 13.89% and an overlap of 38.6% at tt and 15.28% and 37.0% at ff, but at ss a span of 9.30% on band 2 and a band overlap of 4.68%, below the 10% of the range row (45.1, 37.1 and 48.5% with the cells of commit f4ed92a). The sweep deck showed no loss at ss on band 0, so the cause on the middle bands has not been found. The supply pushing at the ss_rc_low crossing also rose from 0.183 to 0.654%/% on band 13 (`benches/at_crossing.sh pushing ss_rc_low`, schematic, 21 CPU s).
