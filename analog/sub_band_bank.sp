@@ -1,30 +1,31 @@
 .subckt sub_band_bank outp outn b0 b1 b2 b3 vdd vss
 
 * each bit is a series switch between two equal caps across the pair, as in band_bank
-* Caps at 0.42 of band_bank. A sub stage runs on 7/12 of a ring cell's current at 0.67 of its
-* time constant, which gives 0.39, and the extra 8% holds 3T/16 on band 15.
+* Caps at 0.54 of band_bank. A sub stage runs on 7/12 of a ring cell's current at 0.67 of its
+* time constant, which gives 0.39. The rest holds 3T/16 on band 15, where the AC-coupled sub
+* cell leads the most: at 0.42 the ff pair stayed early at trim code 63.
 * bit 0
 * 1 fin rvt: about 3 ps with the caps in series
-C0p outp x0 {1.35f*cscale}
-C0n outn y0 {1.35f*cscale}
+C0p outp x0 {1.75f*cscale}
+C0n outn y0 {1.75f*cscale}
 Nswitch0 x0 b0 y0 vss nmos_rvt l=20n nfin=1
 
 * bit 1
 * 2 fins rvt
-C1p outp x1 {2.7f*cscale}
-C1n outn y1 {2.7f*cscale}
+C1p outp x1 {3.5f*cscale}
+C1n outn y1 {3.5f*cscale}
 Nswitch1 x1 b1 y1 vss nmos_rvt l=20n nfin=2
 
 * bit 2
 * 3 fins rvt
-C2p outp x2 {5.4f*cscale}
-C2n outn y2 {5.4f*cscale}
+C2p outp x2 {7f*cscale}
+C2n outn y2 {7f*cscale}
 Nswitch2 x2 b2 y2 vss nmos_rvt l=20n nfin=3
 
 * bit 3
 * 6 fins rvt
-C3p outp x3 {10.8f*cscale}
-C3n outn y3 {10.8f*cscale}
+C3p outp x3 {14f*cscale}
+C3n outn y3 {14f*cscale}
 Nswitch3 x3 b3 y3 vss nmos_rvt l=20n nfin=6
 
 * inner nodes held at vss, as in band_bank

@@ -11,12 +11,13 @@
 * in opposite directions, where one trim code cannot follow.
 
 * input coupling
-* 16 fF: about 0.8 of the ring swing reaches the gates
+* 16 fF: about 0.9 of the ring swing reaches the gates
 Ccouple_p inp gate_p {16f*cscale}
 Ccouple_n inn gate_n {16f*cscale}
 
 * first stage bias
-* 50 kohm, 2 fF and 50 kohm: ripple at the gates under 2 mV, settled about 1 ns after power-up
+* 50 kohm, 2 fF and 50 kohm: one 40 kohm resistor fed back enough of the output to cut
+* the delay by about 8 ps
 Rfilter_p mid_n filter_p {50k*rscale}
 Cfilter_p filter_p vss {2f*cscale}
 Rbias_p filter_p gate_p {50k*rscale}
@@ -36,7 +37,7 @@ Ncontrol_ap mid_p vbp vdd vdd pmos_slvt l=20n nfin=21
 Ntail_a tail_a vbn vss vss nmos_slvt l=20n nfin=28
 
 * stage coupling
-* 12 fF: about 0.8 of the first stage swing reaches the second pair
+* 12 fF: about 0.9 of the first stage swing reaches the second pair
 Ccouple_mid_p mid_p inner_p {12f*cscale}
 Ccouple_mid_n mid_n inner_n {12f*cscale}
 

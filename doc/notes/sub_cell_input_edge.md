@@ -1,0 +1,41 @@
+# Sub cell input edge
+
+The sub cell's first pair was DC-coupled to the ring, so it switched where the two ring nodes of its input crossed each other. Every output and comparator input is taken through a self-biased, AC-coupled clock converter, which switches where each node crosses its own mean. With ring mismatch the two nodes of a pair sit at different means, and the two crossings differ by a few picoseconds with opposite sign on the complementary outputs. Because the comparator sees only one output of each pair and one trim code moves both, the trimmed odd phase landed about half that offset off and its complement about one and a half times.
+
+The sub cell had the same fault inside itself. An offset of the first pair or of its loads reached the second pair as a DC offset, and an offset ahead of a limiting stage moves the rising and falling crossings in opposite directions. That duty error puts the two outputs of a sub cell apart, and the trim cannot see it.
+
+## Design
+
+Both stages of analog/sub_cell.sp are now AC-coupled (16 fF into the 40-fin first pair and 12 fF into the 24-fin second pair, each passing about 0.9 of the swing). Each pair takes its gate bias from the mean of its own opposite output through a 50 kohm, 2 fF, 50 kohm filter, so the gate of the left device follows the output that it pulls down. The cell then switches at each input node's own mean, as the converters do, and the bias loop of each stage takes out part of its own pair and load offset. The replica dummies in analog/sub_line.sp load each replica output through the same 16 fF into a 40-fin gate.
+
+## Per-device figures
+
+A proxy deck (the sub_line bench's ring, sub line and loads, draws on the sub and replica cells alone, seeds 1 to 4, edges taken at each node's mean as a converter takes them) splits the error of one cell at trim code 32 into a common part, which moves both outputs alike, and a duty part, which moves them apart. The figures are ps sigma a cell, from the schematic at tt.
+
+| Devices drawn | Common, DC-coupled cell | Duty, DC-coupled cell | Common, new cell | Duty, new cell |
+|---|---|---|---|---|
+| first pair | 0.17 | 1.29 | 0.15 | 0.21 |
+| first loads | 0.92 | 1.50 | 1.02 | 0.13 |
+| first tail | 1.69 | 0.04 | 1.56 | 0.03 |
+| second pair | 0.12 | 1.28 | 0.10 | 0.88 |
+| second loads | 1.27 | 0.62 | 1.39 | 0.43 |
+| second tail | 0.52 | 0.00 | 0.53 | 0.01 |
+
+The first stage's duty error is almost gone, because its output now enters an AC-coupled stage that switches at the output's own mean. The second stage feeds the converters and the replica, whose mean tracks the duty only weakly (a self-biased stage cancels only part of a trip-point shift, as in path_converter_self_bias.md), so about two thirds of its pair offset is left. The common part comes from the tails and loads and sets the difference between a sub cell and its replica, which the trim halves and leaves on both odd phases of the pair.
+
+## Attempts
+
+Spacing bench at tt (benches/spacing.py, ring and sub groups drawn, seeds 1 to 4, schematic), with the trimmed figure, the worst of each half and the RMS of the 64 trimmed spacing errors. The fallback column holds the 8 main phases, which the sub cell does not move.
+
+| Cell | Trimmed (ps) | Trimmed half (ps) | Complement half (ps) | Sigma (ps) | Fallback (ps) |
+|---|---|---|---|---|---|
+| DC-coupled first pair (commit f4ed92a) | 9.48 | 5.62 | 9.48 | 3.54 | 4.97 |
+| input AC-coupled, both gates at the input common mode | 6.73 | 6.73 | 6.42 | 3.13 | 4.71 |
+| input AC-coupled, gates biased from the second stage outputs | 7.30 | 7.30 | 6.77 | 2.85 | 5.04 |
+| both stages AC-coupled, each biased from its own output | 6.37 | 6.08 | 6.37 | 2.72 | 5.08 |
+
+The first cell biased both gates from the mean of its two inputs. It took out the ring's offset (the complement half fell from 9.48 to 6.42 ps), but in the proxy the cell's own duty error grew from 2.6 to 4.4 ps sigma a cell, and the trimmed half rose to 6.73 ps. The cause of that growth was not isolated. The second cell held the mean of the two outputs equal through the first pair, which also corrected a pure DC offset of the last stage's loads with a duty error of its own. The last cell is the one in the tree.
+
+## Power-up
+
+The gate common mode has no loop gain, because the tail sets the pair current, and it charges through 100 kohm into about 20 fF. In the spacing bench's measurement deck (seed 1) the first gates sat at 0.43 V at 3 ns and 0.49 V at 6 ns, and the sub delay of phase 3 fell by 0.9 ps over the first six cycles of the run against 0.6 ps with the DC-coupled cell. A single 40 kohm bias resistor settled the common mode by 3 ns but fed enough of the output back to shorten the sub delay by about 8 ps, so the filter was kept.
