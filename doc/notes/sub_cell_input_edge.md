@@ -8,9 +8,20 @@ The sub cell had the same fault inside itself. An offset of the first pair or of
 
 Both stages of analog/sub_cell.sp are now AC-coupled (16 fF into the 40-fin first pair and 12 fF into the 24-fin second pair, each passing about 0.9 of the swing). Each pair takes its gate bias from the mean of its own opposite output through a 50 kohm, 2 fF, 50 kohm filter, so the gate of the left device follows the output that it pulls down. The cell then switches at each input node's own mean, as the converters do, and the bias loop of each stage takes out part of its own pair and load offset. The replica dummies in analog/sub_line.sp load each replica output through the same 16 fF into a 40-fin gate.
 
+## Band 15
+
+The coupling and the bias loop lead the signal more at low frequency, so the new cell fell short of 3T/16 on the slow bands. With the sub band bank at 0.42 of band_bank its delay at code 32 was 3.17, 3.05 and 2.70 T/16 on bands 0, 3 and 15 at tt, and at ff the band 15 pair was still early at code 63 (pair error -0.29 ps), so sub_delay_balanced gave no value (sub_line bench, schematic, commit 16ecde0). The bank is now at 0.54 of band_bank. The sub_line bench (schematic, commit 46eb0de) gave these figures.
+
+| Corner | trim_span (%) | sub_delay_balanced (ps) | trim_step_ratio | Balance codes | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 13.66 | 0.323 | 2.547 | 26 to 28 | 161 |
+| ff | 14.58 | 0.541 | 2.773 | 28 to 35 | 169 |
+
+The larger bank lowers the share of the trim in the stage load. Before it the span was 16.26% at tt on band 15. At ss the bench stopped on band 15 with two ring edges in its 1.5 ns window (the first rising edge at 0.9997 ns, a period of 0.50 ns), so no ss figure was taken.
+
 ## Per-device figures
 
-A proxy deck (the sub_line bench's ring, sub line and loads, draws on the sub and replica cells alone, seeds 1 to 4, edges taken at each node's mean as a converter takes them) splits the error of one cell at trim code 32 into a common part, which moves both outputs alike, and a duty part, which moves them apart. The figures are ps sigma a cell, from the schematic at tt.
+A proxy deck (the sub_line bench's ring, sub line and loads, draws on the sub and replica cells alone, seeds 1 to 4, edges taken at each node's mean as a converter takes them) splits the error of one cell at trim code 32 into a common part, which moves both outputs alike, and a duty part, which moves them apart. The figures are ps sigma a cell, from the schematic at tt, with the sub band bank at 0.42 of band_bank.
 
 | Devices drawn | Common, DC-coupled cell | Duty, DC-coupled cell | Common, new cell | Duty, new cell |
 |---|---|---|---|---|
@@ -33,8 +44,13 @@ Spacing bench at tt (benches/spacing.py, ring and sub groups drawn, seeds 1 to 4
 | input AC-coupled, both gates at the input common mode | 6.73 | 6.73 | 6.42 | 3.13 | 4.71 |
 | input AC-coupled, gates biased from the second stage outputs | 7.30 | 7.30 | 6.77 | 2.85 | 5.04 |
 | both stages AC-coupled, each biased from its own output | 6.37 | 6.08 | 6.37 | 2.72 | 5.08 |
+| the same with the sub band bank at 0.54 (commit 46eb0de) | 6.40 | 6.40 | 6.27 | 2.81 | 5.07 |
 
-The first cell biased both gates from the mean of its two inputs. It took out the ring's offset (the complement half fell from 9.48 to 6.42 ps), but in the proxy the cell's own duty error grew from 2.6 to 4.4 ps sigma a cell, and the trimmed half rose to 6.73 ps. The cause of that growth was not isolated. The second cell held the mean of the two outputs equal through the first pair, which also corrected a pure DC offset of the last stage's loads with a duty error of its own. The last cell is the one in the tree.
+The first cell biased both gates from the mean of its two inputs. It took out the ring's offset (the complement half fell from 9.48 to 6.42 ps), but in the proxy the cell's own duty error grew from 2.6 to 4.4 ps sigma a cell, and the trimmed half rose to 6.73 ps. The cause of that growth was not isolated. The second cell held the mean of the two outputs equal through the first pair, which also corrected a pure DC offset of the last stage's loads with a duty error of its own. The last two rows hold the cell in the tree, before and after the band bank change of the next section.
+
+With the sub group drawn alone (seeds 1 to 4, commit 46eb0de) the bench gave 3.09 ps worst, 3.09 ps on the trimmed half, 2.41 ps on the complement half and 1.76 ps sigma, against 2.90 ps sigma over 8 seeds with the DC-coupled cell (doc/spacing_sources.md).
+
+With every group drawn (seeds 1 to 8, schematic, commit 46eb0de) the spacing bench at tt gave a trimmed figure of 9.77 ps (seed 6, phases 10 to 11), 7.31 ps on the trimmed half, 9.77 ps on the complement half and 3.50 ps sigma, against 12.32 ps and 4.87 ps sigma with the DC-coupled cell. The fallback figure stayed at 5.61 ps. The row is still open. What is left is the ring's own spacing error, which the fallback figure shows, and the common part of the sub and replica mismatch, which comes from the tails and loads.
 
 ## Power-up
 
