@@ -1,6 +1,7 @@
 .subckt phase_buffer in out vdd vss
-* 4 fins: drives the 1 fF sampler clock pin with about 0.2 ps of mismatch skew
-Nup out in vdd vdd pmos_slvt l=20n nfin=4
-Ndown out in vss vss nmos_slvt l=20n nfin=4
+* 5 fins up, 3 down: the rising edge clocks the sampler, so the pull-up gets the width and the
+* input load of the falling side is cut
+Nup out in vdd vdd pmos_slvt l=20n nfin=5
+Ndown out in vss vss nmos_slvt l=20n nfin=3
 Cout out vss {0.15f*cscale}
 .ends phase_buffer
