@@ -28,7 +28,7 @@ Cstage_p amp_p bias_n {3f*cscale}
 Cstage_n amp_n bias_p {3f*cscale}
 
 * two-pole bias filters
-* 250 kohm and 1 fF: settled well inside 3 ns after power-up, ripple kept low down to 2.5 GHz
+* 250 kohm and 1 fF: within 1 ps of final delay 4.0 ns after power-up at ss, ripple kept low down to 2.5 GHz
 Rfilter_p mid filter_p {250k*rscale}
 Cfilter_p filter_p vss {1f*cscale}
 Rbias_p filter_p bias_p {250k*rscale}

@@ -133,7 +133,8 @@ def main():
     skews = [rise - rises[0] for rise in rises[1:]]
     mean = sum(skews) / len(skews)
     sigma = math.sqrt(sum((skew - mean) ** 2 for skew in skews) / (len(skews) - 1))
-    duties = [100 * (fall - rise) / (1e-9 / frequency_ghz) for rise, fall in zip(rises, falls)]
+    period = 1e-9 / frequency_ghz
+    duties = [100 * ((fall - rise) % period) / period for rise, fall in zip(rises, falls)]
     print('path_delay_ps = %.3f' % (rises[0] * 1e12))
     print('edge_skew_sigma_ps = %.3f' % (sigma * 1e12))
     print('edge_skew_worst_ps = %.3f' % (max(abs(skew) for skew in skews) * 1e12))
