@@ -22,10 +22,12 @@ The path mismatch bench now drives sinusoids of the ring's swing, loads each pat
 | Edge skew sigma, 32 seeds (ps, tt / ss / ff) | 0.94 / 1.08 / 0.86 | 0.85 / 0.98 / 0.78 | benches/blocks/path_mismatch.py |
 | Trimmed spacing sigma, path group (ps) | 1.64 | 1.37 | spacing_sources.py --groups path at tt, commit 63691bf |
 | Fallback spacing sigma, path group (ps) | 1.62 | 0.97 | as above |
+| Trimmed spacing sigma and worst, no draws, one seed (ps) | 0.71, 1.06 | 0.81, 1.82 | spacing_sources.py group none at tt, commit cc9274d |
+| Fallback spacing sigma and worst, no draws, one seed (ps) | 0.20, 0.34 | 0.11, 0.24 | as above |
 | Path power at 4 GHz (uW) | 25.6 | 34.9 | benches/blocks/phase_path.sp at tt |
 | Load on each ring node (fF) | 0.50 and 0.70 | 0.57 | as above |
 | Path delay (ps, tt / ss) | 19.6 / 26.7 | 22.7 / 33.5 | as above |
 | Settled within 1 ps after power-up at ss (ns) | 3.8 | 4.0 | benches/blocks/phase_path.sp at ss |
 | Shift for 1.5 times slower input edges at ss (ps) | 1.89 | 1.61 | benches/blocks/path_range.sp at ss |
 
-The path still misses its 0.5 ps spacing budget. The converter's self-biased stages remain the largest term, and a further step needs either faster ring edges or the phase outputs inside the trim.
+Without the no-draw error the path group alone gives about 1.10 ps a trimmed spacing and 0.96 ps in fallback, against 1.48 and 1.61 before. The error with no draws at all grew on the trimmed phases (worst 1.82 ps against 1.06), which has not yet been looked into. The path still misses its 0.5 ps spacing budget. The converter's self-biased stages remain the largest term, and a further step needs either faster ring edges or the phase outputs inside the trim.
