@@ -33,3 +33,5 @@ The path mismatch bench now drives sinusoids of the ring's swing, loads each pat
 | Shift for 1.5 times slower input edges at ss (ps) | 1.89 | 1.61 | benches/blocks/path_range.sp at ss |
 
 Without the no-draw error the path group alone gives about 1.10 ps a trimmed spacing and 0.96 ps in fallback, against 1.48 and 1.61 before. The error with no draws at all grew on the trimmed phases (worst 1.82 ps against 1.06), which has not yet been looked into. The path still misses its 0.5 ps spacing budget. The converter's self-biased stages remain the largest term, and a further step needs either faster ring edges or the phase outputs inside the trim.
+
+The commits 63691bf and cc9274d named here are in the history through merge 55f9949, which kept the tree's cells, so the cell can be checked out there.

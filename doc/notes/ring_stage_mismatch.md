@@ -38,4 +38,4 @@ A faster deck was used for the sweeps: the dco at band 3 and fine 32 with the be
 
 The stage of commit 1f0aec3 still narrows the fine span at ss. The oscillator bench (schematic, cells of commit 1f0aec3) gave a span of 13.89% and an overlap of 38.6% at tt and 15.28% and 37.0% at ff, but at ss a span of 9.30% on band 2 and a band overlap of 4.68%, below the 10% of the range row (45.1, 37.1 and 48.5% with the cells of commit f4ed92a). The sweep deck showed no loss at ss on band 0, so the cause on the middle bands has not been found. A fine DAC with a larger base current (about 275 in place of 296 fins on its base device, an estimate not simulated) might restore the span, unless vbn saturates there as it did with the 400 ohm tail. The supply pushing at the ss_rc_low crossing also rose from 0.183 to 0.654%/% on band 13 (`benches/at_crossing.sh pushing ss_rc_low`, schematic, 21 CPU s).
 
-The commits 9a48baf and 1f0aec3 named here were made on a side branch that was not merged, so the values above give each stage in full.
+The commits 9a48baf and 1f0aec3 named here are in the history through merge 55f9949, which kept the tree's cells, so each stage can be checked out there; the values above give each stage in full.

@@ -57,3 +57,5 @@ With every group drawn (seeds 1 to 8, schematic, commit 46eb0de) the spacing ben
 ## Power-up
 
 The gate common mode has no loop gain, because the tail sets the pair current, and it charges through 100 kohm into about 20 fF. In the spacing bench's measurement deck (seed 1) the first gates sat at 0.43 V at 3 ns and 0.49 V at 6 ns, and the sub delay of phase 3 fell by 0.9 ps over the first six cycles of the run against 0.6 ps with the DC-coupled cell. A single 40 kohm bias resistor settled the common mode by 3 ns but fed enough of the output back to shorten the sub delay by about 8 ps, so the filter was kept.
+
+The commits 16ecde0 and 46eb0de named here are in the history through merge 55f9949, which kept the tree's cells, so the cell can be checked out there.
