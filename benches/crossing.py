@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Band extremes of the DCO at the two crossings where its range is most at risk."""
+"""Band extremes of the DCO at the crossings where its range is most at risk."""
 
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import deck
@@ -14,11 +15,18 @@ MODELS = "{}/asap7/models/ngspice".format(os.environ.get("PDK_ROOT", "/opt/pdk")
 
 T_END = 6.0e-9
 MEASURE_FROM = 3.5e-9
+PARALLEL = 3
 
 # name, process, vdd, temperature, passive scale, band, fine, figure
+# Band 0 at fine 63 must reach 4.0 GHz where the ring runs slowest, band 15 at fine 0 must come
+# down to 3.0 GHz where it runs fastest.
 CROSSINGS = [
     ("ss_cold", "SS", 0.665, -40, 1.2, 0, 63, "ss_cold_high_ghz"),
     ("ff_hot", "FF", 0.665, 125, 0.8, 15, 0, "ff_hot_low_ghz"),
+    ("tt_cold", "TT", 0.665, -40, 1.0, 0, 63, "tt_cold_high_ghz"),
+    ("ff_hot_rc_low", "FF", 0.735, 125, 0.8, 15, 0, "ff_hot_rc_low_low_ghz"),
+    ("ss_rc_low", "SS", 0.665, 125, 0.8, 15, 0, "ss_rc_low_low_ghz"),
+    ("ff_rc_high", "FF", 0.735, -40, 1.2, 0, 63, "ff_rc_high_high_ghz"),
 ]
 
 
@@ -50,6 +58,22 @@ def ring_frequency(path, start=MEASURE_FROM, stop=T_END):
     return deck.measured_frequency(t, next(iter(columns.values())), start, stop)
 
 
+def run_crossing(folder, netlist, template, crossing):
+    """Ring frequency at one crossing, in a run folder of its own."""
+    name, process, vdd, temperature, scale, band, fine, _ = crossing
+    run_folder = folder / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    (run_folder / "header.spice").write_text(header(name, process, vdd, temperature, scale))
+    corner = Corner(name, vdd, run_folder / "header.spice", netlist, run_folder)
+    (run_folder / ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {deck.OSDI}\n")
+
+    # cells.spice carries every level of the hierarchy after the header's own line
+    (run_folder / "cells.spice").write_text("\n".join(corner.includes().splitlines()[1:]) + "\n")
+    corner.run("ring", codes_deck(template, band, fine), T_END)
+    return ring_frequency(run_folder / "ring.txt"), corner
+
+
 def main():
     try:
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -60,25 +84,16 @@ def main():
         raise BenchError(f"{netlist} is missing")
     template = TEMPLATE.read_text()
 
-    cpu_s, stalls, figures = 0.0, 0, {}
-    for name, process, vdd, temperature, scale, band, fine, figure in CROSSINGS:
-        run_folder = folder / name
-        run_folder.mkdir(parents=True, exist_ok=True)
-        (run_folder / "header.spice").write_text(header(name, process, vdd, temperature, scale))
-        corner = Corner(name, vdd, run_folder / "header.spice", netlist, run_folder)
-        (run_folder / ".spiceinit").write_text(
-            f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {deck.OSDI}\n")
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        results = list(pool.map(lambda crossing: run_crossing(folder, netlist, template, crossing), CROSSINGS))
 
-        # cells.spice carries every level of the hierarchy after the header's own line
-        (run_folder / "cells.spice").write_text("\n".join(corner.includes().splitlines()[1:]) + "\n")
-        corner.run("ring", codes_deck(template, band, fine), T_END)
-        figures[figure] = ring_frequency(run_folder / "ring.txt")
-        cpu_s, stalls = cpu_s + corner.cpu_s, stalls + corner.stalls
-
-    for figure, value in figures.items():
-        print(f"{figure} = {value / 1e9:.4f}")
-    print(f"stalls = {stalls}")
-    print(f"cpu_s = {cpu_s:.1f}")
+    for crossing, (frequency, _) in zip(CROSSINGS, results):
+        print(f"{crossing[-1]} = {frequency / 1e9:.4f}")
+    print(f"stalls = {sum(corner.stalls for _, corner in results)}")
+    print(f"simulated_ns = {sum(corner.simulated_s for _, corner in results) * 1e9:.1f}")
+    print(f"time_points = {sum(corner.time_points for _, corner in results)}")
+    children = os.times()
+    print(f"cpu_s = {children.children_user + children.children_system:.1f}")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,8 @@ case $corner in
   ss) process=SS vdd=0.665 temp=125 scale=1.2 ;;
   ff) process=FF vdd=0.735 temp=-40 scale=0.8 ;;
   ss_cold) process=SS vdd=0.665 temp=-40 scale=1.2 ;;
+  tt_cold) process=TT vdd=0.665 temp=-40 scale=1.0 ;;
+  ff_hot_rc_low) process=FF vdd=0.735 temp=125 scale=0.8 ;;
   ff_hot) process=FF vdd=0.665 temp=125 scale=0.8 ;;
   ss_rc_low) process=SS vdd=0.665 temp=125 scale=0.8 ;;
   ff_rc_high) process=FF vdd=0.735 temp=-40 scale=1.2 ;;

@@ -46,3 +46,17 @@ def test_headers_set_each_crossing():
     assert "7nm_SS.pm" in cold and ".temp -40\n" in cold and ".param rscale=1.2\n" in cold
     assert "7nm_FF.pm" in hot and ".temp 125\n" in hot and ".param cscale=0.8\n" in hot
     assert ".param vdd=0.665\n" in cold and ".param vdd=0.665\n" in hot
+
+
+def test_each_crossing_takes_the_band_extreme_that_its_row_needs():
+    for name, _, _, _, _, band, fine, figure in crossing.CROSSINGS:
+        if figure.endswith("_high_ghz"):
+            assert (band, fine) == (0, 63), name
+        else:
+            assert figure.endswith("_low_ghz") and (band, fine) == (15, 0), name
+
+
+def test_bench_headers_know_every_crossing():
+    names = {c[0] for c in crossing.CROSSINGS}
+    text = (Path(crossing.__file__).parent / "header.sh").read_text()
+    assert all(f"  {name})" in text for name in names)
