@@ -2,8 +2,9 @@
 
 * reference
 * The current is set by the gate voltage difference of the unit and wide devices across
-* Rdegen and does not follow vdd. It rises hot, which holds the range at the slow hot corner,
-* and falls cold, so the ss cold crossing runs below its range.
+* Rdegen and does not follow vdd. It rises hot and falls with the resistor scale, which holds
+* the range at the slow hot corner, but cold or with high passives the ring stays below 4.0 GHz
+* on band 0, and hot with low passives above 3.0 GHz on band 15.
 * 8 fins each, three in series: a longer mirror device keeps its current at 0.35 V drop
 Nload_a1 load_a1 bias vdd vdd pmos_rvt l=20n nfin=8
 Nload_a2 load_a2 bias load_a1 vdd pmos_rvt l=20n nfin=8

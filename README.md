@@ -20,7 +20,7 @@ Hanvern is an integer-N all-digital PLL for the ASAP7 predictive kit that delive
 
 ## Results
 
-The figures below come from one whole `bash .ci/run` on a clean clone of commit 036e11e (the sign-off run); the later commits change documents, pending reasons and the plots only. That tree differs from the run of commit e4c8af3 before it in the trim bank of the sub line (segmented upper bits, doc/notes/trim_step_at_carry.md) and the sub_line bench's window; the divider, comparator, pushing and crossing benches gave the same figures as before. The frequency-step row now names the cycles bench, which is not built yet. The fstep bench that ran it before stays outside the sign-off run (signoff/outside.toml), and its last figures come from the sign-off run of commit 6279665, before the cells and logic of this tree. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench.
+The figures below come from one whole `bash .ci/run` on a clean clone of commit 036e11e (the sign-off run); the later commits change documents, pending reasons and the plots only. That tree differs from the run of commit e4c8af3 before it in the trim bank of the sub line (segmented upper bits, doc/notes/trim_step_at_carry.md) and the sub_line bench's window; the divider, comparator, pushing and crossing benches gave the same figures as before. The frequency-step and fallback rows name figures of the loop bench (loop.freq_step_error_pct, loop.fallback_spread_ps and loop.fallback_glitches) that it does not print yet. The fstep bench that ran it before stays outside the sign-off run (signoff/outside.toml), and its last figures come from the sign-off run of commit 6279665, before the cells and logic of this tree. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench.
 
 The loop bench finds its band and fine code by short transistor runs, sets its gains from the measured oscillator gain and TDC LSB, and starts about 40 ps from lock. At tt the preset is interpolated between two held runs of the loop deck on the whole codes either side of 4.0 GHz, which also give the TDC timing (doc/notes/loop_held_pair.md), and every loop figure comes from the full transistor run, whose length the behavioural loop sets (24 reference cycles at most). The tt run also compares its settle with the model started from the same state. At ss and ff the loop uses the two-run form. lock_spread_ps and start_error_ps come from the behavioural settling run fitted at that corner. Ten reference cycles on transistors follow it: the first places the second on the lock point that its TDC count shows, the reference then moves two TDC steps earlier, and the model runs the same sequence (doc/notes/loop_cycles_step_aim.md). The cycles must keep every divider count and TDC code in range and correct the step, or the bench fails.
 
@@ -43,6 +43,8 @@ The loop bench finds its band and fine code by short transistor runs, sets its g
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 12, 0 | | | logic (no corner) |
 | pushing (% of f for 1% of vdd) | at most 0.5 | 0.181 | 0.094 | 0.377 | pushing |
 | crossing_ss_cold_high, crossing_ff_hot_low (GHz) | at least 4.0, at most 3.0 | 2.817, 4.109 | | | crossing (sets SS at -40 C and FF at 125 C, 0.665 V) |
+| crossing_tt_cold_high, crossing_ff_rc_high_high (GHz) | at least 4.0 | 3.931, 3.146 (own run on commit a9accb1) | | | crossing (TT at 0.665 V and -40 C; FF at 0.735 V and -40 C with passives at 1.2) |
+| crossing_ff_hot_rc_low_low, crossing_ss_rc_low_low (GHz) | at most 3.0 | 4.175, 3.465 (own run on commit a9accb1) | | | crossing (FF at 0.735 V and 125 C, SS at 0.665 V and 125 C, both with passives at 0.8) |
 | comparator_threshold (ps) | at most 3 | 0.000 | 0.000 | 0.000 | comparator |
 | comparator_sense (starts not moving toward balance) | at most 0 | 0 | 0 | 0 | comparator_sense |
 | spacing_trimmed (ps) | at most 5 | 13.41 | 13.21 | 26.77 | spacing (8 mismatch seeds) |
@@ -69,7 +71,7 @@ The loop bench finds its band and fine code by short transistor runs, sets its g
 | Trim codes from 16 and from 48 | 16 to 19, 48 to 45 | 16 to 19, 48 to 45 | 16 to 19, 48 to 45 | comparator_sense |
 | Divider delay, input to output edge (ps) | 59.0 | 88.1 | 40.1 | divider |
 
-The logic bench (Verilator around the real-number models, at no corner) ran its 11 cases with no failure, and the Icarus reset test found no unknown output after reset. doc/logic.md describes the logic, its register map and the cases, and doc/model.md the model bench. doc/crossings.md gives the runs at the four crossings, and doc/open_rows.md every row not met with its best figure and the attempts made on it.
+The logic bench (Verilator around the real-number models, at no corner) ran its 11 cases with no failure, and the Icarus reset test found no unknown output after reset. doc/logic.md describes the logic, its register map and the cases, and doc/model.md the model bench. doc/crossings.md gives the runs at the crossings, and doc/open_rows.md every row not met with its best figure and the attempts made on it.
 
 The power bench holds every analog block at tt with the codes that give 4.0 GHz (band 3 from the oscillator bench, fine 43 from the loop preset), the reference at 250 MHz, the comparators strobing and all 16 phase paths into their samplers. Each supply branch of the core is fed through its own 0 V source, and the power is averaged over one reference cycle with 16 phases and then over one reference cycle after the odd gates are closed and the strobes stopped. The figures below are schematic and come from the sign-off run (11.0 ns simulated, 3734 time points, no stall, 3.4 CPU minutes against the run budget's line of 5). The line was priced at about 5 ns, which cannot hold the two whole reference cycles and the power-up. The samplers are fed from the bench supply and are not counted.
 

@@ -8,6 +8,10 @@ The crossings put one process corner at the supply and temperature of another, w
 | ff_hot | FF | 0.665 | 125 | 0.8 |
 | ss_rc_low | SS | 0.665 | 125 | 0.8 |
 | ff_rc_high | FF | 0.735 | -40 | 1.2 |
+| tt_cold | TT | 0.665 | -40 | 1.0 |
+| ff_hot_rc_low | FF | 0.735 | 125 | 0.8 |
+
+The last two are not crossings of the corner table. They are the two conditions of the supply, temperature and passive ranges where typical silicon runs slowest and fast silicon fastest, and the crossing bench holds the DCO's band extremes there too.
 
 ## Running a bench
 
@@ -36,8 +40,12 @@ Every figure is from the schematic. The first four sub_line rows use the segment
 | model | ss_rc_low, again with the logic of commit 85e2443 (code word, TDC step, vernier sense) | ran to its end without an assertion: band 12, fine 19.36, relock_failures 16 of the ratio changes (no relock_ns), vernier_settle_ns 248, bandwidth_mhz 7.680, peaking_db 0.000, tdc_step_error_pct 0.398 | 347 | `benches/at_crossing.sh model ss_rc_low` |
 | model | ss_cold | failed in the band table: "oscillator gave 1 edges between 1.29e-08 and 1.4e-08 s" | 149 | `benches/at_crossing.sh model ss_cold` |
 | model | ff_hot | failed in the band table: "no band holds 4.000 GHz with 8 fine codes of headroom (bands span 4.105 to 9.344 GHz)" | 187 | `benches/at_crossing.sh model ff_hot` |
-| crossing | ss_cold | ss_cold_high_ghz 2.8165 at band 0, fine 63 | 45 (both) | `signoff sim signoff/hanvern.toml crossing --corner tt` |
-| crossing | ff_hot | ff_hot_low_ghz 4.1089 at band 15, fine 0 | | as above |
+| crossing | ss_cold | ss_cold_high_ghz 2.8165 at band 0, fine 63 (at least 4.0) | 85.5 (all six, commit a9accb1) | `signoff sim signoff/hanvern.toml crossing --corner tt` |
+| crossing | ff_hot | ff_hot_low_ghz 4.1089 at band 15, fine 0 (at most 3.0) | | as above |
+| crossing | tt_cold | tt_cold_high_ghz 3.9305 at band 0, fine 63 (at least 4.0) | | as above |
+| crossing | ff_hot_rc_low | ff_hot_rc_low_low_ghz 4.1751 at band 15, fine 0 (at most 3.0) | | as above |
+| crossing | ss_rc_low | ss_rc_low_low_ghz 3.4651 at band 15, fine 0 (at most 3.0) | | as above |
+| crossing | ff_rc_high | ff_rc_high_high_ghz 3.1464 at band 0, fine 63 (at least 4.0) | | as above |
 | divider_fast | ff_hot | fast_errors 0 at 7.00 GHz, delay 53.70 ps | 152 | `benches/at_crossing.sh divider_fast ff_hot` |
 | divider_fast | ss_rc_low | fast_errors 0 at 4.20 GHz, delay 76.64 ps | 192 | `benches/at_crossing.sh divider_fast ss_rc_low` |
 | divider_fast | ff_rc_high | fast_errors 0 at 7.00 GHz, delay 45.03 ps | 136 | `benches/at_crossing.sh divider_fast ff_rc_high` |
@@ -48,7 +56,7 @@ Every figure is from the schematic. The first four sub_line rows use the segment
 
 The divider counts correctly at every crossing. Its clock-to-output delay follows the process, about 76 ps on SS and 45 to 54 ps on FF.
 
-The reference of the fine DAC sets its current from the gate voltage difference of two devices in weak inversion across a resistor, so the current rises with temperature and falls with the resistor scale (doc/notes/dac_reference.md). At the two hot crossings the ring therefore runs fast, and at ff_hot no band comes down to 4.0 GHz at fine 32. At the two cold crossings it runs slow. Band 0 reaches 2.82 GHz at fine 63 at ss_cold and only 2.96 GHz at fine 32 at ff_rc_high, where band 15 is too slow for the 1.5 ns window of the sub_line bench. The same cause keeps the crossing bench's two rows open (finding R16 of the design review).
+The reference of the fine DAC sets its current from the gate voltage difference of two devices in weak inversion across a resistor, so the current rises with temperature and falls with the resistor scale (doc/notes/dac_reference.md), and the ring's load capacitance follows the capacitor scale. The DCO therefore misses part of 3.0 to 4.0 GHz at every row of the crossing bench. Cold or with passives at 1.2, band 0 at fine 63 stays below 4.0 GHz: 2.82 GHz at ss_cold, 3.93 GHz at tt_cold (typical silicon at 0.665 V) and 3.15 GHz at ff_rc_high. Hot or with passives at 0.8, band 15 at fine 0 stays above 3.0 GHz: 4.11 GHz at ff_hot, 4.18 GHz at ff_hot_rc_low and 3.47 GHz at ss_rc_low. At ff_hot no band comes down to 4.0 GHz at fine 32, and at ff_rc_high band 15 is too slow for the 1.5 ns window of the sub_line bench. These six rows of the crossing bench stay open (finding R16 of the design review, doc/open_rows.md).
 
 Where the sub line runs, it still trims. Its least span is 12.9% at ss_rc_low and ff_hot with the segmented trim bank (12.5% and 12.6% with the binary bank), both on band 15, and the balanced sub delay lies within 1.3 ps of 3T/16. The segmented bank steps evenly there too: its largest step around the balance is 1.04 times the mean step at both crossings, against at most 2 in the project row trim_step_ratio. The sub line draws about 5.9 mA at the hot crossings against 3.5 mA at tt, because its bias comes from the same replica bias as the ring.
 
