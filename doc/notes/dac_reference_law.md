@@ -1,0 +1,26 @@
+# Fine DAC reference law over supply, temperature and passives
+
+The DCO missed part of 3.0 to 4.0 GHz at every row of the crossing bench (crossing bench, own run on commit a9accb1, schematic): band 0 at fine 63 gave 3.931 GHz with typical silicon at 0.665 V and -40 C, 2.817 GHz at ss_cold and 3.146 GHz at ff_rc_high, and band 15 at fine 0 gave 4.109 GHz at ff_hot, 4.175 GHz with fast silicon at 0.735 V and 125 C with passives at 0.8, and 3.465 GHz at ss_rc_low.
+
+## Cause
+
+The fine DAC's reference sets its current from the gate voltage difference of two devices in weak inversion across Rdegen, so the current goes about as T/rscale. The ring's load is mostly the ideal band-bank and wire capacitors, which scale with cscale, and its swing is the source-gate voltage of the replica bias diode (Nmirror) at the DAC current. The ring frequency therefore follows the absolute temperature, and falls as 1/(rscale*cscale) with the passives. At one condition the band bank and the fine DAC cover about 2.5 to 1, which cannot take a spread of that size.
+
+## What the current must follow
+
+A copy of the crossing bench's ring deck with an ideal DC sink on ctl in place of the fine DAC was run at 21 conditions: TT, SS and FF at 0.665 and 0.735 V and -40 and 125 C, with passives at 0.8 and 1.2 for SS and FF and at 1.0 for TT, and TT at 0.70 V and 25 C. Bands 0 and 15 were run at 100 and 250 uA each, with a third current at four points (90 runs of 6 ns, 687 CPU seconds, own runs, schematic; the study deck is not kept in the tree). The deck reproduces the crossing bench to 0.4% (2.828 against 2.817 GHz at ss_cold, 4.107 against 4.109 GHz at ff_hot, with the present DAC currents).
+
+Over every condition and both currents, f*cscale*Vsw/I stays within 8.4 to 11.1 GHz V/mA on band 0 and 3.9 to 4.9 on band 15, with Vsw = vdd - v(ctl). A current that follows cscale*Vsw therefore holds the ring's band extremes nearly fixed. The table applies four laws for the fine-0 current to the measured f(I), with fine 63 at 1.2 times fine 0 and each law scaled to the present 150.9 uA at TT, 0.70 V and 25 C. The margin is top/4.0 - 1 or 3.0/bottom - 1.
+
+| Law of the fine-0 current | Every condition covered | Lowest top (GHz) and its condition | Highest bottom (GHz) and its condition |
+|---|---|---|---|
+| T/rscale (the present reference) | no | 2.853 (-28.7%), SS 0.665 V -40 C 1.2 | 4.136 (-27.5%), FF 0.735 V 125 C 0.8 |
+| cscale*Vsw (capacitor switched at the reference across a swing replica) | yes | 4.871 (+21.8%), SS and FF 0.665 V -40 C 0.8 | 2.481 (+20.9%), FF 0.735 V 125 C 0.8 |
+| cscale (capacitor switched across a fixed voltage) | yes | 4.482 (+12.1%), SS 0.735 V -40 C 1.2 | 2.824 (+6.2%), FF 0.735 V 125 C 0.8 |
+| Vsw/rscale (resistor across a swing replica) | no | 3.617 (-9.6%), FF 0.665 V -40 C 1.2 | 3.222 (-6.9%), FF 0.735 V 125 C 0.8 |
+
+The fine span on band 0 ranges from 8.5% of f (FF, 0.735 V, 125 C) to 14.9% over the conditions. Only bands 0 and 15 were run, so the overlap of adjacent bands is not checked by this study.
+
+## Fix
+
+The DAC current is to be set by a capacitor switched at the 250 MHz reference, sampled across a replica of Nmirror at its current density, which is the second route of finding R16 with the swing taken in. No resistor-set or threshold-set current covers the passives' spread, as the last row shows.
