@@ -1,4 +1,4 @@
-.subckt fine_dac ctl f0 f1 f2 f3 f4 f5 dith vdd vss
+.subckt fine_dac ctl f0 f1 f2 f3 f4 f5 dith ref vdd vss
 
 * reference
 * The current is set by the gate voltage difference of the unit and wide devices across

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -20,6 +21,15 @@ KICK = 3.0e-9
 
 # maximum transient steps, the first for every run and the rest for reruns after a stall
 STALL_STEPS = ["5p", "3p", "2p"]
+
+# reference clock of the fine DAC's switched capacitor, and the run that settles the reference
+# alone for the presets of every other deck
+DAC_CLOCK_PERIOD = 4e-9
+DAC_CLOCK_DELAY = 0.5e-9
+DAC_PRESET = Path(__file__).resolve().parent / "dac_preset.sp"
+DAC_PRESET_END = 2e-6
+DAC_PRESET_STEP = "5p"
+PRESET_LOCK = threading.Lock()
 
 # frequency runs: power-up window, then one window per code set, measured at its end
 POWER_UP = 6.0e-9
@@ -82,6 +92,7 @@ class Corner:
     simulated_s: float = 0.0
     time_points: int = 0
     runs: list = field(default_factory=list)
+    dac_preset: dict = None
 
     @classmethod
     def from_environment(cls):
@@ -113,6 +124,25 @@ class Corner:
             if names and not set(n.lower() for n in names) & set(d.lower() for d in defined):
                 lines.append(f".include {path}")
         return "\n".join(lines)
+
+    def dac_presets(self, push=1.0):
+        """Settled node voltages of the fine DAC's switched-capacitor reference at this corner and
+        supply scale, from one run of the reference alone, kept for every later deck of the bench."""
+        with PRESET_LOCK:
+            if self.dac_preset is None:
+                self.dac_preset = {}
+            if push not in self.dac_preset:
+                self.dac_preset[push] = self._settle_dac(push)
+        return self.dac_preset[push]
+
+    def _settle_dac(self, push):
+        name = "dac_preset" if push == 1.0 else f"dac_preset_{push:.4f}"
+        text = replaced(DAC_PRESET.read_text(), [
+            (r"(?m)^\.include header\.spice\n\.include cells\.spice$", self.includes()),
+            (r"(?m)^\.param push=1$", f".param push={push:.4f}"),
+            (r"(?m)^\* @clock$", dac_clock("dac_ref"))], DAC_PRESET.name)
+        self.run(name, text, DAC_PRESET_END, DAC_PRESET_STEP)
+        return read_presets(self.folder / f"{name}.log")
 
     def run(self, name, deck, t_end, first_step=STALL_STEPS[0]):
         """Run one deck in the corner folder; fail on an error, a crash or a run cut short.
@@ -252,18 +282,56 @@ def codes_for(band=0, fine=32, dither=0, trim=32, gates=0xFF, chop=0, cmp_en=0, 
     return codes
 
 
-def start_conditions(vdd, ring="xcore."):
+def start_conditions(vdd, ring="xcore.", dac=None):
     """Power-up from zero: the dynamic logic has no DC operating point, so runs use uic under a
     supply ramp. The replica bias takes about 1.5 ns to come up at tt and 3 ns at ss, so a small
     charge kick into one ring node after that starts the ring the same way in every run, as noise
-    would."""
+    would. The fine DAC's reference settles over hundreds of nanoseconds, so its slow nodes start
+    from the corner's presets (Corner.dac_presets)."""
     low, high = vdd - 0.3, vdd
     levels = {0: high, 2: high, 4: low, 6: low}
     lines = []
     for k, value in levels.items():
         lines.append(f".ic v({ring}ph{k})={value:.3f} v({ring}ph{k + 8})={low + high - value:.3f}")
     lines.append(f"ikick {ring}ph0 {ring}ph8 pulse(0 20u {KICK:.3e} 5p 5p 20p 1)")
+    if dac:
+        lines.append(dac_conditions(dac, f"{ring}xdco.xdac."))
     return "\n".join(lines)
+
+
+def dac_conditions(dac, path):
+    """Initial conditions of the fine DAC reference's slow nodes under an instance path."""
+    return " ".join([".ic"] + [f"v({path}{node})={value:.6f}" for node, value in sorted(dac.items())])
+
+
+def read_presets(log):
+    """The preset_NODE measures of the preset run's log, as a map of node to voltage."""
+    text = log.read_text(errors="replace")
+    values = {name: float(value) for name, value in
+              re.findall(r"(?m)^\s*preset_(\w+)\s*=\s*([-+0-9.eE]+)", text)}
+    if not values:
+        raise BenchError(f"{log} has no preset_ measures")
+    return values
+
+
+def with_dac_reference(text, presets, source, path="xdco.xdac.", supply="supply"):
+    """A deck template with its '* @dac_clock' line set to the fine DAC's reference clock on node
+    dac_ref and its '* @dac_presets' line to the reference's presets under the instance path."""
+    return replaced(text, [(r"(?m)^\* @dac_clock$", dac_clock("dac_ref", supply)),
+                           (r"(?m)^\* @dac_presets$", dac_conditions(presets, path))], source)
+
+
+def dac_clock(node, supply="supply"):
+    """The 250 MHz reference for the fine DAC's switched capacitor, through a source impedance,
+    pin capacitance and the reference buffer, in decks whose own reference is absent or runs at
+    another rate."""
+    high = DAC_CLOCK_PERIOD / 2 - 15e-12
+    return "\n".join([
+        f"vdac_clock dac_clock_source 0 pulse(0 {{vdd}} {DAC_CLOCK_DELAY:.3e} 15p 15p {high:.6e} "
+        f"{DAC_CLOCK_PERIOD:.6e})",
+        "rdac_clock dac_clock_source dac_clock_pin {200*rscale}",
+        "cdac_clock dac_clock_pin 0 {5f*cscale}",
+        f"xdac_clock dac_clock_pin {node} {supply} 0 ref_buffer"])
 
 
 def samplers():
@@ -289,7 +357,7 @@ def reference_source(delay_s, period_s=4e-9, edge_s=15e-12):
 
 CLOCKING_PORTS = (
     [name + "_n" for name in CONTROLS]
-    + ["sd_clk", "stop", "chop", "cmp_en", "r6", "r8", "r10", "r12", "c6", "c8", "c10", "c12"]
+    + ["ref_clk", "sd_clk", "stop", "chop", "cmp_en", "r6", "r8", "r10", "r12", "c6", "c8", "c10", "c12"]
     + [f"phase{k}" for k in range(16)]
 )
 
@@ -304,8 +372,10 @@ def supply_nodes(ports, supplies=None):
 
 
 def clocking_instance(supplies=None):
-    """Oscillator, sub line, phase paths, divider and retimer, without TDC and comparators."""
-    return ("xcore " + " ".join(CLOCKING_PORTS) + " " + supply_nodes(CLOCKING_SUPPLIES, supplies)
+    """Oscillator, sub line, phase paths, divider and retimer, without TDC and comparators, with
+    the reference clock of the fine DAC."""
+    return (dac_clock("ref_clk", (supplies or {}).get("vdd_tdc", "supply")) + "\n"
+            + "xcore " + " ".join(CLOCKING_PORTS) + " " + supply_nodes(CLOCKING_SUPPLIES, supplies)
             + " 0 clocking")
 
 
@@ -352,7 +422,7 @@ def stepped_deck(corner, title, windows, t_end, data):
         stepped_controls(windows, corner.vdd),
         clocking_instance(),
         samplers(),
-        start_conditions(corner.vdd),
+        start_conditions(corner.vdd, dac=corner.dac_presets()),
         f".tran 1p {t_end:.4e} 0 5p uic",
         ".control",
         "set wr_singlescale",
