@@ -1,10 +1,10 @@
-fine dac reference settled alone, for the presets of the benches' decks
-.param push=1
+fine dac reference alone at code 0 into the replica bias, started from a guess of its slow nodes
+.param push=1 guess=0.27
 .include header.spice
 .include cells.spice
 
 * supply
-vsupply supply 0 pwl(0 0 100p {vdd*push})
+vsupply supply 0 {vdd*push}
 
 * reference clock
 * @clock
@@ -13,7 +13,14 @@ vsupply supply 0 pwl(0 0 100p {vdd*push})
 xdac ctl 0 0 0 0 0 0 0 dac_ref supply 0 fine_dac
 xbias ctl vbn vbp supply 0 replica_bias
 
-.tran 10p 2u 0 20p uic
-.meas tran preset_vref find v(xdac.vref) at=1.99u
-.meas tran preset_bias find v(xdac.bias) at=1.99u
+* slow nodes of the reference from the guess, the rest from the operating point
+.ic v(xdac.hold)={guess} v(xdac.smooth)={guess} v(xdac.tune)={guess}
+
+.tran 1p 320n 0 5p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata dac_preset.txt v(xdac.hold) v(xdac.smooth) v(xdac.tune)
+.endc
 .end

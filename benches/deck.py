@@ -10,6 +10,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -27,9 +29,13 @@ STALL_STEPS = ["5p", "3p", "2p"]
 DAC_CLOCK_PERIOD = 4e-9
 DAC_CLOCK_DELAY = 0.5e-9
 DAC_PRESET = Path(__file__).resolve().parent / "dac_preset.sp"
-DAC_PRESET_END = 2e-6
+DAC_PRESET_FIRST = 320e-9
+DAC_PRESET_SECOND = 200e-9
 DAC_PRESET_STEP = "5p"
-PRESET_LOCK = threading.Lock()
+# a preset run whose extrapolated tune lies further than this from its last sample is run again
+DAC_SETTLED_V = 0.2e-3
+# tune at code 0 near -40, 25 and 125 C, the starting guess of the preset run
+DAC_GUESS = {"TT": (0.30, 0.2769, 0.255), "SS": (0.315, 0.2958, 0.2758), "FF": (0.2738, 0.2425, 0.212)}
 
 # frequency runs: power-up window, then one window per code set, measured at its end
 POWER_UP = 6.0e-9
@@ -93,6 +99,7 @@ class Corner:
     time_points: int = 0
     runs: list = field(default_factory=list)
     dac_preset: dict = None
+    preset_lock: threading.Lock = field(default_factory=threading.Lock, repr=False, compare=False)
 
     @classmethod
     def from_environment(cls):
@@ -126,9 +133,9 @@ class Corner:
         return "\n".join(lines)
 
     def dac_presets(self, push=1.0):
-        """Settled node voltages of the fine DAC's switched-capacitor reference at this corner and
-        supply scale, from one run of the reference alone, kept for every later deck of the bench."""
-        with PRESET_LOCK:
+        """Settled voltages of the fine DAC reference's slow nodes at this corner and supply scale,
+        kept for every later deck of the bench."""
+        with self.preset_lock:
             if self.dac_preset is None:
                 self.dac_preset = {}
             if push not in self.dac_preset:
@@ -136,13 +143,27 @@ class Corner:
         return self.dac_preset[push]
 
     def _settle_dac(self, push):
-        name = "dac_preset" if push == 1.0 else f"dac_preset_{push:.4f}"
-        text = replaced(DAC_PRESET.read_text(), [
-            (r"(?m)^\.include header\.spice\n\.include cells\.spice$", self.includes()),
-            (r"(?m)^\.param push=1$", f".param push={push:.4f}"),
-            (r"(?m)^\* @clock$", dac_clock("dac_ref"))], DAC_PRESET.name)
-        self.run(name, text, DAC_PRESET_END, DAC_PRESET_STEP)
-        return read_presets(self.folder / f"{name}.log")
+        """The reference alone, started from a guess of its slow nodes, settles with a time constant
+        near 70 ns, so each run is extrapolated from three samples of its last half; a second run
+        from that estimate follows when the first was still moving."""
+        guess = dac_guess(self.header.read_text())
+        stages = [(guess, DAC_PRESET_FIRST)]
+        for index in range(2):
+            start, t_end = stages[-1]
+            name = f"dac_preset{index}" if push == 1.0 else f"dac_preset{index}_{push:.4f}"
+            text = replaced(DAC_PRESET.read_text(), [
+                (r"(?m)^\.include header\.spice\n\.include cells\.spice$", self.includes()),
+                (r"(?m)^\.param push=.*$", f".param push={push:.4f} guess={start:.6f}"),
+                (r"(?m)^\.tran 1p \S+", f".tran 1p {t_end:.4e}"),
+                (r"(?m)^\* @clock$", dac_clock("dac_ref")),
+                (r"(?m)^wrdata dac_preset\.txt", f"wrdata {name}.txt")], DAC_PRESET.name)
+            data, _ = self.run(name, text, t_end, DAC_PRESET_STEP)
+            t, columns = edges.read_wrdata(data, t_end=t_end)
+            presets, moving = settled_presets(t, columns, t_end)
+            if moving < DAC_SETTLED_V:
+                break
+            stages.append((presets["tune"], DAC_PRESET_SECOND))
+        return presets
 
     def run(self, name, deck, t_end, first_step=STALL_STEPS[0]):
         """Run one deck in the corner folder; fail on an error, a crash or a run cut short.
@@ -299,19 +320,51 @@ def start_conditions(vdd, ring="xcore.", dac=None):
     return "\n".join(lines)
 
 
+def dac_guess(header):
+    """Starting guess of the reference's slow nodes from the process and temperature of a corner
+    header, interpolated in temperature between -40, 25 and 125 C."""
+    process = re.search(r"7nm_(TT|SS|FF)\.pm", header)
+    temperature = re.search(r"(?m)^\.temp\s+(\S+)", header)
+    if not process or not temperature:
+        raise BenchError("corner header names no ASAP7 process file or no .temp line")
+    points = DAC_GUESS[process[1]]
+    return float(numpy.interp(float(temperature[1]), [-40.0, 25.0, 125.0], points))
+
+
+def aitken(samples):
+    """Limit of three equally spaced samples of a decay; the last step again when they do not
+    decay geometrically."""
+    first, second = samples[1] - samples[0], samples[2] - samples[1]
+    if abs(first) < 1e-12 or not 0 < second / first < 0.95:
+        return samples[2] + second
+    ratio = second / first
+    return samples[2] + second * ratio / (1 - ratio)
+
+
+def settled_presets(t, columns, t_end):
+    """Extrapolated slow-node voltages from the preset run's waves, each read at its level just
+    before a rising clock edge at half, three quarters and the whole of the run, and the last
+    step of tune."""
+    cycles = int((t_end - DAC_CLOCK_DELAY) // DAC_CLOCK_PERIOD)
+    if cycles < 8:
+        raise BenchError(f"preset run of {t_end:.3g} s holds only {cycles} reference cycles")
+    marks = [cycles // 2, (3 * cycles) // 4, cycles]
+    presets, moving = {}, 0.0
+    for node in ("hold", "smooth", "tune"):
+        key = f"v(xdac.{node})"
+        if key not in columns:
+            raise BenchError(f"preset run lacks {key}")
+        samples = [float(numpy.interp(DAC_CLOCK_DELAY + k * DAC_CLOCK_PERIOD - 0.1e-9, t, columns[key]))
+                   for k in marks]
+        presets[node] = aitken(samples)
+        if node == "tune":
+            moving = abs(presets[node] - samples[-1])
+    return presets, moving
+
+
 def dac_conditions(dac, path):
     """Initial conditions of the fine DAC reference's slow nodes under an instance path."""
     return " ".join([".ic"] + [f"v({path}{node})={value:.6f}" for node, value in sorted(dac.items())])
-
-
-def read_presets(log):
-    """The preset_NODE measures of the preset run's log, as a map of node to voltage."""
-    text = log.read_text(errors="replace")
-    values = {name: float(value) for name, value in
-              re.findall(r"(?m)^\s*preset_(\w+)\s*=\s*([-+0-9.eE]+)", text)}
-    if not values:
-        raise BenchError(f"{log} has no preset_ measures")
-    return values
 
 
 def with_dac_reference(text, presets, source, path="xdco.xdac.", supply="supply"):

@@ -53,7 +53,7 @@ def main():
 
     def ring(name, band, fine, scale=1.0):
         text = with_supply(crossing.codes_deck(template, band, fine), scale)
-        corner.run(name, crossing.with_reference(text, corner, scale), crossing.T_END)
+        corner.run(name, crossing.with_reference(text, corner, scale), crossing.T_END, crossing.RING_STEP)
         return crossing.ring_frequency(corner.folder / "ring.txt")
 
     probes = [ring(f"band{b}", b, FINE) for b in PROBE_BANDS]
