@@ -40,7 +40,8 @@ Every figure is from the schematic. The first four sub_line rows use the segment
 | model | ss_rc_low, again with the logic of commit 85e2443 (code word, TDC step, vernier sense) | ran to its end without an assertion: band 12, fine 19.36, relock_failures 16 of the ratio changes (no relock_ns), vernier_settle_ns 248, bandwidth_mhz 7.680, peaking_db 0.000, tdc_step_error_pct 0.398 | 347 | `benches/at_crossing.sh model ss_rc_low` |
 | model | ss_cold | failed in the band table: "oscillator gave 1 edges between 1.29e-08 and 1.4e-08 s" | 149 | `benches/at_crossing.sh model ss_cold` |
 | model | ff_hot | failed in the band table: "no band holds 4.000 GHz with 8 fine codes of headroom (bands span 4.105 to 9.344 GHz)" | 187 | `benches/at_crossing.sh model ff_hot` |
-| crossing | ss_cold | ss_cold_high_ghz 2.8165 at band 0, fine 63 (at least 4.0) | 85.5 (all six, commit a9accb1) | `signoff sim signoff/hanvern.toml crossing --corner tt` |
+| crossing, switched-capacitor reference (cell of commit 1fb050a) | all six | ss_cold_high_ghz 4.666, ff_hot_low_ghz 2.3046, tt_cold_high_ghz 4.9462, ff_hot_rc_low_low_ghz 2.5719, ss_rc_low_low_ghz 2.0579, ff_rc_high_high_ghz 5.3632, all met | 963.1 (all six, mostly preset runs; every ring run stalled once at its end time at 2 ps) | `signoff sim signoff/hanvern.toml crossing --corner tt` |
+| crossing, former reference | ss_cold | ss_cold_high_ghz 2.8165 at band 0, fine 63 (at least 4.0) | 85.5 (all six, commit a9accb1) | `signoff sim signoff/hanvern.toml crossing --corner tt` |
 | crossing | ff_hot | ff_hot_low_ghz 4.1089 at band 15, fine 0 (at most 3.0) | | as above |
 | crossing | tt_cold | tt_cold_high_ghz 3.9305 at band 0, fine 63 (at least 4.0) | | as above |
 | crossing | ff_hot_rc_low | ff_hot_rc_low_low_ghz 4.1751 at band 15, fine 0 (at most 3.0) | | as above |
@@ -56,7 +57,7 @@ Every figure is from the schematic. The first four sub_line rows use the segment
 
 The divider counts correctly at every crossing. Its clock-to-output delay follows the process, about 76 ps on SS and 45 to 54 ps on FF.
 
-The reference of the fine DAC sets its current from the gate voltage difference of two devices in weak inversion across a resistor, so the current rises with temperature and falls with the resistor scale (doc/notes/dac_reference.md), and the ring's load capacitance follows the capacitor scale. The DCO therefore misses part of 3.0 to 4.0 GHz at every row of the crossing bench. Cold or with passives at 1.2, band 0 at fine 63 stays below 4.0 GHz: 2.82 GHz at ss_cold, 3.93 GHz at tt_cold (typical silicon at 0.665 V) and 3.15 GHz at ff_rc_high. Hot or with passives at 0.8, band 15 at fine 0 stays above 3.0 GHz: 4.11 GHz at ff_hot, 4.18 GHz at ff_hot_rc_low and 3.47 GHz at ss_rc_low. At ff_hot no band comes down to 4.0 GHz at fine 32, and at ff_rc_high band 15 is too slow for the 1.5 ns window of the sub_line bench. These six rows of the crossing bench stay open (finding R16 of the design review, doc/open_rows.md).
+The fine DAC sets its current with two capacitors switched at the reference across a replica of the ring's swing, so the ring's band extremes hold nearly still over process, supply, temperature and passives (doc/notes/dac_reference_law.md). Band 0 at fine 63 stays above 4.0 GHz and band 15 at fine 0 below 3.0 GHz at every row of the crossing bench: 4.666, 4.946 and 5.363 GHz at ss_cold, tt_cold and ff_rc_high, and 2.305, 2.572 and 2.058 GHz at ff_hot, ff_hot_rc_low and ss_rc_low. With the former reference, whose current rose with temperature and fell with the resistor scale, the same rows gave 2.817, 3.931, 3.146, 4.109, 4.175 and 3.465 GHz, and all six were missed. The sub_line, pushing and model runs at the crossings below used the former reference and have not been run again.
 
 Where the sub line runs, it still trims. Its least span is 12.9% at ss_rc_low and ff_hot with the segmented trim bank (12.5% and 12.6% with the binary bank), both on band 15, and the balanced sub delay lies within 1.3 ps of 3T/16. The segmented bank steps evenly there too: its largest step around the balance is 1.04 times the mean step at both crossings, against at most 2 in the project row trim_step_ratio. The sub line draws about 5.9 mA at the hot crossings against 3.5 mA at tt, because its bias comes from the same replica bias as the ring.
 

@@ -4,13 +4,15 @@ Each row of the specification or of the project's configuration that is not met 
 
 ## The crossing rows: crossing_ss_cold_high, crossing_tt_cold_high and crossing_ff_rc_high_high (at least 4.0 GHz), crossing_ff_hot_low, crossing_ff_hot_rc_low_low and crossing_ss_rc_low_low (at most 3.0 GHz)
 
-In the tree: band 0 at fine 63 gives 2.817 GHz at ss_cold, 3.931 GHz at tt_cold and 3.146 GHz at ff_rc_high, and band 15 at fine 0 gives 4.109 GHz at ff_hot, 4.175 GHz at ff_hot_rc_low and 3.465 GHz at ss_rc_low (`signoff sim signoff/hanvern.toml crossing --corner tt`, own run on commit a9accb1, schematic). The first two rows have the attempts below; the other four came with the crossing bench's new conditions and share their cause.
+Met since the switched-capacitor reference of the fine DAC (attempt 4). Before it, band 0 at fine 63 gave 2.817 GHz at ss_cold, 3.931 GHz at tt_cold and 3.146 GHz at ff_rc_high, and band 15 at fine 0 gives 4.109 GHz at ff_hot, 4.175 GHz at ff_hot_rc_low and 3.465 GHz at ss_rc_low (`signoff sim signoff/hanvern.toml crossing --corner tt`, own run on commit a9accb1, schematic). The first two rows have attempts 1 to 3; the other four came with the crossing bench's new conditions and share their cause.
 
 1. The divider reference of the fine DAC, as in the tree before: 0.749 and 5.363 GHz at ss_cold and ff_hot (crossing bench, sign-off run of commit 75bed78).
 2. The vdd-independent reference of pushing attempt 3: 2.807 and 4.118 GHz (crossing bench). Its current rises with temperature and falls with the resistor scale, so it falls from ff hot to ss cold, against what the range needs.
 3. The same reference with its sources on a copy of vref and the faster replica bias (doc/notes/dac_reference.md): 2.802 and 4.109 GHz (crossing bench, own run). This is the reference now in the tree. A stronger replica amplifier on top of it stopped the crossing bench's operating point at ss cold.
 
 Analysis (doc/notes/dac_reference_law.md): the ring's frequency goes as I/(cscale*Vsw) within about 14% over TT, SS and FF, 0.665 to 0.735 V, -40 to 125 C and passives at 0.8 to 1.2, where Vsw is the source-gate voltage of the replica bias diode at the DAC current. Applied to ring runs with an ideal current in place of the DAC at 21 conditions, the present law (T/rscale) misses by 28% at both ends, a current set by a resistor across a swing replica by 7 to 10%, a capacitor switched across a fixed voltage covers every condition by 6 to 12%, and a capacitor switched at the reference across a swing replica by 21%. The earlier analysis, that no current set by a resistor or by thresholds serves both crossings and that a wider band range costs the hop hysteresis, stands. The fix is the switched-capacitor reference of finding R16 with the swing taken in.
+
+4. The fine DAC's current set by two capacitors switched at the reference across a replica of the Nmirror diode, with presets of its slow nodes in every deck (doc/notes/dac_reference_law.md): 4.666, 4.946 and 5.363 GHz at ss_cold, tt_cold and ff_rc_high, and 2.305, 2.572 and 2.058 GHz at ff_hot, ff_hot_rc_low and ss_rc_low (crossing bench, own run with the cell of commit 1fb050a, schematic). Every row is met. The moves of the other rows are in the README's results from the whole run of the tree with this reference.
 
 ## hop_kick (at most 10 ps)
 

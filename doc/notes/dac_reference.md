@@ -130,3 +130,6 @@ These runs use the cells of commit 89ca313, with this DAC, the faster replica bi
 
 The oscillator bench took 1675 CPU s at tt (one stall rerun), 995 at ss and 2495 at ff. The loop and hop_kick benches were not run here.
 
+## Replaced
+
+The reference described here was replaced by the switched-capacitor reference of doc/notes/dac_reference_law.md, because its current followed T/rscale and the DCO missed 3.0 to 4.0 GHz at every row of the crossing bench. The sources, their switches and the copy branch on source_gate are unchanged.

@@ -24,3 +24,11 @@ The fine span on band 0 ranges from 8.5% of f (FF, 0.735 V, 125 C) to 14.9% over
 ## Fix
 
 The DAC current is to be set by a capacitor switched at the 250 MHz reference, sampled across a replica of Nmirror at its current density, which is the second route of finding R16 with the swing taken in. No resistor-set or threshold-set current covers the passives' spread, as the last row shows.
+
+## Switched-capacitor reference
+
+analog/fine_dac.sp now sets its current by charge balance on the node hold. In each reference cycle two 12.1 fF capacitors, sampled across a 2-fin copy of Nmirror carrying 21/296 of the base current, dump their charge into hold, one after each clock edge, while an 8-fin copy of the base draws from hold during the high phase. The balance holds the steered copy at about 2*C*f*Vsw over the duty cycle of the reference, and the base current at 296/8 times that, and hold reaches the mirror gate through a 40 kohm, 250 fF filter and a switch that closes in phase 1 only, so the current holds when the clock stops low. Everything below the mirror gate (copy branch, source_gate, output cascode, base and binary units) is as before. The current scales with the inverse of the reference duty cycle, so the reference pin must hold its duty within the share of the range margin it may take.
+
+The reference settles with a time constant near 70 ns at tt and in 0.5 to 1.4 us from a cold start. Every deck that holds the DCO therefore starts hold, smooth and tune from presets, which Corner.dac_presets in benches/deck.py finds once a bench and corner from benches/dac_preset.sp: the reference alone at code 0 into the replica bias, run for 320 ns from a guess by process and temperature and extrapolated from three samples of its last half, with a second run of 200 ns when tune still moved by more than 0.2 mV. The clock reaches the DCO as the core's ref_clk, and decks without the core take a 250 MHz source through 200 ohm, 5 fF and the reference buffer (deck.dac_clock).
+
+With this reference the crossing bench met all six of its rows (own run of the bench with the cell of commit 1fb050a, schematic, 963 CPU seconds of which most were the preset runs): band 0 at fine 63 gave 4.666 GHz at ss_cold, 4.946 GHz at tt_cold and 5.363 GHz at ff_rc_high, and band 15 at fine 0 gave 2.305 GHz at ff_hot, 2.572 GHz at ff_hot_rc_low and 2.058 GHz at ss_rc_low. Every ring run of that bench stalled at its end time at a 2 ps step and ran to the end at 3 ps, so the crossing and pushing ring runs start at 3 ps.
