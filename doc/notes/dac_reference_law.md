@@ -32,3 +32,22 @@ analog/fine_dac.sp now sets its current by charge balance on the node hold. In e
 The reference settles with a time constant near 70 ns at tt and in 0.5 to 1.4 us from a cold start. Every deck that holds the DCO therefore starts hold, smooth and tune from presets, which Corner.dac_presets in benches/deck.py finds once a bench and corner from benches/dac_preset.sp: the reference alone at code 0 into the replica bias, run for 320 ns from a guess by process and temperature and extrapolated from three samples of its last half, with a second run of 200 ns when tune still moved by more than 0.2 mV. The clock reaches the DCO as the core's ref_clk, and decks without the core take a 250 MHz source through 200 ohm, 5 fF and the reference buffer (deck.dac_clock).
 
 With this reference the crossing bench met all six of its rows (own run of the bench with the cell of commit 1fb050a, schematic, 963 CPU seconds of which most were the preset runs): band 0 at fine 63 gave 4.666 GHz at ss_cold, 4.946 GHz at tt_cold and 5.363 GHz at ff_rc_high, and band 15 at fine 0 gave 2.305 GHz at ff_hot, 2.572 GHz at ff_hot_rc_low and 2.058 GHz at ss_rc_low. Every ring run of that bench stalled at its end time at a 2 ps step and ran to the end at 3 ps, so the crossing and pushing ring runs start at 3 ps.
+
+## The cell at the conditions
+
+The cell alone on the crossing bench's ring deck, with its slow nodes preset from 2 us settling runs or from 320 ns runs extrapolated, was run at the 21 conditions of the study and at TT 0.70 V 25 C with passives at 0.8 and 1.2 (own runs, schematic, ring read over 3.5 to 6 ns).
+
+| Figure | Result | Condition |
+|---|---|---|
+| Lowest band 0 at fine 63 | 4.667 GHz | SS, 0.665 V, -40 C, passives 1.2 |
+| Highest band 15 at fine 0 | 2.571 GHz | FF, 0.735 V, 125 C, passives 0.8 |
+| Fine-0 current | 89.8 to 209.7 uA | over the conditions |
+| I/(cscale*Vsw) against tt | -10.4% to +8.6% | SS cold at passives 1.2, FF hot at passives 0.8 |
+| Ripple at the reference rate | 0.014 to 0.090% peak to peak | worst FF, 0.735 V, -40 C, passives 1.2 |
+| DAC current for 1% of vdd | 0.13% (ring 0.17 to 0.20%) | tt |
+| Current drift with the clock held low for 16 ns | -0.0024% over 12 ns | tt |
+| Settled from a cold start | within 0.05% at 1.0 us | tt |
+
+The law holds within -4.7 to +4.1% at tt, ss, ff and every TT condition, and the error grows cold with high passives and hot with low ones, likely from charge on the plates and the steering node that does not scale with cscale. It has not been traced. A clock stopped high is not held, and the current then runs away. The duty cycle of the reference was held at 50% in every run.
+
+A power-up under a 100 ps supply ramp with uic, with hold, smooth, tune, quiet_gate and rep_gate preset at tt, read the ring 5% below its settled frequency over 3 to 6 ns (4.838 against 5.090 GHz on band 0 at fine 63). Presetting bias, source_gate and the replica nodes as well read 4.723 GHz, and 4 kohm in place of the two 20 kohm gate filters read lower still. The decks that power up with uic (the stepped frequency decks, the loop, hop_kick, power and spacing decks) see this offset fade over their first nanoseconds. The cause is not found, and it is listed in signoff/pending as dac_reference_power_up.
