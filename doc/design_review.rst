@@ -373,7 +373,7 @@ The landed tree was read as a whole (every analog netlist, the withheld cells, t
      - Blocks range
      - Switched-capacitor reference across a swing replica.
      - Crossing bench, six rows.
-     - Not built in the tree; rows pending.
+     - Built on a side line, rows met there; not in the tree, power-up too slow.
    * - R17
      - The band-hop kick has a part from the band step measured toward the slower neighbour, a part from the fine path trailing the band, and a 4-bit glitch at ff.
      - Blocks hop_kick

@@ -12,6 +12,8 @@ In the tree: band 0 at fine 63 gives 2.817 GHz at ss_cold, 3.931 GHz at tt_cold 
 
 Analysis (doc/notes/dac_reference_law.md): the ring's frequency goes as I/(cscale*Vsw) within about 14% over TT, SS and FF, 0.665 to 0.735 V, -40 to 125 C and passives at 0.8 to 1.2, where Vsw is the source-gate voltage of the replica bias diode at the DAC current. Applied to ring runs with an ideal current in place of the DAC at 21 conditions, the present law (T/rscale) misses by 28% at both ends, a current set by a resistor across a swing replica by 7 to 10%, a capacitor switched across a fixed voltage covers every condition by 6 to 12%, and a capacitor switched at the reference across a swing replica by 21%. The earlier analysis, that no current set by a resistor or by thresholds serves both crossings and that a wider band range costs the hop hysteresis, stands. The fix is the switched-capacitor reference of finding R16 with the swing taken in.
 
+4. The fine DAC's current set by two capacitors switched at the reference across a replica of the Nmirror diode, with presets of its slow nodes in every deck (doc/notes/dac_reference_law.md, merged line of commit abe3811): the crossing bench met all six rows, with 4.666, 4.946 and 5.363 GHz at ss_cold, tt_cold and ff_rc_high and 2.305, 2.572 and 2.058 GHz at ff_hot, ff_hot_rc_low and ss_rc_low (own run with the cell of commit 1fb050a, schematic). It is not in the tree: in a whole run of the merged tree the model bench stopped at every corner because its band table read the reference far from its settled current after the uic power-up, and the ff oscillator table stalled on a reference clock edge at its smallest step. The power-up of the cell within the benches' first nanoseconds is the open part.
+
 ## hop_kick (at most 10 ps)
 
 In the tree: 40.2, 24.0 and 24.1 ps at tt, ss and ff (`signoff sim signoff/hanvern.toml hop_kick` at each corner, own runs with the vdd-independent fine DAC and the faster replica bias).

@@ -24,3 +24,13 @@ The fine span on band 0 ranges from 8.5% of f (FF, 0.735 V, 125 C) to 14.9% over
 ## Fix
 
 The DAC current is to be set by a capacitor switched at the 250 MHz reference, sampled across a replica of Nmirror at its current density, which is the second route of finding R16 with the swing taken in. No resistor-set or threshold-set current covers the passives' spread, as the last row shows.
+
+## Switched-capacitor reference, built and not in the tree
+
+A reference of this law was built and run, and is kept on the merged line of commit abe3811 (cell in commit 1fb050a, analog/fine_dac.sp there). It sets its current by charge balance on a 2 pF node, hold. In each reference cycle two 12.1 fF capacitors, sampled across a 2-fin copy of Nmirror at its current density, dump their charge into hold, one after each clock edge, while an 8/296 copy of the base current is drawn from hold in the high phase. Hold reaches the mirror gate through a 40 kohm, 250 fF filter and a switch closed in phase 1 only, so the current holds while the clock stops low. The current scales with the inverse of the reference's duty cycle. The sources, their switches and the copy branch on source_gate were unchanged. The clock reached the DCO as the core's ref_clk, and the other decks took a 250 MHz source through 200 ohm, 5 fF and the reference buffer. Because the reference settles in 0.5 to 1.4 us from a cold start, every deck started hold, smooth and tune from presets that a run of the reference alone found once a bench and corner (320 ns from a guess by process and temperature, extrapolated from three samples, and 200 ns more when it still moved).
+
+The cell alone on the crossing bench's ring deck covered 3.0 to 4.0 GHz at all 25 conditions run (TT, SS and FF at 0.665 and 0.735 V, -40 and 125 C, passives at 0.8 and 1.2, and TT at 0.70 V and 25 C), with band 0 at fine 63 at least 4.667 GHz (SS, 0.665 V, -40 C, 1.2) and band 15 at fine 0 at most 2.571 GHz (FF, 0.735 V, 125 C, 0.8) (own runs, schematic, slow nodes preset from settling runs). Its current followed cscale*Vsw within -4.7 to +4.1% at tt, ss, ff and every TT condition and within -10.4 to +8.6% over all, with 0.014 to 0.090% of ripple at the reference rate, 0.13% of current (0.17 to 0.20% of ring frequency) for 1% of vdd at tt, and a drift of -0.0024% over 12 ns with the clock held low. A clock stopped high is not held.
+
+In the crossing bench of the tree it met all six rows (own run of the bench with the cell of commit 1fb050a, schematic, 963 CPU seconds): band 0 at fine 63 gave 4.666 GHz at ss_cold, 4.946 GHz at tt_cold and 5.363 GHz at ff_rc_high, and band 15 at fine 0 gave 2.305 GHz at ff_hot, 2.572 GHz at ff_hot_rc_low and 2.058 GHz at ss_rc_low. Every ring run there stalled at its end time at a 2 ps step and ran at 3 ps.
+
+It is not in the tree, because it does not power up within the benches' windows. The decks that start from zero under a 100 ps supply ramp with uic (the stepped frequency decks, and the loop, hop_kick, power, model and spacing decks) begin with the reference far from its settled current even with the slow nodes preset. In a whole run of the merged tree (`bash .ci/run` on a clean clone of commit b5939a2, stopped once these had failed) the model bench stopped at tt, ss and ff because its band table's fine range did not rise with the code (band 0 read 6.73 GHz at fine 0 in the table's first window at tt, and 5.27 GHz at fine 63 later), and the ff oscillator table stalled at 6.5 ns, a falling edge of the reference clock, at its smallest step. On the ring deck at tt with hold, smooth, tune, quiet_gate and rep_gate preset, the ring read 4.838 GHz over 3 to 6 ns against 5.090 GHz settled, and presetting bias, source_gate and the replica nodes too read 4.723 GHz. The slow paths are the gate filters of the copies that feed the replica and the steered sink (20 kohm with 400 and 200 fF) together with hold, but the cause of the offset is not found. The next step is a power-up that settles within about 3 ns from the presets, for example filters referred to the supply of the device they feed, or a preset of every node of the cell taken from one snapshot of a settled run.
