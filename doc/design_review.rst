@@ -369,11 +369,11 @@ The landed tree was read as a whole (every analog netlist, the withheld cells, t
      - Crossing bench, hop_hysteresis at every corner, band_overlap.
      - Not yet built; waits until the whole specification is built. The crossing bench gives 2.817 GHz at ss cold and 4.109 GHz at ff hot with the present cells, listed in signoff/pending.
    * - R16a
-     - Typical silicon cold, and fast silicon hot with low passives, also miss 3.0 to 4.0 GHz.
+     - TT cold, and FF hot with low passives, also miss 3.0 to 4.0 GHz.
      - Blocks range
      - Switched-capacitor reference across a swing replica.
      - Crossing bench, six rows.
-     - Built on a side line, rows met there; not in the tree, power-up too slow.
+     - Built aside, rows met; not in the tree, power-up too slow.
    * - R17
      - The band-hop kick has a part from the band step measured toward the slower neighbour, a part from the fine path trailing the band, and a 4-bit glitch at ff.
      - Blocks hop_kick
