@@ -11,24 +11,27 @@ run=$root/build/crossings/$bench/$crossing
 mapfile -t entry < <("$root/build/venv/bin/python" - "$root/signoff/hanvern.toml" "$bench" <<'END'
 import sys, tomllib
 with open(sys.argv[1], "rb") as file:
-    for bench in tomllib.load(file)["bench"]:
-        if bench["name"] == sys.argv[2] and "cell" in bench:
-            print(bench["command"])
-            print(" ".join(bench["cell"]))
+    config = tomllib.load(file)
+for bench in config["bench"]:
+    if bench["name"] == sys.argv[2] and "cell" in bench:
+        print(bench["command"])
+        print(" ".join(bench["cell"]))
+        print(config.get("spice", {}).get("options", ""))
 END
 )
-if [ ${#entry[@]} -ne 2 ]; then
+if [ ${#entry[@]} -ne 3 ]; then
   echo "no bench $bench with a cell list in signoff/hanvern.toml" >&2
   exit 2
 fi
 command=${entry[0]}
 cells=${entry[1]}
+options=${entry[2]}
 
 # header and cells as signoff writes them, which adds the seed and the [spice] options
 header=$("$root/benches/header.sh" "$crossing") || exit 2
 rm -rf "$run"
 mkdir -p "$run"
-printf '%s\n.option seed=1 method=trap\n' "$header" > "$run/header.spice"
+printf '%s\n.option seed=1 %s\n' "$header" "$options" > "$run/header.spice"
 echo "* The cells of bench $bench" > "$run/cells.spice"
 for cell in $cells; do
   echo "* $cell" >> "$run/cells.spice"

@@ -29,9 +29,9 @@ T_END = 31e-9
 ERROR_WINDOW = (4e-9, 12e-9)
 FIRST_SAMPLE = 2e-9
 
-# The transient stalled at 5 ps at tt and at 3 ps at ff once the comparator began to strobe, as
-# the loop deck does, so it starts at the step that completed.
-FIRST_STEP = {"ff": "2p"}
+# The transient stalled at 5 ps at tt once the comparator began to strobe, as the loop deck does.
+# At ff it stalled at 3 ps too until the charge tolerance of 1e-16 C.
+FIRST_STEP = {"ff": "3p"}
 
 # a pair error this close to zero leaves the side of balance to the comparator's offset
 LEAST_ERROR = 1e-12

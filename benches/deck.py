@@ -383,34 +383,3 @@ def saving_only(text, vectors):
     if not found:
         raise BenchError("deck has no .tran line to save ahead of")
     return text
-
-
-def short_frequency(t, v, start, stop):
-    """Mean frequency from the rising and the falling zero crossings in a window, each set read
-    alone where it holds two or more, so a window of 1.5 periods is enough."""
-    estimates = []
-    for edge in ("rise", "fall"):
-        times = edges.crossings(t, v, 0.0, edge)
-        times = times[(times >= start) & (times <= stop)]
-        if len(times) >= 2:
-            estimates.append((len(times) - 1) / (times[-1] - times[0]))
-    if not estimates:
-        raise BenchError(f"oscillator gave no whole period between {start:.4g} and {stop:.4g} s")
-    return sum(estimates) / len(estimates)
-
-
-def held_frequencies(corner, name, held, first_step=STALL_STEPS[0]):
-    """Frequency of each (codes, length, settle) window after the power-up window, over the part
-    of it after settle. The first entry is held through power-up and read over its last MEASURE."""
-    starts, reads, stops, moment = [0.0], [POWER_UP - MEASURE], [POWER_UP], POWER_UP
-    for _, length, settle in held[1:]:
-        starts.append(moment)
-        reads.append(moment + settle)
-        moment += length
-        stops.append(moment)
-    windows = list(zip(starts, [codes for codes, _, _ in held]))
-    text = saving_only(stepped_deck(corner, name, windows, moment, f"{name}.txt"), ["v(xcore.ph0)", "v(xcore.ph8)"])
-    data, _ = corner.run(name, text, moment, first_step)
-    t, columns = edges.read_wrdata(data, t_end=moment)
-    v = next(iter(columns.values()))
-    return [short_frequency(t, v, read, stop) for read, stop in zip(reads, stops)]

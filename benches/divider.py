@@ -173,6 +173,8 @@ def main():
     print(f"errors = {ratio_count + restart_count}")
     print(f"delay_ps = {edge_delay(clock, out[out > schedule.check_start]) / 1e-12:.2f}")
     print(f"stalls = {corner.stalls}")
+    print(f"simulated_ns = {corner.simulated_s * 1e9:.1f}")
+    print(f"time_points = {corner.time_points}")
     print(f"cpu_s = {corner.cpu_s:.1f}")
 
 

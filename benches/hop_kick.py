@@ -34,37 +34,28 @@ RETURN_SETTLE = 1.0e-9
 HOP_DOWN = RETURN + RETURN_SETTLE + FIT_SPAN
 HOP_END = HOP_DOWN + REFERENCE_PERIOD + AFTER
 
-# The band probes only pick the band that the step run checks, so they run shorter. The slowest
-# band is held through power-up, which has the longest window for its few edges.
-PROBE_BANDS = (15, 0, 8)
-PROBE_POWER_UP = 5.0e-9
-PROBE_WINDOW = 1.0e-9
-PROBE_MEASURE = 0.7e-9
+# band holding the target at mid code in the runs so far, where the step run starts
+START_BAND = {"tt": 2, "ss": 1, "ff": 5}
+STEP_ATTEMPTS = 3
 
 # a fine step settles within 0.7 ns, and its window ends with the usual measuring span
 FINE_WINDOW = 0.7e-9 + deck.MEASURE
 
-# The band nets stall the solver at a 5 ps step in most runs here, and a 3 ps step runs at the
-# same speed because the ring edges set the step, so runs start at 3 ps. At ff every deck of the
-# bench also stalled at 3 ps, some of them several nanoseconds in, so ff starts at 2 ps. The stall
-# ladder is told the first step, because a run that stalls at 3 ps otherwise repeats that step.
+# At 5 ps the band nets stall the solver, and 3 ps takes no longer, because the ring edges set
+# the step. At ff both decks also stalled at 3 ps on the band nets, the step run 0.7 ns and the
+# hops 5.5 ns in, so ff starts at 2 ps.
 FIRST_STEP = "3p"
 CORNER_FIRST_STEP = {"ff": "2p"}
 
 
-def band_holding(probes, target=TARGET_HZ):
-    """Highest band still at or above target at mid code, from a few probed bands.
-
-    The period is nearly linear in the band code, so 1/f is interpolated between probes. The
-    result keeps a neighbour on each side."""
-    if len(probes) < 2:
-        raise BenchError("band choice needs at least two probed bands")
-    bands = np.array(sorted(probes))
-    inverse = np.array([1.0 / probes[b] for b in bands])
-    if not np.all(np.isfinite(inverse)) or np.any(np.diff(inverse) <= 0):
-        raise BenchError(f"probed bands are not ordered in frequency: {probes}")
-    crossing = float(np.interp(1.0 / target, inverse, bands, left=-1.0, right=16.0))
-    return int(min(max(np.floor(crossing), 1), 14))
+def next_band(band, middle, neighbour, target=TARGET_HZ):
+    """Band to try after a step run whose band does not hold the target at mid code, with the
+    period taken as linear in the band code through the band at mid code and its slower
+    neighbour."""
+    slope = 1.0 / neighbour - 1.0 / middle
+    if not np.isfinite(slope) or slope <= 0:
+        raise BenchError(f"band {band} at {middle:.4e} Hz is not faster than its neighbour at {neighbour:.4e} Hz")
+    return int(np.floor(band + (1.0 / target - 1.0 / middle) / slope))
 
 
 def counts(frequency):
@@ -173,11 +164,9 @@ def driver_skew(t, columns, hop, vdd, until=None):
     return max(moments) - min(moments)
 
 
-def held_frequencies(corner, name, held, power_up=deck.POWER_UP, measure=deck.MEASURE,
-                     first_step=FIRST_STEP):
-    """Frequency at the end of each (codes, length) window, the first being power-up and measured
-    over the usual span."""
-    starts, moment = [0.0], power_up
+def held_frequencies(corner, name, held, first_step=FIRST_STEP):
+    """Frequency over the last MEASURE of each (codes, length) window, the first being power-up."""
+    starts, moment = [0.0], deck.POWER_UP
     for _, length in held[1:]:
         starts.append(moment)
         moment += length
@@ -189,8 +178,7 @@ def held_frequencies(corner, name, held, power_up=deck.POWER_UP, measure=deck.ME
     data, _ = corner.run(name, text, moment, first_step=first_step)
     t, columns = edges.read_wrdata(data, t_end=moment)
     v = next(iter(columns.values()))
-    spans = [deck.MEASURE] + [measure] * (len(stops) - 1)
-    return [deck.measured_frequency(t, v, stop - span, stop) for stop, span in zip(stops, spans)]
+    return [deck.measured_frequency(t, v, stop - deck.MEASURE, stop) for stop in stops]
 
 
 def hop_deck(corner, name, windows):
@@ -234,14 +222,14 @@ def hops(corner, name, up_from, up_to, down_from, down_to, first_step=FIRST_STEP
 
 def main():
     corner = Corner.from_environment()
-    first_step = CORNER_FIRST_STEP.get(corner.name, FIRST_STEP)
+    process = corner.name[:2].lower()
+    first_step = CORNER_FIRST_STEP.get(process, FIRST_STEP)
 
-    # band holding the target at mid code
-    probes = held_frequencies(corner, "bands", [(deck.codes_for(band=b, fine=32), PROBE_WINDOW)
-                                                for b in PROBE_BANDS],
-                              power_up=PROBE_POWER_UP, measure=PROBE_MEASURE, first_step=first_step)
-    band = band_holding(dict(zip(PROBE_BANDS, probes)))
-    for attempt in range(3):
+    # band holding the target at mid code, from the band that held it before
+    band = START_BAND.get(process, START_BAND["tt"])
+    for attempt in range(STEP_ATTEMPTS):
+        if not 1 <= band <= 14:
+            raise BenchError(f"no band between 1 and 14 holds {TARGET_HZ / 1e9} GHz at mid code")
         f_neighbour, f_low, f_high = held_frequencies(corner, f"step{band}", [
             (deck.codes_for(band=band + 1, fine=32), 0.0),
             (deck.codes_for(band=band, fine=16), FINE_WINDOW),
@@ -250,10 +238,9 @@ def main():
         middle = (f_low + f_high) / 2
         if middle >= TARGET_HZ > f_neighbour:
             break
-        shifted = band - 1 if middle < TARGET_HZ else band + 1
-        if not 1 <= shifted <= 14 or attempt == 2:
-            raise BenchError(f"no band between 1 and 14 holds {TARGET_HZ / 1e9} GHz at mid code")
-        band = shifted
+        if attempt == STEP_ATTEMPTS - 1:
+            raise BenchError(f"no band holds {TARGET_HZ / 1e9} GHz at mid code after {STEP_ATTEMPTS} step runs")
+        band = next_band(band, middle, f_neighbour)
 
     # band step and landing codes as band_search and band_hop compute them
     step, gain32 = band_step(f_low, f_high, f_neighbour)

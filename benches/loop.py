@@ -35,14 +35,19 @@ MOST_CYCLES = 24
 MODEL_QUIET = 5e-9
 MODEL_END = 120e-9
 SEARCH_BANDS = [0, 5, 10, 15]
+# The band that the band table of SEARCH_BANDS chose at each corner with the present cells. The
+# search starts there and moves a band at a time while the fine code falls outside 8 to 56, so
+# the 10.5 ns table runs only at a corner not named here.
+START_BAND = {"tt": 3, "ss": 1, "ff": 5}
 
-# Runs start on the ladder of deck.Corner.run at the maximum step they completed at in every run
-# so far. The full tt settle stalled at 5 ps about 20 minutes in, and the transistor cycles at
-# 5 ps at every corner and at 3 ps at ff.
+# Runs start on the ladder of deck.Corner.run at the maximum step they completed at. The full tt
+# settle stalled at 5 ps about 20 minutes in. With a charge tolerance of 1e-16 C every ff run
+# still stalled at 3 ps (the band, settle and timing runs 9.9, 1.0 and 10.2 ns in, the transistor
+# cycles near 32 ns), so ff starts at 2 ps.
 LOOP_STEP = "3p"
 CYCLES_STEP = {"tt": "3p", "ss": "3p", "ff": "2p"}
-SHORT_STEP = {"tt": {"bands": "3p", "settle": "3p", "timing": "3p"},
-              "ff": {"bands": "2p", "settle": "3p", "timing": "3p"}}
+SHORT_STEP = {"tt": {"settle": "3p", "timing": "3p"},
+              "ff": {"settle": "2p", "timing": "2p"}}
 
 
 def first_step(corner, run):
@@ -98,11 +103,14 @@ def fine_settled(corner, band):
 
 
 def find_codes(corner, fine_run=fine_pair):
-    """Band from the period, which is linear in the band capacitance, then fine code and gain."""
-    measured = deck.frequencies(corner, "bands", [deck.codes_for(band=b, fine=32) for b in SEARCH_BANDS],
-                                first_step(corner, "bands"))
-    slope, intercept = numpy.polyfit(SEARCH_BANDS, [1 / f for f in measured], 1)
-    band = int(min(15, max(0, round((1 / TARGET_HZ - intercept) / slope))))
+    """Band from the corner's start band, or else from the period, which is linear in the band
+    capacitance; then fine code and gain, moving the band while the code lacks headroom."""
+    band = START_BAND.get(corner.name)
+    if band is None:
+        measured = deck.frequencies(corner, "bands", [deck.codes_for(band=b, fine=32) for b in SEARCH_BANDS],
+                                    first_step(corner, "bands"))
+        slope, intercept = numpy.polyfit(SEARCH_BANDS, [1 / f for f in measured], 1)
+        band = int(min(15, max(0, round((1 / TARGET_HZ - intercept) / slope))))
     for _ in range(3):
         fine_measured = fine_run(corner, band)
         low, high = fine_measured[:2]
@@ -119,7 +127,8 @@ def find_codes(corner, fine_run=fine_pair):
 
 def loop_deck(corner, name, library, reference_delay, t_end, probes, run=("run",)):
     """The transistor loop: core, samplers, reference, and the logic behind bridges."""
-    inputs = ["ref_clk", "sd_clk", "reset_n"] + [f"tdc{i}" for i in range(16)] + [f"cmp{s}" for s in range(4)]
+    inputs = (["ref_clk", "sd_clk", "reset_n"] + [f"tdc{i}" for i in range(16)] + [f"cmp{s}" for s in range(4)]
+              + ["fallback"])
     outputs = [pin + "_n" for pin in deck.CONTROLS]
     return "\n".join([
         "transistor closed loop",
@@ -127,6 +136,7 @@ def loop_deck(corner, name, library, reference_delay, t_end, probes, run=("run",
         "vsupply supply 0 pwl(0 0 100p {vdd})",
         deck.reference_source(reference_delay),
         f"vreset reset_n 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 10e-12:.4e} {{vdd}})",
+        "vfallback fallback 0 pulse(0 {vdd} 1.0 10p 10p 1 2)",
         deck.core_instance(),
         deck.samplers(),
         deck.start_conditions(corner.vdd, "xcore.xclocking."),
@@ -396,15 +406,28 @@ def behavioural_deck_run(folder, library, values, t_end):
     return loop_behavioural.run_deck(folder, values, t_end)
 
 
-def behavioural_from(folder, library, values, stop_at, t_end):
-    """Behavioural run whose first reference edge after release meets the stop edge at stop_at
-    after it: a short run finds the stop phase, which holds until the loop acts."""
-    t, _, stop_wave, _ = behavioural_deck_run(folder, library, values, loop_behavioural.RELEASE + 8e-9)
+def behavioural_from(folder, library, values, stop_at, t_end, quiet=0.1e-9):
+    """Behavioural run whose first reference edge at least quiet after release meets the stop
+    edge at stop_at after it: a short run finds the stop phase with its own reference held back
+    until two reference periods after the quiet time, so the loop cannot act on the stop edge
+    that it reads.
+
+    The measured reference edge comes about 2 ps after ref_delay, from the source edge and the
+    bridges on its path, so the short run also reads that delay and the aim takes it off."""
+    held_back = loop_behavioural.RELEASE + quiet + 2 * REF_PERIOD
+    short = held_back + 1e-9
+    t, reference_wave, stop_wave, _ = behavioural_deck_run(folder, library, {**values, "ref_delay": held_back},
+                                                           short)
+    reference = deck.edges.crossings(t, reference_wave, 0.5, "rise")
+    reference = reference[reference > held_back]
+    if len(reference) == 0:
+        raise BenchError(f"behavioural run in {folder.name} gives no reference edge before {short * 1e9:.1f} ns")
+    lag = reference[0] - held_back
     stop = deck.edges.crossings(t, stop_wave, 0.5, "rise")
-    stop = stop[stop - stop_at > loop_behavioural.RELEASE + 0.1e-9]
+    stop = stop[(stop - stop_at > loop_behavioural.RELEASE + quiet) & (stop < held_back)]
     if len(stop) == 0:
         raise BenchError(f"behavioural run in {folder.name} gives no stop edge")
-    values = {**values, "ref_delay": stop[0] - stop_at}
+    values = {**values, "ref_delay": stop[0] - stop_at - lag}
     return behavioural_deck_run(folder, library, values, t_end)
 
 
@@ -458,10 +481,30 @@ def stepped_reference(corner):
                       f"bref ref_source 0 v={{v(select) > {corner.vdd / 2:.4f} ? v(ref_after) : v(ref_before)}}"])
 
 
-def cycles(corner, settled, step_lsb, code_offset=0):
-    """Ten transistor cycles from the settled codes, moved by code_offset sixteenths, with the
-    reference moved step_lsb tdc steps earlier at edge SHIFT_EDGE; then the model over the same
-    cycles from the same state. Returns the records and the faults found.
+def reference_alter(vdd, source, delay, period=REF_PERIOD):
+    """Control line that sets a parked reference source running from the vector delay."""
+    return (f"alter @{source}[pulse] = [ 0 {vdd:.4f} $&{delay} 1.5e-11 1.5e-11 {period / 2 - 15e-12:.6e} "
+            f"{period:.6e} ]")
+
+
+def stepped_alters(vdd, shift, period_after):
+    """Control lines that move the reference by shift and set it to period_after from edge
+    SHIFT_EDGE of a reference running from the vector moved, so that edge SHIFT_EDGE comes
+    period_after after the one before it."""
+    return [f"let after = moved - {shift:.6e} + {(SHIFT_EDGE - 1) * (REF_PERIOD - period_after):.6e}",
+            f"let handover = moved + {(SHIFT_EDGE - 0.25) * REF_PERIOD:.6e}",
+            reference_alter(vdd, "vref", "moved"),
+            reference_alter(vdd, "vref_step", "after", period_after),
+            f"alter @vselect[pulse] = [ 0 {vdd:.4f} $&handover 1e-12 1e-12 1 2 ]"]
+
+
+def cycles(corner, settled, step_lsb, code_offset=0, count=CYCLES, period_after=REF_PERIOD, model_count=CYCLES,
+           fallback_edge=None, outputs=()):
+    """Transistor cycles from the settled codes, moved by code_offset sixteenths, with the
+    reference moved step_lsb tdc steps earlier at edge SHIFT_EDGE and running at period_after
+    from that edge on; then the model over the first model_count cycles from the same state.
+    The fallback pin rises half a period before edge fallback_edge, and the outputs named are
+    written beside the loop's nodes. Returns the records and the faults found.
 
     The logic holds its preset until two reference edges have passed, and the reference starts
     only after a pause in the run at the end of the hold, at a phase set from the last stop edge
@@ -476,23 +519,19 @@ def cycles(corner, settled, step_lsb, code_offset=0):
     offset = taps[7] - FLOP_DECISION + settled.insertion
     shift = step_lsb * lsb
     pause = HOLD - 0.2e-9
-    t_end = pause + 0.3e-9 + REF_PERIOD * CYCLES + offset + 0.3e-9
-    high = REF_PERIOD / 2 - 15e-12
+    t_end = pause + 0.3e-9 + REF_PERIOD * count + offset + 0.3e-9
     half = corner.vdd / 2
-
-    def pulse(source, delay):
-        return f"alter @{source}[pulse] = [ 0 {corner.vdd:.4f} $&{delay} 1.5e-11 1.5e-11 {high:.6e} {REF_PERIOD:.6e} ]"
 
     # the period is taken as the target's, which the settled codes meet to about 0.1%
     corrections = step_response.count_corrections(taps)
-    count = " + ".join(f"(v(tdc{i})[latest] gt {half:.4f})" for i in range(16))
+    tdc_count = " + ".join(f"(v(tdc{i})[latest] gt {half:.4f})" for i in range(16))
     run = [f"stop when time > {pause:.4e}",
            "run",
            f"meas tran stop_last when v(stop)={half:.4f} rise=last",
            f"let edges = ceil(({pause + 0.3e-9 + offset:.6e} - stop_last) / {REF_PERIOD:.6e})",
            f"let delay = stop_last + edges * {REF_PERIOD:.6e} - {offset:.6e}",
            f"let reread = delay + {REF_PERIOD / 2 + 0.4e-9:.6e}",
-           pulse("vref", "delay"),
+           reference_alter(corner.vdd, "vref", "delay"),
            "delete all",
            "stop when time > $&reread",
            "resume",
@@ -500,7 +539,7 @@ def cycles(corner, settled, step_lsb, code_offset=0):
            f"meas tran stop_first when v(stop)={half:.4f} rise=last",
            "let latest = length(time) - 1",
            "compose corrections values " + " ".join(f"{c + BIAS:.6e}" for c in corrections),
-           f"let count = {count}",
+           f"let count = {tdc_count}",
            f"let moved = delay + (stop_first - stop_last) / edges - {REF_PERIOD:.6e} + corrections[count] - {BIAS:.1e}",
            f"if moved > delay + {REACH:.4e}",
            f"let moved = delay + {REACH:.4e}",
@@ -508,15 +547,14 @@ def cycles(corner, settled, step_lsb, code_offset=0):
            f"if moved < delay - {REACH:.4e}",
            f"let moved = delay - {REACH:.4e}",
            "end",
-           f"let after = moved - {shift:.6e}",
-           f"let handover = moved + {(SHIFT_EDGE - 0.25) * REF_PERIOD:.6e}",
            "print delay count moved",
-           pulse("vref", "moved"),
-           pulse("vref_step", "after"),
-           f"alter @vselect[pulse] = [ 0 {corner.vdd:.4f} $&handover 1e-12 1e-12 1 2 ]",
-           "delete all",
-           "resume"]
-    probes = (["ref_clk", "stop", "dither_n"] + [f"fine{i}_n" for i in range(6)] + [f"tdc{i}" for i in range(16)])
+           *stepped_alters(corner.vdd, shift, period_after)]
+    if fallback_edge is not None:
+        run += [f"let switch = moved + {(fallback_edge - 0.5) * REF_PERIOD:.6e}",
+                f"alter @vfallback[pulse] = [ 0 {corner.vdd:.4f} $&switch 1e-11 1e-11 1 2 ]"]
+    run += ["delete all", "resume"]
+    probes = (["ref_clk", "stop", "dither_n"] + [f"fine{i}_n" for i in range(6)] + [f"tdc{i}" for i in range(16)]
+              + list(outputs))
     text = loop_deck(corner, "cycles", library, 1.0, t_end, probes, run=run)
     parked = deck.reference_source(1.0).splitlines()[0]
     if parked not in text:
@@ -526,9 +564,9 @@ def cycles(corner, settled, step_lsb, code_offset=0):
     t, columns = deck.edges.read_wrdata(data, t_end=t_end)
     reference = deck.edges.crossings(t, columns["v(ref_clk)"], half, "rise")
     falls = deck.edges.crossings(t, columns["v(ref_clk)"], half, "fall")
-    reference = reference[reference > pause][:CYCLES]
-    if len(reference) < CYCLES:
-        raise BenchError(f"{len(reference)} reference cycles after the hold, need {CYCLES}")
+    reference = reference[reference > pause][:count]
+    if len(reference) < count:
+        raise BenchError(f"{len(reference)} reference cycles after the hold, need {count}")
     falls = numpy.array([falls[falls > edge][0] if numpy.any(falls > edge) else t[-1] for edge in reference])
     stop = deck.edges.crossings(t, columns["v(stop)"], half, "rise")
     differences = deck.edges.edge_differences(reference, stop, REF_PERIOD)
@@ -547,7 +585,7 @@ def cycles(corner, settled, step_lsb, code_offset=0):
     if numpy.any((tdc == 0) | (tdc == 16)):
         faults.append(f"tdc saturated in cycle {int(numpy.flatnonzero((tdc == 0) | (tdc == 16))[0])}")
     result = SimpleNamespace(faults=faults, errors=None, codes=cycle_codes, preset=preset / 16, step_pct=None,
-                             shift=shift)
+                             shift=shift, reference=reference, differences=differences, t=t, columns=columns)
     if faults:
         return result
     result.errors = differences - (taps[7] + step_response.sampling_offset(differences, tdc, taps))
@@ -556,24 +594,29 @@ def cycles(corner, settled, step_lsb, code_offset=0):
     # reference moved at the same edge, so it reaches the step in the state the transistors do.
     # It runs at the frequency that the transistors ran in the held cycles. At ss the bias still
     # creeps for tens of nanoseconds after the hold, so the oscillator is some 0.1% off the fitted
-    # code when the reference starts.
+    # code when the reference starts. The held cycles see the dithered code, whose mean over two
+    # cycles is not the preset (18.875 against 18.9375 at ss, one cycle dithered to 18.75), so
+    # the frequency is referred to the mean code of those cycles.
     result.preset_drift = step_response.stop_drift(reference, differences, REF_PERIOD, 0, HELD_CYCLES)
     f_start = TARGET_HZ * REF_PERIOD / (REF_PERIOD + result.preset_drift)
-    values = {**settled.values, "f_base": f_start - settled.kdco * preset / 16, "ref_shift": shift,
-              "shift_edge": SHIFT_EDGE}
+    result.held_code = float(numpy.mean(cycle_codes[1:HELD_CYCLES + 1]))
+    values = {**settled.values, "f_base": f_start - settled.kdco * result.held_code, "ref_shift": shift,
+              "shift_edge": SHIFT_EDGE, "period_after": period_after}
     folder = corner.folder / "model"
-    t_model = loop_behavioural.RELEASE + 0.2e-9 + REF_PERIOD * (CYCLES + 2)
+    # The transistor sigma-delta dithers through the hold, so the model's reference starts only
+    # once its own sigma-delta has left reset, as in model_from.
+    t_model = loop_behavioural.RELEASE + MODEL_QUIET + REF_PERIOD * (model_count + 2)
     first = settled.settling.mean + result.errors[1] - result.preset_drift
-    t, reference_wave, stop_wave, _ = behavioural_from(folder, library, values, first, t_model)
+    t, reference_wave, stop_wave, _ = behavioural_from(folder, library, values, first, t_model, MODEL_QUIET)
     model_reference = deck.edges.crossings(t, reference_wave, 0.5, "rise")
-    model_reference = model_reference[model_reference > loop_behavioural.RELEASE][:CYCLES]
+    model_reference = model_reference[model_reference > loop_behavioural.RELEASE][:model_count]
     model = deck.edges.edge_differences(model_reference, deck.edges.crossings(t, stop_wave, 0.5, "rise"),
                                         REF_PERIOD) - settled.settling.mean
     result.model = model
-    result.step_pct = step_response.step_error_pct(result.errors[SHIFT_EDGE:], model[SHIFT_EDGE:])
+    result.step_pct = step_response.step_error_pct(result.errors[SHIFT_EDGE:model_count], model[SHIFT_EDGE:])
     with open(corner.folder / "cycles_model.csv", "w") as out:
         out.write("cycle,transistor_error_s,model_error_s\n")
-        for row in zip(range(CYCLES), result.errors, model):
+        for row in zip(range(model_count), result.errors, model):
             out.write("{},{:.6e},{:.6e}\n".format(*row))
     return result
 
@@ -616,6 +659,7 @@ def two_run(corner):
         print(f"model_step_start_error_ps = {result.model[SHIFT_EDGE] * 1e12:.3f}")
         print(f"model_step_end_error_ps = {result.model[-1] * 1e12:.3f}")
         print(f"preset_drift_ps = {result.preset_drift * 1e12:.3f}")
+        print(f"held_code = {result.held_code:.4f}")
     print(f"fine_code = {settled.held / 16:.4f}")
     print(f"simulated_ns = {corner.simulated_s * 1e9:.1f}")
     print(f"time_points = {corner.time_points}")

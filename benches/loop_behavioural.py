@@ -39,7 +39,7 @@ def build_logic(folder, params):
 def run_deck(folder, values, t_end):
     """Runs the deck with its .param values replaced and returns time, reference, stop and code."""
     deck = (ROOT / "benches" / "loop_behavioural.sp").read_text()
-    values = {"ref_shift": 0.0, "shift_edge": 1000, **values}
+    values = {"ref_shift": 0.0, "shift_edge": 1000, "period_after": 4e-9, **values}
     parameters = " ".join(f"{name}={value:.6e}" for name, value in values.items())
     deck = re.sub(r"^\.param .*$", f".param {parameters}", deck, count=1, flags=re.M)
     deck = re.sub(r"^\.tran .*$", f".tran 1p {t_end:.4e} 0 2p", deck, count=1, flags=re.M)

@@ -1,10 +1,11 @@
 behavioural closed loop around the loop logic
 
-.param f_base=3.808e9 kdco=6e6 lsb=6p ref_delay=1n release=0.5n ref_shift=0 shift_edge=1000
+.param f_base=3.808e9 kdco=6e6 lsb=6p ref_delay=1n release=0.5n ref_shift=0 shift_edge=1000 period_after=4n
 
-* reference, moved earlier by ref_shift from edge shift_edge on
+* reference, moved earlier by ref_shift and running at period_after from edge shift_edge on
 vref ref_before 0 pulse(0 1 {ref_delay} 1p 1p 1.999n 4n)
-vref_step ref_after 0 pulse(0 1 {ref_delay-ref_shift} 1p 1p 1.999n 4n)
+vref_step ref_after 0 pulse(0 1 {ref_delay-ref_shift+(shift_edge-1)*(4n-period_after)} 1p 1p {period_after/2-1p}
++ {period_after})
 vselect select 0 pulse(0 1 {ref_delay+(shift_edge-0.25)*4n} 1p 1p 1 2)
 bref ref_a 0 v={v(select) > 0.5 ? v(ref_after) : v(ref_before)}
 vreset reset_a 0 pwl(0 0 {release} 0 {release+1p} 1)
@@ -13,7 +14,7 @@ aref [ref_a reset_a zero_a] [ref_d reset_d zero] to_digital
 .model to_digital adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
 
 * logic
-alogic [zero zero zero zero tdc15 tdc14 tdc13 tdc12 tdc11 tdc10 tdc9 tdc8 tdc7 tdc6 tdc5 tdc4 tdc3 tdc2 tdc1 tdc0 reset_d sd_d ref_d] [restart_n ratio_n4 ratio_n3 ratio_n2 ratio_n1 ratio_n0 rsel_n7 rsel_n6 rsel_n5 rsel_n4 rsel_n3 rsel_n2 rsel_n1 rsel_n0 cmp_en_n chop_n gate_n7 gate_n6 gate_n5 gate_n4 gate_n3 gate_n2 gate_n1 gate_n0 trim_n23 trim_n22 trim_n21 trim_n20 trim_n19 trim_n18 trim_n17 trim_n16 trim_n15 trim_n14 trim_n13 trim_n12 trim_n11 trim_n10 trim_n9 trim_n8 trim_n7 trim_n6 trim_n5 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 dither_n fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0 band_n3 band_n2 band_n1 band_n0] logic
+alogic [zero zero zero zero zero tdc15 tdc14 tdc13 tdc12 tdc11 tdc10 tdc9 tdc8 tdc7 tdc6 tdc5 tdc4 tdc3 tdc2 tdc1 tdc0 reset_d sd_d ref_d] [restart_n ratio_n4 ratio_n3 ratio_n2 ratio_n1 ratio_n0 rsel_n7 rsel_n6 rsel_n5 rsel_n4 rsel_n3 rsel_n2 rsel_n1 rsel_n0 cmp_en_n chop_n gate_n7 gate_n6 gate_n5 gate_n4 gate_n3 gate_n2 gate_n1 gate_n0 trim_n23 trim_n22 trim_n21 trim_n20 trim_n19 trim_n18 trim_n17 trim_n16 trim_n15 trim_n14 trim_n13 trim_n12 trim_n11 trim_n10 trim_n9 trim_n8 trim_n7 trim_n6 trim_n5 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 dither_n fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0 band_n3 band_n2 band_n1 band_n0] logic
 .model logic d_cosim simulation="./hanvern_cosim.so" delay=20p
 
 * fine code and dither to the oscillator control (1 V a gigahertz above 1 GHz)

@@ -25,7 +25,7 @@ REFERENCE_DELAY = 1e-9
 RELEASE = 1e-9
 
 # The ring reaches full swing and a steady supply current within 2 ns of power-up at tt, and
-# the odd gates close within one ring period, so each window is one reference cycle after a
+# the odd gates close within two ring periods, so each window is one reference cycle after a
 # short settle.
 SETTLE = 2.5e-9
 SWITCH_SETTLE = 0.5e-9

@@ -67,6 +67,7 @@ def windows(corner, frequency=TARGET_HZ):
 SEARCH_STEP = {"tt": "3p", "ss": "3p", "ff": "1.5p"}
 # The measurement stalled at 5 ps on the band nets in five of eight tt seeds (as the other
 # clocking decks do), and at ff also at 3 ps, so it starts lower on the ladder.
+# Neither ff step has been tried again since the charge tolerance of 1e-16 C.
 MEASURE_STEP = {"tt": "3p", "ss": "3p", "ff": "2p"}
 
 # a seed further than this from the target is counted as off target

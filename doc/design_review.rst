@@ -209,7 +209,7 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks landing
      - CPU seconds printed by every bench, the two-run form at ss and ff, the doubled-wire rerun as a make target.
      - The whole CI run under 60 minutes on 8 cores, with a table of each bench's CPU at each corner in the README.
-     - Every bench prints cpu_s, and the README tables them. The whole `bash .ci/run` of commit 7dc4541 took 52.5 minutes on 8 cores with nothing else running (spec 47 minutes, faults 5) and 228 CPU minutes of benches, within the 60 minutes; that of commit 46b9836 took 95.7 minutes and 470 CPU minutes on a loaded machine, so the line is met only on an idle one. The fstep bench is out of the sign-off run. The tt loop (43.6 CPU minutes) and the ff loop (43.5) set the wall time.
+     - Every bench prints cpu_s, and the README tables them. The whole `bash .ci/run` of commit 7dc4541 took 52.5 minutes on 8 cores with nothing else running (spec 47 minutes, faults 5) and 228 CPU minutes of benches, within the 60 minutes; that of commit 46b9836 took 95.7 minutes and 470 CPU minutes on a loaded machine, so the line is met only on an idle one. The fstep bench was removed, and the cycles bench took its row. The tt loop (43.6 CPU minutes) and the ff loop (43.5) set the wall time.
    * - R8
      - The block-bench helper failed clean runs whose measures start with error.
      - Wrong verdicts on block benches
@@ -405,7 +405,7 @@ Review of the second work orders
      - Blocks release
      - Both agreement rows worked at three corners, the tt run prints its phase-step comparison, hop_hysteresis measured again with the new DAC.
      - Loop and hop_kick benches at tt, ss and ff.
-     - Partly met. phase_step_agreement has a value at tt, ss and ff and is met at tt and ff (R13). freq_step_agreement has not run since the fstep bench left the sign-off run. hop_hysteresis with the new DAC is 15.62, 8.12 and 22.50 codes at tt, ss and ff, met without a further attempt.
+     - Partly met. phase_step_agreement has a value at tt, ss and ff and is met at tt and ff (R13). The cycles bench, which took freq_step_agreement from the fstep bench, gave 11.74% at ss (own run of commit 4c0b35d) and 40.52% with the retiming phase gate and the new model aim (whole run of commit c7cbd38), and its tt and ff runs have not reached their end. hop_hysteresis with the new DAC is 15.62, 8.12 and 22.50 codes at tt, ss and ff, met without a further attempt.
    * - V4
      - The spacing bench's budget and the layout fault's row did not add up.
      - Blocks the spacing bench and the layout fault
@@ -453,9 +453,9 @@ Review of the loop at every corner
    * - R21
      - The phase gate's pass device is gated by in_bar, which falls one inverter delay after in rises while the NAND already conducts, so an enable arriving within about 5 ps after a rising edge can give a runt.
      - Blocks fallback_glitches
-     - Each odd enable retimed on the falling edge of its own phase, or the latch closed before the NAND's clock input rises, alike on all 16 paths.
-     - A gate bench that steps the enable in 1 ps steps across 20 ps either side of the rising edge, both ways, at tt, ss and ff, with runts held to 0 by a project row.
-     - Not yet built (fallback_glitches in signoff/pending). The gate is unchanged.
+     - Each enable retimed on the falling edge of its own phase by a master-slave flop in the gate cell, alike on all 16 paths. The master, open while the phase is high on clocks two and three inverters late, samples on the falling edge and regenerates through the low phase. The slave, open while the phase is low, closes as it rises, so held moves only while the phase is low. The NAND and the load on the phase are unchanged.
+     - The gate bench (benches/gate.py) steps the enable in 1 ps across 20 ps either side of each edge of the phase, both ways, and narrows it in three rounds where the gate's latency changes, at tt, ss and ff, with runts held to 0 by the project row gate_runts. tests/test_gate.py checks the runt counter on generated cases and the bench's schedule.
+     - Fixed and run. gate_runts 0 at tt, ss and ff (104.1, 103.5 and 106.7 CPU s) and at the four crossings (gate bench, schematic, commit 9ecb93b, doc/notes/phase_gate_runt.md, doc/crossings.md). The old cell gave 26, 36 and 23 runts at tt, ss and ff on the same bench (69.8, 72.5 and 60.0 CPU s), all in the narrowed steps and none in the 1 ps steps, and at tt all within 0.1 ps of the enable time at which it decides. The gate now acts one or two cycles after its enable. The cycles bench counted no runt through the switch to fallback and back at ss (own run of commit 4c0b35d, its loop deck with the former gate and its switch-back deck with the retiming gate), and none with the retiming gate in both decks (whole run of commit c7cbd38). Its tt and ff runs have not reached their end.
    * - R22
      - The balance sits at trim codes 28 to 32, where the binary trim steps unevenly at the carry from 31 to 32, because the wire and switch junction on each inner node are a large share of the small bits. Tracking toggles across that step.
      - Blocks spacing_trimmed

@@ -11,7 +11,7 @@ module hanvern_cosim #(
   parameter int unsigned KP_Q8    = 64,
   parameter int unsigned KI_Q12   = 64
 ) (
-  input  logic [22:0] in_vec,
+  input  logic [23:0] in_vec,
   output logic [28:0] out_high,
   output logic [29:0] out_low
 );
@@ -22,6 +22,7 @@ module hanvern_cosim #(
   // 2          reset_n
   // 18:3       tdc[15:0]
   // 22:19      cmp[3:0]
+  // 23         fallback
   //
   // out_vec    pin (every bit inverted for the code drivers)
   // 3:0        band[3:0]
@@ -50,8 +51,10 @@ module hanvern_cosim #(
   logic [4:0]  ratio;
   logic        restart;
 
-  // The calibrating sequence needs the stop edge and the register port, which this vector does
-  // not carry yet, so the transistor benches run the logic on its preset codes.
+  // A high fallback pin writes the control register with fallback set on each reference edge, as
+  // a host would once. The calibrating sequence needs the stop edge and the rest of the register
+  // port, which this vector does not carry yet, so the transistor benches run the logic on its
+  // preset codes.
   hanvern_logic #(
     .CALIBRATE(CALIBRATE), .BAND(BAND), .FINE(FINE), .FRAC(FRAC), .TRIM(TRIM), .RSEL(RSEL), .RATIO(RATIO),
     .FALLBACK(FALLBACK), .CHOP(CHOP), .KP_Q8(KP_Q8), .KI_Q12(KI_Q12)
@@ -62,9 +65,9 @@ module hanvern_cosim #(
     .reset_n(in_vec[2]),
     .tdc(in_vec[18:3]),
     .cmp(in_vec[22:19]),
-    .reg_addr(4'd0),
-    .reg_wdata(8'd0),
-    .reg_write(1'b0),
+    .reg_addr(4'd1),
+    .reg_wdata({6'd0, 1'b1, 1'b0}),
+    .reg_write(in_vec[23]),
     .reg_rdata(),
     .locked(),
     .band, .fine, .dither, .trim, .gate_odd, .chop, .cmp_en, .rsel, .ratio, .restart

@@ -203,8 +203,8 @@ module hanvern_logic #(
         gate_held <= '0;
         cmp_held  <= 1'b0;
       end else begin
-        gate_held <= {8{FALLBACK == 0}};
-        cmp_held  <= FALLBACK == 0;
+        gate_held <= {8{FALLBACK == 0 && !fallback}};
+        cmp_held  <= FALLBACK == 0 && !fallback;
       end
     end
 

@@ -112,18 +112,19 @@ def test_whole_code_rounds_and_clips():
     assert hop_kick.whole_code(1100) == 63
 
 
-# band choice
-def test_band_holding_interpolates_period():
-    assert hop_kick.band_holding({8: 3.9e9, 0: 5.3e9, 15: 3.0e9}) == 7
-    assert hop_kick.band_holding({8: 4.2e9, 0: 5.3e9, 15: 3.0e9}) == 8
-    assert hop_kick.band_holding({8: 3.5e9, 0: 3.9e9, 15: 3.0e9}) == 1
+# band choice after a step run that missed
+def test_next_band_follows_the_period_line():
+    # periods 0.25 and 0.27 ns at bands 5 and 6, 0.02 ns a band
+    assert hop_kick.next_band(5, 4.0e9, 1 / 0.27e-9, target=1 / 0.29e-9) == 7
+    assert hop_kick.next_band(5, 4.0e9, 1 / 0.27e-9, target=1 / 0.2e-9) == 2
+    assert hop_kick.next_band(5, 4.0e9, 1 / 0.27e-9, target=1 / 0.255e-9) == 5
 
 
-def test_unordered_probes_raise():
+def test_next_band_of_unordered_bands_raises():
     with pytest.raises(BenchError):
-        hop_kick.band_holding({8: 5.5e9, 0: 5.3e9, 15: 3.0e9})
+        hop_kick.next_band(5, 3.9e9, 4.0e9)
     with pytest.raises(BenchError):
-        hop_kick.band_holding({8: 4.0e9})
+        hop_kick.next_band(5, float("nan"), 4.0e9)
 
 
 # code-driver skew

@@ -133,3 +133,39 @@ def test_rows_of_a_deck_without_data(tmp_path):
     assert count_rows(tmp_path / "missing.txt") == 0
     (tmp_path / "empty.txt").write_text("")
     assert count_rows(tmp_path / "empty.txt") == 0
+
+
+# behavioural start: the first reference edge after the quiet time meets the aimed stop edge
+
+def square(t, first, period=PERIOD):
+    """A unit square wave high for half a period from first and every period after it."""
+    phase = (t - first) % period
+    return ((t >= first) & (phase < period / 2)).astype(float)
+
+
+def fake_runs(monkeypatch, stop_first, lag):
+    import loop
+    calls = []
+
+    def run(folder, library, values, t_end):
+        calls.append(dict(values))
+        # samples half a step off the whole picoseconds, so no edge falls on a sample
+        t = np.arange(0.5 * PS, t_end, 1 * PS)
+        return t, square(t, values["ref_delay"] + lag), square(t, stop_first), np.zeros_like(t)
+
+    monkeypatch.setattr(loop, "behavioural_deck_run", run)
+    return loop, calls
+
+
+@pytest.mark.parametrize("quiet, reference_ns", [(0.1 * NS, 1.3 - 0.022), (5 * NS, 9.3 - 0.022)])
+def test_behavioural_start_after_quiet(monkeypatch, quiet, reference_ns):
+    loop, calls = fake_runs(monkeypatch, 1.3 * NS, 2 * PS)
+    values = dict(ref_delay=1 * NS, release=0.5 * NS)
+    loop.behavioural_from(None, None, values, 20 * PS, 30 * NS, quiet)
+    assert calls[-1]["ref_delay"] == pytest.approx(reference_ns * NS, abs=0.01 * PS)
+
+
+def test_behavioural_start_without_stop_edge_fails(monkeypatch, tmp_path):
+    loop, _ = fake_runs(monkeypatch, 100 * NS, 2 * PS)
+    with pytest.raises(BenchError):
+        loop.behavioural_from(tmp_path, None, dict(ref_delay=1 * NS, release=0.5 * NS), 20 * PS, 30 * NS, 5 * NS)

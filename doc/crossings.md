@@ -15,7 +15,7 @@ The crossings put one process corner at the supply and temperature of another, w
 
 ## Results
 
-Every figure is from the schematic. The first four sub_line rows use the segmented trim bank of commit 3197560 with the 2 ns window of commit 0a31ddf, run on commit 4b30f47 (own runs). The other sub_line rows and the pushing and model runs use the cells of commit 89ca313, with the two-stage sub cell, the vdd-independent fine DAC and the faster replica bias. The divider and divider_fast benches use only div23, which that commit left unchanged, so their runs below still stand. The CPU column gives the bench's own cpu_s where it printed one and the script's run_cpu_s where the bench failed.
+Every figure is from the schematic. The first four sub_line rows use the segmented trim bank of commit 3197560 with the 2 ns window of commit 0a31ddf, run on commit 4b30f47 (own runs). The other sub_line rows and the pushing and model runs use the cells of commit 89ca313, with the two-stage sub cell, the vdd-independent fine DAC and the faster replica bias. The divider and divider_fast benches use only div23, which that commit left unchanged, so their runs below still stand. The gate rows use the cells of commit 9ecb93b. The CPU column gives the bench's own cpu_s where it printed one and the script's run_cpu_s where the bench failed.
 
 | Bench | Crossing | Figures | CPU (s) | Run |
 |---|---|---|---|---|
@@ -45,6 +45,12 @@ Every figure is from the schematic. The first four sub_line rows use the segment
 | divider | ff_hot | ratio_errors 0, restart_errors 0, delay 54.41 ps | 495 | `benches/at_crossing.sh divider ff_hot` |
 | divider | ss_rc_low | ratio_errors 0, restart_errors 0, delay 77.16 ps | 641 | `benches/at_crossing.sh divider ss_rc_low` |
 | divider | ff_rc_high | ratio_errors 0, restart_errors 0, delay 45.48 ps | 531 | `benches/at_crossing.sh divider ff_rc_high` |
+| gate | ss_cold | runts 0 over 314 full pulses, decision 3.42 ps (enabling) and 3.20 ps (disabling) after the falling edge, held 2.28% of vdd from its rail while the phase is high, gate delay 14.14 ps, path delay 28.27 ps | 107.5 | `benches/at_crossing.sh gate ss_cold` |
+| gate | ff_hot | runts 0 over 306 full pulses, decision 3.23 ps (enabling) and 3.89 ps (disabling) after the falling edge, held 2.26% of vdd from its rail while the phase is high, gate delay 10.87 ps, path delay 18.00 ps | 109.5 | `benches/at_crossing.sh gate ff_hot` |
+| gate | ss_rc_low | runts 0 over 313 full pulses, decision 3.75 ps (enabling) and 4.56 ps (disabling) after the falling edge, held 2.49% of vdd from its rail while the phase is high, gate delay 14.27 ps, path delay 24.43 ps | 120.4 | `benches/at_crossing.sh gate ss_rc_low` |
+| gate | ff_rc_high | runts 0 over 314 full pulses, decision 2.59 ps (enabling) and 2.69 ps (disabling) after the falling edge, held 2.25% of vdd from its rail while the phase is high, gate delay 9.72 ps, path delay 19.41 ps | 93.7 | `benches/at_crossing.sh gate ff_rc_high` |
+
+The phase gate with its master-slave flop (commit 9ecb93b) gives no runt at any crossing, in the 1 ps steps across both edges of the phase or in the narrowed steps where its latency changes. It decides between 2.6 and 4.6 ps after the falling edge of the phase, where the master closes a whole low phase before held is used, and held stays within 2.5% of vdd of its rail while the phase is high. The gate delay follows the process, 14.1 to 14.3 ps on SS and 9.7 to 10.9 ps on FF, against 11.57 ps at tt (doc/notes/phase_gate_runt.md).
 
 The divider counts correctly at every crossing. Its clock-to-output delay follows the process, about 76 ps on SS and 45 to 54 ps on FF.
 

@@ -24,7 +24,7 @@ With the faster replica bias the fine step settles within about 0.7 ns at every 
 
 ## phase_step_agreement (at most 20%)
 
-In the tree: 7.64% at tt, 22.57% at ss and 56.99% at ff (loop bench, sign-off run of commit 036e11e, schematic). Before the segmented trim bank the run of commit 46b9836 gave 5.1%, 24.5% and 6.99% (attempt 6 below), so the row was missed at ss alone. With the bank the ff transistor cycles started 8.96 ps from lock against the model's 12.77 ps, after a preset drift of -1.27 ps a reference cycle, and ended 5.33 ps past it against the model's 0.34 ps. The ff figure was already sensitive to the run (34.1% at a 2 ps step, 6.99% at 3 ps), and no attempt has been made on it with the bank.
+In the tree: 7.87% at tt (whole run of commit 7683227), 16.713% at ss (whole run of commit 335e29c, whose loop bench is the present one) and 43.75% at ff (whole run of commit 7683227; 31.42% with the model at the held code of attempt 10, model runs alone on those cycles, the ff loop bench of the run of 335e29c having reached its time-out), all from the loop bench, schematic, so the row is missed at ff alone. Before the model of the transistor cycles started once its sigma-delta runs (attempt 9) the whole run of commit c7cbd38 gave 26.26% at ss, and the sign-off run of commit 036e11e gave 7.64%, 22.57% and 56.99%.
 
 lock_corners and lock_start_error at ss and ff come from the behavioural settling run, and the loop bench fails at a corner if its ten transistor cycles miss a divider count, saturate the TDC or fail to correct the step. phase_step_agreement compares those cycles with the model. The attempts below were made for the bench as a whole.
 
@@ -40,13 +40,22 @@ The fine DAC steps short by about 0.7 LSB at the carry into bit 4 at ss, where t
 
 7. A metastability filter in the comparator, so that its flop reads only a resolved race, let the ss runs go at 5 ps with no stall, and the ss cycles gave 10.5%. At ff, with the timing run and the cycles at 2 ps, the transistor cycles corrected the step to 6.2 ps where the model ended at 14.6 ps, 34.1%, so the row was missed at ff and the filter was withdrawn. Without the filter and with only the ff timing run at 2 ps the bench gave 35.3%, so the ff figure follows the step of the timing run that sets the preset (fine code 27.81 at 2 ps, 28.0 at 3 ps), and the 6.99% of the sign-off run is not robust to it (runs outside the sign-off run, doc/notes/solver_stall_search.md).
 
+8. Own runs of `signoff sim signoff/hanvern.toml loop --corner ss` and `--corner ff` on commit 4c0b35d, with the charge tolerance of 1e-16 C and every ff run from 3 ps, gave 23.08% at ss (lock spread 2.42 ps, start error 41.09 ps, preset drift -2.41 ps a reference cycle, no stall, 2959 CPU seconds beside other work on the machine). The transistors went from 17.00 to -4.35 ps from edge 3 on and the model from 14.78 to -4.73 ps, and the difference stayed between 2.0 and 2.4 ps from edge 1 to edge 8. The model had started 2.2 ps nearer the lock point than aimed, because its aim took no account of the delay of the reference path in the behavioural deck (doc/notes/loop_model_reference_lag.md). With that delay read in the short run and taken off the aim, the ss run gave 0.886% on the same transistor cycles (lock spread 2.86 ps, start error 43.14 ps, same fine code 19.0, 97.5 ns simulated, 28508 time points, no stall, 3059 CPU seconds on the same loaded machine). The ff run of commit 4c0b35d stalled at 3 ps in its band search, its settle run, its timing run and at 31.9 ns into its transistor cycles, and signoff stopped it at the bench's 110-minute time-out during the 2 ps rerun of the cycles, on a machine with a load of 7 to 8 from other work. It gave no ff figure and counts as a failed run, and no ff run was made with the fix. The ff settling run with the fix kept its held code (27.75), so the ff transistor cycles will be the same as without it. The bias creep after the hold, which attempt 6 named, was not the cause at ss, so no drift model or longer hold was tried. The whole run of commit c7cbd38, with the same aim and the retiming phase gate of design review R21 in the loop deck, gave 26.26% at ss: the preset moved to fine code 18.9375 with a drift of -1.45 ps a reference cycle, the transistors went from 17.85 to -1.21 ps and the model from 22.36 to 2.65 ps, so the model now starts 4.5 ps further from lock than the transistors (loop bench, schematic).
+
+9. The model of the transistor cycles started its reference about 1 ns after release, before its sigma-delta left reset, so with the ss preset of 18.9375 its first cycle ran on the whole code 18 while the transistors dithered through their hold (doc/notes/loop_model_quiet_start.md). With the model's reference started 5 ns after release, as the tt comparison already did, the whole run of commit 7683227 gave 13.95% at ss, which meets the row, and 43.75% at ff (loop bench, schematic, the same transistor cycles as the run of commit c7cbd38 at ss). At ff the transistors corrected the step from 12.02 to 0.35 ps over seven cycles, raising the code to 28.0 from the second cycle after the step, while the model held 27.75 for three cycles and ended at 7.21 ps. Choosing among the four stop edges that start the model on a different phase of its dither moved ff only between 42.4 and 45.9% (model runs alone on the same transistor cycles), so the ff miss lies in how soon the model's code answers the TDC, not in the start. That is where the next attempt at ff looks.
+
+10. The model of the transistor cycles took its frequency at the preset code, while the held cycles ran on the dithered code, whose mean over those two cycles differs from the preset (27.777 against 27.8125 at ff, 18.875 against 18.9375 at ss); loop.cycles now refers the held frequency to that mean (doc/notes/loop_model_held_code.md). Model runs alone on the transistor cycles of the whole run of commit 7683227 gave 31.42% at ff (43.92% before) and 16.52% at ss (14.01% before), so ff is still missed. The same runs showed why ff lags: before the step the model's TDC read 7 in each held cycle where the transistors read 8, so its integrator had wound down by the step and its code answered the step two cycles later. Two frames for the errors were tried in model runs alone on the same cycles and not kept. The model's errors read from its own boundary between counts 7 and 8 (8 LSB) instead of its settling mean put the model's held counts at 8 and gave 15.46% at ff, but 21.45% at ss and 20.01% for the ss frequency step. The transistors' errors read from the middle of the interval of sampling offsets that their counts allow gave 21.07% at ff, where the ff counts allow no common offset, 18.08% for the ss frequency step and 5.20% for the tt frequency step. Neither meets the row at every corner.
+
 ## freq_step_agreement (at most 20%)
 
-The fstep bench is out of the sign-off run for the run budget: it repeats the loop bench's settling runs before its own cycles, and took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665 against the 23 of its line. It stands in signoff/outside.toml and runs with `signoff sim signoff/outside.toml fstep --corner ss`. It runs the two-run form: it settles as the loop bench does, then starts ten transistor cycles in phase with the fine code moved by 0.2% of frequency (1.4375 codes at ss) and compares them with the model over the same cycles, started at the transistors' own frequency.
+In the tree: 4.64% at tt (cycles bench, whole run of commit 7683227, schematic; the tt held code is the preset, 43.0, so the fix of attempt 5 leaves the tt model unchanged, 4.67% in a model run alone on those cycles) and 17.099% at ss (own run of `signoff sim signoff/hanvern.toml cycles --corner ss` on commit 247759d, schematic, 76.0 CPU minutes), so the row is met at tt and ss and has left signoff/pending. At ff the present bench has no figure: on this machine it takes longer than its 115-minute time-out. With the switch to fallback as a second run (commit 335e29c, since reverted), whose frequency-step run holds the same transistor cycles, an own run with the time-out raised gave 19.594% at ff (152 CPU minutes, schematic); the origin of the transistor errors there came from 11 cycles instead of 23, which moved ss from 17.1 to 19.1%. The cycles bench serves this row and both fallback rows from one preset (README). It starts the transistor loop in lock in the two-run form, shortens the reference period by 0.1% at edge 3, follows the step over eight reference cycles, and compares them with the model run through the same sequence from the transistors' error and drift.
 
-1. The bench as built: 21.5% at ss (own run and the sign-off run of commit 6279665). The transistors moved by about half the model's step, as the offset crossed the short carry into bit 4 (doc/notes/fine_dac_carry_step.md). At tt the first stop edge read TDC count 5 instead of 8, because the flops decide sooner at tt than the 20 ps the aim allows for, and the oscillator, 0.2% fast, pulled the edge 11 ps earlier each cycle, so the TDC saturated in the third cycle and the bench gave no value (sign-off run).
-
-Only one attempt is recorded. The next are an offset of the opposite sign, which moves the edge toward the longer side of the TDC from where the aim lands, an aim taken from the flop decision time measured at the corner, and a preset fitted between two held runs of the loop deck on the whole codes either side of it.
+1. The fstep bench, which repeated the loop bench's settling runs and then ran ten transistor cycles with the fine code moved by 0.2% of frequency: 21.5% at ss, and no value at tt and ff, where the TDC saturated in the third and fifth cycles (sign-off run of commit 6279665). At 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff it stood outside the sign-off run, and it was removed with its configuration once the cycles bench took its row.
+2. The cycles bench, with a step of the reference period in place of the fine code, so that the step does not cross a carry of the fine DAC and the TDC keeps about three steps of range: 11.74% at ss (transistors to a peak error of 12.49 ps, model 11.44 ps, preset drift -2.41 ps a reference cycle; own run of commit 4c0b35d, schematic, before the model aim of phase_step_agreement attempt 8). The runs at tt and ff of that commit reached the bench's time-out of 100 minutes on a machine loaded by other work.
+3. The same bench with the retiming phase gate of design review R21 and the model aim of phase_step_agreement attempt 8: 40.52% at ss (whole run of commit c7cbd38). The preset moved to fine code 18.9375 with a drift of -1.45 ps a reference cycle, and the model peaked at 18.47 ps against the transistors' 11.18 ps, so the model started too far from lock, as phase_step_agreement shows in the same run. The aim of the model start is the next thing to look at, for both rows.
+4. The model started once its sigma-delta runs, as phase_step_agreement attempt 9: 27.85% at ss in the whole run of commit 7683227 (cycles bench, schematic). The model now starts within 0.4 ps of the transistors, but from edge 3 it rises 2.8 ps a reference cycle to 15.92 ps while the transistors rise 1.8 ps a cycle to 11.18 ps and level off. Both hold their codes until edge 8, so the oscillators drift apart after the hold. The drift that the model takes from cycles 0 to 2 (-1.45 ps a cycle) spans one cycle whose dithered code averages 18.75, while cycles 3 to 7 ran at 19.0 on transistors. A drift read over a whole dither period, or the per-cycle codes taken into it, is the next attempt.
+5. The held frequency referred to the mean code of the held cycles instead of the preset (doc/notes/loop_model_held_code.md): model runs alone on the transistor cycles of the whole run of commit 7683227 gave 16.63% at ss (27.81% before) and 4.67% at tt (unchanged, the tt preset being a whole code), and the bench on commit 247759d gave 17.099% at ss on the same transistor cycles. The row is met at tt and ss.
+   Left open: the origin of the transistor errors rests on a TDC sampling offset averaged over every cycle of the run, so the same transistor cycles gave 17.1% at ss in the single run of 23 cycles and 19.1% in the frequency-step run of 11 cycles of commit 335e29c. Taking the offset over the compared cycles alone would remove that dependence; it moves every agreement figure and has not been built or run.
 
 ## relock_stretch (at most 500 ns, stretch)
 

@@ -4,6 +4,8 @@ The hop_kick bench (schematic, every DCO load) moves the band and the fine code 
 
 The bench now runs both hops in one deck after one power-up, and three decks a corner simulate 35.2 ns in place of four decks and 43.8 ns. Runs of that bench outside the sign-off run gave the same worst kicks (40.2, 24.0 and 24.1 ps at tt, ss and ff) and hysteresis (15.7, 8.1 and 22.5 LSB), with one count more of band step at tt. The kick of the ss hop down moved from 10.7 to 9.9 ps, because the hop down now comes 14.3 ns into the run instead of 7.5 ns and its fit holds less of the power-up drift. The ff runs start at 2 ps, where the 3 ps start stalled in all three decks.
 
+The band probes were then replaced by a start band for each corner (2, 1 and 5 at tt, ss and ff, the band that held 4.0 GHz at mid code in the runs above), and a step run that misses moves along the period line of its band and the slower neighbour. Two decks a corner now simulate 28.2 ns. With chgtol=1e-16 in the spice options, that bench gave worst kicks of 40.31, 24.18 and 24.15 ps and hysteresis of 15.69, 8.00 and 22.56 LSB at tt, ss and ff (`signoff sim signoff/hanvern.toml hop_kick` on commit 6a02dc9, schematic), each step run holding the target on its start band. Both ff decks stalled at 3 ps on the band nets, the step run 0.7 ns and the hop deck 5.5 ns in, so ff still starts at 2 ps.
+
 | Corner | Hop | Codes | Kick (ps) | Residual (ppm) | Driver skew (ps) |
 |---|---|---|---|---|---|
 | tt | up | band 2 to 1, code 56 to 24 | -40.2 | +6657 | 3.3 |

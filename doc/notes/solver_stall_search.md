@@ -75,3 +75,13 @@ The loop bench with the filter (runs of the bench outside the sign-off run, sche
 | ff | timing and transistor cycles at 2 ps, the timing run ending 1 ps later | one, in the settling run at 3 ps | lock spread 1.67 ps, phase-step agreement 34.1% (6.99% in the sign-off run), 46.8 CPU minutes |
 
 So the filter took the strobe out of the stalls of the comparator bench and of the ss loop, and the ss transistor cycles ran at 5 ps and met phase-step agreement. It did not remove the other stalls (the tt settle and the ff timing run, the latter made worse at 3 ps), and at ff the transistor cycles corrected the step to 6.2 ps where the model ended at 14.6 ps, so phase-step agreement, met at ff, was missed. The same ff loop bench without the filter, with only the timing run at 2 ps and 1 ps longer, gave 35.3% (preset fine code 27.81, lock spread 1.69 ps), where the sign-off run with the timing run at 3 ps gave 6.99% (fine code 28.0). The miss therefore comes from the step of the timing run, which sets the ff preset, and not from the filter. The filter was withdrawn because it forces the ff timing run down to 2 ps; it can come back once the ff preset no longer depends on that step.
+
+## Charge tolerance in the sign-off configuration
+
+The charge tolerance of 1e-16 C went into the [spice] options with every ff run at 3 ps, and each bench was run alone with it (`signoff sim`, schematic, own runs with other work keeping the 8 cores loaded). The block benches kept their figures: sub_line gave the same trim span, balance and step ratio at tt and ss to the last digit, the model bench stayed within its rows at every corner (bandwidth 9.005, 10.795 and 8.339 MHz), and the oscillator, hop_kick, divider, pushing and comparator rows kept their status. The comparator-sense deck ran at 3 ps at ff with no stall, and so did the new ff oscillator table.
+
+Every ff run of the loop deck still stalled at 3 ps on the band nets: the band run 9.9 ns in, the settle run 1.0 ns in, the timing run 10.2 ns in and the transistor cycles near 32 ns, in the cycles bench and in the loop bench alike. Both hop_kick decks stalled at 3 ps at ff too. Those runs start at 2 ps again, so the step ladder stays. The tolerance also costs time on some decks: the tt divider_fast deck took 265 CPU seconds with it against 211 without, and the first 2.5 ns of the tt oscillator deck rejected 172 of 1091 time points against 1, while a sub_line span deck took the same 64 seconds either way. The tolerance stays in the options, because every bench was last run with it.
+
+## The ff spacing search at 3 ps
+
+The ff spacing search starts at 1.5 ps, below the ladder, because it stalled at 2 ps before the charge tolerance went in. With the tolerance, an own run of `signoff sim signoff/hanvern.toml spacing --corner ff` on commit 53cd4a0 with the search and the measurement at 3 ps (a copy of the tree, schematic) ran seed 1's search at 3 ps to its end (8611 time points against 14303 at 1.5 ps), and its measurement stalled at 3 ps and ran at 2 ps. Seed 2's search stalled at 3 ps and then at 2 ps, at 11.20 ns, so the bench failed. The ff search stays at 1.5 ps.
