@@ -4,7 +4,7 @@ Each row of the specification or of the project's configuration that is not met 
 
 ## The crossing rows: crossing_ss_cold_high, crossing_tt_cold_high and crossing_ff_rc_high_high (at least 4.0 GHz), crossing_ff_hot_low, crossing_ff_hot_rc_low_low and crossing_ss_rc_low_low (at most 3.0 GHz)
 
-In the tree: band 0 at fine 63 gives 2.817 GHz at ss_cold, 3.931 GHz at tt_cold and 3.146 GHz at ff_rc_high, and band 15 at fine 0 gives 4.109 GHz at ff_hot, 4.175 GHz at ff_hot_rc_low and 3.465 GHz at ss_rc_low (`signoff sim signoff/hanvern.toml crossing --corner tt`, own run on commit a9accb1, schematic). The first two rows have the attempts below; the other four came with the crossing bench's new conditions and share their cause.
+In the tree: band 0 at fine 63 gives 2.817 GHz at ss_cold, 3.931 GHz at tt_cold and 3.146 GHz at ff_rc_high, and band 15 at fine 0 gives 4.109 GHz at ff_hot, 4.175 GHz at ff_hot_rc_low and 3.465 GHz at ss_rc_low (`signoff sim signoff/hanvern.toml crossing --corner tt`, own run on commit a9accb1, schematic). Attempts 1 to 3 were made on the first two rows; the other four came with the crossing bench's new conditions and share their cause, and attempt 4 covers all six.
 
 1. The divider reference of the fine DAC, as in the tree before: 0.749 and 5.363 GHz at ss_cold and ff_hot (crossing bench, sign-off run of commit 75bed78).
 2. The vdd-independent reference of pushing attempt 3: 2.807 and 4.118 GHz (crossing bench). Its current rises with temperature and falls with the resistor scale, so it falls from ff hot to ss cold, against what the range needs.

@@ -106,7 +106,7 @@ The reference current is the gate voltage difference of two devices in weak inve
 
 That holds the range at tt, ss and ff, but at the crossings it moves the wrong way. The crossing bench gave 2.807 GHz at ss cold on band 0 at fine 63 and 4.118 GHz at ff hot on band 15 at fine 0 with the first form of the reference, and 2.802 and 4.109 GHz with attempt 18 (schematic), against at least 4.0 and at most 3.0 GHz.
 
-The cause is not the kind of reference. Ss hot and ff hot share vdd and temperature, and ss hot needs a higher current than ff hot to reach 4.0 GHz on band 0, while its resistors are 1.5 times larger and its transistors slower. A current set by a resistor, by thresholds or by both falls from ff to ss. The fix is a wider band range in band_bank, so that each crossing can be met with the current that the main corners need. The cold crossing with high resistors is short of range as well. At ff_rc_high band 0 runs at only 2.96 GHz at fine 32 (`benches/at_crossing.sh pushing ff_rc_high`, schematic), and the model and sub_line benches stop there (doc/crossings.md).
+The analysis that follows is superseded by doc/notes/dac_reference_law.md, which finds that a current set by a capacitor switched at the reference covers every condition. The cause is not the kind of reference. Ss hot and ff hot share vdd and temperature, and ss hot needs a higher current than ff hot to reach 4.0 GHz on band 0, while its resistors are 1.5 times larger and its transistors slower. A current set by a resistor, by thresholds or by both falls from ff to ss. The fix is a wider band range in band_bank, so that each crossing can be met with the current that the main corners need. The cold crossing with high resistors is short of range as well. At ff_rc_high band 0 runs at only 2.96 GHz at fine 32 (`benches/at_crossing.sh pushing ff_rc_high`, schematic), and the model and sub_line benches stop there (doc/crossings.md).
 
 ## The model bench with this DAC
 
