@@ -38,7 +38,7 @@ check: rtl test signoff
 
 # tt lock on transistors and its plot
 lock: setup
-	signoff sim $(CONFIG) loop --corner tt
+	LOOP_FULL_SETTLE=1 signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/hanvern.sim.loop/spec/loop/tt/lock_differences.csv doc/lock_transient.png
 
 plots: setup

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Closed loop with the logic in d_cosim, started away from lock at ratio 16: on transistors alone at
-tt, and at ss and ff a behavioural settling run followed by ten transistor cycles."""
+"""Closed loop with the logic in d_cosim, started away from lock at ratio 16: a behavioural settling run
+followed by ten transistor cycles at every corner, or the full transistor settle at tt."""
 
 import os
 import sys
@@ -625,8 +625,12 @@ def two_run(corner):
 
 
 def main():
+    # The full transistor settle takes over 30 minutes at tt, so the sign-off run takes the two-run
+    # form there too; make lock runs the full settle.
     corner = Corner.from_environment()
-    if corner.name == "tt":
+    if os.environ.get("LOOP_FULL_SETTLE") == "1":
+        if corner.name != "tt":
+            raise BenchError("the full transistor settle runs at tt alone")
         full_run(corner)
     else:
         two_run(corner)
