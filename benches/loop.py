@@ -53,8 +53,11 @@ def stop_frequency(stop):
     """Oscillator frequency from successive divider output edges."""
     return RATIO * (len(stop) - 1) / (stop[-1] - stop[0])
 
-# two-run form at ss and ff
-HOLD = 11.5e-9
+# two-run form
+# The codes are held from power-up until the ring has settled: at ss it still moves some 10 ppm a
+# nanosecond at 11.5 ns, while at ff it is within 5 ppm of its end value from 7 ns.
+HOLD = {"ff": 7.0e-9}
+SLOWEST_HOLD = 11.5e-9
 CYCLES = 10
 STEP_LSB = 2
 SHIFT_EDGE = 3
@@ -75,6 +78,10 @@ BEHAVIOURAL_END = 160e-9
 LAST = 10
 
 
+def held_for(corner):
+    return HOLD.get(corner.name, SLOWEST_HOLD)
+
+
 def fine_pair(corner, band):
     return deck.frequencies(corner, f"fine{band}", [deck.codes_for(band=band, fine=16),
                                                     deck.codes_for(band=band, fine=48)])
@@ -85,9 +92,10 @@ def fine_settled(corner, band):
     Each fine step reaches the ring through the replica amplifier's pole, and 1.5 ns after a step
     the ring shows only about 60% of its final change at ss, so the step window is twice as long
     as in the tt search. The low and high figures are referred to the settled code 32."""
-    stops = [HOLD, HOLD + 2 * deck.WINDOW]
+    hold = held_for(corner)
+    stops = [hold, hold + 2 * deck.WINDOW]
     name = f"settle{band}"
-    windows = [(0.0, deck.codes_for(band=band, fine=32)), (HOLD, deck.codes_for(band=band, fine=48))]
+    windows = [(0.0, deck.codes_for(band=band, fine=32)), (hold, deck.codes_for(band=band, fine=48))]
     data, _ = corner.run(name, deck.stepped_deck(corner, name, windows, stops[-1], f"{name}.txt"), stops[-1],
                          first_step(corner, "settle"))
     t, columns = deck.edges.read_wrdata(data, t_end=stops[-1])
@@ -369,7 +377,8 @@ def held_timing(corner, codes):
     the reference insertion delay. The clocking deck alone runs some 0.1% away from the loop
     deck at ss on the same codes, so the frequency that sets the preset is read here."""
     library = deck.build_logic(corner.folder / "logic", {**codes, "KP_Q8": 0, "KI_Q12": 0}, "timing.so")
-    edge = HOLD + 2 * REF_PERIOD
+    hold = held_for(corner)
+    edge = hold + 2 * REF_PERIOD
     t_probe = edge + REF_PERIOD / 4
     probes = ["ref_clk", "stop"] + [f"xcore.xtdc.tap{i}" for i in range(16)]
     data, _ = corner.run("timing", loop_deck(corner, "timing", library, edge, t_probe, probes), t_probe,
@@ -377,7 +386,7 @@ def held_timing(corner, codes):
     t, columns = deck.edges.read_wrdata(data, t_end=t_probe)
     half = corner.vdd / 2
     stop = deck.edges.crossings(t, columns["v(stop)"], half, "rise")
-    stop = stop[(stop > HOLD) & (stop < edge)]
+    stop = stop[(stop > hold) & (stop < edge)]
     start = deck.edges.crossings(t, columns["v(ref_clk)"], half, "rise")
     taps = [numpy.sort(numpy.concatenate([deck.edges.crossings(t, columns[f"v(xcore.xtdc.tap{i})"], half, rise)
                                           for rise in ("rise", "fall")])) for i in range(16)]
@@ -475,7 +484,7 @@ def cycles(corner, settled, step_lsb, code_offset=0):
     library = deck.build_logic(corner.folder / "logic", {**codes, **settled.gains}, "cycles.so")
     offset = taps[7] - FLOP_DECISION + settled.insertion
     shift = step_lsb * lsb
-    pause = HOLD - 0.2e-9
+    pause = held_for(corner) - 0.2e-9
     t_end = pause + 0.3e-9 + REF_PERIOD * CYCLES + offset + 0.3e-9
     high = REF_PERIOD / 2 - 15e-12
     half = corner.vdd / 2
