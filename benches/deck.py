@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -82,6 +83,8 @@ class Corner:
     simulated_s: float = 0.0
     time_points: int = 0
     runs: list = field(default_factory=list)
+    # runs of one corner may go side by side on threads
+    tally: threading.Lock = field(default_factory=threading.Lock, repr=False, compare=False)
 
     @classmethod
     def from_environment(cls):
@@ -131,7 +134,8 @@ class Corner:
             raise ValueError(f"first step {first_step} is neither on the stall ladder nor below it")
         for attempt, step in enumerate(steps):
             if attempt:
-                self.stalls += 1
+                with self.tally:
+                    self.stalls += 1
             if attempt or step != STALL_STEPS[0]:
                 deck = re.sub(r"(?m)^(\.tran \S+ \S+ \S+ )\S+", lambda m: f"{m[1]}{step}", deck)
             path = self.folder / f"{name}.sp"
@@ -149,8 +153,10 @@ class Corner:
                    if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line.lower()]
             stalled = any("timestep too small" in line.lower() for line in bad)
             if process.returncode == 0 and not bad:
-                self.simulated_s += t_end
-                self.time_points += count_rows(self.folder / f"{name}.txt")
+                points = count_rows(self.folder / f"{name}.txt")
+                with self.tally:
+                    self.simulated_s += t_end
+                    self.time_points += points
                 break
             if not stalled or attempt == len(steps) - 1:
                 raise BenchError(f"ngspice run {name} failed ({process.returncode}): "

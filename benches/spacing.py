@@ -69,6 +69,10 @@ SEARCH_STEP = {"tt": "3p", "ss": "3p", "ff": "1.5p"}
 # clocking decks do), and at ff also at 3 ps, so it starts lower on the ladder.
 MEASURE_STEP = {"tt": "3p", "ss": "3p", "ff": "2p"}
 
+# The ff search at 1.5 ps takes the longest of the run, so its seeds run two at a time in the
+# sign-off run.
+SIDE_BY_SIDE = {"ff": 2}
+
 # a seed further than this from the target is counted as off target
 TARGET_TOLERANCE = 0.02
 
@@ -331,19 +335,20 @@ def write_tables(folder, results):
 
 def main(argv=None):
     parser = edges._Parser(prog="spacing.py")
-    parser.add_argument("--parallel", type=int, default=1, help="seeds run side by side")
+    parser.add_argument("--parallel", type=int, help="seeds run side by side (default: by corner)")
     parser.add_argument("--groups", nargs="+", choices=sorted(mismatch.GROUPS) + ["none"],
                         default=sorted(mismatch.GROUPS), help="mismatch groups that take a draw")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(mismatch.SEEDS))
     arguments = parser.parse_args(argv)
-    if arguments.parallel < 1:
+    corner = Corner.from_environment()
+    parallel = SIDE_BY_SIDE.get(corner.name, 1) if arguments.parallel is None else arguments.parallel
+    if parallel < 1:
         raise BenchError("--parallel must be at least 1")
     groups = [group for group in arguments.groups if group != "none"]
 
-    corner = Corner.from_environment()
     bodies = comparator.cell_bodies(corner)
     library = build_logic(corner.folder / "logic")
-    with ThreadPoolExecutor(max_workers=arguments.parallel) as pool:
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
         results = list(pool.map(lambda seed: run_seed(corner, bodies, library, seed, groups), arguments.seeds))
     write_tables(corner.folder, results)
     report(corner, results, groups)
