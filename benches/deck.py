@@ -20,7 +20,7 @@ OSDI = "{}/asap7/models/osdi/bsimcmg.osdi".format(os.environ.get("PDK_ROOT", "/o
 KICK = 3.0e-9
 
 # maximum transient steps, the first for every run and the rest for reruns after a stall
-STALL_STEPS = ["5p", "3p", "2p"]
+STALL_STEPS = ["5p", "3p", "2p", "1.5p"]
 
 # frequency runs: power-up window, then one window per code set, measured at its end
 POWER_UP = 6.0e-9

@@ -49,14 +49,10 @@ def first_step(corner, run):
     return SHORT_STEP.get(corner.name, {}).get(run, deck.STALL_STEPS[0])
 
 
-def stop_frequency(stop):
-    """Oscillator frequency from successive divider output edges."""
-    return RATIO * (len(stop) - 1) / (stop[-1] - stop[0])
-
 # two-run form
 # The codes are held from power-up until the ring has settled: at ss it still moves some 10 ppm a
-# nanosecond at 11.5 ns, while at ff it is within 5 ppm of its end value from 7 ns.
-HOLD = {"ff": 7.0e-9}
+# nanosecond at 11.5 ns, while at tt and ff it is within 30 ppm of its end value from 5 ns.
+HOLD = {"tt": 7.0e-9, "ff": 7.0e-9}
 SLOWEST_HOLD = 11.5e-9
 CYCLES = 10
 STEP_LSB = 2
@@ -371,30 +367,28 @@ def full_run(corner):
 
 
 def held_timing(corner, codes):
-    """The loop deck held on its preset codes with the loop not acting: the oscillator frequency
-    from the stop edges between the end of the hold and the first reference edge, which comes
-    two reference periods after the hold, and the tap times of the tdc line after that edge with
-    the reference insertion delay. The clocking deck alone runs some 0.1% away from the loop
-    deck at ss on the same codes, so the frequency that sets the preset is read here."""
-    library = deck.build_logic(corner.folder / "logic", {**codes, "KP_Q8": 0, "KI_Q12": 0}, "timing.so")
+    """The loop deck held on the whole fine code of its preset with the loop not acting: the ring
+    frequency over the last HELD_WINDOW of the hold, and the tap times of the tdc line after a
+    reference edge a quarter period before its end, with the reference insertion delay. The
+    clocking deck alone runs some 0.1% away from the loop deck at ss on the same codes, so the
+    frequency that sets the preset is read here."""
+    whole = {**codes, "FRAC": 0}
+    library = deck.build_logic(corner.folder / "logic", {**whole, "KP_Q8": 0, "KI_Q12": 0}, "timing.so")
     hold = held_for(corner)
-    edge = hold + 2 * REF_PERIOD
-    t_probe = edge + REF_PERIOD / 4
-    probes = ["ref_clk", "stop"] + [f"xcore.xtdc.tap{i}" for i in range(16)]
-    data, _ = corner.run("timing", loop_deck(corner, "timing", library, edge, t_probe, probes), t_probe,
+    edge = hold - REF_PERIOD / 4
+    ring = ["xcore.xclocking.ph0", "xcore.xclocking.ph8"]
+    probes = ["ref_clk"] + ring + [f"xcore.xtdc.tap{i}" for i in range(16)]
+    data, _ = corner.run("timing", loop_deck(corner, "timing", library, edge, hold, probes), hold,
                          first_step(corner, "timing"))
-    t, columns = deck.edges.read_wrdata(data, t_end=t_probe)
+    t, columns = deck.edges.read_wrdata(data, t_end=hold)
     half = corner.vdd / 2
-    stop = deck.edges.crossings(t, columns["v(stop)"], half, "rise")
-    stop = stop[(stop > hold) & (stop < edge)]
     start = deck.edges.crossings(t, columns["v(ref_clk)"], half, "rise")
     taps = [numpy.sort(numpy.concatenate([deck.edges.crossings(t, columns[f"v(xcore.xtdc.tap{i})"], half, rise)
                                           for rise in ("rise", "fall")])) for i in range(16)]
-    if len(stop) < 2:
-        raise BenchError(f"{len(stop)} stop edges between the hold and the reference, need 2")
     if len(start) == 0 or any(len(x[x >= start[0]]) == 0 for x in taps):
         raise BenchError("timing run lacks a reference or tap edge")
-    frequency = stop_frequency(stop)
+    differential = columns[f"v({ring[0]})"] - columns[f"v({ring[1]})"]
+    frequency = deck.measured_frequency(t, differential, hold - HELD_WINDOW, hold)
     return numpy.array([x[x >= start[0]][0] for x in taps]) - start[0], start[0] - edge, frequency
 
 
@@ -429,7 +423,7 @@ def settle(corner):
     band, fine, fraction, kdco, fine_measured = find_codes(corner, fine_settled)
     codes = dict(BAND=band, FINE=fine, FRAC=fraction, TRIM=32, RSEL=0, RATIO=RATIO, FALLBACK=0, CHOP=0)
     taps, insertion, held_frequency = held_timing(corner, codes)
-    anchor = (fine + fraction / 16, held_frequency)
+    anchor = (fine, held_frequency)
     lsb = (taps[15] - taps[0]) / 15
     kp_q8, ki_q12 = loop_gains.design(TARGET_HZ, RATIO, kdco, lsb, 10e6)[:2]
     gains = dict(KP_Q8=kp_q8, KI_Q12=ki_q12)

@@ -22,7 +22,7 @@ Hanvern is an integer-N all-digital PLL for the ASAP7 predictive kit that delive
 
 The figures below come from one whole `bash .ci/run` on a clean clone of commit 036e11e (the sign-off run); the later commits change documents, pending reasons and the plots only. That tree differs from the run of commit e4c8af3 before it in the trim bank of the sub line (segmented upper bits, doc/notes/trim_step_at_carry.md) and the sub_line bench's window; the divider, comparator, pushing and crossing benches gave the same figures as before. The frequency-step and fallback rows name figures of the loop bench (loop.freq_step_error_pct, loop.fallback_spread_ps and loop.fallback_glitches) that it does not print yet. The fstep bench that ran it before stays outside the sign-off run (signoff/outside.toml), and its last figures come from the sign-off run of commit 6279665, before the cells and logic of this tree. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench.
 
-The loop bench finds its band and fine code by short transistor runs, sets its gains from the measured oscillator gain and TDC LSB, and starts about 40 ps from lock. At tt the preset is interpolated between two held runs of the loop deck on the whole codes either side of 4.0 GHz, which also give the TDC timing (doc/notes/loop_held_pair.md), and every loop figure comes from the full transistor run, whose length the behavioural loop sets (24 reference cycles at most). The tt run also compares its settle with the model started from the same state. At ss and ff the loop uses the two-run form. lock_spread_ps and start_error_ps come from the behavioural settling run fitted at that corner. Ten reference cycles on transistors follow it: the first places the second on the lock point that its TDC count shows, the reference then moves two TDC steps earlier, and the model runs the same sequence (doc/notes/loop_cycles_step_aim.md). The cycles must keep every divider count and TDC code in range and correct the step, or the bench fails.
+The loop bench takes the two-run form at every corner, because the full transistor settle took 45 reference minutes at tt, over the 30 minutes at which the specification puts two runs in its place. It finds its band and fine code by short transistor runs, holds the codes until the ring has settled (7 ns at tt and ff, 11.5 ns at ss, where the bias still creeps), reads the TDC timing and the ring frequency on the loop deck held on its preset, and sets its gains from the measured oscillator gain and TDC LSB. lock_spread_ps and start_error_ps come from the behavioural settling run fitted at that corner, which starts about 40 ps from lock. Ten reference cycles on transistors follow it: the first places the second on the lock point that its TDC count shows, the reference then moves two TDC steps earlier, and the model runs the same sequence (doc/notes/loop_cycles_step_aim.md). The cycles must keep every divider count and TDC code in range and correct the step, or the bench fails. The full transistor settle at tt runs with `make lock`. There the preset is interpolated between two held runs of the loop deck on the whole codes either side of 4.0 GHz, which also give the TDC timing (doc/notes/loop_held_pair.md), every figure comes from the transistor run, whose length the behavioural loop sets (24 reference cycles at most), and the settle is compared with the model started from the same state.
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
@@ -145,7 +145,7 @@ The rows that are not met, and every part of the specification not built yet, ar
 
 The project needs the tools of the machine image it was built on: ngspice 45 with OSDI and the ASAP7 models under $PDK_ROOT, Verilator, Icarus Verilog, Yosys with read_slang, Python 3, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list. Python packages are pinned in requirements.txt and installed into a virtual environment under build/.
 
-The main job, the closed transistor loop at the typical corner, which also writes doc/lock_transient.png:
+The main job, the full transistor settle of the closed loop at the typical corner (45 reference minutes), which also writes doc/lock_transient.png:
 
     make lock
 
