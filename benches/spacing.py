@@ -62,8 +62,8 @@ def windows(corner, frequency=TARGET_HZ):
     return start, close, fallback, fallback + (CYCLES + 0.5) * period
 
 # The search stalled at 5 ps once the comparators strobed (comparator_sense), and at ff also at
-# 2 ps, the last step of the ladder, while it ran to the end at 1.5 ps, so the ff search starts
-# below the ladder.
+# 2 ps in two of four seeds, while it ran to the end at 1.5 ps, so the ff search starts on the
+# last step of the ladder.
 SEARCH_STEP = {"tt": "3p", "ss": "3p", "ff": "1.5p"}
 # The measurement stalled at 5 ps on the band nets in five of eight tt seeds (as the other
 # clocking decks do), and at ff also at 3 ps, so it starts lower on the ladder.

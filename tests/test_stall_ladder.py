@@ -54,8 +54,8 @@ def test_first_step_starts_lower(tmp_path, monkeypatch):
 
 
 def test_stall_at_the_last_step_fails_from_any_start(tmp_path, monkeypatch):
-    for first, expected in (("5p", ["5p", "3p", "2p"]), ("2p", ["2p"])):
-        run, seen = fake_ngspice(stall_at={"5p", "3p", "2p"})
+    for first, expected in (("5p", ["5p", "3p", "2p", "1.5p"]), ("2p", ["2p", "1.5p"]), ("1.5p", ["1.5p"])):
+        run, seen = fake_ngspice(stall_at={"5p", "3p", "2p", "1.5p"})
         monkeypatch.setattr(deck.subprocess, "run", run)
         with pytest.raises(BenchError):
             corner_in(tmp_path).run("a", DECK, 1e-9, first_step=first)
@@ -70,16 +70,16 @@ def test_unknown_first_step_fails(tmp_path):
 def test_step_below_the_ladder_runs_alone(tmp_path, monkeypatch):
     run, seen = fake_ngspice(stall_at=set())
     monkeypatch.setattr(deck.subprocess, "run", run)
-    corner_in(tmp_path).run("a", DECK, 1e-9, first_step="1.5p")
-    assert seen == ["1.5p"]
+    corner_in(tmp_path).run("a", DECK, 1e-9, first_step="1p")
+    assert seen == ["1p"]
 
 
 def test_stall_below_the_ladder_fails_without_a_coarser_rerun(tmp_path, monkeypatch):
-    run, seen = fake_ngspice(stall_at={"1.5p"})
+    run, seen = fake_ngspice(stall_at={"1p"})
     monkeypatch.setattr(deck.subprocess, "run", run)
     with pytest.raises(BenchError):
-        corner_in(tmp_path).run("a", DECK, 1e-9, first_step="1.5p")
-    assert seen == ["1.5p"]
+        corner_in(tmp_path).run("a", DECK, 1e-9, first_step="1p")
+    assert seen == ["1p"]
 
 
 def test_replaced_fails_on_a_missing_pattern():
