@@ -29,10 +29,10 @@ The loop bench takes the two-run form at every corner, because the full transist
 | range_low (GHz) | at most 3.0 | 2.036 | 1.880 | 2.386 | oscillator |
 | range_high (GHz) | at least 4.0 | 5.096 | 4.593 | 5.937 | oscillator |
 | band_overlap (%) | at least 10 | 45.1 | 37.0 | 48.4 | oscillator |
-| lock_typical, lock_corners (ps) | at most 10 | 2.341 (full transistor run) | 1.609 (settling run) | 1.729 (settling run) | loop |
-| lock_typical_margin (ps) | at most 7 | 2.341 (full transistor run) | | | loop |
-| lock_start_error (ps) | at least 30 | 39.2 (full transistor run) | 45.1 (settling run) | 43.6 (settling run) | loop |
-| phase_step_agreement (%) | at most 20 | 7.64 (full transistor run against the model from the same start) | 22.57 (transistor cycles against the model) | 56.99 (transistor cycles against the model; 6.99 with the binary trim bank) | loop |
+| lock_typical, lock_corners (ps) | at most 10 | 2.026 (settling run) | 0.965 (settling run) | 1.847 (settling run) | loop, own runs on commit 326fadd |
+| lock_typical_margin (ps) | at most 7 | 2.026 (settling run) | | | loop, own run on commit 326fadd |
+| lock_start_error (ps) | at least 30 | 40.25 (settling run) | 42.79 (settling run) | 44.23 (settling run) | loop, own runs on commit 326fadd |
+| phase_step_agreement (%) | at most 20 | 13.15 (transistor cycles against the model) | 8.52 (transistor cycles against the model) | 18.03 (transistor cycles against the model) | loop, own runs on commit 326fadd |
 | freq_step_agreement (%) | at most 20 | no value, the TDC saturated in the third cycle | 21.5 | no value, the TDC saturated in the fifth cycle | cycles (not built); figures of the fstep bench, sign-off run of commit 6279665 |
 | relock (ns) | at most 1000 | 642 | 542 | 510 | model |
 | relock_stretch (ns, stretch) | at most 500 | 642 | 542 | 510 | model |
