@@ -50,8 +50,8 @@ def first_step(corner, run):
 
 
 # two-run form
-# The codes are held from power-up until the ring has settled: at ss it still moves some 10 ppm a
-# nanosecond at 11.5 ns, while at tt and ff it is within 30 ppm of its end value from 5 ns.
+# The codes are held from power-up until the ring has settled: at ss it still moves some tens of
+# ppm a nanosecond at 11.5 ns, while at tt and ff it is within 30 ppm of its end value from 5 ns.
 HOLD = {"tt": 7.0e-9, "ff": 7.0e-9}
 SLOWEST_HOLD = 11.5e-9
 CYCLES = 10

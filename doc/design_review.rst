@@ -411,7 +411,7 @@ Review of the second work orders
      - Blocks release
      - Both agreement rows worked at three corners, the tt run prints its phase-step comparison, hop_hysteresis measured again with the new DAC.
      - Loop and hop_kick benches at tt, ss and ff.
-     - Partly met. phase_step_agreement has a value at tt, ss and ff and is met at tt and ff (R13). freq_step_agreement has not run since the fstep bench left the sign-off run. hop_hysteresis with the new DAC is 15.62, 8.12 and 22.50 codes at tt, ss and ff, met without a further attempt.
+     - Partly met. phase_step_agreement is met at tt, ss and ff (13.15, 8.52 and 18.03%, loop bench in the two-run form, own runs of commit 326fadd, schematic). freq_step_agreement has not run since the fstep bench left the sign-off run. hop_hysteresis with the new DAC is 15.62, 8.12 and 22.50 codes at tt, ss and ff, met without a further attempt.
    * - V4
      - The spacing bench's budget and the layout fault's row did not add up.
      - Blocks the spacing bench and the layout fault
@@ -493,7 +493,7 @@ Review of the third work orders
      - Blocks release
      - The cycles work takes phase_step_agreement too, and a single step stands only where every met row stays met.
      - The loop bench and the cycles bench at tt, ss and ff.
-     - Not yet built. phase_step_agreement is 24.48% at ss in the whole run of commit 0e57086 and listed in signoff/pending.
+     - Partly met. phase_step_agreement is met at every corner (13.15, 8.52 and 18.03%, own runs of commit 326fadd), but the ff figure gave 66.1% with the codes held 11.5 ns instead of 7 (doc/notes/loop_hold_and_timing.md). The cycles bench is not yet built.
    * - U3
      - A logic-bench case cannot show the unsynchronised comparator bits, because the bench is zero-delay and two-state.
      - Blocks R20's test

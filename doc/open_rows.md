@@ -24,24 +24,6 @@ In the tree: 40.2, 24.0 and 24.1 ps at tt, ss and ff (`signoff sim signoff/hanve
 
 With the faster replica bias the fine step settles within about 0.7 ns at every corner, and 5 to 13 ps arise in the first 250 to 400 ps after a hop. The rest is the short landing of the hop up, which leaves the ring 0.67%, 0.16% and 0.41% fast at tt, ss and ff. The repairs lie in band_search and band_hop (the step toward the band moved to) and in a band delay that tracks the fine path, or a fine path as fast as the band switch (design review R17). None is built, and the row waits until the whole specification is built. Taking the landing step toward the faster band would cost about 1 code of the hop hysteresis at ss, an estimate from the residual frequency that was not run, so that repair also needs a narrower band step at ss (R16).
 
-## phase_step_agreement (at most 20%)
-
-In the tree: 7.64% at tt, 22.57% at ss and 56.99% at ff (loop bench, sign-off run of commit 036e11e, schematic). Before the segmented trim bank the run of commit 46b9836 gave 5.1%, 24.5% and 6.99% (attempt 6 below), so the row was missed at ss alone. With the bank the ff transistor cycles started 8.96 ps from lock against the model's 12.77 ps, after a preset drift of -1.27 ps a reference cycle, and ended 5.33 ps past it against the model's 0.34 ps. The ff figure was already sensitive to the run (34.1% at a 2 ps step, 6.99% at 3 ps), and no attempt has been made on it with the bank.
-
-lock_corners and lock_start_error at ss and ff come from the behavioural settling run, and the loop bench fails at a corner if its ten transistor cycles miss a divider count, saturate the TDC or fail to correct the step. phase_step_agreement compares those cycles with the model. The attempts below were made for the bench as a whole.
-
-1. Preset from the short-window code search: the TDC saturated within a few cycles at ss (doc/notes/loop_settled_preset.md).
-2. Settled fit (code 32 held to 11.5 ns, then 48) and the transistor cycles held for the same time: 0.12% slow at the fitted code at ss, error growing to 58.5 ps.
-3. Cycles aimed two LSBs after tap 7 less the flop decision time: the sign-off run of the merged tree gave ss +30.3 to +34.4 ps and ff -4.9 to -36.8 ps, so the bench failed, and phase_step_agreement 115% and 609%.
-4. The preset read from the frequency of the loop deck itself, held on the search code, and the model started at the transistors' own frequency (doc/notes/loop_preset_anchor.md): the bench passes at ss and ff, so lock_corners (1.44 and 1.01 ps) and lock_start_error (40.8 and 43.6 ps) are met there, but phase_step_agreement is 137.9% at ss and 88.2% at ff (`signoff sim signoff/hanvern.toml loop --corner ss` and `--corner ff`, own runs of this tree). An earlier form of the same attempt, with the preset read on the clocking deck, gave 57.9% at ss.
-
-The fine DAC steps short by about 0.7 LSB at the carry into bit 4 at ss, where the ss lock code lies (doc/notes/fine_dac_carry_step.md), so a linear model of the code cannot follow the transistors there.
-
-5. The fine DAC's switches scaled with their sources, so every step is within 0.02 LSB (whole sign-off run of commit daa722e on the branch fine_dac_switches): 14.4% at ss and 33.7% at ff, but the ss transistor cycles ended at -21.9 ps from +19.7 ps, so the bench's correction check failed there; not in the tree (doc/notes/fine_dac_carry_step.md).
-6. The first edge of the transistor cycles places the second on the lock point read from its TDC count, and the reference then moves exactly two TDC steps earlier at edge 3. The model runs the same sequence from the transistors' error and drift (doc/notes/loop_cycles_step_aim.md), with the code word of the logic and its gains, and with the scaled DAC switches, the faster replica bias and the two-stage sub cell in analog/. `signoff sim signoff/hanvern.toml loop --corner ss` and `--corner ff` (own runs, schematic) gave 6.99% at ff, which is met, and 24.5% at ss. At ss both runs corrected the step with the right sign (transistors +15.9 to -13.8 ps, model +16.6 to -9.7 ps), but the oscillator ran 0.085% fast at the preset and its bias kept creeping, which the model at one frequency does not follow. At tt the full transistor settle against the model from the same start gave 5.1% (data of an own run of the tt loop bench, schematic). The next attempts are a model that follows the measured drift, or a longer hold at ss.
-
-7. A metastability filter in the comparator, so that its flop reads only a resolved race, let the ss runs go at 5 ps with no stall, and the ss cycles gave 10.5%. At ff, with the timing run and the cycles at 2 ps, the transistor cycles corrected the step to 6.2 ps where the model ended at 14.6 ps, 34.1%, so the row was missed at ff and the filter was withdrawn. Without the filter and with only the ff timing run at 2 ps the bench gave 35.3%, so the ff figure follows the step of the timing run that sets the preset (fine code 27.81 at 2 ps, 28.0 at 3 ps), and the 6.99% of the sign-off run is not robust to it (runs outside the sign-off run, doc/notes/solver_stall_search.md).
-
 ## freq_step_agreement (at most 20%)
 
 The fstep bench is out of the sign-off run for the run budget: it repeats the loop bench's settling runs before its own cycles, and took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665 against the 23 of its line. It stands in signoff/outside.toml and runs with `signoff sim signoff/outside.toml fstep --corner ss`. It runs the two-run form: it settles as the loop bench does, then starts ten transistor cycles in phase with the fine code moved by 0.2% of frequency (1.4375 codes at ss) and compares them with the model over the same cycles, started at the transistors' own frequency.

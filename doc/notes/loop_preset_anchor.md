@@ -14,6 +14,6 @@ At ss a second effect adds to it. The loop deck, with the tdc, the reference buf
 
 The settled frequency is now read at the preset itself before the code is set.
 
-- At tt the preset is interpolated between two held runs of the loop deck on the whole codes either side of the target (doc/notes/loop_held_pair.md).
-- At ss and ff the tdc timing run became a held run of the loop deck: the logic holds its preset with the loop gains at zero, the stop edges between the end of the 11.5 ns hold and a reference edge two periods later give the frequency, and the taps after that edge give the tdc step. The behavioural settling run is fitted through that point.
+- The timing run is a held run of the loop deck on the whole fine code of the preset, with the loop gains at zero. The ring over the last 1.5 ns of the hold (7 ns at tt and ff, 11.5 ns at ss) gives the frequency, and the taps after a reference edge a quarter period before the end of the hold give the tdc step. The behavioural settling run is fitted through that point.
+- The full transistor settle at tt (`make lock`) interpolates its preset between two held runs of the loop deck on the whole codes either side of the target (doc/notes/loop_held_pair.md).
 - The model run that the ten transistor cycles are compared with starts at the frequency at which the transistors ran in the two cycles before the loop acted, so a residual offset of the handover does not count as a difference in the loop's response.

@@ -6,7 +6,7 @@ A second effect showed in a loop bench run at ss (signoff sim, schematic, band 2
 
 ## Fix
 
-At ss and ff the loop bench fits its behavioural settling run to a run that holds fine code 32 from power-up to 11.5 ns and then reads codes 16 and 48 for the gain. The transistor cycles that follow are held in reset on the settled codes for the same 11.5 ns before the reference starts, so they begin in the state in which the fit was made. The tt bench keeps its full transistor settle, in which the loop tracks the drift.
+The loop bench fits its behavioural settling run to a run that holds fine code 32 from power-up to the end of the hold and then reads codes 16 and 48 for the gain. The hold is 11.5 ns at ss, where the ring still moves some tens of ppm a nanosecond at its end, and 7 ns at tt and ff, where the ring is within 30 ppm of its end value from 5 ns (doc/notes/loop_hold_and_timing.md). The transistor cycles that follow are held in reset on the settled codes for the same time before the reference starts, so they begin in the state in which the fit was made. The full transistor settle at tt (`make lock`) tracks the drift in the loop.
 
 ## Phase of the transistor cycles
 
