@@ -173,25 +173,26 @@ def interpolated_preset(lower, lower_hz, upper_hz, target_hz):
     return lower + (target_hz - lower_hz) / (upper_hz - lower_hz)
 
 
-def held_run(corner, codes, name):
-    """The loop deck on a whole code with the loop gains at zero: the ring frequency at the end of
-    the run, the stop edges, and the tdc tap times after the first reference edge."""
+def held_run(corner, codes, name, edge=PROBE_EDGE, end=HELD_END):
+    """The loop deck on a whole code with the loop gains at zero: the ring frequency over the last
+    HELD_WINDOW before end, the stop edges, and the tdc tap times after the reference edge at edge
+    with the reference insertion delay."""
     library = deck.build_logic(corner.folder / "logic", {**codes, "KP_Q8": 0, "KI_Q12": 0}, f"{name}.so")
     ring = ["xcore.xclocking.ph0", "xcore.xclocking.ph8"]
     probes = ["ref_clk", "stop"] + ring + [f"xcore.xtdc.tap{i}" for i in range(16)]
-    data, _ = corner.run(name, loop_deck(corner, name, library, PROBE_EDGE, HELD_END, probes), HELD_END,
+    data, _ = corner.run(name, loop_deck(corner, name, library, edge, end, probes), end,
                          first_step(corner, "timing"))
-    t, columns = deck.edges.read_wrdata(data, t_end=HELD_END)
+    t, columns = deck.edges.read_wrdata(data, t_end=end)
     half = corner.vdd / 2
     stop = deck.edges.crossings(t, columns["v(stop)"], half, "rise")
     start = deck.edges.crossings(t, columns["v(ref_clk)"], half, "rise")
-    taps = [numpy.sort(numpy.concatenate([deck.edges.crossings(t, columns[f"v(xcore.xtdc.tap{i})"], half, edge)
-                                          for edge in ("rise", "fall")])) for i in range(16)]
+    taps = [numpy.sort(numpy.concatenate([deck.edges.crossings(t, columns[f"v(xcore.xtdc.tap{i})"], half, rise)
+                                          for rise in ("rise", "fall")])) for i in range(16)]
     if len(stop) == 0 or len(start) == 0 or any(len(x[x >= start[0]]) == 0 for x in taps):
         raise BenchError(f"held run {name} lacks a stop, reference or tap edge")
     differential = columns[f"v({ring[0]})"] - columns[f"v({ring[1]})"]
-    frequency = deck.measured_frequency(t, differential, HELD_END - HELD_WINDOW, HELD_END)
-    return SimpleNamespace(frequency=frequency, stop=stop, insertion=start[0] - PROBE_EDGE,
+    frequency = deck.measured_frequency(t, differential, end - HELD_WINDOW, end)
+    return SimpleNamespace(frequency=frequency, stop=stop, insertion=start[0] - edge,
                            taps=numpy.array([x[x >= start[0]][0] for x in taps]) - start[0])
 
 
@@ -367,29 +368,12 @@ def full_run(corner):
 
 
 def held_timing(corner, codes):
-    """The loop deck held on the whole fine code of its preset with the loop not acting: the ring
-    frequency over the last HELD_WINDOW of the hold, and the tap times of the tdc line after a
-    reference edge a quarter period before its end, with the reference insertion delay. The
-    clocking deck alone runs some 0.1% away from the loop deck at ss on the same codes, so the
-    frequency that sets the preset is read here."""
-    whole = {**codes, "FRAC": 0}
-    library = deck.build_logic(corner.folder / "logic", {**whole, "KP_Q8": 0, "KI_Q12": 0}, "timing.so")
+    """A held run on the whole fine code of the preset to the end of the hold, with its reference
+    edge a quarter period before that end. The clocking deck alone runs some 0.1% away from the
+    loop deck at ss on the same codes, so the frequency that sets the preset is read here."""
     hold = held_for(corner)
-    edge = hold - REF_PERIOD / 4
-    ring = ["xcore.xclocking.ph0", "xcore.xclocking.ph8"]
-    probes = ["ref_clk"] + ring + [f"xcore.xtdc.tap{i}" for i in range(16)]
-    data, _ = corner.run("timing", loop_deck(corner, "timing", library, edge, hold, probes), hold,
-                         first_step(corner, "timing"))
-    t, columns = deck.edges.read_wrdata(data, t_end=hold)
-    half = corner.vdd / 2
-    start = deck.edges.crossings(t, columns["v(ref_clk)"], half, "rise")
-    taps = [numpy.sort(numpy.concatenate([deck.edges.crossings(t, columns[f"v(xcore.xtdc.tap{i})"], half, rise)
-                                          for rise in ("rise", "fall")])) for i in range(16)]
-    if len(start) == 0 or any(len(x[x >= start[0]]) == 0 for x in taps):
-        raise BenchError("timing run lacks a reference or tap edge")
-    differential = columns[f"v({ring[0]})"] - columns[f"v({ring[1]})"]
-    frequency = deck.measured_frequency(t, differential, hold - HELD_WINDOW, hold)
-    return numpy.array([x[x >= start[0]][0] for x in taps]) - start[0], start[0] - edge, frequency
+    held = held_run(corner, {**codes, "FRAC": 0}, "timing", edge=hold - REF_PERIOD / 4, end=hold)
+    return held.taps, held.insertion, held.frequency
 
 
 def behavioural_deck_run(folder, library, values, t_end):
