@@ -22,7 +22,7 @@ Hanvern is an integer-N all-digital PLL for the ASAP7 predictive kit that delive
 
 The figures below come from one whole `bash .ci/run` on a clean clone of commit 036e11e (the sign-off run); the later commits change documents, pending reasons and the plots only. That tree differs from the run of commit e4c8af3 before it in the trim bank of the sub line (segmented upper bits, doc/notes/trim_step_at_carry.md) and the sub_line bench's window; the divider, comparator, pushing and crossing benches gave the same figures as before. The loop rows come from own runs of commit 326fadd, in which the loop bench took the two-run form at every corner (doc/notes/loop_hold_and_timing.md). The frequency-step and fallback rows name figures of the loop bench (loop.freq_step_error_pct, loop.fallback_spread_ps and loop.fallback_glitches) that it does not print yet. The fstep bench that ran it before stays outside the sign-off run (signoff/outside.toml), and its last figures come from the sign-off run of commit 6279665, before the cells and logic of this tree. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench.
 
-The loop bench takes the two-run form at every corner, because the full transistor settle took 45 reference minutes at tt, over the 30 minutes at which the specification puts two runs in its place. It finds its band and fine code by short transistor runs, holds the codes until the ring has settled (7 ns at tt and ff, 11.5 ns at ss, where the bias still creeps), reads the TDC timing and the ring frequency on the loop deck held on its preset, and sets its gains from the measured oscillator gain and TDC LSB. lock_spread_ps and start_error_ps come from the behavioural settling run fitted at that corner, which starts about 40 ps from lock. Ten reference cycles on transistors follow it: the first places the second on the lock point that its TDC count shows, the reference then moves two TDC steps earlier, and the model runs the same sequence (doc/notes/loop_cycles_step_aim.md). The cycles must keep every divider count and TDC code in range and correct the step, or the bench fails. The full transistor settle at tt runs with `make lock`. There the preset is interpolated between two held runs of the loop deck on the whole codes either side of 4.0 GHz, which also give the TDC timing (doc/notes/loop_held_pair.md), every figure comes from the transistor run, whose length the behavioural loop sets (24 reference cycles at most), and the settle is compared with the model started from the same state. Its last figures are a spread of 2.341 ps after a 39.2 ps start and 7.64% against the model (whole run of commit ee790d8, schematic, 78.7 CPU minutes on a machine 1.74 times slower than the reference).
+The loop bench takes the two-run form at every corner, because the full transistor settle took 45 reference minutes at tt, over the 30 minutes at which the specification puts two runs in its place. It finds its band and fine code by short transistor runs, holds the codes until the ring has settled (7 ns at tt and ff, 11.5 ns at ss, where the bias still creeps), reads the TDC timing and the ring frequency on the loop deck held on the whole fine code of its preset, and sets its gains from the measured oscillator gain and TDC LSB. lock_spread_ps and start_error_ps come from the behavioural settling run fitted at that corner, which starts about 40 ps from lock. Ten reference cycles on transistors follow it: the first places the second on the lock point that its TDC count shows, the reference then moves two TDC steps earlier, and the model runs the same sequence (doc/notes/loop_cycles_step_aim.md). The cycles must keep every divider count and TDC code in range and correct the step, or the bench fails. The full transistor settle at tt runs with `make lock`. There the preset is interpolated between two held runs of the loop deck on the whole codes either side of 4.0 GHz, which also give the TDC timing (doc/notes/loop_held_pair.md), every figure comes from the transistor run, whose length the behavioural loop sets (24 reference cycles at most), and the settle is compared with the model started from the same state. Its last figures are a spread of 2.341 ps after a 39.2 ps start and 7.64% against the model (whole run of commit ee790d8, schematic, 78.7 CPU minutes on a machine 1.74 times slower than the reference).
 
 | Row | Limit | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|

@@ -14,7 +14,7 @@ Three parts of the bench cost more than they measure.
 
 - The loop bench runs the two-run form at tt as well. `make lock` runs the full settle, outside the sign-off run.
 - The hold is 7 ns at tt and ff and stays 11.5 ns at ss.
-- The timing run ends with the hold. It holds the whole fine code of the preset, so that the dither does not move the ring, reads the ring frequency from the phases over the last 1.5 ns, and places its reference edge a quarter period before the end for the tap times. The behavioural fit takes that code and frequency as its anchor.
+- The timing run is a held run, as the full settle uses for its preset, that ends with the hold. It holds the whole fine code of the preset, so that the dither does not move the ring, reads the ring frequency from the phases over the last 1.5 ns, and places its reference edge a quarter period before the end for the tap times. The behavioural fit takes that code and frequency as its anchor.
 - The stall ladder goes on to 1.5 ps, so a run that stalls at 2 ps runs again there instead of failing.
 
 Own runs of `signoff sim signoff/hanvern.toml loop --corner C` on commit 326fadd (schematic):
