@@ -3,7 +3,7 @@
 + trim1_3_n trim1_4_n trim1_5_n trim2_0_n trim2_1_n trim2_2_n trim2_3_n trim2_4_n trim2_5_n
 + trim3_0_n trim3_1_n trim3_2_n trim3_3_n trim3_4_n trim3_5_n gate0_n gate1_n gate2_n gate3_n
 + gate4_n gate5_n gate6_n gate7_n chop_n cmp_en_n rsel0_n rsel1_n rsel2_n rsel3_n rsel4_n rsel5_n
-+ rsel6_n rsel7_n ratio0_n ratio1_n ratio2_n ratio3_n ratio4_n restart_n sd_clk stop chop cmp_en r6 r8 r10 r12
++ rsel6_n rsel7_n ratio0_n ratio1_n ratio2_n ratio3_n ratio4_n restart_n ref_clk sd_clk stop chop cmp_en r6 r8 r10 r12
 + c6 c8 c10 c12 phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10
 + phase11 phase12 phase13 phase14 phase15 vdd_ring vdd_sub vdd_path vdd_div vdd_tdc vss
 
@@ -69,7 +69,7 @@ xdrv_ratio4 ratio4_n ratio4 vdd_tdc vss code_driver
 xdrv_restart restart_n restart vdd_tdc vss code_driver
 
 * oscillator
-xdco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 dither vdd_ring vss dco
+xdco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 dither ref_clk vdd_ring vss dco
 xsub ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 ph1 ph3 ph5 ph7 ph9 ph11 ph13 ph15 rp0 rp2 rp4 rp6 rp8 rp10  rp12 rp14 vbn vbp band0 band1 band2 band3 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim1_0  trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim3_0  trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 vdd_sub vss sub_line
 
 * phase paths, even gates tied open

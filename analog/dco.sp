@@ -1,4 +1,4 @@
-.subckt dco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 dith vdd vss
+.subckt dco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 dith ref vdd vss
 
 * ring, stage 0 crossed
 Xstage0 ph14 ph6 ph0 ph8 vbn vbp vdd vss delay_cell
@@ -13,7 +13,7 @@ Xband2 ph4 ph12 b0 b1 b2 b3 vdd vss band_bank
 Xband3 ph6 ph14 b0 b1 b2 b3 vdd vss band_bank
 
 * bias
-Xdac ctl f0 f1 f2 f3 f4 f5 dith vdd vss fine_dac
+Xdac ctl f0 f1 f2 f3 f4 f5 dith ref vdd vss fine_dac
 Xbias ctl vbn vbp vdd vss replica_bias
 
 Cph0 ph0 vss {0.15f*cscale}

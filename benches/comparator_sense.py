@@ -66,7 +66,8 @@ def fill(template, corner, band, library, name):
         (r"(?m)^wrdata waves\.txt", f"wrdata {name}.txt"),
         (r"(?m)^\.tran 1p \S+", f".tran 1p {T_END:.4e}"),
     ]
-    return deck.replaced(template, replacements, "comparator_sense.sp")
+    text = deck.replaced(template, replacements, "comparator_sense.sp")
+    return deck.with_dac_reference(text, corner.dac_presets(), "comparator_sense.sp", supply="vdd")
 
 
 def sample_times(period=REF_PERIOD, first=FIRST_SAMPLE, stop=T_END):

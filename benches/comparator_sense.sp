@@ -50,7 +50,7 @@ xdrive_chop chop_n chop vdd 0 code_driver
 xdrive_cmp_en cmp_en_n cmp_en vdd 0 code_driver
 
 * ring
-xdco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 dith vdd_core 0 dco
+xdco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 dith dac_ref vdd_core 0 dco
 
 * pair 0 of the sub line
 xsub ph0 ph8 ph3 ph11 vbn vbp b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 vdd 0 sub_cell
@@ -100,6 +100,10 @@ aout [d_t0_n d_t1_n d_t2_n d_t3_n d_t4_n d_t5_n d_chop_n d_cmp_en_n] [t0_n t1_n 
 
 * Start from the operating point with a small kick, so the band and trim caps begin at their mean.
 ikick ph0 ph8 pulse(0 100u 10p 5p 5p 20p 1)
+
+* reference clock of the fine dac, its slow nodes from the presets
+* @dac_clock
+* @dac_presets
 .option rshunt=1e12
 
 * ngspice drops trtol to 1 once XSPICE devices are present, which shortens the steps of the

@@ -16,6 +16,9 @@ MODELS = "{}/asap7/models/ngspice".format(os.environ.get("PDK_ROOT", "/opt/pdk")
 T_END = 6.0e-9
 MEASURE_FROM = 3.5e-9
 PARALLEL = 3
+# With the switched-capacitor reference every ring run stalled at its end time at a 2 ps step
+# and ran to the end at 3 ps.
+RING_STEP = "3p"
 
 # name, process, vdd, temperature, passive scale, band, fine, figure
 # Band 0 at fine 63 must reach 4.0 GHz where the ring runs slowest, band 15 at fine 0 must come
@@ -50,6 +53,11 @@ def codes_deck(template, band, fine):
     return re.sub(pattern, f".param band={band} fine={fine}", template)
 
 
+def with_reference(text, corner, push=1.0):
+    """The deck with the fine DAC's reference clock and its presets at the corner and supply scale."""
+    return deck.with_dac_reference(text, corner.dac_presets(push), TEMPLATE.name)
+
+
 def ring_frequency(path, start=MEASURE_FROM, stop=T_END):
     """Mean frequency of the ring's differential node pair over the end of the run."""
     t, columns = edges.read_wrdata(path, t_end=stop)
@@ -70,7 +78,7 @@ def run_crossing(folder, netlist, template, crossing):
 
     # cells.spice carries every level of the hierarchy after the header's own line
     (run_folder / "cells.spice").write_text("\n".join(corner.includes().splitlines()[1:]) + "\n")
-    corner.run("ring", codes_deck(template, band, fine), T_END)
+    corner.run("ring", with_reference(codes_deck(template, band, fine), corner), T_END, RING_STEP)
     return ring_frequency(run_folder / "ring.txt"), corner
 
 

@@ -37,7 +37,10 @@ Xdrive_f5 nf5 f5 supply 0 code_driver
 Xdrive_dith ndith dith supply 0 code_driver
 
 * oscillator
-Xdco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 dith supply 0 dco
+Xdco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 dith dac_ref supply 0 dco
+
+* reference clock of the fine dac
+* @dac_clock
 
 * sub cell inputs, each a delay cell with a sub-sized output load
 Xsub0 ph0 ph8 s3 s11 vbn vbp supply 0 delay_cell
@@ -63,8 +66,9 @@ Cload10 ph10 0 2f
 Cload12 ph12 0 2f
 Cload14 ph14 0 2f
 
-* start from a frozen wave so the ring needs no noise to start
+* start from a frozen wave so the ring needs no noise to start, the dac reference from its presets
 .ic v(ph0)=0.66 v(ph2)=0.66 v(ph4)=0.36 v(ph6)=0.36 v(ph8)=0.36 v(ph10)=0.36 v(ph12)=0.66 v(ph14)=0.66
+* @dac_presets
 
 .tran 1p 6n 0 2p
 .control

@@ -10,6 +10,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -21,6 +23,19 @@ KICK = 3.0e-9
 
 # maximum transient steps, the first for every run and the rest for reruns after a stall
 STALL_STEPS = ["5p", "3p", "2p", "1.5p"]
+
+# reference clock of the fine DAC's switched capacitor, and the run that settles the reference
+# alone for the presets of every other deck
+DAC_CLOCK_PERIOD = 4e-9
+DAC_CLOCK_DELAY = 0.5e-9
+DAC_PRESET = Path(__file__).resolve().parent / "dac_preset.sp"
+DAC_PRESET_FIRST = 320e-9
+DAC_PRESET_SECOND = 200e-9
+DAC_PRESET_STEP = "5p"
+# a preset run whose extrapolated tune lies further than this from its last sample is run again
+DAC_SETTLED_V = 0.2e-3
+# tune at code 0 near -40, 25 and 125 C, the starting guess of the preset run
+DAC_GUESS = {"TT": (0.30, 0.2769, 0.255), "SS": (0.315, 0.2958, 0.2758), "FF": (0.2738, 0.2425, 0.212)}
 
 # frequency runs: power-up window, then one window per code set, measured at its end
 POWER_UP = 6.0e-9
@@ -85,6 +100,8 @@ class Corner:
     runs: list = field(default_factory=list)
     # runs of one corner may go side by side on threads
     tally: threading.Lock = field(default_factory=threading.Lock, repr=False, compare=False)
+    dac_preset: dict = None
+    preset_lock: threading.Lock = field(default_factory=threading.Lock, repr=False, compare=False)
 
     @classmethod
     def from_environment(cls):
@@ -116,6 +133,39 @@ class Corner:
             if names and not set(n.lower() for n in names) & set(d.lower() for d in defined):
                 lines.append(f".include {path}")
         return "\n".join(lines)
+
+    def dac_presets(self, push=1.0):
+        """Settled voltages of the fine DAC reference's slow nodes at this corner and supply scale,
+        kept for every later deck of the bench."""
+        with self.preset_lock:
+            if self.dac_preset is None:
+                self.dac_preset = {}
+            if push not in self.dac_preset:
+                self.dac_preset[push] = self._settle_dac(push)
+        return self.dac_preset[push]
+
+    def _settle_dac(self, push):
+        """The reference alone, started from a guess of its slow nodes, settles with a time constant
+        near 70 ns, so each run is extrapolated from three samples of its last half; a second run
+        from that estimate follows when the first was still moving."""
+        guess = dac_guess(self.header.read_text())
+        stages = [(guess, DAC_PRESET_FIRST)]
+        for index in range(2):
+            start, t_end = stages[-1]
+            name = f"dac_preset{index}" if push == 1.0 else f"dac_preset{index}_{push:.4f}"
+            text = replaced(DAC_PRESET.read_text(), [
+                (r"(?m)^\.include header\.spice\n\.include cells\.spice$", self.includes()),
+                (r"(?m)^\.param push=.*$", f".param push={push:.4f} guess={start:.6f}"),
+                (r"(?m)^\.tran 1p \S+", f".tran 1p {t_end:.4e}"),
+                (r"(?m)^\* @clock$", dac_clock("dac_ref")),
+                (r"(?m)^wrdata dac_preset\.txt", f"wrdata {name}.txt")], DAC_PRESET.name)
+            data, _ = self.run(name, text, t_end, DAC_PRESET_STEP)
+            t, columns = edges.read_wrdata(data, t_end=t_end)
+            presets, moving = settled_presets(t, columns, t_end)
+            if moving < DAC_SETTLED_V:
+                break
+            stages.append((presets["tune"], DAC_PRESET_SECOND))
+        return presets
 
     def run(self, name, deck, t_end, first_step=STALL_STEPS[0]):
         """Run one deck in the corner folder; fail on an error, a crash or a run cut short.
@@ -258,18 +308,88 @@ def codes_for(band=0, fine=32, dither=0, trim=32, gates=0xFF, chop=0, cmp_en=0, 
     return codes
 
 
-def start_conditions(vdd, ring="xcore."):
+def start_conditions(vdd, ring="xcore.", dac=None):
     """Power-up from zero: the dynamic logic has no DC operating point, so runs use uic under a
     supply ramp. The replica bias takes about 1.5 ns to come up at tt and 3 ns at ss, so a small
     charge kick into one ring node after that starts the ring the same way in every run, as noise
-    would."""
+    would. The fine DAC's reference settles over hundreds of nanoseconds, so its slow nodes start
+    from the corner's presets (Corner.dac_presets)."""
     low, high = vdd - 0.3, vdd
     levels = {0: high, 2: high, 4: low, 6: low}
     lines = []
     for k, value in levels.items():
         lines.append(f".ic v({ring}ph{k})={value:.3f} v({ring}ph{k + 8})={low + high - value:.3f}")
     lines.append(f"ikick {ring}ph0 {ring}ph8 pulse(0 20u {KICK:.3e} 5p 5p 20p 1)")
+    if dac:
+        lines.append(dac_conditions(dac, f"{ring}xdco.xdac."))
     return "\n".join(lines)
+
+
+def dac_guess(header):
+    """Starting guess of the reference's slow nodes from the process and temperature of a corner
+    header, interpolated in temperature between -40, 25 and 125 C."""
+    process = re.search(r"7nm_(TT|SS|FF)\.pm", header)
+    temperature = re.search(r"(?m)^\.temp\s+(\S+)", header)
+    if not process or not temperature:
+        raise BenchError("corner header names no ASAP7 process file or no .temp line")
+    points = DAC_GUESS[process[1]]
+    return float(numpy.interp(float(temperature[1]), [-40.0, 25.0, 125.0], points))
+
+
+def aitken(samples):
+    """Limit of three equally spaced samples of a decay; the last step again when they do not
+    decay geometrically."""
+    first, second = samples[1] - samples[0], samples[2] - samples[1]
+    if abs(first) < 1e-12 or not 0 < second / first < 0.95:
+        return samples[2] + second
+    ratio = second / first
+    return samples[2] + second * ratio / (1 - ratio)
+
+
+def settled_presets(t, columns, t_end):
+    """Extrapolated slow-node voltages from the preset run's waves, each read at its level just
+    before a rising clock edge at half, three quarters and the whole of the run, and the last
+    step of tune."""
+    cycles = int((t_end - DAC_CLOCK_DELAY) // DAC_CLOCK_PERIOD)
+    if cycles < 8:
+        raise BenchError(f"preset run of {t_end:.3g} s holds only {cycles} reference cycles")
+    marks = [cycles // 2, (3 * cycles) // 4, cycles]
+    presets, moving = {}, 0.0
+    for node in ("hold", "smooth", "tune"):
+        key = f"v(xdac.{node})"
+        if key not in columns:
+            raise BenchError(f"preset run lacks {key}")
+        samples = [float(numpy.interp(DAC_CLOCK_DELAY + k * DAC_CLOCK_PERIOD - 0.1e-9, t, columns[key]))
+                   for k in marks]
+        presets[node] = aitken(samples)
+        if node == "tune":
+            moving = abs(presets[node] - samples[-1])
+    return presets, moving
+
+
+def dac_conditions(dac, path):
+    """Initial conditions of the fine DAC reference's slow nodes under an instance path."""
+    return " ".join([".ic"] + [f"v({path}{node})={value:.6f}" for node, value in sorted(dac.items())])
+
+
+def with_dac_reference(text, presets, source, path="xdco.xdac.", supply="supply"):
+    """A deck template with its '* @dac_clock' line set to the fine DAC's reference clock on node
+    dac_ref and its '* @dac_presets' line to the reference's presets under the instance path."""
+    return replaced(text, [(r"(?m)^\* @dac_clock$", dac_clock("dac_ref", supply)),
+                           (r"(?m)^\* @dac_presets$", dac_conditions(presets, path))], source)
+
+
+def dac_clock(node, supply="supply"):
+    """The 250 MHz reference for the fine DAC's switched capacitor, through a source impedance,
+    pin capacitance and the reference buffer, in decks whose own reference is absent or runs at
+    another rate."""
+    high = DAC_CLOCK_PERIOD / 2 - 15e-12
+    return "\n".join([
+        f"vdac_clock dac_clock_source 0 pulse(0 {{vdd}} {DAC_CLOCK_DELAY:.3e} 15p 15p {high:.6e} "
+        f"{DAC_CLOCK_PERIOD:.6e})",
+        "rdac_clock dac_clock_source dac_clock_pin {200*rscale}",
+        "cdac_clock dac_clock_pin 0 {5f*cscale}",
+        f"xdac_clock dac_clock_pin {node} {supply} 0 ref_buffer"])
 
 
 def samplers():
@@ -295,7 +415,7 @@ def reference_source(delay_s, period_s=4e-9, edge_s=15e-12):
 
 CLOCKING_PORTS = (
     [name + "_n" for name in CONTROLS]
-    + ["sd_clk", "stop", "chop", "cmp_en", "r6", "r8", "r10", "r12", "c6", "c8", "c10", "c12"]
+    + ["ref_clk", "sd_clk", "stop", "chop", "cmp_en", "r6", "r8", "r10", "r12", "c6", "c8", "c10", "c12"]
     + [f"phase{k}" for k in range(16)]
 )
 
@@ -310,8 +430,10 @@ def supply_nodes(ports, supplies=None):
 
 
 def clocking_instance(supplies=None):
-    """Oscillator, sub line, phase paths, divider and retimer, without TDC and comparators."""
-    return ("xcore " + " ".join(CLOCKING_PORTS) + " " + supply_nodes(CLOCKING_SUPPLIES, supplies)
+    """Oscillator, sub line, phase paths, divider and retimer, without TDC and comparators, with
+    the reference clock of the fine DAC."""
+    return (dac_clock("ref_clk", (supplies or {}).get("vdd_tdc", "supply")) + "\n"
+            + "xcore " + " ".join(CLOCKING_PORTS) + " " + supply_nodes(CLOCKING_SUPPLIES, supplies)
             + " 0 clocking")
 
 
@@ -358,7 +480,7 @@ def stepped_deck(corner, title, windows, t_end, data):
         stepped_controls(windows, corner.vdd),
         clocking_instance(),
         samplers(),
-        start_conditions(corner.vdd),
+        start_conditions(corner.vdd, dac=corner.dac_presets()),
         f".tran 1p {t_end:.4e} 0 5p uic",
         ".control",
         "set wr_singlescale",

@@ -199,7 +199,7 @@ def hop_deck(corner, name, windows):
         deck.stepped_controls(windows, corner.vdd),
         deck.clocking_instance(),
         deck.samplers(),
-        deck.start_conditions(corner.vdd),
+        deck.start_conditions(corner.vdd, dac=corner.dac_presets()),
     ]) + "\n"
     (corner.folder / f"{name}_codes.sp").write_text(codes)
     text = text.replace(".include corner.sp\n.include cells.sp", corner.includes())

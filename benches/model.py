@@ -59,7 +59,8 @@ def ring_deck(corner, title, windows, t_end, data, probes):
         "",
         "* oscillator and sub line",
         "xdco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp band0 band1 band2 band3 "
-        "fine0 fine1 fine2 fine3 fine4 fine5 dither supply 0 dco",
+        "fine0 fine1 fine2 fine3 fine4 fine5 dither dac_ref supply 0 dco",
+        deck.dac_clock("dac_ref"),
         "xsub_line ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 ph1 ph3 ph5 ph7 ph9 ph11 ph13 ph15",
         "+ rp0 rp2 rp4 rp6 rp8 rp10 rp12 rp14 vbn vbp band0 band1 band2 band3",
         f"+ {trims} supply 0 sub_line",
@@ -70,7 +71,7 @@ def ring_deck(corner, title, windows, t_end, data, probes):
         lines.append(f"cload_{node} {node} 0 2f")
     lines += [
         "",
-        deck.start_conditions(corner.vdd, ring=""),
+        deck.start_conditions(corner.vdd, ring="", dac=corner.dac_presets()),
         f".tran 1p {t_end:.4e} 0 5p uic",
         ".control",
         "set wr_singlescale",

@@ -103,7 +103,7 @@ def power_deck(corner, template):
         deck.stepped_controls(windows, corner.vdd),
         deck.core_instance({port: f"{branch}_supply" for branch, port, _ in BRANCHES}),
         deck.samplers(),
-        deck.start_conditions(corner.vdd, "xcore.xclocking."),
+        deck.start_conditions(corner.vdd, "xcore.xclocking.", corner.dac_presets()),
     ]) + "\n"
     (corner.folder / "power_core.sp").write_text(core)
 

@@ -52,7 +52,8 @@ def main():
     template = crossing.TEMPLATE.read_text()
 
     def ring(name, band, fine, scale=1.0):
-        corner.run(name, with_supply(crossing.codes_deck(template, band, fine), scale), crossing.T_END)
+        text = with_supply(crossing.codes_deck(template, band, fine), scale)
+        corner.run(name, crossing.with_reference(text, corner, scale), crossing.T_END, crossing.RING_STEP)
         return crossing.ring_frequency(corner.folder / "ring.txt")
 
     probes = [ring(f"band{b}", b, FINE) for b in PROBE_BANDS]

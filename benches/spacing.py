@@ -198,7 +198,8 @@ def search_deck(corner, draws, library, band, fine, name, t_end, reset_until, st
     text = deck.replaced(SEARCH.read_text(), [
         (r"(?m)^\.param band=.*$", f".param band={band} fine={fine} ref_period={REF_PERIOD:.4e} "
                                    f"release={reset_until:.4e}"),
-        (r"(?m)^\* @start$", deck.start_conditions(corner.vdd, ring="")),
+        (r"(?m)^\* @start$", deck.start_conditions(corner.vdd, ring="", dac=corner.dac_presets())),
+        (r"(?m)^\* @dac_clock$", deck.dac_clock("dac_ref")),
         (r"(?m)^\.include header\.spice\n\.include cells\.spice$", corner.includes()),
         (r'simulation="spacing_cosim\.so"', f'simulation="{library}"'),
         (r"(?m)^wrdata waves\.txt", f"wrdata {name}.txt"),
@@ -220,7 +221,7 @@ def measure_deck(corner, draws, band, fine, codes, name, frequency=TARGET_HZ):
         (r"(?m)^\* @controls$", deck.stepped_controls([(0.0, opened), (close, closed)], corner.vdd)),
         (r"(?m)^\* @clocking$", deck.clocking_instance()),
         (r"(?m)^\* @samplers$", deck.samplers()),
-        (r"(?m)^\* @start$", deck.start_conditions(corner.vdd)),
+        (r"(?m)^\* @start$", deck.start_conditions(corner.vdd, dac=corner.dac_presets())),
         (r"(?m)^wrdata waves\.txt", f"wrdata {name}.txt"),
         (r"(?m)^\.tran 1p \S+", f".tran 1p {end:.4e}"),
     ], MEASURE.name)

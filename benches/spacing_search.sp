@@ -69,7 +69,10 @@ xdrv_cmp_en cmp_en_n cmp_en supply 0 code_driver
 * @mismatch
 
 * ring
-xdco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 dither supply 0 dco
+xdco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 dither dac_ref supply 0 dco
+
+* reference clock of the fine dac
+* @dac_clock
 
 * sub line with its replicas
 xsub ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 ph1 ph3 ph5 ph7 ph9 ph11 ph13 ph15 rp0 rp2 rp4 rp6 rp8 rp10 rp12 rp14 vbn vbp band0 band1 band2 band3 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 supply 0 sub_line

@@ -144,6 +144,7 @@ def worst(rows):
 def simulate(corner, name, text, t_end):
     """Time and the twelve waves of one filled deck, and the sub-line current."""
     text = text.replace(".include header.spice\n.include cells.spice", corner.includes())
+    text = deck.with_dac_reference(text, corner.dac_presets(), "sub_line.sp", supply="vdd")
     data, _ = corner.run(name, text.replace("waves.txt", f"{name}.txt"), t_end)
     t, columns = edges.read_wrdata(data, t_end=t_end)
     log = (corner.folder / f"{name}.log").read_text(errors="replace")

@@ -103,7 +103,7 @@ xdrive_t3_4 nt3_4 t3_4 vdd 0 code_driver
 xdrive_t3_5 nt3_5 t3_5 vdd 0 code_driver
 
 * oscillator and sub line on their own supply sources
-xdco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 dith vdd_core 0 dco
+xdco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 dith dac_ref vdd_core 0 dco
 xsub_line ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 ph1 ph3 ph5 ph7 ph9 ph11 ph13 ph15
 + rp0 rp2 rp4 rp6 rp8 rp10 rp12 rp14 vbn vbp b0 b1 b2 b3
 + t0_0 t0_1 t0_2 t0_3 t0_4 t0_5
@@ -142,6 +142,10 @@ cload_rp14 rp14 0 2f
 * wave leaves the band and trim caps charged off their mean, and their inner nodes take several
 * nanoseconds to recover through the bias resistors, which moved the pair error by up to 6 ps.
 ikick ph0 ph8 pulse(0 100u 10p 5p 5p 20p 1)
+
+* reference clock of the fine dac, its slow nodes from the presets
+* @dac_clock
+* @dac_presets
 
 * 1 TOhm from every node to ground, because without it the initial operating point failed
 * on band 15 at ff with passives at 1.2

@@ -148,9 +148,13 @@ def test_fill_sets_band_library_and_data(tmp_path):
     class Corner:
         def includes(self):
             return "* corner includes"
+
+        def dac_presets(self):
+            return {"hold": 0.25}
     text = comparator_sense.fill(comparator_sense.TEMPLATE.read_text(), Corner(), 8,
                                  tmp_path / "vernier_cosim.so", "from_48")
     assert ".param band=8 fine=32" in text
     assert f'simulation="{tmp_path / "vernier_cosim.so"}"' in text
     assert "wrdata from_48.txt" in text
     assert "* corner includes" in text and "header.spice" not in text
+    assert ".ic v(xdco.xdac.hold)=0.250000" in text and "xdac_clock dac_clock_pin dac_ref vdd 0 ref_buffer" in text

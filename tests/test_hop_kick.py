@@ -159,6 +159,9 @@ class StepRecorder:
     def includes(self):
         return ".include header.spice\n.include cells.spice"
 
+    def dac_presets(self):
+        return {"hold": 0.27, "smooth": 0.27, "tune": 0.27}
+
     def run(self, name, text, t_end, first_step=hop_kick.deck.STALL_STEPS[0]):
         deck_step = re.search(r"(?m)^\.tran \S+ \S+ \S+ (\S+)", text)[1]
         self.calls.append((name, first_step, deck_step))

@@ -1,5 +1,5 @@
 fine code stepped from 16 to 48 on a ring at one band after a settled start
-* cells: delay_cell band_bank sub_band_bank trim_bank fine_dac replica_bias code_driver dco sub_cell sub_line
+* cells: delay_cell band_bank sub_band_bank trim_bank fine_dac replica_bias code_driver dco sub_cell sub_line ref_buffer
 .include header.spice
 .include cells.spice
 
@@ -34,7 +34,15 @@ Xdrive_f5 nf5 f5 vdd 0 code_driver
 Xdrive_dith ndith dith vdd 0 code_driver
 
 * oscillator
-Xdco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 dith vdd 0 dco
+Xdco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 dith dac_ref vdd 0 dco
+
+* reference clock of the fine dac
+* This deck has no presets, so the dac reference settles from zero over about a microsecond and
+* the ring runs off its settled frequency before that.
+vdac_clock dac_clock_source 0 pulse(0 {vdd} 0.5n 15p 15p 1.985n 4n)
+rdac_clock dac_clock_source dac_clock_pin {200*rscale}
+cdac_clock dac_clock_pin 0 {5f*cscale}
+xdac_clock dac_clock_pin dac_ref vdd 0 ref_buffer
 
 * sub line with its replicas at trim 32
 vtrim_high trim_high 0 {vdd}

@@ -1,5 +1,5 @@
 ring oscillator at one band and fine code with every ring-node load
-* cells: delay_cell band_bank fine_dac replica_bias code_driver dco
+* cells: delay_cell band_bank fine_dac replica_bias code_driver dco ref_buffer
 .include header.spice
 .include cells.spice
 
@@ -38,7 +38,15 @@ Xdrive_f5 nf5 f5 vdd 0 code_driver
 Xdrive_dith ndith dith vdd 0 code_driver
 
 * oscillator on its own supply source to read the core power
-Xdco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 dith vdd_core 0 dco
+Xdco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 dith dac_ref vdd_core 0 dco
+
+* reference clock of the fine dac
+* This deck has no presets, so the dac reference settles from zero over about a microsecond and
+* the ring runs off its settled frequency before that.
+vdac_clock dac_clock_source 0 pulse(0 {vdd} 0.5n 15p 15p 1.985n 4n)
+rdac_clock dac_clock_source dac_clock_pin {200*rscale}
+cdac_clock dac_clock_pin 0 {5f*cscale}
+xdac_clock dac_clock_pin dac_ref vdd 0 ref_buffer
 
 * sub cell inputs, each a delay cell with a sub-sized output load
 Xsub0 ph0 ph8 s3 s11 vbn vbp vdd 0 delay_cell

@@ -1,5 +1,5 @@
 sub line on the ring at one band, fine and trim code with every node load
-* cells: delay_cell band_bank sub_band_bank fine_dac replica_bias code_driver dco trim_bank sub_cell sub_line
+* cells: delay_cell band_bank sub_band_bank fine_dac replica_bias code_driver dco trim_bank sub_cell sub_line ref_buffer
 .include header.spice
 .include cells.spice
 
@@ -56,7 +56,15 @@ Xdrive_t4 nt4 t4 vdd 0 code_driver
 Xdrive_t5 nt5 t5 vdd 0 code_driver
 
 * oscillator and sub line on their own supply sources
-Xdco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 dith vdd_core 0 dco
+Xdco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 dith dac_ref vdd_core 0 dco
+
+* reference clock of the fine dac
+* This deck has no presets, so the dac reference settles from zero over about a microsecond and
+* the ring runs off its settled frequency before that.
+vdac_clock dac_clock_source 0 pulse(0 {vdd} 0.5n 15p 15p 1.985n 4n)
+rdac_clock dac_clock_source dac_clock_pin {200*rscale}
+cdac_clock dac_clock_pin 0 {5f*cscale}
+xdac_clock dac_clock_pin dac_ref vdd 0 ref_buffer
 Xsub_line ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 ph1 ph3 ph5 ph7 ph9 ph11 ph13 ph15
 + rp0 rp2 rp4 rp6 rp8 rp10 rp12 rp14 vbn vbp b0 b1 b2 b3
 + t0 t1 t2 t3 t4 t5 t0 t1 t2 t3 t4 t5 t0 t1 t2 t3 t4 t5 t0 t1 t2 t3 t4 t5 vdd_sub 0 sub_line

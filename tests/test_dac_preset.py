@@ -1,0 +1,84 @@
+import numpy as np
+import pytest
+
+import deck
+from deck import BenchError
+
+HEADER = "* tt\n.include /opt/pdk/asap7/models/ngspice/7nm_{process}.pm\n.option seed=1\n.temp {temperature}\n"
+
+
+def decay(t, final, start, tau=70e-9):
+    return final + (start - final) * np.exp(-t / tau)
+
+
+def waves(t_end, finals, start=0.27):
+    t = np.linspace(0.0, t_end, 20001)
+    return t, {f"v(xdac.{node})": decay(t, value, start) for node, value in finals.items()}
+
+
+def test_aitken_finds_the_limit_of_a_geometric_decay():
+    assert deck.aitken([1.0 + 0.5, 1.0 + 0.25, 1.0 + 0.125]) == pytest.approx(1.0)
+    assert deck.aitken([2.0 - 0.8, 2.0 - 0.4, 2.0 - 0.2]) == pytest.approx(2.0)
+
+
+def test_aitken_takes_one_more_step_when_the_samples_do_not_decay():
+    assert deck.aitken([0.0, 0.1, 0.2]) == pytest.approx(0.3)
+    assert deck.aitken([0.3, 0.3, 0.3]) == pytest.approx(0.3)
+
+
+def test_presets_of_a_decaying_run_come_close_to_its_end_values():
+    finals = {"hold": 0.281, "smooth": 0.279, "tune": 0.2835}
+    t, columns = waves(320e-9, finals)
+    presets, moving = deck.settled_presets(t, columns, 320e-9)
+    for node, value in finals.items():
+        assert presets[node] == pytest.approx(value, abs=2e-5)
+    assert 1e-5 < moving < 1e-3
+
+
+def test_presets_of_a_settled_run_do_not_move():
+    t, columns = waves(200e-9, {"hold": 0.25, "smooth": 0.25, "tune": 0.25}, start=0.25)
+    presets, moving = deck.settled_presets(t, columns, 200e-9)
+    assert presets["tune"] == pytest.approx(0.25) and moving == pytest.approx(0.0, abs=1e-9)
+
+
+def test_presets_need_every_slow_node():
+    t, columns = waves(320e-9, {"hold": 0.28, "tune": 0.28})
+    with pytest.raises(BenchError, match="smooth"):
+        deck.settled_presets(t, columns, 320e-9)
+
+
+def test_presets_need_a_run_of_several_cycles():
+    t, columns = waves(20e-9, {"hold": 0.28, "smooth": 0.28, "tune": 0.28})
+    with pytest.raises(BenchError, match="cycles"):
+        deck.settled_presets(t, columns, 20e-9)
+
+
+@pytest.mark.parametrize("process, temperature, guess", [("TT", 25, 0.2769), ("SS", -40, 0.315), ("FF", 125, 0.212)])
+def test_guess_follows_process_and_temperature(process, temperature, guess):
+    assert deck.dac_guess(HEADER.format(process=process, temperature=temperature)) == pytest.approx(guess)
+
+
+def test_guess_interpolates_between_temperatures():
+    middle = deck.dac_guess(HEADER.format(process="TT", temperature=75))
+    assert 0.255 < middle < 0.2769
+
+
+def test_guess_needs_process_and_temperature():
+    with pytest.raises(BenchError):
+        deck.dac_guess("* tt\n.temp 25\n")
+    with pytest.raises(BenchError):
+        deck.dac_guess("* tt\n.include 7nm_TT.pm\n")
+
+
+def test_conditions_name_each_node_under_the_path():
+    line = deck.dac_conditions({"tune": 0.28, "hold": 0.2812345}, "xcore.xdco.xdac.")
+    assert line == ".ic v(xcore.xdco.xdac.hold)=0.281234 v(xcore.xdco.xdac.tune)=0.280000"
+
+
+def test_reference_placeholders_are_filled_and_required():
+    text = "title\n* @dac_clock\n* @dac_presets\n"
+    filled = deck.with_dac_reference(text, {"tune": 0.3}, "test.sp")
+    assert "xdac_clock dac_clock_pin dac_ref supply 0 ref_buffer" in filled
+    assert ".ic v(xdco.xdac.tune)=0.300000" in filled
+    with pytest.raises(BenchError, match="no match"):
+        deck.with_dac_reference("title\n* @dac_clock\n", {"tune": 0.3}, "test.sp")
