@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/hanvern.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup rtl test signoff check lock plots spacing spacing-sources behavioural logic clean
+.PHONY: all setup rtl test signoff check lock plots spacing spacing-sources behavioural logic dac_presets clean
 
 all: rtl test
 
@@ -53,6 +53,11 @@ spacing: setup rtl
 # spacing at tt with mismatch on one group at a time, outside the sign-off run
 spacing-sources: setup rtl
 	$(PYTHON) benches/spacing_sources.py --jobs 5
+
+# settled slow nodes of the fine DAC reference at every bench condition, for the benches' decks;
+# run after a change to the reference, its clock, the replica bias or the preset deck
+dac_presets: setup
+	$(PYTHON) benches/dac_presets.py
 
 # closed loop on behavioural oscillator, divider and TDC around the real logic
 behavioural: setup

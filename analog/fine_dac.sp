@@ -4,14 +4,25 @@
 * The current is set by charge balance on hold. In every reference cycle two capacitors,
 * sampled across a copy of the Nmirror diode of replica_bias, dump their charge into hold, one
 * after each edge, while a copy of the base draws from hold for the high phase. The current
-* therefore follows f*C*Vsw. With the clock stopped low nothing reaches hold or tune, so the
-* current holds. It scales with 1/duty of ref.
+* therefore follows f*C*Vsw, as the ring's frequency goes as I/(cscale*Vsw): band 0 at fine 63
+* and band 15 at fine 0 stay either side of 3.0 to 4.0 GHz over supply, temperature, process and
+* passives. With the clock stopped low nothing reaches hold or tune, so the current holds. It
+* scales with 1/duty of ref. Hold, smooth and tune settle over about a microsecond from power-up,
+* every other node within about 2 ns.
 
 * quiet copy of source_gate
-* The sampling edges kick the replica and sink gates through their drains. They sit behind
-* 20 kohm and 400 fF so that the kicks stay off source_gate and the dac sources.
-Rquiet source_gate quiet_gate {20k*rscale}
-Cquiet quiet_gate vss {400f*cscale}
+* The sampling edges kick the replica and sink gates through their drains, so those gates sit
+* on a diode of their own, fed from bias like source_gate, and the kicks stay off source_gate
+* and the dac sources. A diode node settles with the mirror it copies, so nothing on this path
+* is slow at power-up.
+* 8 fins each, five in series: one eighth of the copy branch
+Nquiet1 quiet1 bias vdd vdd pmos_rvt l=20n nfin=8
+Nquiet2 quiet2 bias quiet1 vdd pmos_rvt l=20n nfin=8
+Nquiet3 quiet3 bias quiet2 vdd pmos_rvt l=20n nfin=8
+Nquiet4 quiet4 bias quiet3 vdd pmos_rvt l=20n nfin=8
+Nquiet5 quiet_gate bias quiet4 vdd pmos_rvt l=20n nfin=8
+* 7 fins: the density of Ncopy_diode, so quiet_gate stands at source_gate
+Nquiet_diode quiet_gate quiet_gate vss vss nmos_rvt l=20n nfin=7
 
 * replica of Nmirror
 * 2 fins slvt: Nmirror density with 21 of the 296 base fins below
@@ -113,9 +124,18 @@ Ntune_lower tune_b tune vss vss nmos_lvt l=20n nfin=8
 * The bottom plates dump onto rep, so the charge left on them is set by hold - rep and not by
 * hold alone. Rep is a copy of the tune stack at four times its current, and the bottom plates
 * draw about 0.6 of the tune current from it on average.
-* 20 kohm and 200 fF: keeps the rep kicks off bias
-Rrep_gate bias rep_gate {20k*rscale}
-Crep_gate rep_gate vss {200f*cscale}
+* rep_gate is a copy of bias on a branch of its own, so the rep kicks stay off bias, and as a
+* diode node it is not slow at power-up.
+* 8 fins lvt each, three in series, on tune: the tune stack again
+Ngate_tune rep_gate tune gate_tune_a vss nmos_lvt l=20n nfin=8
+Ngate_tune_middle gate_tune_a tune gate_tune_b vss nmos_lvt l=20n nfin=8
+Ngate_tune_lower gate_tune_b tune vss vss nmos_lvt l=20n nfin=8
+* 8 fins each, five in series: the mirror-gate stack again, diode-connected at rep_gate
+Ngate_load1 gate_load1 rep_gate vdd vdd pmos_rvt l=20n nfin=8
+Ngate_load2 gate_load2 rep_gate gate_load1 vdd pmos_rvt l=20n nfin=8
+Ngate_load3 gate_load3 rep_gate gate_load2 vdd pmos_rvt l=20n nfin=8
+Ngate_load4 gate_load4 rep_gate gate_load3 vdd pmos_rvt l=20n nfin=8
+Ngate_load5 rep_gate rep_gate gate_load4 vdd pmos_rvt l=20n nfin=8
 * 35 fins each, five in series: four tune branches and the bottom-plate charge, less the
 * drain difference to bias at tt
 Nload_b1 load_b1 rep_gate vdd vdd pmos_rvt l=20n nfin=35
@@ -220,6 +240,16 @@ Chold_wire hold vss {0.15f*cscale}
 Ctune_wire tune vss {0.15f*cscale}
 Crep rep vss {0.15f*cscale}
 Cquiet_gate quiet_gate vss {0.15f*cscale}
+Cquiet1 quiet1 vss {0.15f*cscale}
+Cquiet2 quiet2 vss {0.15f*cscale}
+Cquiet3 quiet3 vss {0.15f*cscale}
+Cquiet4 quiet4 vss {0.15f*cscale}
+Cgate_tune_a gate_tune_a vss {0.15f*cscale}
+Cgate_tune_b gate_tune_b vss {0.15f*cscale}
+Cgate_load1 gate_load1 vss {0.15f*cscale}
+Cgate_load2 gate_load2 vss {0.15f*cscale}
+Cgate_load3 gate_load3 vss {0.15f*cscale}
+Cgate_load4 gate_load4 vss {0.15f*cscale}
 Cfilter filter vss {0.15f*cscale}
 Csmooth_wire smooth vss {0.15f*cscale}
 Crep_gate_wire rep_gate vss {0.15f*cscale}

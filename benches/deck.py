@@ -1,5 +1,7 @@
 """Shared pieces of the command benches: corner, deck assembly, ngspice runs."""
 
+import hashlib
+import json
 import os
 import re
 import shutil
@@ -29,6 +31,12 @@ STALL_STEPS = ["5p", "3p", "2p", "1.5p"]
 DAC_CLOCK_PERIOD = 4e-9
 DAC_CLOCK_DELAY = 0.5e-9
 DAC_PRESET = Path(__file__).resolve().parent / "dac_preset.sp"
+# presets of the reference's slow nodes by condition, and the files whose text sets them
+DAC_TABLE = Path(__file__).resolve().parent / "dac_presets.json"
+DAC_SOURCES = ["analog/fine_dac.sp", "analog/ref_buffer.sp", "analog/replica_bias.sp", "benches/dac_preset.sp"]
+# the binary units below this line of fine_dac.sp load source_gate only through their gates, so
+# they do not move the reference's settled point and stay out of the table's fingerprint
+DAC_UNITS_LINE = "* binary units"
 DAC_PRESET_FIRST = 320e-9
 DAC_PRESET_SECOND = 200e-9
 DAC_PRESET_STEP = "5p"
@@ -100,8 +108,6 @@ class Corner:
     runs: list = field(default_factory=list)
     # runs of one corner may go side by side on threads
     tally: threading.Lock = field(default_factory=threading.Lock, repr=False, compare=False)
-    dac_preset: dict = None
-    preset_lock: threading.Lock = field(default_factory=threading.Lock, repr=False, compare=False)
 
     @classmethod
     def from_environment(cls):
@@ -136,36 +142,8 @@ class Corner:
 
     def dac_presets(self, push=1.0):
         """Settled voltages of the fine DAC reference's slow nodes at this corner and supply scale,
-        kept for every later deck of the bench."""
-        with self.preset_lock:
-            if self.dac_preset is None:
-                self.dac_preset = {}
-            if push not in self.dac_preset:
-                self.dac_preset[push] = self._settle_dac(push)
-        return self.dac_preset[push]
-
-    def _settle_dac(self, push):
-        """The reference alone, started from a guess of its slow nodes, settles with a time constant
-        near 70 ns, so each run is extrapolated from three samples of its last half; a second run
-        from that estimate follows when the first was still moving."""
-        guess = dac_guess(self.header.read_text())
-        stages = [(guess, DAC_PRESET_FIRST)]
-        for index in range(2):
-            start, t_end = stages[-1]
-            name = f"dac_preset{index}" if push == 1.0 else f"dac_preset{index}_{push:.4f}"
-            text = replaced(DAC_PRESET.read_text(), [
-                (r"(?m)^\.include header\.spice\n\.include cells\.spice$", self.includes()),
-                (r"(?m)^\.param push=.*$", f".param push={push:.4f} guess={start:.6f}"),
-                (r"(?m)^\.tran 1p \S+", f".tran 1p {t_end:.4e}"),
-                (r"(?m)^\* @clock$", dac_clock("dac_ref")),
-                (r"(?m)^wrdata dac_preset\.txt", f"wrdata {name}.txt")], DAC_PRESET.name)
-            data, _ = self.run(name, text, t_end, DAC_PRESET_STEP)
-            t, columns = edges.read_wrdata(data, t_end=t_end)
-            presets, moving = settled_presets(t, columns, t_end)
-            if moving < DAC_SETTLED_V:
-                break
-            stages.append((presets["tune"], DAC_PRESET_SECOND))
-        return presets
+        from the table that benches/dac_presets.py writes (make dac_presets)."""
+        return dac_table_presets(self.header.read_text(), push)
 
     def run(self, name, deck, t_end, first_step=STALL_STEPS[0]):
         """Run one deck in the corner folder; fail on an error, a crash or a run cut short.
@@ -323,6 +301,84 @@ def start_conditions(vdd, ring="xcore.", dac=None):
     if dac:
         lines.append(dac_conditions(dac, f"{ring}xdco.xdac."))
     return "\n".join(lines)
+
+
+def settle_dac(corner, push=1.0):
+    """The reference alone, started from a guess of its slow nodes, settles with a time constant
+    near 70 ns, so each run is extrapolated from three samples of its last half; a second run
+    from that estimate follows when the first was still moving."""
+    guess = dac_guess(corner.header.read_text())
+    stages = [(guess, DAC_PRESET_FIRST)]
+    for index in range(2):
+        start, t_end = stages[-1]
+        name = f"dac_preset{index}"
+        text = replaced(DAC_PRESET.read_text(), [
+            (r"(?m)^\.include header\.spice\n\.include cells\.spice$", corner.includes()),
+            (r"(?m)^\.param push=.*$", f".param push={push:.4f} guess={start:.6f}"),
+            (r"(?m)^\.tran 1p \S+", f".tran 1p {t_end:.4e}"),
+            (r"(?m)^\* @clock$", dac_clock("dac_ref")),
+            (r"(?m)^wrdata dac_preset\.txt", f"wrdata {name}.txt")], DAC_PRESET.name)
+        data, _ = corner.run(name, text, t_end, DAC_PRESET_STEP)
+        t, columns = edges.read_wrdata(data, t_end=t_end)
+        presets, moving = settled_presets(t, columns, t_end)
+        if moving < DAC_SETTLED_V:
+            break
+        stages.append((presets["tune"], DAC_PRESET_SECOND))
+    return presets
+
+
+def dac_fingerprint():
+    """Hash of the netlist lines that set the reference's settled point: its cell down to the
+    binary units, the reference buffer, the replica bias it feeds, the preset deck and the clock."""
+    digest = hashlib.sha256()
+    for name in DAC_SOURCES:
+        text = (ROOT / name).read_text()
+        if name.endswith("fine_dac.sp"):
+            if DAC_UNITS_LINE not in text:
+                raise BenchError(f"{name} lacks the line '{DAC_UNITS_LINE}'")
+            text = text[:text.index(DAC_UNITS_LINE)]
+        # comments and blank lines do not move the settled point
+        lines = [" ".join(line.split()) for line in text.splitlines()]
+        text = "\n".join(line for line in lines if line and not line.startswith("*"))
+        digest.update(name.encode() + b"\0" + text.encode() + b"\0")
+    digest.update(dac_clock("dac_ref").encode())
+    return digest.hexdigest()[:16]
+
+
+def dac_condition(header, push=1.0):
+    """Key of a condition in the preset table: process, temperature, supply and passive scales,
+    read from a corner header and the files it includes."""
+    text = header
+    for _ in range(3):
+        for path in re.findall(r"(?m)^\.include\s+(\S+\.spice)\s*$", text):
+            if Path(path).is_file():
+                text = text.replace(f".include {path}", Path(path).read_text())
+    found = {}
+    patterns = {"process": r"7nm_(TT|SS|FF)\.pm", "temp": r"(?m)^\.temp\s+(\S+)",
+                "vdd": r"(?m)^\.param vdd=(\S+)", "rscale": r"(?m)^\.param rscale=(\S+)",
+                "cscale": r"(?m)^\.param cscale=(\S+)"}
+    for name, pattern in patterns.items():
+        match = re.search(pattern, text)
+        if not match:
+            raise BenchError(f"corner header gives no {name} for the fine DAC presets")
+        found[name] = match[1]
+    supply = float(found["vdd"]) * push
+    return (f"{found['process']} {float(found['temp']):g}C {supply:.4f}V "
+            f"r{float(found['rscale']):g} c{float(found['cscale']):g}")
+
+
+def dac_table_presets(header, push=1.0, table=None):
+    """Presets of one condition from the table, which must have been made for the present cells."""
+    path = table or DAC_TABLE
+    if not path.is_file():
+        raise BenchError(f"{path.name} is missing: run make dac_presets")
+    data = json.loads(path.read_text())
+    if data.get("fingerprint") != dac_fingerprint():
+        raise BenchError(f"{path.name} was made for other reference cells: run make dac_presets")
+    key = dac_condition(header, push)
+    if key not in data.get("presets", {}):
+        raise BenchError(f"{path.name} has no presets at {key}: add the condition to benches/dac_presets.py")
+    return data["presets"][key]
 
 
 def dac_guess(header):

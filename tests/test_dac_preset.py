@@ -82,3 +82,74 @@ def test_reference_placeholders_are_filled_and_required():
     assert ".ic v(xdco.xdac.tune)=0.300000" in filled
     with pytest.raises(BenchError, match="no match"):
         deck.with_dac_reference("title\n* @dac_clock\n", {"tune": 0.3}, "test.sp")
+
+
+CORNER_HEADER = ("* tt\n.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n.option seed=1 method=trap\n"
+                 ".temp 25\n.param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n")
+
+
+def test_condition_names_process_temperature_supply_and_passives():
+    assert deck.dac_condition(CORNER_HEADER) == "TT 25C 0.7000V r1 c1"
+    assert deck.dac_condition(CORNER_HEADER, 1.01) == "TT 25C 0.7070V r1 c1"
+
+
+def test_condition_follows_an_included_header(tmp_path):
+    inner = tmp_path / "header.spice"
+    inner.write_text(CORNER_HEADER.replace("TT", "SS").replace("25", "125"))
+    assert deck.dac_condition(f".include {inner}\n") == "SS 125C 0.7000V r1 c1"
+
+
+def test_condition_needs_every_parameter():
+    with pytest.raises(BenchError, match="cscale"):
+        deck.dac_condition(CORNER_HEADER.replace(".param cscale=1.0\n", ""))
+
+
+def test_table_made_for_other_cells_stops_the_bench(tmp_path):
+    table = tmp_path / "presets.json"
+    table.write_text('{"fingerprint": "0", "presets": {}}')
+    with pytest.raises(BenchError, match="other reference cells"):
+        deck.dac_table_presets(CORNER_HEADER, table=table)
+
+
+def test_table_without_the_condition_stops_the_bench(tmp_path):
+    table = tmp_path / "presets.json"
+    table.write_text('{"fingerprint": "%s", "presets": {}}' % deck.dac_fingerprint())
+    with pytest.raises(BenchError, match="no presets at TT 25C"):
+        deck.dac_table_presets(CORNER_HEADER, table=table)
+
+
+def test_fingerprint_leaves_out_the_binary_units(tmp_path, monkeypatch):
+    text = (deck.ROOT / "analog" / "fine_dac.sp").read_text()
+    assert deck.DAC_UNITS_LINE in text
+    copy = tmp_path / "analog"
+    copy.mkdir()
+    for name in deck.DAC_SOURCES:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text((deck.ROOT / name).read_text())
+    monkeypatch.setattr(deck, "ROOT", tmp_path)
+    before = deck.dac_fingerprint()
+    (copy / "fine_dac.sp").write_text(text.replace("Nsource5 s5 source_gate vss vss nmos_rvt l=20n nfin=32", "Nsource5 s5 source_gate vss vss nmos_rvt l=20n nfin=16"))
+    assert deck.dac_fingerprint() == before
+    (copy / "fine_dac.sp").write_text(text.replace("Chold hold vss {2p*cscale}", "Chold hold vss {1p*cscale}"))
+    assert deck.dac_fingerprint() != before
+
+
+def test_committed_table_holds_every_corner_at_its_supply_steps():
+    for corner, vdd, scale in (("TT 25", 0.7, 1.0), ("SS 125", 0.665, 1.2), ("FF -40", 0.735, 0.8)):
+        process, temperature = corner.split()
+        header = CORNER_HEADER.replace("TT", process).replace(".temp 25", f".temp {temperature}")
+        header = header.replace("vdd=0.7", f"vdd={vdd}").replace("scale=1.0", f"scale={scale}")
+        for push in (1.0, 1.01, 0.99):
+            presets = deck.dac_table_presets(header, push)
+            assert set(presets) == {"hold", "smooth", "tune"}
+
+
+def test_fingerprint_ignores_comments(tmp_path, monkeypatch):
+    for name in deck.DAC_SOURCES:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text((deck.ROOT / name).read_text())
+    monkeypatch.setattr(deck, "ROOT", tmp_path)
+    before = deck.dac_fingerprint()
+    path = tmp_path / "analog" / "fine_dac.sp"
+    path.write_text(path.read_text().replace("* reference\n", "* reference, reworded\n\n"))
+    assert deck.dac_fingerprint() == before
