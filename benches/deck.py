@@ -30,6 +30,7 @@ STALL_STEPS = ["5p", "3p", "2p", "1.5p"]
 # alone for the presets of every other deck
 DAC_CLOCK_PERIOD = 4e-9
 DAC_CLOCK_DELAY = 0.5e-9
+DAC_CLOCK_EDGE = 40e-12
 DAC_PRESET = Path(__file__).resolve().parent / "dac_preset.sp"
 # presets of the reference's slow nodes by condition, and the files whose text sets them
 DAC_TABLE = Path(__file__).resolve().parent / "dac_presets.json"
@@ -37,11 +38,13 @@ DAC_SOURCES = ["analog/fine_dac.sp", "analog/ref_buffer.sp", "analog/replica_bia
 # the binary units below this line of fine_dac.sp load source_gate only through their gates, so
 # they do not move the reference's settled point and stay out of the table's fingerprint
 DAC_UNITS_LINE = "* binary units"
-DAC_PRESET_FIRST = 320e-9
-DAC_PRESET_SECOND = 200e-9
+DAC_PRESET_RUN = 320e-9
+DAC_PRESET_RUNS = 4
 DAC_PRESET_STEP = "5p"
-# a preset run whose extrapolated tune lies further than this from its last sample is run again
-DAC_SETTLED_V = 0.2e-3
+# a preset run whose tune still moved more than this over its last DRIFT_CYCLES reference
+# cycles is continued from its end state
+DAC_SETTLED_V = 0.02e-3
+DAC_DRIFT_CYCLES = 20
 # tune at code 0 near -40, 25 and 125 C, the starting guess of the preset run
 DAC_GUESS = {"TT": (0.30, 0.2769, 0.255), "SS": (0.315, 0.2958, 0.2758), "FF": (0.2738, 0.2425, 0.212)}
 
@@ -304,27 +307,27 @@ def start_conditions(vdd, ring="xcore.", dac=None):
 
 
 def settle_dac(corner, push=1.0):
-    """The reference alone, started from a guess of its slow nodes, settles with a time constant
-    near 70 ns, so each run is extrapolated from three samples of its last half; a second run
-    from that estimate follows when the first was still moving."""
+    """The reference alone, started from a guess of its slow nodes, settles over hundreds of
+    nanoseconds, slowest at ss. Each run goes on from the end state of the one before until tune
+    moves less than DAC_SETTLED_V over the last DAC_DRIFT_CYCLES reference cycles. Returns the
+    presets and that last drift."""
     guess = dac_guess(corner.header.read_text())
-    stages = [(guess, DAC_PRESET_FIRST)]
-    for index in range(2):
-        start, t_end = stages[-1]
+    start = {"hold": guess, "smooth": guess, "tune": guess}
+    for index in range(DAC_PRESET_RUNS):
         name = f"dac_preset{index}"
         text = replaced(DAC_PRESET.read_text(), [
             (r"(?m)^\.include header\.spice\n\.include cells\.spice$", corner.includes()),
-            (r"(?m)^\.param push=.*$", f".param push={push:.4f} guess={start:.6f}"),
-            (r"(?m)^\.tran 1p \S+", f".tran 1p {t_end:.4e}"),
+            (r"(?m)^\.param push=.*$", f".param push={push:.4f} hold0={start['hold']:.6f} "
+                                        f"smooth0={start['smooth']:.6f} tune0={start['tune']:.6f}"),
+            (r"(?m)^\.tran 1p \S+", f".tran 1p {DAC_PRESET_RUN:.4e}"),
             (r"(?m)^\* @clock$", dac_clock("dac_ref")),
             (r"(?m)^wrdata dac_preset\.txt", f"wrdata {name}.txt")], DAC_PRESET.name)
-        data, _ = corner.run(name, text, t_end, DAC_PRESET_STEP)
-        t, columns = edges.read_wrdata(data, t_end=t_end)
-        presets, moving = settled_presets(t, columns, t_end)
-        if moving < DAC_SETTLED_V:
+        data, _ = corner.run(name, text, DAC_PRESET_RUN, DAC_PRESET_STEP)
+        t, columns = edges.read_wrdata(data, t_end=DAC_PRESET_RUN)
+        start, drift = settled_presets(t, columns, DAC_PRESET_RUN)
+        if abs(drift) < DAC_SETTLED_V:
             break
-        stages.append((presets["tune"], DAC_PRESET_SECOND))
-    return presets
+    return start, drift
 
 
 def dac_fingerprint():
@@ -392,35 +395,23 @@ def dac_guess(header):
     return float(numpy.interp(float(temperature[1]), [-40.0, 25.0, 125.0], points))
 
 
-def aitken(samples):
-    """Limit of three equally spaced samples of a decay; the last step again when they do not
-    decay geometrically."""
-    first, second = samples[1] - samples[0], samples[2] - samples[1]
-    if abs(first) < 1e-12 or not 0 < second / first < 0.95:
-        return samples[2] + second
-    ratio = second / first
-    return samples[2] + second * ratio / (1 - ratio)
-
-
 def settled_presets(t, columns, t_end):
-    """Extrapolated slow-node voltages from the preset run's waves, each read at its level just
-    before a rising clock edge at half, three quarters and the whole of the run, and the last
-    step of tune."""
+    """Slow-node voltages at the end of a preset run, each read at its level just before the last
+    rising clock edge, and how far tune moved over the last DAC_DRIFT_CYCLES cycles."""
     cycles = int((t_end - DAC_CLOCK_DELAY) // DAC_CLOCK_PERIOD)
-    if cycles < 8:
+    if cycles < 2 * DAC_DRIFT_CYCLES:
         raise BenchError(f"preset run of {t_end:.3g} s holds only {cycles} reference cycles")
-    marks = [cycles // 2, (3 * cycles) // 4, cycles]
-    presets, moving = {}, 0.0
+    presets, drift = {}, 0.0
     for node in ("hold", "smooth", "tune"):
         key = f"v(xdac.{node})"
         if key not in columns:
             raise BenchError(f"preset run lacks {key}")
-        samples = [float(numpy.interp(DAC_CLOCK_DELAY + k * DAC_CLOCK_PERIOD - 0.1e-9, t, columns[key]))
-                   for k in marks]
-        presets[node] = aitken(samples)
+        level = [float(numpy.interp(DAC_CLOCK_DELAY + k * DAC_CLOCK_PERIOD - 0.1e-9, t, columns[key]))
+                 for k in (cycles - DAC_DRIFT_CYCLES, cycles)]
+        presets[node] = level[-1]
         if node == "tune":
-            moving = abs(presets[node] - samples[-1])
-    return presets, moving
+            drift = level[1] - level[0]
+    return presets, drift
 
 
 def dac_conditions(dac, path):
@@ -438,10 +429,12 @@ def with_dac_reference(text, presets, source, path="xdco.xdac.", supply="supply"
 def dac_clock(node, supply="supply"):
     """The 250 MHz reference for the fine DAC's switched capacitor, through a source impedance,
     pin capacitance and the reference buffer, in decks whose own reference is absent or runs at
-    another rate."""
-    high = DAC_CLOCK_PERIOD / 2 - 15e-12
+    another rate. Its source edges take 40 ps: with 15 ps the ff oscillator table stalled at a
+    falling edge at 2 ps (doc/notes/dac_reference_power_up.md)."""
+    high = DAC_CLOCK_PERIOD / 2 - DAC_CLOCK_EDGE
     return "\n".join([
-        f"vdac_clock dac_clock_source 0 pulse(0 {{vdd}} {DAC_CLOCK_DELAY:.3e} 15p 15p {high:.6e} "
+        f"vdac_clock dac_clock_source 0 pulse(0 {{vdd}} {DAC_CLOCK_DELAY:.3e} {DAC_CLOCK_EDGE:.3e} "
+        f"{DAC_CLOCK_EDGE:.3e} {high:.6e} "
         f"{DAC_CLOCK_PERIOD:.6e})",
         "rdac_clock dac_clock_source dac_clock_pin {200*rscale}",
         "cdac_clock dac_clock_pin 0 {5f*cscale}",

@@ -173,7 +173,7 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks jitter and lock in service
      - A DAC reference that does not follow vdd, built from the kit's devices and powered from vdd.
      - Oscillator bench printing the pushing at every corner, held by a project row at 0.5.
-     - Built (R12). The fine DAC takes its current from a vdd-independent reference, with its sources on a low-impedance copy of the reference voltage and a faster replica bias (doc/notes/dac_reference.md). The pushing bench (ring deck with the sub-line loads) gives 0.181, 0.094 and 0.377% of f for 1% of vdd at tt, ss and ff (signoff sim, schematic), and the row pushing is met.
+     - Built (R12). The fine DAC took its current from a vdd-independent reference, now a switched-capacitor one (R16), with its sources on a low-impedance copy of the reference voltage and a faster replica bias (doc/notes/dac_reference.md). The pushing bench (ring deck with the sub-line loads) gives 0.181, 0.094 and 0.377% of f for 1% of vdd at tt, ss and ff (signoff sim, schematic), and the row pushing is met.
    * - R2
      - The strobe passes three gates and the data one, so the comparator decides about 26 ps off in each chopper setting, and a search in either polarity rails.
      - Blocks spacing_trimmed
@@ -221,7 +221,7 @@ The first transistor loop was read as a whole (netlists, benches, logic, notes a
      - Blocks range rows at the crossings
      - As R1, a reference that holds the range at every corner and crossing.
      - A short bench running the DCO at ss cold and ff hot, held by project rows (at least 4.0 GHz at ss cold, at most 3.0 GHz at ff hot).
-     - The crossing bench sets ss cold and ff hot itself and printed 0.749 GHz at band 0, fine 63 and 5.363 GHz at band 15, fine 0 with the divider reference. With the vdd-independent reference now in the tree it gives 2.817 and 4.109 GHz (signoff sim, schematic), and both rows are listed in signoff/pending. The reference current rises with temperature, so the band range must widen (R16).
+     - The crossing bench sets ss cold and ff hot itself and printed 0.749 GHz at band 0, fine 63 and 5.363 GHz at band 15, fine 0 with the divider reference. The vdd-independent reference that followed gave 2.817 and 4.109 GHz. Both rows are met with the switched-capacitor reference (R16).
 
 Review of the revised plan
 --------------------------
@@ -341,7 +341,7 @@ The landed tree was read as a whole (every analog netlist, the withheld cells, t
    * - R12
      - The repairs that meet pushing and trim span were built and withheld, so the DCO moved 6.4% of f for 1% of vdd and the one-stage sub cell trimmed 2.6%. One stage near 67 degrees sits close to its 90 degree limit and moves its delay by only a fraction of any load change.
      - Blocks pushing, trim_span, sub_delay_balanced, vernier_settle
-     - The vdd-independent fine DAC with scaled switches, the faster replica bias and the two-stage sub cell with its sub_band_bank are in analog/. The four sub cells and their four replicas stay one identical cell. The sub line draws 1.18 times its former current (0.37 mW more at tt).
+     - The vdd-independent fine DAC (its reference now switched-capacitor, R16) with scaled switches, the faster replica bias and the two-stage sub cell with its sub_band_bank are in analog/. The four sub cells and their four replicas stay one identical cell. The sub line draws 1.18 times its former current (0.37 mW more at tt).
      - Pushing, sub_line and oscillator benches at tt, ss and ff, and every other bench with the new cells.
      - Run. Pushing 0.181, 0.094 and 0.377% of f for 1% of vdd; trim_span 14.75, 13.66 and 14.99%; sub_delay_balanced 0.374, 1.168 and 0.912 ps; range 2.035 to 5.093, 1.879 to 4.591 and 2.385 to 5.933 GHz with overlap 44.4, 36.4 and 48.8% at tt, ss and ff (signoff sim, schematic). doc/notes/sub_cell_two_stage.md gives the reason for two stages. doc/withheld/ is gone.
    * - R13

@@ -16,29 +16,26 @@ def waves(t_end, finals, start=0.27):
     return t, {f"v(xdac.{node})": decay(t, value, start) for node, value in finals.items()}
 
 
-def test_aitken_finds_the_limit_of_a_geometric_decay():
-    assert deck.aitken([1.0 + 0.5, 1.0 + 0.25, 1.0 + 0.125]) == pytest.approx(1.0)
-    assert deck.aitken([2.0 - 0.8, 2.0 - 0.4, 2.0 - 0.2]) == pytest.approx(2.0)
-
-
-def test_aitken_takes_one_more_step_when_the_samples_do_not_decay():
-    assert deck.aitken([0.0, 0.1, 0.2]) == pytest.approx(0.3)
-    assert deck.aitken([0.3, 0.3, 0.3]) == pytest.approx(0.3)
-
-
-def test_presets_of_a_decaying_run_come_close_to_its_end_values():
-    finals = {"hold": 0.281, "smooth": 0.279, "tune": 0.2835}
-    t, columns = waves(320e-9, finals)
-    presets, moving = deck.settled_presets(t, columns, 320e-9)
+def test_presets_are_the_end_levels_of_the_run():
+    finals = {"hold": 0.2836, "smooth": 0.2834, "tune": 0.2835}
+    t, columns = waves(320e-9, finals, start=0.2837)
+    presets, drift = deck.settled_presets(t, columns, 320e-9)
     for node, value in finals.items():
-        assert presets[node] == pytest.approx(value, abs=2e-5)
-    assert 1e-5 < moving < 1e-3
+        assert presets[node] == pytest.approx(value, abs=5e-6)
+    assert drift < 0 and abs(drift) < deck.DAC_SETTLED_V
+
+
+def test_a_run_still_moving_reports_its_drift():
+    t, columns = waves(320e-9, {"hold": 0.281, "smooth": 0.279, "tune": 0.2835}, start=0.27)
+    presets, drift = deck.settled_presets(t, columns, 320e-9)
+    assert drift > deck.DAC_SETTLED_V
+    assert presets["tune"] < 0.2835
 
 
 def test_presets_of_a_settled_run_do_not_move():
     t, columns = waves(200e-9, {"hold": 0.25, "smooth": 0.25, "tune": 0.25}, start=0.25)
-    presets, moving = deck.settled_presets(t, columns, 200e-9)
-    assert presets["tune"] == pytest.approx(0.25) and moving == pytest.approx(0.0, abs=1e-9)
+    presets, drift = deck.settled_presets(t, columns, 200e-9)
+    assert presets["tune"] == pytest.approx(0.25) and drift == pytest.approx(0.0, abs=1e-9)
 
 
 def test_presets_need_every_slow_node():

@@ -43,7 +43,7 @@ Xdco ph0 ph2 ph4 ph6 ph8 ph10 ph12 ph14 vbn vbp b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 di
 * reference clock of the fine dac
 * This deck has no presets, so the dac reference settles from zero over about a microsecond and
 * the ring runs off its settled frequency before that.
-vdac_clock dac_clock_source 0 pulse(0 {vdd} 0.5n 15p 15p 1.985n 4n)
+vdac_clock dac_clock_source 0 pulse(0 {vdd} 0.5n 40p 40p 1.96n 4n)
 rdac_clock dac_clock_source dac_clock_pin {200*rscale}
 cdac_clock dac_clock_pin 0 {5f*cscale}
 xdac_clock dac_clock_pin dac_ref vdd 0 ref_buffer

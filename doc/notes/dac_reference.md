@@ -1,6 +1,6 @@
 # Fine-DAC reference independent of vdd
 
-The fine DAC takes its current from a self-biased reference instead of a resistor divider of vdd. It is in analog/fine_dac.sp together with the faster analog/replica_bias.sp it needs. Until commit 89ca313 both were kept out of analog/ while the loop, hop_kick and model benches had not run with them, and the runs below were made on copies of the tree in that time. The divider reference that they replace made the DCO follow the supply (pushing bench, 6.40% of f for 1% of vdd at tt, sign-off run of commit 75bed78).
+This note records the self-biased reference that took the place of a resistor divider of vdd in the fine DAC. The switched-capacitor reference of doc/notes/dac_reference_law.md has since replaced it in analog/fine_dac.sp; its sources, output cascode and copy branch and the faster analog/replica_bias.sp stay as described here. Until commit 89ca313 both were kept out of analog/ while the loop, hop_kick and model benches had not run with them, and the runs below were made on copies of the tree in that time. The divider reference that they replace made the DCO follow the supply (pushing bench, 6.40% of f for 1% of vdd at tt, sign-off run of commit 75bed78).
 
 The reference sets its current by the gate voltage difference of a 7-fin unit device and a 480-fin wide device across 14.5 kohm, with stacked PMOS mirrors, a 64-fin slvt cascode on the wide device and a start-up branch. The DAC sources and a 300-fin slvt output cascode sit on source_gate, a copy of vref made by a mirror branch at eight times the reference current into a 56-fin diode. The replica bias filters ctl into vbp through 1 kohm and 25 fF and holds vbn with 25 fF as its dominant pole, so a fine-code step reaches the ring within the 1.5 ns windows of deck.frequencies.
 

@@ -13,7 +13,7 @@ benches/blocks/fine_dnl.py holds the fine DAC and the replica bias it feeds at a
 | Divider reference (analog/fine_dac.sp before commit 89ca313) | 1, 1, 1, 1, 1, 2 | -0.639 | -1.050 | -0.602 | the same at 31 to 32 and 47 to 48 |
 | the same with scaled switches | 1, 1, 2, 4, 8, 16 | -0.007 | -0.004 | -0.008 | 0.016 |
 | vdd-independent reference as first built | 1, 1, 1, 1, 1, 2 | -1.01 | -2.88 | -0.48 | the same at 31 to 32 and 47 to 48 |
-| analog/fine_dac.sp now (vdd-independent reference) | 1, 1, 2, 4, 8, 16 | -0.003 | -0.003 | -0.001 | 0.023 |
+| binary units of analog/fine_dac.sp now, run with the vdd-independent reference | 1, 1, 2, 4, 8, 16 | -0.003 | -0.003 | -0.001 | 0.023 |
 
 So every carry into bit 4 (15 to 16, 31 to 32 and 47 to 48) is short, by 0.6 to 1.05 LSB in the tree's DAC and by up to 2.9 LSB at ss in the vdd-independent one, whose sources sit on a stiffer node. The switches up to bit 4 had one fin while the sources grew to 16, so the drop across the switch grew with the bit. With each switch at half its source's fins from bit 1 up, every step is within 0.03 LSB at tt, ss and ff.
 

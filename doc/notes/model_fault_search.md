@@ -40,7 +40,7 @@ The model figures do not move smoothly with the block values. Rounding TDC_LSB_P
 
 ## With the code word and the swept TDC step
 
-The two-stage sub cell, the vdd-independent fine DAC, the code word and the swept TDC step measurement are now in the tree, and relock, vernier_settle, bandwidth, peaking and tdc_step_agreement are met at tt, ss and ff without a fault (doc/model.md). The fine DAC fault was rewritten against the present analog/fine_dac.sp with the same slip (Nsource5 at 16 of 32 fins). On a patched copy the model bench stopped at every corner, so bandwidth gave no value and failed there. The cold start ran only at tt, where the phase steps in the log give 28.0 MHz and the bench stopped at the pull-in. At ss and ff the cold start found no lock.
+The two-stage sub cell, the vdd-independent fine DAC (its reference since replaced by the switched-capacitor one), the code word and the swept TDC step measurement are now in the tree, and relock, vernier_settle, bandwidth, peaking and tdc_step_agreement are met at tt, ss and ff without a fault (doc/model.md). The fine DAC fault was rewritten against the present analog/fine_dac.sp with the same slip (Nsource5 at 16 of 32 fins). On a patched copy the model bench stopped at every corner, so bandwidth gave no value and failed there. The cold start ran only at tt, where the phase steps in the log give 28.0 MHz and the bench stopped at the pull-in. At ss and ff the cold start found no lock.
 
 The TDC tap 7 load at 190 fins no longer moves the bandwidth. The logic now measures the longer step within 1.6% of the model's own (tdc_step_bias_pct -0.96 at tt and -1.56 at ss), so the loop gains follow the LSB. A patched copy gave bandwidth 10.73 MHz at tt and 11.17 MHz at ss, relock 650 and 706 ns, and peaking 0.34 and 0.16 dB, all met, with 410 and 353 CPU seconds. The ff run was not made.
 

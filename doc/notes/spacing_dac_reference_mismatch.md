@@ -13,8 +13,8 @@ With the 15 mV draws of the spacing bench, the DCO at band 3 and fine code 47, w
 
 ## Cause
 
-The fine DAC sets its current from the difference of the gate voltages of Nunit (7 fins) and Nwide (480 fins) across Rdegen, about 0.1 V (analog/fine_dac.sp). The offsets of the devices of that loop and of its mirrors add directly to this 0.1 V, so one draw of a few tens of millivolts halves or nearly doubles the DAC current and with it the ring's current. The band bank spans about 1.5 in frequency, which covers process and temperature but not this spread on top of them. The draws were not split further inside the DAC.
+The fine DAC of these runs set its current from the difference of the gate voltages of Nunit (7 fins) and Nwide (480 fins) across Rdegen, about 0.1 V. The switched-capacitor reference now in analog/fine_dac.sp sets it by charge balance instead, and has not been run with draws. The offsets of the devices of that loop and of its mirrors add directly to this 0.1 V, so one draw of a few tens of millivolts halves or nearly doubles the DAC current and with it the ring's current. The band bank spans about 1.5 in frequency, which covers process and temperature but not this spread on top of them. The draws were not split further inside the DAC.
 
 ## Fix
 
-Not made here, since the cells are left as they are for the spacing measurement. The reference must depend less on a threshold difference, for example with a larger drop across the degeneration resistor or with longer devices in series for Nunit and Nwide, and the replica bias amplifier's offset (8% of frequency in these seeds) needs the same care. The spacing bench now sizes its windows from the frequency of the search run and counts the seeds more than 2% from 4.0 GHz in seeds_off_target.
+Not made here, since the cells were left as they were for the spacing measurement. The reference had to depend less on a threshold difference, for example with a larger drop across the degeneration resistor or with longer devices in series for Nunit and Nwide, and the replica bias amplifier's offset (8% of frequency in these seeds) needs the same care. The spacing bench now sizes its windows from the frequency of the search run and counts the seeds more than 2% from 4.0 GHz in seeds_off_target.
