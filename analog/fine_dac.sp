@@ -38,9 +38,11 @@ Cswing_hold swing vss {50f*cscale}
 * 8 fins each: 8/296 of the fine-0 current, about 4 uA at tt
 Nsink_cascode steer quiet_gate sink_common vss nmos_slvt l=20n nfin=8
 Nsink_source sink_common quiet_gate vss vss nmos_rvt l=20n nfin=8
-* 1 fin: into hold while ref is high, else to vdd. Lvt on hold, since slvt leaks too much hot
+* 1 fin: into hold while ref is high, else into rep, which sits at the level of hold, so the
+* steer node does not swing to vdd and carry a supply-dependent charge into hold. Lvt on hold,
+* since slvt leaks too much hot
 Nsteer_hold hold ref steer vss nmos_lvt l=20n nfin=1
-Nsteer_dump vdd ref_b steer vss nmos_slvt l=20n nfin=1
+Nsteer_dump rep ref_b steer vss nmos_slvt l=20n nfin=1
 
 * non-overlapping phases
 * 1 fin lvt: local inverter, so the steering edges follow ref within a few ps

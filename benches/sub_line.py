@@ -13,7 +13,7 @@ import edges
 from deck import ROOT, BenchError, Corner
 
 # highest band holding 4.0 GHz in the oscillator bench, and band 3 at the crossings
-BAND_AT_4GHZ = {"tt": 3, "ss": 2, "ff": 6}
+BAND_AT_4GHZ = {"tt": 3, "ss": 3, "ff": 3}
 FINE = 32
 MID = 32
 TOP = 63

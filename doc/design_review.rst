@@ -367,13 +367,13 @@ The landed tree was read as a whole (every analog netlist, the withheld cells, t
      - Blocks the crossing rows
      - A thermometer-decoded bank in a geometric series, or a DAC current set by a kit capacitor switched at the reference.
      - Crossing bench, hop_hysteresis at every corner, band_overlap.
-     - Not yet built; waits until the whole specification is built. The crossing bench gives 2.817 GHz at ss cold and 4.109 GHz at ff hot with the present cells, listed in signoff/pending.
+     - Built as the switched-capacitor route (R16a). hop_hysteresis and band_overlap are met at tt, ss and ff (@WHOLE_RUN@).
    * - R16a
      - TT cold, and FF hot with low passives, also miss 3.0 to 4.0 GHz.
      - Blocks range
      - Switched-capacitor reference across a swing replica.
      - Crossing bench, six rows.
-     - Built aside, rows met; not in the tree, power-up too slow.
+     - Built. Filtered gates kept it off its settled current after uic power-up; they are diode branches now, slow nodes preset from a generated table. Six rows met (@WHOLE_RUN@).
    * - R17
      - The band-hop kick has a part from the band step measured toward the slower neighbour, a part from the fine path trailing the band, and a 4-bit glitch at ff.
      - Blocks hop_kick
