@@ -3,12 +3,12 @@
 * reference
 * The current is set by charge balance on hold. In every reference cycle two capacitors,
 * sampled across a copy of the Nmirror diode of replica_bias, dump their charge into hold, one
-* after each edge, while a copy of the base draws from hold for the high phase. The current
-* therefore follows f*C*Vsw, as the ring's frequency goes as I/(cscale*Vsw): band 0 at fine 63
-* and band 15 at fine 0 stay either side of 3.0 to 4.0 GHz over supply, temperature, process and
-* passives. With the clock stopped low nothing reaches hold or tune, so the current holds. It
-* scales with 1/duty of ref. Hold, smooth and tune settle over about a microsecond from power-up,
-* every other node within about 2 ns.
+* after each edge, while a copy of the base draws from hold all the time. The current therefore
+* follows f*C*Vsw and not the duty cycle of ref, as the ring's frequency goes as I/(cscale*Vsw):
+* band 0 at fine 63 and band 15 at fine 0 stay either side of 3.0 to 4.0 GHz over supply,
+* temperature, process and passives. With the clock stopped low nothing reaches tune, so the
+* current holds while hold runs down. Hold, smooth and tune settle over about a microsecond from
+* power-up, every other node within about 2 ns.
 
 * quiet copy of source_gate
 * The sampling edges kick the replica and sink gates through their drains, so those gates sit
@@ -34,18 +34,14 @@ Nswing_source swing_common quiet_gate vss vss nmos_rvt l=20n nfin=25
 * 50 fF: smaller sampling kick on swing, recovered well before the phase ends
 Cswing_hold swing vss {50f*cscale}
 
-* steered copy of the base
-* 8 fins each: 8/296 of the fine-0 current, about 4 uA at tt
-Nsink_cascode steer quiet_gate sink_common vss nmos_slvt l=20n nfin=8
-Nsink_source sink_common quiet_gate vss vss nmos_rvt l=20n nfin=8
-* 1 fin: into hold while ref is high, else into rep, which sits at the level of hold, so the
-* steer node does not swing to vdd and carry a supply-dependent charge into hold. Lvt on hold,
-* since slvt leaks too much hot
-Nsteer_hold hold ref steer vss nmos_lvt l=20n nfin=1
-Nsteer_dump rep ref_b steer vss nmos_slvt l=20n nfin=1
+* copy of the base on hold
+* 4 fins each: 4/296 of the fine-0 current, about 2 uA at tt, drawn all the time, so the charge
+* balance does not follow the duty cycle of ref
+Nsink_cascode hold quiet_gate sink_common vss nmos_slvt l=20n nfin=4
+Nsink_source sink_common quiet_gate vss vss nmos_rvt l=20n nfin=4
 
 * non-overlapping phases
-* 1 fin lvt: local inverter, so the steering edges follow ref within a few ps
+* 1 fin lvt: local inverter, so the phase edges follow ref within a few ps
 Nref_p ref_b ref vdd vdd pmos_lvt l=20n nfin=1
 Nref_n ref_b ref vss vss nmos_lvt l=20n nfin=1
 * nor gates, 2-fin series pmos
@@ -223,7 +219,6 @@ Cs4 s4 vss {0.15f*cscale}
 Cs5 s5 vss {0.15f*cscale}
 Cswing swing vss {0.15f*cscale}
 Cswing_common swing_common vss {0.15f*cscale}
-Csteer steer vss {0.15f*cscale}
 Csink_common sink_common vss {0.15f*cscale}
 Cref_b ref_b vss {0.15f*cscale}
 Cnor1_mid nor1_mid vss {0.15f*cscale}
