@@ -72,7 +72,7 @@ CORE_SUPPLIES = ["vdd_ring", "vdd_sub", "vdd_cmp", "vdd_path", "vdd_div", "vdd_t
 CLOCKING_SUPPLIES = ["vdd_ring", "vdd_sub", "vdd_path", "vdd_div", "vdd_tdc"]
 
 CORE_PORTS = (
-    ["ref_pin"]
+    ["ref_pin", "dac_ref"]
     + [name + "_n" for name in CONTROLS]
     + ["ref_clk", "sd_clk", "stop"]
     + [f"tdc{i}" for i in range(16)]
@@ -488,9 +488,12 @@ def clocking_instance(supplies=None):
 
 def core_instance(supplies=None):
     """The core on the bench supply node, which is not named vdd because ngspice's parameter
-    substitution turns a node named like the vdd parameter into a separate node on long lines."""
+    substitution turns a node named like the vdd parameter into a separate node on long lines,
+    with the fine DAC's reference clock running from the start, also while a bench holds the
+    TDC's reference."""
     signals = CORE_PORTS[:-len(CORE_SUPPLIES) - 1]
-    return "xcore " + " ".join(signals) + " " + supply_nodes(CORE_SUPPLIES, supplies) + " 0 core"
+    return (dac_clock("dac_ref", (supplies or {}).get("vdd_tdc", "supply")) + "\n"
+            + "xcore " + " ".join(signals) + " " + supply_nodes(CORE_SUPPLIES, supplies) + " 0 core")
 
 
 def periods(t, v, start, stop):
