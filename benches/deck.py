@@ -294,7 +294,9 @@ def start_conditions(vdd, ring="xcore.", dac=None):
     supply ramp. The replica bias takes about 1.5 ns to come up at tt and 3 ns at ss, so a small
     charge kick into one ring node after that starts the ring the same way in every run, as noise
     would. The fine DAC's reference settles over hundreds of nanoseconds, so its slow nodes start
-    from the corner's presets (Corner.dac_presets)."""
+    from the corner's presets (Corner.dac_presets), held there through the supply ramp by ideal
+    switches (dac_conditions): left free, the ramp kicked tune by a few hundredths of a millivolt,
+    and the ring drifted 2 to 4 ps a reference cycle in the loop bench's held cycles."""
     low, high = vdd - 0.3, vdd
     levels = {0: high, 2: high, 4: low, 6: low}
     lines = []
@@ -414,9 +416,21 @@ def settled_presets(t, columns, t_end):
     return presets, drift
 
 
+DAC_RELEASE = DAC_CLOCK_DELAY + DAC_CLOCK_PERIOD - 0.1e-9
+
+
 def dac_conditions(dac, path):
-    """Initial conditions of the fine DAC reference's slow nodes under an instance path."""
-    return " ".join([".ic"] + [f"v({path}{node})={value:.6f}" for node, value in sorted(dac.items())])
+    """Initial conditions of the fine DAC reference's slow nodes under an instance path, and ideal
+    switches that hold them at their presets through the power-up, opened just before the second
+    rising clock edge, the phase at which the presets were read."""
+    tag = re.sub(r"\W", "_", path)
+    lines = [" ".join([".ic"] + [f"v({path}{node})={value:.6f}" for node, value in sorted(dac.items())])]
+    lines.append(f"vpreset_{tag}gate preset_{tag}gate 0 pwl(0 1 {DAC_RELEASE:.4e} 1 {DAC_RELEASE + 1e-12:.4e} 0)")
+    lines.append(f".model preset_{tag}switch sw(vt=0.5 vh=0.1 ron=10 roff=1e13)")
+    for node, value in sorted(dac.items()):
+        lines.append(f"vpreset_{tag}{node} preset_{tag}{node} 0 {value:.6f}")
+        lines.append(f"spreset_{tag}{node} {path}{node} preset_{tag}{node} preset_{tag}gate 0 preset_{tag}switch")
+    return "\n".join(lines)
 
 
 def with_dac_reference(text, presets, source, path="xdco.xdac.", supply="supply"):

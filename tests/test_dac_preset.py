@@ -68,8 +68,18 @@ def test_guess_needs_process_and_temperature():
 
 
 def test_conditions_name_each_node_under_the_path():
-    line = deck.dac_conditions({"tune": 0.28, "hold": 0.2812345}, "xcore.xdco.xdac.")
-    assert line == ".ic v(xcore.xdco.xdac.hold)=0.281234 v(xcore.xdco.xdac.tune)=0.280000"
+    lines = deck.dac_conditions({"tune": 0.28, "hold": 0.2812345}, "xcore.xdco.xdac.").splitlines()
+    assert lines[0] == ".ic v(xcore.xdco.xdac.hold)=0.281234 v(xcore.xdco.xdac.tune)=0.280000"
+
+
+def test_presets_are_held_through_the_power_up_by_switches_that_open_before_a_clock_edge():
+    text = deck.dac_conditions({"tune": 0.28, "hold": 0.2812345}, "xcore.xdco.xdac.")
+    assert "vpreset_xcore_xdco_xdac_tune preset_xcore_xdco_xdac_tune 0 0.280000" in text
+    assert ("spreset_xcore_xdco_xdac_hold xcore.xdco.xdac.hold preset_xcore_xdco_xdac_hold "
+            "preset_xcore_xdco_xdac_gate 0 preset_xcore_xdco_xdac_switch") in text
+    release = deck.DAC_RELEASE
+    assert f"pwl(0 1 {release:.4e} 1" in text
+    assert (release - deck.DAC_CLOCK_DELAY) % deck.DAC_CLOCK_PERIOD == pytest.approx(deck.DAC_CLOCK_PERIOD - 0.1e-9)
 
 
 def test_reference_placeholders_are_filled_and_required():
@@ -77,6 +87,7 @@ def test_reference_placeholders_are_filled_and_required():
     filled = deck.with_dac_reference(text, {"tune": 0.3}, "test.sp")
     assert "xdac_clock dac_clock_pin dac_ref supply 0 ref_buffer" in filled
     assert ".ic v(xdco.xdac.tune)=0.300000" in filled
+    assert "spreset_xdco_xdac_tune xdco.xdac.tune" in filled
     with pytest.raises(BenchError, match="no match"):
         deck.with_dac_reference("title\n* @dac_clock\n", {"tune": 0.3}, "test.sp")
 

@@ -1,6 +1,6 @@
 # Hanvern
 
-Hanvern is an integer-N all-digital PLL for the ASAP7 predictive kit that delivers sixteen phases of a 3.0 to 4.0 GHz clock spaced at T/16 (15.6 ps at 4.0 GHz) for a 16x-oversampling receiver. A ring of four differential delay cells under replica bias gives the eight even phases at 2T/16 a stage. Four sub cells of the same design, loaded for 3T/16 and driven from the ring, give the eight odd phases. Each sub cell drives a replica cell, and a chopped bang-bang comparator holds the pair at 6T/16 (three ring stages) through a 6-bit trim. A 250 MHz reference, ratios of 12 to 16, a 16-stage inverter TDC with sense-amplifier flops and a proportional-integral filter with a sigma-delta dither close the loop. The fine DAC takes its current from capacitors switched at the reference across a replica of the ring's swing, so the DCO's range holds over process, supply, temperature and the passives' spread, whatever the reference's duty cycle. The supply is 0.7 V plus or minus 5% over -40 to 125 C.
+Hanvern is an integer-N all-digital PLL for the ASAP7 predictive kit that delivers sixteen phases of a 3.0 to 4.0 GHz clock spaced at T/16 (15.6 ps at 4.0 GHz) for a 16x-oversampling receiver. A ring of four differential delay cells under replica bias gives the eight even phases at 2T/16 a stage. Four sub cells of the same design, loaded for 3T/16 and driven from the ring, give the eight odd phases. Each sub cell drives a replica cell, and a chopped bang-bang comparator holds the pair at 6T/16 (three ring stages) through a 6-bit trim. A 250 MHz reference, ratios of 12 to 16, a 16-stage inverter TDC with sense-amplifier flops and a proportional-integral filter with a sigma-delta dither close the loop. The fine DAC takes its current from capacitors switched at the reference (a buffered copy on the core's dac_ref port) across a replica of the ring's swing, so the DCO's range holds over process, supply, temperature and the passives' spread, whatever the reference's duty cycle. The supply is 0.7 V plus or minus 5% over -40 to 125 C.
 
 ```
  ref_clk 250 MHz                                    band[3:0] fine[5:0] dither

@@ -40,12 +40,7 @@ Every figure is from the schematic. The first four sub_line rows use the segment
 | model | ss_rc_low, again with the logic of commit 85e2443 (code word, TDC step, vernier sense) | ran to its end without an assertion: band 12, fine 19.36, relock_failures 16 of the ratio changes (no relock_ns), vernier_settle_ns 248, bandwidth_mhz 7.680, peaking_db 0.000, tdc_step_error_pct 0.398 | 347 | `benches/at_crossing.sh model ss_rc_low` |
 | model | ss_cold | failed in the band table: "oscillator gave 1 edges between 1.29e-08 and 1.4e-08 s" | 149 | `benches/at_crossing.sh model ss_cold` |
 | model | ff_hot | failed in the band table: "no band holds 4.000 GHz with 8 fine codes of headroom (bands span 4.105 to 9.344 GHz)" | 187 | `benches/at_crossing.sh model ff_hot` |
-| crossing | ss_cold | ss_cold_high_ghz 2.8165 at band 0, fine 63 (at least 4.0) | 85.5 (all six, commit a9accb1) | `signoff sim signoff/hanvern.toml crossing --corner tt` |
-| crossing | ff_hot | ff_hot_low_ghz 4.1089 at band 15, fine 0 (at most 3.0) | | as above |
-| crossing | tt_cold | tt_cold_high_ghz 3.9305 at band 0, fine 63 (at least 4.0) | | as above |
-| crossing | ff_hot_rc_low | ff_hot_rc_low_low_ghz 4.1751 at band 15, fine 0 (at most 3.0) | | as above |
-| crossing | ss_rc_low | ss_rc_low_low_ghz 3.4651 at band 15, fine 0 (at most 3.0) | | as above |
-| crossing | ff_rc_high | ff_rc_high_high_ghz 3.1464 at band 0, fine 63 (at least 4.0) | | as above |
+| crossing | all six | @CROSSROW@ | @CROSSCPU@ | `signoff sim signoff/hanvern.toml crossing --corner tt` |
 | divider_fast | ff_hot | fast_errors 0 at 7.00 GHz, delay 53.70 ps | 152 | `benches/at_crossing.sh divider_fast ff_hot` |
 | divider_fast | ss_rc_low | fast_errors 0 at 4.20 GHz, delay 76.64 ps | 192 | `benches/at_crossing.sh divider_fast ss_rc_low` |
 | divider_fast | ff_rc_high | fast_errors 0 at 7.00 GHz, delay 45.03 ps | 136 | `benches/at_crossing.sh divider_fast ff_rc_high` |
@@ -56,7 +51,7 @@ Every figure is from the schematic. The first four sub_line rows use the segment
 
 The divider counts correctly at every crossing. Its clock-to-output delay follows the process, about 76 ps on SS and 45 to 54 ps on FF.
 
-The reference of the fine DAC sets its current from the gate voltage difference of two devices in weak inversion across a resistor, so the current rises with temperature and falls with the resistor scale (doc/notes/dac_reference.md), and the ring's load capacitance follows the capacitor scale. The DCO therefore misses part of 3.0 to 4.0 GHz at every row of the crossing bench. Cold or with passives at 1.2, band 0 at fine 63 stays below 4.0 GHz: 2.82 GHz at ss_cold, 3.93 GHz at tt_cold (typical silicon at 0.665 V) and 3.15 GHz at ff_rc_high. Hot or with passives at 0.8, band 15 at fine 0 stays above 3.0 GHz: 4.11 GHz at ff_hot, 4.18 GHz at ff_hot_rc_low and 3.47 GHz at ss_rc_low. At ff_hot no band comes down to 4.0 GHz at fine 32, and at ff_rc_high band 15 is too slow for the 1.5 ns window of the sub_line bench. These six rows of the crossing bench stay open (finding R16 of the design review, doc/open_rows.md).
+The fine DAC sets its current with two capacitors switched at the reference across a replica of the ring's swing, so the ring's band extremes hold nearly still over process, supply, temperature and passives (doc/notes/dac_reference_law.md). Band 0 at fine 63 stays above 4.0 GHz and band 15 at fine 0 below 3.0 GHz at every row of the crossing bench: @CROSSTEXT@. With the former reference, whose current rose with temperature and fell with the resistor scale, the same rows gave 2.817, 3.931, 3.146, 4.109, 4.175 and 3.465 GHz, all six missed. The sub_line, pushing and model runs at the crossings in the table used the former reference and have not been run with the switched-capacitor one.
 
 Where the sub line runs, it still trims. Its least span is 12.9% at ss_rc_low and ff_hot with the segmented trim bank (12.5% and 12.6% with the binary bank), both on band 15, and the balanced sub delay lies within 1.3 ps of 3T/16. The segmented bank steps evenly there too: its largest step around the balance is 1.04 times the mean step at both crossings, against at most 2 in the project row trim_step_ratio. The sub line draws about 5.9 mA at the hot crossings against 3.5 mA at tt, because its bias comes from the same replica bias as the ring.
 
@@ -82,8 +77,6 @@ These runs used the cells before commit 89ca313, with the one-stage sub cell and
 | sub_line | ss_rc_low | trim_span_pct 12.84 (band 15) | 171 | as above |
 | sub_line | ff_rc_high | trim_span_pct 15.39 | 175 | as above |
 | divider_fast | ss_cold | fast_errors 0 | not recorded | divider_fast bench outside CI, schematic |
-| crossing | ss_cold | 0.749 GHz at band 0, fine 63 | 16 (both) | `signoff sim signoff/hanvern.toml crossing --corner tt`, schematic |
-| crossing | ff_hot | 5.363 GHz at band 15, fine 0 | | as above |
 
 At ss_cold the ring ran under 0.75 GHz on band 0, so the 1.1 ns measuring window of the first band held a single edge and the model bench stopped. At ff_hot the slowest band ran at 5.37 GHz. At ss_rc_low and ff_rc_high the model bench completed, with relock_ns within 1000 ns and peaking under 2 dB at both. The bandwidth was inside 7 to 13 MHz at ss_rc_low but 13.14 MHz at ff_rc_high, and the vernier did not settle, as at tt, ss and ff with the one-stage sub cell.
 

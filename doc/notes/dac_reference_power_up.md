@@ -1,4 +1,4 @@
-# Fine DAC reference at power-up
+# Fine DAC reference at power-up, its clock and the supply
 
 ## Failure
 
@@ -15,3 +15,14 @@ The stall at 6.5 ns followed the clock's falling edge: with the clock 0.2 ns lat
 quiet_gate and rep_gate are now diode nodes of their own branches: a one-eighth copy of the source_gate branch from bias, and a copy of the tune stack with its mirror-gate stack. They settle with the mirrors they copy, so only hold, smooth and tune are slow. On the same ring deck under uic the ring read 4.480 to 4.483 GHz from 2 ns on, against 4.480 GHz from the operating point (own runs, schematic).
 
 Hold, smooth and tune still settle over about a microsecond, so each deck starts them from benches/dac_presets.json, which benches/dac_presets.py writes from runs of the reference alone at every condition a bench uses (`make dac_presets`). A bench stops when the table was made for other reference netlists. The decks' reference clock has 40 ps source edges.
+
+## Drift in the loop bench
+
+With those fixes the first whole run of the tree (`bash .ci/run` on a clean clone of commit 9bf6ec2, schematic) stopped the tt loop bench ("transistor cycles: the error went from +11.0 to -32.4 ps") and gave phase_step_error_pct 40.6 at ss, with the ring drifting -2.6 and -3.9 ps a reference cycle in the held cycles at tt and ss (preset_drift_ps). The sink was then steered into hold for the high phase of the clock only, so the current went as 1/duty, and the loop deck clocked the DAC from the core's reference buffer, whose load is the TDC, while the presets came from a buffer that drives the DAC alone. A few picoseconds of difference in the switching window is a few tenths of a percent of current, so the reference crept away from its presets through the compared cycles.
+
+The sink now draws from hold all the time (4 fins in place of 8), so the charge balance does not follow the duty cycle. Hold then runs down while the clock is stopped, and the loop bench holds its reference for 7 to 11.5 ns before the compared cycles, so the DAC takes its clock on a core port of its own (dac_ref), which every deck drives from the start through the same source, pin and buffer as the preset runs.
+
+## Supply pushing
+
+In the same whole run pushing at ff was 0.515% of f for 1% of vdd against 0.5 (0.377 with the former reference). Of it, the DAC current rose 0.17% for 1% of vdd (the pushing bench's ring deck at ff, band 2, fine 32, with a probe on the DAC output, own run), and in the reference alone at ff the steered sink's drain, which swung to vdd in the low phase and carried its charge into hold at each rising edge, made up about a third of that (0.11%/% with it dumped into rep instead; own runs of the reference alone over 480 ns, schematic, decks not kept). With the sink on hold all the time that node is gone, and pushing was 0.472, 0.356 and 0.197%/% at ff, ss and tt (own runs of the pushing bench on commit 4837dcc, schematic).
+
