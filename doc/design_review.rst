@@ -367,13 +367,13 @@ The landed tree was read as a whole (every analog netlist, the withheld cells, t
      - Blocks the crossing rows
      - A thermometer-decoded bank in a geometric series, or a DAC current set by a kit capacitor switched at the reference.
      - Crossing bench, hop_hysteresis at every corner, band_overlap.
-     - Built as the switched-capacitor route (R16a). hop_hysteresis and band_overlap are met at tt, ss and ff (@WHOLE_RUN@).
+     - Built as the switched-capacitor route (R16a). hop_hysteresis and band_overlap are met at tt, ss and ff (whole run of commit 363ef2f, schematic).
    * - R16a
      - TT cold, and FF hot with low passives, also miss 3.0 to 4.0 GHz.
      - Blocks range
      - Switched-capacitor reference across a swing replica.
      - Crossing bench, six rows.
-     - Built. Filtered gates kept it off its settled current after uic power-up; they are diode branches now, slow nodes preset from a generated table. Six rows met (@WHOLE_RUN@).
+     - Built. After uic power-up its filtered gates and a ramp-kicked tune kept it off its settled current; now diode-branch gates, a sink on hold, its own clock port and switch-held presets. Six rows met (whole run of commit 363ef2f, schematic).
    * - R17
      - The band-hop kick has a part from the band step measured toward the slower neighbour, a part from the fine path trailing the band, and a 4-bit glitch at ff.
      - Blocks hop_kick

@@ -40,7 +40,7 @@ Every figure is from the schematic. The first four sub_line rows use the segment
 | model | ss_rc_low, again with the logic of commit 85e2443 (code word, TDC step, vernier sense) | ran to its end without an assertion: band 12, fine 19.36, relock_failures 16 of the ratio changes (no relock_ns), vernier_settle_ns 248, bandwidth_mhz 7.680, peaking_db 0.000, tdc_step_error_pct 0.398 | 347 | `benches/at_crossing.sh model ss_rc_low` |
 | model | ss_cold | failed in the band table: "oscillator gave 1 edges between 1.29e-08 and 1.4e-08 s" | 149 | `benches/at_crossing.sh model ss_cold` |
 | model | ff_hot | failed in the band table: "no band holds 4.000 GHz with 8 fine codes of headroom (bands span 4.105 to 9.344 GHz)" | 187 | `benches/at_crossing.sh model ff_hot` |
-| crossing | all six | @CROSSROW@ | @CROSSCPU@ | `signoff sim signoff/hanvern.toml crossing --corner tt` |
+| crossing, switched-capacitor reference (whole run of commit 363ef2f) | all six | ss_cold_high_ghz 4.5836, ff_hot_low_ghz 2.2694, tt_cold_high_ghz 4.9056, ff_hot_rc_low_low_ghz 2.5436, ss_rc_low_low_ghz 2.0237, ff_rc_high_high_ghz 5.1248, all met | 37.2 (all six) | `signoff sim signoff/hanvern.toml crossing --corner tt` |
 | divider_fast | ff_hot | fast_errors 0 at 7.00 GHz, delay 53.70 ps | 152 | `benches/at_crossing.sh divider_fast ff_hot` |
 | divider_fast | ss_rc_low | fast_errors 0 at 4.20 GHz, delay 76.64 ps | 192 | `benches/at_crossing.sh divider_fast ss_rc_low` |
 | divider_fast | ff_rc_high | fast_errors 0 at 7.00 GHz, delay 45.03 ps | 136 | `benches/at_crossing.sh divider_fast ff_rc_high` |
@@ -51,7 +51,7 @@ Every figure is from the schematic. The first four sub_line rows use the segment
 
 The divider counts correctly at every crossing. Its clock-to-output delay follows the process, about 76 ps on SS and 45 to 54 ps on FF.
 
-The fine DAC sets its current with two capacitors switched at the reference across a replica of the ring's swing, so the ring's band extremes hold nearly still over process, supply, temperature and passives (doc/notes/dac_reference_law.md). Band 0 at fine 63 stays above 4.0 GHz and band 15 at fine 0 below 3.0 GHz at every row of the crossing bench: @CROSSTEXT@. With the former reference, whose current rose with temperature and fell with the resistor scale, the same rows gave 2.817, 3.931, 3.146, 4.109, 4.175 and 3.465 GHz, all six missed. The sub_line, pushing and model runs at the crossings in the table used the former reference and have not been run with the switched-capacitor one.
+The fine DAC sets its current with two capacitors switched at the reference across a replica of the ring's swing, so the ring's band extremes hold nearly still over process, supply, temperature and passives (doc/notes/dac_reference_law.md). Band 0 at fine 63 stays above 4.0 GHz and band 15 at fine 0 below 3.0 GHz at every row of the crossing bench: 4.584, 4.906 and 5.125 GHz at ss_cold, tt_cold and ff_rc_high, and 2.269, 2.544 and 2.024 GHz at ff_hot, ff_hot_rc_low and ss_rc_low (whole run of commit 363ef2f). With the former reference, whose current rose with temperature and fell with the resistor scale, the same rows gave 2.817, 3.931, 3.146, 4.109, 4.175 and 3.465 GHz, all six missed. The sub_line, pushing and model runs at the crossings in the table used the former reference and have not been run with the switched-capacitor one.
 
 Where the sub line runs, it still trims. Its least span is 12.9% at ss_rc_low and ff_hot with the segmented trim bank (12.5% and 12.6% with the binary bank), both on band 15, and the balanced sub delay lies within 1.3 ps of 3T/16. The segmented bank steps evenly there too: its largest step around the balance is 1.04 times the mean step at both crossings, against at most 2 in the project row trim_step_ratio. The sub line draws about 5.9 mA at the hot crossings against 3.5 mA at tt, because its bias comes from the same replica bias as the ring.
 

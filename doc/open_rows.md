@@ -2,6 +2,10 @@
 
 Each row of the specification or of the project's configuration that is not met is listed here with its best figure and the attempts made on it, in order. Every attempt names the run that gave its figures, and all figures are from the schematic unless a line says otherwise. signoff/pending carries the same rows with their present figures. A row met since keeps its entry here, headed as met, with the attempt that met it.
 
+## phase_step_agreement at ff (at most 20%)
+
+In the tree: 66.93% at ff, with 10.82% at tt and 18.72% at ss (whole run of commit 363ef2f, schematic, switched-capacitor fine DAC reference). With the former reference the ff figure was 18.03% with the codes held 7 ns and 66.1% with them held 11.5 ns (doc/notes/loop_hold_and_timing.md), although the ring is within 30 ppm of its end frequency from 5 ns at ff, so the figure crosses the limit with a setting that should not move it and agreement at ff is not shown. The ff loop drifted -0.73 ps a reference cycle in its held cycles. No attempt has been made on the ff figure with the present reference.
+
 ## The crossing rows, met: crossing_ss_cold_high, crossing_tt_cold_high and crossing_ff_rc_high_high (at least 4.0 GHz), crossing_ff_hot_low, crossing_ff_hot_rc_low_low and crossing_ss_rc_low_low (at most 3.0 GHz)
 
 In the tree: attempt 5 meets all six rows (figures below). Before it, band 0 at fine 63 gave 2.817 GHz at ss_cold, 3.931 GHz at tt_cold and 3.146 GHz at ff_rc_high, and band 15 at fine 0 gave 4.109 GHz at ff_hot, 4.175 GHz at ff_hot_rc_low and 3.465 GHz at ss_rc_low (`signoff sim signoff/hanvern.toml crossing --corner tt`, own run on commit a9accb1, schematic). Attempts 1 to 3 were made on the first two rows; the other four came with the crossing bench's new conditions and share their cause, and attempts 4 and 5 cover all six.
@@ -13,11 +17,11 @@ In the tree: attempt 5 meets all six rows (figures below). Before it, band 0 at 
 Analysis (doc/notes/dac_reference_law.md): the ring's frequency goes as I/(cscale*Vsw) within about 14% over TT, SS and FF, 0.665 to 0.735 V, -40 to 125 C and passives at 0.8 to 1.2, where Vsw is the source-gate voltage of the replica bias diode at the DAC current. Applied to ring runs with an ideal current in place of the DAC at 21 conditions, the present law (T/rscale) misses by 28% at both ends, a current set by a resistor across a swing replica by 7 to 10%, a capacitor switched across a fixed voltage covers every condition by 6 to 12%, and a capacitor switched at the reference across a swing replica by 21%. The earlier analysis, that no current set by a resistor or by thresholds serves both crossings and that a wider band range costs the hop hysteresis, stands. The fix is the switched-capacitor reference of finding R16 with the swing taken in.
 
 4. The fine DAC's current set by two capacitors switched at the reference across a replica of the Nmirror diode, with presets of its slow nodes in every deck (doc/notes/dac_reference_law.md, merged line of commit abe3811): the crossing bench met all six rows, with 4.666, 4.946 and 5.363 GHz at ss_cold, tt_cold and ff_rc_high and 2.305, 2.572 and 2.058 GHz at ff_hot, ff_hot_rc_low and ss_rc_low (own run with the cell of commit 1fb050a, schematic). It is not in the tree: in a whole run of the merged tree the model bench stopped at every corner because its band table read the reference far from its settled current after the uic power-up, and the ff oscillator table stalled on a reference clock edge at its smallest step. The power-up of the cell within the benches' first nanoseconds was the open part.
-5. The cell of attempt 4 with three changes (doc/notes/dac_reference_power_up.md). The gates of its swing replica and sink (quiet_gate) and of its rep branch (rep_gate) sit on diode branches of their own in place of 20 kohm filters from source_gate and bias, whose capacitors started at zero under uic and pulled the ring far off for several of their 4 to 8 ns time constants (on the ring deck at tt, 7.99 GHz over 1 to 2 ns against 4.48 GHz from an operating point, and 4.480 to 4.483 GHz from 2 ns on with the diode branches; own runs, schematic). The sink draws from hold all the time, since steered into hold for the high phase only its current went as 1/duty and the loop bench's ring drifted 2.6 to 3.9 ps a reference cycle away from the presets, and the DAC takes its clock on a core port of its own, which the benches keep running while they hold the TDC's reference. The presets of hold, smooth and tune come from a table of runs of the reference alone at every bench condition (benches/dac_presets.py), and the decks' clock has 40 ps edges, since with 15 ps the ff oscillator table stalled at a falling edge. In the whole run of commit @COMMIT@ it met all six rows: @CROSSING@.
+5. The cell of attempt 4 with three changes (doc/notes/dac_reference_power_up.md). The gates of its swing replica and sink (quiet_gate) and of its rep branch (rep_gate) sit on diode branches of their own in place of 20 kohm filters from source_gate and bias, whose capacitors started at zero under uic and pulled the ring far off for several of their 4 to 8 ns time constants (on the ring deck at tt, 7.99 GHz over 1 to 2 ns against 4.48 GHz from an operating point, and 4.480 to 4.483 GHz from 2 ns on with the diode branches; own runs, schematic). The sink draws from hold all the time, since steered into hold for the high phase only its current went as 1/duty and the loop bench's ring drifted 2.6 to 3.9 ps a reference cycle away from the presets, and the DAC takes its clock on a core port of its own, which the benches keep running while they hold the TDC's reference. The presets of hold, smooth and tune come from a table of runs of the reference alone at every bench condition (benches/dac_presets.py), and ideal switches hold them there through each deck's power-up, since the supply ramp kicked tune enough to stop the loop bench at every corner in the whole run of commit 7909a97. The decks' clock has 40 ps edges, since with 15 ps the ff oscillator table stalled at a falling edge. It met all six rows: band 0 at fine 63 gives 4.584, 4.906 and 5.125 GHz at ss_cold, tt_cold and ff_rc_high, and band 15 at fine 0 gives 2.269, 2.544 and 2.024 GHz at ff_hot, ff_hot_rc_low and ss_rc_low (whole run of commit 363ef2f, schematic).
 
 ## hop_kick (at most 10 ps)
 
-In the tree: 40.2, 24.0 and 24.1 ps at tt, ss and ff (`signoff sim signoff/hanvern.toml hop_kick` at each corner, own runs with the vdd-independent fine DAC and the faster replica bias).
+In the tree: 40.4, 44.1 and 31.9 ps at tt, ss and ff (whole run of commit 363ef2f, with the switched-capacitor fine DAC reference); 40.2, 24.0 and 24.1 ps with the vdd-independent fine DAC and the faster replica bias (`signoff sim signoff/hanvern.toml hop_kick` at each corner, own runs).
 
 1. As built, the band and fine codes change at one edge: 53.3, 56.3 and 21.3 ps with the divider-referenced DAC (sign-off run of commit 75bed78), and the figures above with the present DAC (doc/notes/hop_kick.md).
 2. Landing code of the hop up 4 codes lower, as a band step measured toward the faster neighbour would give (copy of the bench at tt): 23.4 ps.

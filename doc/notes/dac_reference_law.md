@@ -27,8 +27,8 @@ The DAC current is set by a capacitor switched at the 250 MHz reference, sampled
 
 ## The switched-capacitor reference
 
-The fine DAC's reference in analog/fine_dac.sp follows this law. It sets its current by charge balance on a 2 pF node, hold. In each reference cycle two 12.1 fF capacitors, sampled across a 2-fin copy of Nmirror at its current density, dump their charge into hold, one after each clock edge, while a 4/296 copy of the base current is drawn from hold all the time, so the current does not follow the reference's duty cycle. Hold reaches the mirror gate through a 40 kohm, 250 fF filter and a switch closed in phase 1 only, so the current holds while the clock stops low. The gates of the swing replica and of the steered sink, and of the branch that sets the bottom plates' level, sit on diode branches of their own, so that the sampling kicks stay off source_gate and bias and nothing but hold, smooth and tune is slow at power-up (doc/notes/dac_reference_power_up.md). The sources, their switches and the copy branch on source_gate are those of the former reference. The clock reaches the DCO on the core's dac_ref port, a buffered copy of the reference apart from the TDC's, and every deck drives it from a 250 MHz source with 40 ps edges through 200 ohm, 5 fF and a reference buffer, running from the start also where a bench holds the TDC's reference. The reference settles over about a microsecond from a cold start, so every deck starts hold, smooth and tune from benches/dac_presets.json, written by benches/dac_presets.py from runs of the reference alone at every condition a bench uses, each continued until tune holds within 0.02 mV over 80 ns.
+The fine DAC's reference in analog/fine_dac.sp follows this law. It sets its current by charge balance on a 2 pF node, hold. In each reference cycle two 12.1 fF capacitors, sampled across a 2-fin copy of Nmirror at its current density, dump their charge into hold, one after each clock edge, while a 4/296 copy of the base current is drawn from hold all the time, so the current does not follow the reference's duty cycle. Hold reaches the mirror gate through a 40 kohm, 250 fF filter and a switch closed in phase 1 only, so the current holds while the clock stops low. The gates of the swing replica and of the steered sink, and of the branch that sets the bottom plates' level, sit on diode branches of their own, so that the sampling kicks stay off source_gate and bias and nothing but hold, smooth and tune is slow at power-up (doc/notes/dac_reference_power_up.md). The sources, their switches and the copy branch on source_gate are those of the former reference. The clock reaches the DCO on the core's dac_ref port, a buffered copy of the reference apart from the TDC's, and every deck drives it from a 250 MHz source with 40 ps edges through 200 ohm, 5 fF and a reference buffer, running from the start also where a bench holds the TDC's reference. The reference settles over about a microsecond from a cold start, so every deck starts hold, smooth and tune from benches/dac_presets.json, written by benches/dac_presets.py from runs of the reference alone at every condition a bench uses, each continued, up to four runs of 320 ns, until tune holds within 0.02 mV over 80 ns (the table gives the last drift, at most 0.032 mV), and holds them there through its power-up with ideal switches.
 
 The cell of commit 1fb050a, which had 20 kohm filters where the diode branches now are and its sink steered into hold for the high phase of the clock only, covered 3.0 to 4.0 GHz alone on the crossing bench's ring deck at all 25 conditions run (TT, SS and FF at 0.665 and 0.735 V, -40 and 125 C, passives at 0.8 and 1.2, and TT at 0.70 V and 25 C), with band 0 at fine 63 at least 4.667 GHz (SS, 0.665 V, -40 C, 1.2) and band 15 at fine 0 at most 2.571 GHz (FF, 0.735 V, 125 C, 0.8) (own runs, schematic, slow nodes preset from settling runs). Its current followed cscale*Vsw within -4.7 to +4.1% at tt, ss, ff and every TT condition and within -10.4 to +8.6% over all, with 0.014 to 0.090% of ripple at the reference rate, 0.13% of current (0.17 to 0.20% of ring frequency) for 1% of vdd at tt, and a drift of -0.0024% over 12 ns with the clock held low. A clock stopped high is not held. These figures were not taken again with the diode branches and the sink on hold all the time.
 
-The present cell meets all six rows of the crossing bench: @CROSSING@.
+The present cell meets all six rows of the crossing bench: band 0 at fine 63 gives 4.584, 4.906 and 5.125 GHz at ss_cold, tt_cold and ff_rc_high, and band 15 at fine 0 gives 2.269, 2.544 and 2.024 GHz at ff_hot, ff_hot_rc_low and ss_rc_low (whole run of commit 363ef2f, schematic).

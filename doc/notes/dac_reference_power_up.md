@@ -22,6 +22,10 @@ With those fixes the first whole run of the tree (`bash .ci/run` on a clean clon
 
 The sink now draws from hold all the time (4 fins in place of 8), so the charge balance does not follow the duty cycle. Hold then runs down while the clock is stopped, and the loop bench holds its reference for 7 to 11.5 ns before the compared cycles, so the DAC takes its clock on a core port of its own (dac_ref), which every deck drives from the start through the same source, pin and buffer as the preset runs.
 
+The whole run of that tree (commit 7909a97) still stopped the loop bench at every corner: at tt "the error went from +22.9 to +48.6 ps" with the ring drifting +2.9 ps a reference cycle, at ss from +18.0 to +31.9 ps (-2.0 ps a cycle), and at ff the TDC saturated in the third cycle. comparator_sense at ff failed at its operating point. The supply ramp under uic kicks tune through the gate capacitance of the devices on it: on the ring deck at tt tune read 0.05 mV over its preset at 1 to 2 ns and came back over tens of nanoseconds, and the ring with it (own run, schematic). The loop bench compares ten transistor cycles with the model, and a few hundredths of a millivolt on tune is a few tenths of a picosecond a cycle.
+
+The benches now hold hold, smooth and tune at their presets through the power-up with ideal switches (deck.dac_conditions), opened 0.1 ns before the second rising clock edge, the phase at which the preset runs read them. With them the tt loop bench gave a lock spread of 2.473 ps from a start 40.37 ps out, 10.82% against the model and a drift of 0.436 ps a cycle, and comparator_sense at ff met its row (own runs on commit 7909a97 with the switches, schematic).
+
 ## Supply pushing
 
 In the same whole run pushing at ff was 0.515% of f for 1% of vdd against 0.5 (0.377 with the former reference). Of it, the DAC current rose 0.17% for 1% of vdd (the pushing bench's ring deck at ff, band 2, fine 32, with a probe on the DAC output, own run), and in the reference alone at ff the steered sink's drain, which swung to vdd in the low phase and carried its charge into hold at each rising edge, made up about a third of that (0.11%/% with it dumped into rep instead; own runs of the reference alone over 480 ns, schematic, decks not kept). With the sink on hold all the time that node is gone, and pushing was 0.472, 0.356 and 0.197%/% at ff, ss and tt (own runs of the pushing bench on commit 4837dcc, schematic).
