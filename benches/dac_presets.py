@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Writes benches/dac_presets.json: the settled voltages of the fine DAC reference's slow nodes
 (hold, smooth and tune) at every condition that a bench runs, from runs of the reference alone
-(benches/dac_preset.sp), each continued, up to four runs of 320 ns, until tune holds within 0.02 mV over
-80 ns; the table gives that last drift beside the presets. The reference settles over hundreds of nanoseconds, so each bench deck
-starts these three nodes from the table instead of settling them itself. The table carries a
+(benches/dac_preset.sp), each continued, up to four runs of 320 ns, until tune holds within
+0.02 mV over 80 ns; the table gives that last drift beside the presets. The reference settles
+over hundreds of nanoseconds, so each bench deck starts these three nodes from the table
+instead of settling them itself. The table carries a
 fingerprint of the files that set the settled point, and a bench stops when it does not match.
 
 Run with `make dac_presets` after a change to the reference, its clock, the replica bias or the

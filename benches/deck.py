@@ -45,6 +45,9 @@ DAC_PRESET_STEP = "5p"
 # cycles is continued from its end state
 DAC_SETTLED_V = 0.02e-3
 DAC_DRIFT_CYCLES = 20
+# the bench switches that hold the slow nodes at their presets open just before the second
+# rising clock edge, the phase at which the preset runs read them
+DAC_RELEASE = DAC_CLOCK_DELAY + DAC_CLOCK_PERIOD - 0.1e-9
 # tune at code 0 near -40, 25 and 125 C, the starting guess of the preset run
 DAC_GUESS = {"TT": (0.30, 0.2769, 0.255), "SS": (0.315, 0.2958, 0.2758), "FF": (0.2738, 0.2425, 0.212)}
 
@@ -416,9 +419,6 @@ def settled_presets(t, columns, t_end):
     return presets, drift
 
 
-DAC_RELEASE = DAC_CLOCK_DELAY + DAC_CLOCK_PERIOD - 0.1e-9
-
-
 def dac_conditions(dac, path):
     """Initial conditions of the fine DAC reference's slow nodes under an instance path, and ideal
     switches that hold them at their presets through the power-up, opened just before the second
@@ -442,8 +442,8 @@ def with_dac_reference(text, presets, source, path="xdco.xdac.", supply="supply"
 
 def dac_clock(node, supply="supply"):
     """The 250 MHz reference for the fine DAC's switched capacitor, through a source impedance,
-    pin capacitance and the reference buffer, in decks whose own reference is absent or runs at
-    another rate. Its source edges take 40 ps: with 15 ps the ff oscillator table stalled at a
+    pin capacitance and the reference buffer, as in the preset runs; every deck with the DCO runs
+    it from the start. Its source edges take 40 ps: with 15 ps the ff oscillator table stalled at a
     falling edge at 2 ps (doc/notes/dac_reference_power_up.md)."""
     high = DAC_CLOCK_PERIOD / 2 - DAC_CLOCK_EDGE
     return "\n".join([

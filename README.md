@@ -110,7 +110,7 @@ CPU minutes of each bench at each corner in the whole run of commit 363ef2f (`ba
 | crossing | 0.6 (0.6) |  |  |
 | logic | 0.2 (0.2) |  |  |
 
-The spec stage took 53.0 minutes of wall clock, and the benches 354 CPU minutes (315 reference minutes, against about 290 in the run budget). The spec stage ended with 32 of its 45 items passed, and every item that failed is on signoff/pending. Over their lines in reference minutes are the ff loop (35.2 against 28), the spacing bench at every corner (30.8, 31.3 and 50.7 against 18; a search deck of 19.75 ns and a measurement deck of about 6.4 ns a seed, the ff search at 1.5 ps because 2 ps stalled in two of four seeds), hop_kick with the oscillator (19.5, 17.0 and 24.3 against 12; one deck a corner each, 35.2 ns for hop_kick), and the divider benches together (5.5, 5.5 and 7.4 against 5), listed under run_budget in signoff/pending. The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665.
+The spec stage took 53.0 minutes of wall clock, and the benches 354 CPU minutes (315 reference minutes, against about 290 in the run budget). The spec stage ended with 32 of its 45 items passed, and every item that failed is on signoff/pending. Over their lines in reference minutes are the ff loop (35.2 against 28; 74.9 ns simulated in 36786 time points against 25137 for the 88.5 ns at ss, its cycles at a 2 ps step), the spacing bench at every corner (30.8, 31.3 and 50.7 against 18; a search deck of 19.75 ns and a measurement deck of about 6.4 ns a seed, the ff search at 1.5 ps because 2 ps stalled in two of four seeds), hop_kick with the oscillator (19.5, 17.0 and 24.3 against 12; one deck a corner each, 35.2 ns for hop_kick), and the divider benches together (5.5, 5.5 and 7.4 against 5), listed under run_budget in signoff/pending. The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665.
 
 ![Lock transient](doc/lock_transient.png)
 

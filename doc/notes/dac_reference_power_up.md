@@ -30,3 +30,7 @@ The benches now hold hold, smooth and tune at their presets through the power-up
 
 In the same whole run pushing at ff was 0.515% of f for 1% of vdd against 0.5 (0.377 with the former reference). Of it, the DAC current rose 0.17% for 1% of vdd (the pushing bench's ring deck at ff, band 2, fine 32, with a probe on the DAC output, own run), and in the reference alone at ff the steered sink's drain, which swung to vdd in the low phase and carried its charge into hold at each rising edge, made up about a third of that (0.11%/% with it dumped into rep instead; own runs of the reference alone over 480 ns, schematic, decks not kept). With the sink on hold all the time that node is gone, and pushing was 0.472, 0.356 and 0.197%/% at ff, ss and tt (own runs of the pushing bench on commit 4837dcc, schematic).
 
+## Band of the sub_line bench
+
+With the new reference the ff ring runs slower than with the former one, and band 3 now holds 4.0 GHz at every corner (oscillator bench). The sub_line bench still took band 6 at ff as its 4.0 GHz band, and in the whole run of commit 9bf6ec2 its step sweep there failed with "2 source edges between 1.5e-09 and 2.4e-09 s". It now takes band 3 at every corner, as does comparator_sense, which reads the same constant; both met their rows at ff in the whole run of commit 363ef2f (schematic).
+
