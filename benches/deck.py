@@ -136,20 +136,22 @@ class Corner:
         )
         return corner
 
-    def includes(self):
-        """The corner header, the listed leaf cells and every higher level that the netlist lacks."""
+    def includes(self, header=None):
+        """The corner header (or another header for the same netlist), the listed leaf cells and
+        every higher level that the netlist lacks."""
         defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text()))
-        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines = [f".include {header or self.header}", f".include {self.netlist}"]
         for path in sorted((ROOT / "analog").glob("*.sp")):
             names = re.findall(r"(?im)^\.subckt\s+(\S+)", path.read_text())
             if names and not set(n.lower() for n in names) & set(d.lower() for d in defined):
                 lines.append(f".include {path}")
         return "\n".join(lines)
 
-    def dac_presets(self, push=1.0):
-        """Settled voltages of the fine DAC reference's slow nodes at this corner and supply scale,
-        from the table that benches/dac_presets.py writes (make dac_presets)."""
-        return dac_table_presets(self.header.read_text(), push)
+    def dac_presets(self, push=1.0, header=None):
+        """Settled voltages of the fine DAC reference's slow nodes at this corner (or the condition
+        of another header) and supply scale, from the table that benches/dac_presets.py writes
+        (make dac_presets)."""
+        return dac_table_presets((header or self.header).read_text(), push)
 
     def run(self, name, deck, t_end, first_step=STALL_STEPS[0]):
         """Run one deck in the corner folder; fail on an error, a crash or a run cut short.
@@ -177,26 +179,48 @@ class Corner:
             log = self.folder / f"{name}.log"
             wall = time.time()
             with open(log, "w") as out:
-                process = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=out,
-                                         stderr=subprocess.STDOUT)
+                status, cpu = ngspice(path.name, self.folder, out)
             children = os.times()
             self.cpu_s = children.children_user + children.children_system
-            self.runs.append((name, time.time() - wall))
+            self.runs.append((name, time.time() - wall, cpu))
             text = log.read_text(errors="replace")
             bad = [line for line in text.splitlines()
                    if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line.lower()]
             stalled = any("timestep too small" in line.lower() for line in bad)
-            if process.returncode == 0 and not bad:
+            if status == 0 and not bad:
                 points = count_rows(self.folder / f"{name}.txt")
                 with self.tally:
                     self.simulated_s += t_end
                     self.time_points += points
                 break
             if not stalled or attempt == len(steps) - 1:
-                raise BenchError(f"ngspice run {name} failed ({process.returncode}): "
+                raise BenchError(f"ngspice run {name} failed ({status}): "
                                  + (bad[0].strip() if bad else f"see {log}"))
             log.rename(self.folder / f"{name}.stall{attempt + 1}.log")
         return self.folder / f"{name}.txt", t_end
+
+
+def ngspice(name, folder, out):
+    """Exit status and CPU seconds of one batch run of a deck. The CPU time comes from wait4,
+    since the process totals mix runs that go side by side on threads."""
+    process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def header_temperature(text):
+    """Temperature of a corner header, from its one .temp line."""
+    found = re.findall(r"(?m)^\.temp\s+(\S+)\s*$", text)
+    if len(found) != 1:
+        raise BenchError(f"corner header has {len(found)} .temp lines, not one")
+    return float(found[0])
+
+
+def at_temperature(text, temperature):
+    """A corner header that differs from the given one only in its .temp line."""
+    header_temperature(text)
+    return re.sub(r"(?m)^\.temp\s+\S+\s*$", f".temp {temperature:g}", text)
 
 
 def picoseconds(step):

@@ -3,6 +3,7 @@
 
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -14,6 +15,7 @@ from deck import BenchError, Corner
 TARGET_HZ = 4.0e9
 REF_HZ = 250e6
 BANDS = range(16)
+RATIOS = range(12, 17)
 FINE_CODES = 64
 TRIM_CODES = (0, 32, 63)
 FINE_POINTS = (0, 16, 31, 32, 48, 63)
@@ -30,6 +32,9 @@ MISMATCH_PS = (7.0, -7.0, 3.5, -3.5)
 COMPARATOR_PS = (3.0, -3.0, 3.0, -3.0)
 PAIR_TOLERANCE_PS = 1.0
 
+# temperature drift after calibration, between the band tables at the ends of the range
+DRIFT_ENDS = (-40, 125)
+
 RELOCK_TOLERANCE_PS = 10.0
 STEP_LSB = 4.0
 STEP_WINDOW = 128
@@ -40,12 +45,13 @@ BENCH = deck.ROOT / "benches" / "model" / "model_bench.sv"
 PAIRS = [(6, 14), (8, 0), (10, 2), (12, 4)]
 
 
-def ring_deck(corner, title, windows, t_end, data, probes):
-    """Ring with the sub line and every node load, codes stepped through windows."""
+def ring_deck(corner, title, windows, t_end, data, probes, header=None):
+    """Ring with the sub line and every node load, codes stepped through windows, at the corner
+    or under another header for its netlist."""
     trims = " ".join(f"trim{s}_{k}" for s in range(4) for k in range(6))
     lines = [
         title,
-        corner.includes(),
+        corner.includes(header),
         "",
         "* supplies",
         "vsupply supply 0 pwl(0 0 100p {vdd})",
@@ -71,7 +77,7 @@ def ring_deck(corner, title, windows, t_end, data, probes):
         lines.append(f"cload_{node} {node} 0 2f")
     lines += [
         "",
-        deck.start_conditions(corner.vdd, ring="", dac=corner.dac_presets()),
+        deck.start_conditions(corner.vdd, ring="", dac=corner.dac_presets(header=header)),
         f".tran 1p {t_end:.4e} 0 5p uic",
         ".control",
         "set wr_singlescale",
@@ -84,7 +90,7 @@ def ring_deck(corner, title, windows, t_end, data, probes):
     return "\n".join(lines) + "\n"
 
 
-def band_table(corner):
+def band_table(corner, name="bands", header=None):
     """Frequency of every band at fine 0, then at fine 63."""
     windows = [(0.0, deck.codes_for(band=0, fine=0))]
     stops = [POWER_UP]
@@ -95,9 +101,9 @@ def band_table(corner):
         windows.append((stops[-1], deck.codes_for(band=band, fine=FINE_CODES - 1)))
         stops.append(stops[-1] + (FINE_SETTLE if index == 0 else BAND_WINDOW))
     t_end = stops[-1]
-    text = ring_deck(corner, "model oscillator band table", windows, t_end, "bands.txt",
-                     ["v(ph0)-v(ph8)"])
-    data, _ = corner.run("bands", text, t_end)
+    text = ring_deck(corner, "model oscillator band table", windows, t_end, f"{name}.txt",
+                     ["v(ph0)-v(ph8)"], header)
+    data, _ = corner.run(name, text, t_end)
     t, columns = edges.read_wrdata(data, t_end=t_end)
     v = next(iter(columns.values()))
     measured = [deck.measured_frequency(t, v, stop - MEASURE, stop) for stop in stops]
@@ -227,15 +233,38 @@ def divider_delay(corner):
                                    period, 16)
 
 
-def package(low, high, shape, lsb, step, delay, offsets):
-    """The corner's model parameters as a SystemVerilog package, in ps and Hz."""
+def drift_tables(corner):
+    """Band tables at the two ends of the temperature range, each run under a header that differs
+    from the corner's only in its .temp line, unless the end is the corner's own temperature."""
+    text = corner.header.read_text()
+    own = deck.header_temperature(text)
+    runs = {}
+    for temperature, end in zip(DRIFT_ENDS, ("cold", "hot")):
+        if temperature != own:
+            header = corner.folder / f"header_{end}.spice"
+            header.write_text(deck.at_temperature(text, temperature))
+            runs[temperature] = (f"bands_{end}", header)
+    return own, runs
+
+
+def package(low, high, ends, shape, lsb, step, delay, offsets, celsius):
+    """The corner's model parameters as a SystemVerilog package, in ps and Hz, with the band
+    tables at the cold and hot ends of the drift."""
     def array(values):
         return "'{" + ", ".join(f"{value:.6e}" for value in values) + "}"
 
+    (cold_low, cold_high), (hot_low, hot_high) = (ends[temperature] for temperature in DRIFT_ENDS)
     return "\n".join([
         "package model_corner;",
         f"  localparam real BAND_LOW_HZ [16] = {array(low)};",
         f"  localparam real BAND_HIGH_HZ [16] = {array(high)};",
+        f"  localparam real CORNER_C = {celsius:.2f};",
+        f"  localparam int COLD_C = {DRIFT_ENDS[0]};",
+        f"  localparam int HOT_C = {DRIFT_ENDS[1]};",
+        f"  localparam real BAND_LOW_COLD_HZ [16] = {array(cold_low)};",
+        f"  localparam real BAND_HIGH_COLD_HZ [16] = {array(cold_high)};",
+        f"  localparam real BAND_LOW_HOT_HZ [16] = {array(hot_low)};",
+        f"  localparam real BAND_HIGH_HOT_HZ [16] = {array(hot_high)};",
         f"  localparam real FINE_CODE [6] = {array(FINE_POINTS)};",
         f"  localparam real FINE_SHAPE [6] = {array(shape)};",
         f"  localparam real TDC_LSB_PS = {lsb * 1e12:.6f};",
@@ -311,7 +340,9 @@ def loop_figures(text):
     tdc_scale, tdc_ratio, tdc_measured = _single(records, "tdc_step", 3)
 
     pull_in = _single(records, "pull_in", 3)
+    drift = figures.drift_cases(records, DRIFT_ENDS, RATIOS)
     return {
+        "drift": drift,
         "tdc_scale": tdc_scale,
         "tdc_ratio": int(tdc_ratio),
         "tdc_measured": int(tdc_measured),
@@ -337,32 +368,51 @@ def _single(records, name, count):
     return found[0]
 
 
+def write_bands(path, columns):
+    with open(path, "w") as out:
+        out.write("band," + ",".join(columns) + "\n")
+        for band in BANDS:
+            out.write(f"{band}," + ",".join(f"{values[band]:.6e}" for values in columns.values()) + "\n")
+
+
 def main():
     corner = Corner.from_environment()
 
-    # oscillator band table and the band of 4 GHz
-    low, high = band_table(corner)
-    with open(corner.folder / "bands.csv", "w") as out:
-        out.write("band,f_fine0_hz,f_fine63_hz\n")
-        for band in BANDS:
-            out.write(f"{band},{low[band]:.6e},{high[band]:.6e}\n")
-    try:
-        band, code = figures.band_for(low, high, TARGET_HZ)
-    except figures.FigureError as failure:
-        raise BenchError(f"at {corner.name} {failure}") from None
-    kdco = (high[band] - low[band]) / (FINE_CODES - 1)
+    # band tables at the ends of the drift, side by side with the corner's own runs
+    celsius, drift_runs = drift_tables(corner)
+    with ThreadPoolExecutor(max_workers=len(DRIFT_ENDS)) as pool:
+        pending = {temperature: pool.submit(band_table, corner, name, header)
+                   for temperature, (name, header) in drift_runs.items()}
 
-    # sub line, tdc and divider at that band
-    steps, centres, shape = trim_and_fine(corner, band, int(round(code)))
-    step = float(np.mean(steps))
-    if not step > 0:
-        raise BenchError(f"trim steps {steps} do not all add delay")
-    lsb = tdc_lsb(corner)
-    delay = divider_delay(corner)
-    offsets = [centre * 1e12 + mismatch for centre, mismatch in zip(centres, MISMATCH_PS)]
+        # oscillator band table and the band of 4 GHz
+        low, high = band_table(corner)
+        write_bands(corner.folder / "bands.csv", {"f_fine0_hz": low, "f_fine63_hz": high})
+        try:
+            band, code = figures.band_for(low, high, TARGET_HZ)
+        except figures.FigureError as failure:
+            raise BenchError(f"at {corner.name} {failure}") from None
+        kdco = (high[band] - low[band]) / (FINE_CODES - 1)
+
+        # sub line, tdc and divider at that band
+        steps, centres, shape = trim_and_fine(corner, band, int(round(code)))
+        step = float(np.mean(steps))
+        if not step > 0:
+            raise BenchError(f"trim steps {steps} do not all add delay")
+        lsb = tdc_lsb(corner)
+        delay = divider_delay(corner)
+        offsets = [centre * 1e12 + mismatch for centre, mismatch in zip(centres, MISMATCH_PS)]
+        ends = {temperature: future.result() for temperature, future in pending.items()}
+    if celsius in DRIFT_ENDS:
+        ends[celsius] = (low, high)
+    columns = {}
+    for temperature, end in zip(DRIFT_ENDS, ("cold", "hot")):
+        columns[f"{end}_f_fine0_hz"], columns[f"{end}_f_fine63_hz"] = ends[temperature]
+    write_bands(corner.folder / "drift_bands.csv", columns)
+    drift_names = {name for name, _ in drift_runs.values()}
+    drift_cpu = sum(cpu for name, _, cpu in corner.runs if name in drift_names)
 
     # model with the logic
-    text = run_model(corner, package(low, high, shape, lsb, step, delay, offsets))
+    text = run_model(corner, package(low, high, ends, shape, lsb, step, delay, offsets, celsius))
     results = loop_figures(text)
     cpu = os.times()
 
@@ -403,6 +453,21 @@ def main():
     print(f"pull_in_ns = {results['pull_in_ns']:.1f}")
     print(f"pull_in_band = {results['pull_in_band']}")
     print(f"pull_in_lost_lock = {results['pull_in_dropped']}")
+    drift = results["drift"]
+    print(f"drift_cases = {len(drift['cases'])}")
+    print(f"drift_lock_losses = {drift['losses']}")
+    print(f"drift_hops = {drift['hops']}")
+    print(f"drift_saturated_cycles = {drift['saturated_cycles']}")
+    print(f"drift_unlocked_at_end = {drift['unlocked_at_end']}")
+    print(f"drift_losses_without_hop = {drift['losses_without_hop']}")
+    if drift["first_loss"]:
+        calibrated, ratio, lost_band, hopped_from, temperature = drift["first_loss"]
+        print(f"drift_first_loss_calibrated_c = {calibrated}")
+        print(f"drift_first_loss_ratio = {ratio}")
+        print(f"drift_first_loss_band = {lost_band}")
+        print(f"drift_first_loss_hopped_from = {hopped_from}")
+        print(f"drift_first_loss_at_c = {temperature:.2f}")
+    print(f"drift_bands_cpu_s = {drift_cpu:.1f}")
     print(f"stalls = {corner.stalls}")
     print(f"cpu_s = {cpu.children_user + cpu.children_system:.1f}")
 

@@ -238,3 +238,59 @@ def _record(values, count, name):
     if len(values) != count:
         raise FigureError(f"{name} record has {len(values)} numbers, not {count}")
     return values
+
+
+def drift_cases(records, ends, ratios):
+    """Cases of the temperature drift, one for each end of calibration and ratio, with their
+    totals and the first loss of lock.
+
+    Records: 'drift' (end of calibration in C, ratio, band at the start, lowest and highest band
+    in lock, hops, losses of lock, saturated cycles in lock, locked at the end) and 'drift_loss'
+    (end of calibration, ratio, band, band before the last hop since lock or the band itself
+    when there was none, temperature of the band table)."""
+    expected = {(int(end), int(ratio)) for end in ends for ratio in ratios}
+    cases = {}
+    for values in records.get("drift", []):
+        values = _whole(_record(values, 9, "drift"), "drift")
+        calibrated, ratio, start, lowest, highest, hops, losses, saturated, locked = values
+        key = (calibrated, ratio)
+        if key not in expected:
+            raise FigureError(f"drift record of no case: calibrated at {calibrated} C, ratio {ratio}")
+        if key in cases:
+            raise FigureError(f"two drift records for calibration at {calibrated} C and ratio {ratio}")
+        bands_in_order = 0 <= lowest <= start <= highest <= 15
+        if not bands_in_order or min(hops, losses, saturated) < 0 or locked not in (0, 1):
+            raise FigureError(f"drift record {values} holds impossible values")
+        cases[key] = {"start": start, "lowest": lowest, "highest": highest, "hops": hops,
+                      "losses": losses, "saturated_cycles": saturated, "locked": locked}
+    missing = sorted(expected - set(cases))
+    if missing:
+        raise FigureError(f"no drift record for calibration at {missing[0][0]} C and ratio {missing[0][1]}")
+
+    # each loss of lock must come with its own record
+    losses = []
+    for values in records.get("drift_loss", []):
+        calibrated, ratio, band, hopped_from = _whole(_record(values, 5, "drift_loss")[:4], "drift_loss")
+        losses.append((calibrated, ratio, band, hopped_from, float(values[4])))
+    for key, case in cases.items():
+        found = sum(1 for loss in losses if loss[:2] == key)
+        if found != case["losses"]:
+            raise FigureError(f"calibration at {key[0]} C and ratio {key[1]} counts {case['losses']} "
+                              f"losses of lock with {found} loss records")
+    if len(losses) != sum(case["losses"] for case in cases.values()):
+        raise FigureError("a drift loss record belongs to no case")
+    return {
+        "cases": cases,
+        "losses": sum(case["losses"] for case in cases.values()),
+        "hops": sum(case["hops"] for case in cases.values()),
+        "saturated_cycles": sum(case["saturated_cycles"] for case in cases.values()),
+        "unlocked_at_end": sum(1 - case["locked"] for case in cases.values()),
+        "losses_without_hop": sum(1 for loss in losses if loss[2] == loss[3]),
+        "first_loss": losses[0] if losses else None,
+    }
+
+
+def _whole(values, name):
+    if any(value != round(value) for value in values):
+        raise FigureError(f"{name} record {values} holds a value that is not a whole number")
+    return [int(value) for value in values]

@@ -1,6 +1,9 @@
+import json
+
 import numpy as np
 import pytest
 
+import dac_presets
 import deck
 from deck import BenchError
 
@@ -161,3 +164,79 @@ def test_fingerprint_ignores_comments(tmp_path, monkeypatch):
     path = tmp_path / "analog" / "fine_dac.sp"
     path.write_text(path.read_text().replace("* reference\n", "* reference, reworded\n\n"))
     assert deck.dac_fingerprint() == before
+
+
+def test_committed_table_holds_every_corner_at_the_ends_of_the_drift():
+    for process, vdd, scale, own in (("TT", 0.7, 1.0, 25), ("SS", 0.665, 1.2, 125), ("FF", 0.735, 0.8, -40)):
+        for temperature in (-40, 125):
+            if temperature == own:
+                continue
+            header = CORNER_HEADER.replace("TT", process).replace(".temp 25", f".temp {temperature}")
+            header = header.replace("vdd=0.7", f"vdd={vdd}").replace("scale=1.0", f"scale={scale}")
+            assert set(deck.dac_table_presets(header)) == {"hold", "smooth", "tune"}
+
+
+def test_drift_conditions_are_the_corners_at_their_other_ends():
+    keys = sorted(deck.dac_condition(header, push) for _, header, _, push in dac_presets.drift_conditions())
+    assert keys == ["FF 125C 0.7350V r0.8 c0.8", "SS -40C 0.6650V r1.2 c1.2",
+                    "TT -40C 0.7000V r1 c1", "TT 125C 0.7000V r1 c1"]
+
+
+def test_every_condition_is_run_once():
+    conditions = dac_presets.all_conditions()
+    groups = dac_presets.corner_conditions() + dac_presets.crossing_conditions() + dac_presets.drift_conditions()
+    assert set(conditions) == {deck.dac_condition(header, push) for _, header, _, push in groups}
+    assert len({name for name, *_ in conditions.values()}) == len(conditions)
+
+
+def fake_settle(ran):
+    def settle(condition, cells):
+        _, header, _, push = condition
+        key = deck.dac_condition(header, push)
+        ran.append(key)
+        return key, {"hold": 0.25, "smooth": 0.25, "tune": 0.25}, 1e-6, 1.0
+    return settle
+
+
+@pytest.fixture
+def generator(tmp_path, monkeypatch):
+    committed = json.loads(deck.DAC_TABLE.read_text())
+    table = tmp_path / "presets.json"
+    monkeypatch.setattr(deck, "DAC_TABLE", table)
+    monkeypatch.setattr(dac_presets, "RUNS", tmp_path / "runs")
+    ran = []
+    monkeypatch.setattr(dac_presets, "settle", fake_settle(ran))
+    return committed, table, ran
+
+
+def test_missing_runs_only_the_conditions_the_table_lacks(generator):
+    committed, table, ran = generator
+    dropped = ["TT -40C 0.7000V r1 c1", "SS 125C 0.6650V r0.8 c0.8"]
+    partial = json.loads(json.dumps(committed))
+    for key in dropped:
+        del partial["presets"][key]
+    table.write_text(json.dumps(partial))
+    dac_presets.main(["--missing"])
+    assert sorted(ran) == sorted(dropped)
+    written = json.loads(table.read_text())
+    assert written["fingerprint"] == committed["fingerprint"]
+    assert set(written["presets"]) == set(dac_presets.all_conditions())
+    for key, values in written["presets"].items():
+        expected = {"hold": 0.25, "smooth": 0.25, "tune": 0.25} if key in dropped else committed["presets"][key]
+        assert values == expected
+        assert written["tune_drift_mv"][key] == (0.001 if key in dropped else committed["tune_drift_mv"][key])
+
+
+def test_missing_runs_everything_for_a_table_of_other_cells(generator):
+    committed, table, ran = generator
+    table.write_text(json.dumps(dict(committed, fingerprint="0")))
+    dac_presets.main(["--missing"])
+    assert sorted(ran) == sorted(dac_presets.all_conditions())
+    assert json.loads(table.read_text())["fingerprint"] == deck.dac_fingerprint()
+
+
+def test_a_full_run_ignores_the_committed_table(generator):
+    committed, table, ran = generator
+    table.write_text(json.dumps(committed))
+    dac_presets.main([])
+    assert sorted(ran) == sorted(dac_presets.all_conditions())

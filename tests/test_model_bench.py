@@ -307,6 +307,8 @@ def test_a_railed_vernier_gives_no_settle_time():
     "bench_violations.log",
     "bench_failed.log",
     "bench_twice.log",
+    "bench_drift_missing.log",
+    "bench_drift_short.log",
 ])
 def test_bad_model_log_fails(name):
     with pytest.raises((BenchError, figures.FigureError)):
@@ -359,3 +361,42 @@ def test_a_clipped_tdc_step_is_not_measured():
 def test_a_missing_or_short_tdc_step_record_fails(name):
     with pytest.raises((BenchError, figures.FigureError)):
         loop_figures(read(name))
+
+
+# temperature drift
+LOSS_CASE = "@drift 125 14 5 4 5 2 0 0 1"
+
+
+def test_drift_of_a_known_log():
+    drift = loop_figures(read("bench_pass.log"))["drift"]
+    assert len(drift["cases"]) == 10
+    assert (drift["losses"], drift["hops"], drift["saturated_cycles"]) == (0, 20, 0)
+    assert drift["unlocked_at_end"] == 0 and drift["first_loss"] is None
+    assert drift["losses_without_hop"] == 0
+    assert drift["cases"][(-40, 16)] == {"start": 3, "lowest": 3, "highest": 4, "hops": 2, "losses": 0,
+                                         "saturated_cycles": 0, "locked": 1}
+
+
+def test_drift_losses_come_with_their_records():
+    text = read("bench_pass.log").replace(
+        LOSS_CASE, "@drift_loss 125 14 4 5 -12.50\n@drift_loss 125 14 5 5 80.00\n@drift 125 14 5 4 5 2 2 7 0")
+    drift = loop_figures(text)["drift"]
+    assert (drift["losses"], drift["saturated_cycles"], drift["unlocked_at_end"]) == (2, 7, 1)
+    assert drift["first_loss"] == (125, 14, 4, 5, -12.5)
+    assert drift["losses_without_hop"] == 1
+
+
+@pytest.mark.parametrize("replacement", [
+    "@drift 125 14 5 4 5 2 1 7 1",
+    "@drift_loss 125 13 4 5 -12.50\n@drift 125 14 5 4 5 2 1 7 1",
+    "@drift_loss 125 14 4 5 -12.50\n" + LOSS_CASE,
+    LOSS_CASE + "\n" + LOSS_CASE,
+    LOSS_CASE + "\n@drift 125 17 5 4 5 2 0 0 1",
+    "@drift 125 14 5 6 7 2 0 0 1",
+    "@drift 125 14 5 4 5 2 0 0 2",
+    "@drift 125 14 5 4 5 2.5 0 0 1",
+    "@drift_loss 125 14 4 5\n@drift 125 14 5 4 5 2 1 7 1",
+])
+def test_a_drift_record_that_does_not_add_up_fails(replacement):
+    with pytest.raises(figures.FigureError):
+        loop_figures(read("bench_pass.log").replace(LOSS_CASE, replacement))

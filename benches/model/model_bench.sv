@@ -10,6 +10,8 @@ module model_bench;
   localparam int  STEP_CYCLES  = 160;
   localparam int  STEPS        = 256;
   localparam int  PULL_IN_LIMIT = 60000;
+  localparam int  DRIFT_CYCLES = 100000;
+  localparam int  DRIFT_HOLD   = 2000;
 
   // reference; a phase step delays the next falling edge and every edge after it
   logic ref_clk = 1'b0;
@@ -44,8 +46,9 @@ module model_bench;
   logic [3:0]  cmp;
   logic        dco, sd_clk, divider_out, stop;
 
-  // corner tables
+  // corner tables, the band table moved with the temperature in the drift case
   real scale = 1.0;
+  real temperature = CORNER_C;
   real band_low [16];
   real band_high [16];
   real fine_code [6];
@@ -134,6 +137,17 @@ module model_bench;
     reg_addr = address;
     #1;
     data = reg_rdata;
+  endtask
+
+  // band table at a temperature, interpolated between the tables at the two ends
+  task automatic band_table_at(input real celsius);
+    real x;
+    x = (celsius - real'(COLD_C)) / real'(HOT_C - COLD_C);
+    temperature = celsius;
+    for (int b = 0; b < 16; b++) begin
+      band_low[b]  = BAND_LOW_COLD_HZ[b] + x * (BAND_LOW_HOT_HZ[b] - BAND_LOW_COLD_HZ[b]);
+      band_high[b] = BAND_HIGH_COLD_HZ[b] + x * (BAND_HIGH_HOT_HZ[b] - BAND_HIGH_COLD_HZ[b]);
+    end
   endtask
 
   task automatic wait_locked(input int limit, output int cycles);
@@ -239,6 +253,77 @@ module model_bench;
     $display("@pull_in %0.3f %0d %0d", real'($realtime - start) - 200.0 * REF_PERIOD, band, dropped);
   endtask
 
+  // drift counters, armed once the ratio has locked
+  bit         watching = 1'b0;
+  int         calibrated_c, losses, hops, saturated_cycles;
+  logic [3:0] lowest_band, highest_band, hopped_from, last_band;
+
+  always @(negedge locked)
+    if (watching) begin
+      losses++;
+      $display("@drift_loss %0d %0d %0d %0d %0.2f", calibrated_c, ratio, band, hopped_from, temperature);
+    end
+
+  always @(posedge locked) hopped_from = band;
+
+  always @(band) begin
+    if (watching && locked) begin
+      hops++;
+      hopped_from = last_band;
+      if (band < lowest_band) lowest_band = band;
+      if (band > highest_band) highest_band = band;
+    end
+    last_band = band;
+  end
+
+  always @(negedge ref_clk)
+    if (watching && locked && (tdc_level == 0 || tdc_level == 16)) saturated_cycles++;
+
+  // the band table from one end to the other over DRIFT_CYCLES reference cycles
+  task automatic drift(input int from_c, input int to_c);
+    for (int k = 1; k <= DRIFT_CYCLES; k++) begin
+      @(posedge ref_clk);
+      band_table_at(real'(from_c) + real'(to_c - from_c) * real'(k) / real'(DRIFT_CYCLES));
+    end
+    repeat (DRIFT_HOLD) @(posedge ref_clk);
+  endtask
+
+  // Every ratio is calibrated from enable at one end of the temperature range, then each in
+  // turn is locked and carried to the other end and back. The band table is the only part of
+  // the models that moves.
+  task automatic drift_case(input int from_c, input int to_c);
+    int cycles;
+    logic [3:0] start_band;
+    write_register(4'd1, 8'h00);
+    scale = 1.0;
+    band_table_at(real'(from_c));
+    repeat (4) @(posedge ref_clk);
+    write_register(4'd1, 8'h01);
+    wait_locked(SETTLE_LIMIT, cycles);
+    if (!locked) fail($sformatf("no lock after calibration at %0d C", from_c));
+    calibrated_c = from_c;
+    for (int target = 12; target <= 16; target++) begin
+      write_register(4'd0, 8'(target));
+      repeat (4) @(posedge ref_clk);
+      wait_locked(PULL_IN_LIMIT, cycles);
+      if (!locked || ratio != 5'(target))
+        fail($sformatf("no lock at ratio %0d before the drift from %0d C", target, from_c));
+      losses           = 0;
+      hops             = 0;
+      saturated_cycles = 0;
+      start_band       = band;
+      lowest_band      = band;
+      highest_band     = band;
+      hopped_from      = band;
+      watching         = 1'b1;
+      drift(from_c, to_c);
+      drift(to_c, from_c);
+      watching = 1'b0;
+      $display("@drift %0d %0d %0d %0d %0d %0d %0d %0d %0d", from_c, target, start_band, lowest_band,
+               highest_band, hops, losses, saturated_cycles, locked);
+    end
+  endtask
+
   initial begin
     repeat (8) @(posedge ref_clk);
     #(REF_PERIOD / 4.0);
@@ -248,6 +333,8 @@ module model_bench;
     phase_steps();
     ratio_changes();
     pull_in();
+    drift_case(HOT_C, COLD_C);
+    drift_case(COLD_C, HOT_C);
     $display("@violations %0d", dco_violations + divider_violations + tdc_violations + sub_line_violations);
     $display("@done");
     $finish;

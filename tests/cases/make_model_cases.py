@@ -57,7 +57,16 @@ def bench_log(unsettled=False, vernier_fail=False):
             lines.append(f"@edge {episode} {edge:.3f} {error:.4f} {shift:.3f}")
         time = written + REF_PS * 1000
 
-    lines += ["@pull_in 68092000.000 4 1", "@violations 0", "@done"]
+    lines.append("@pull_in 68092000.000 4 1")
+
+    # temperature drift from each end: one hop out and one back for every ratio, no loss
+    for calibrated in (125, -40):
+        for ratio in range(12, 17):
+            band = 19 - ratio
+            lowest, highest = (band - 1, band) if calibrated > 0 else (band, band + 1)
+            lines.append(f"@drift {calibrated} {ratio} {band} {lowest} {highest} 2 0 0 1")
+
+    lines += ["@violations 0", "@done"]
     return lines
 
 
@@ -78,6 +87,8 @@ def main():
     (folder / "bench_tdc_missing.log").write_text(text.replace("@tdc_step 10650 16 1\n", ""))
     (folder / "bench_tdc_short.log").write_text(text.replace("@tdc_step 10650 16 1", "@tdc_step 10650 16"))
     (folder / "bench_tdc_clipped.log").write_text(text.replace("@tdc_step 10650 16 1", "@tdc_step 10667 16 0"))
+    (folder / "bench_drift_missing.log").write_text(text.replace("@drift -40 14 5 5 6 2 0 0 1\n", ""))
+    (folder / "bench_drift_short.log").write_text(text.replace("@drift -40 14 5 5 6 2 0 0 1", "@drift -40 14 5 5 6 2 0 0"))
 
 
 if __name__ == "__main__":

@@ -141,6 +141,8 @@ The settled slow nodes of the fine DAC's switched-capacitor reference at every c
 
     make dac_presets
 
+A condition added to the generator is run alone with `build/venv/bin/python benches/dac_presets.py --missing`, which keeps the table's other entries when its fingerprint matches.
+
 The fstep bench, which no row names now, runs one corner at a time from signoff/outside.toml, which includes the sign-off configuration:
 
     signoff sim signoff/outside.toml fstep --corner ss

@@ -7,9 +7,12 @@ The model bench holds the loop's behaviour to the circuits at each corner. bench
 | Deck | Circuit | Codes | Result |
 |---|---|---|---|
 | bands | Ring with the sub line, code drivers and the converter loads of every node | Every band at fine 0, then every band at fine 63, 1.5 ns a band, frequency over the last 1.1 ns | Band table, and the band of 4.0 GHz |
+| bands_cold, bands_hot | As bands, under a copy of the corner header whose .temp line is set to -40 or 125 C | As bands | Band tables at the ends of the temperature range, for the drift case |
 | trim_fine | As bands, on the band of 4.0 GHz | Trims 0, 32 and 63 at the fine code of 4.0 GHz, then fine 0, 16, 31, 32, 48 and 63, 3 ns a fine code | Trim step and untrimmed error of each pair, fine-code shape |
 | tdc | Reference buffer and TDC, stop clocking late in each cycle | | LSB from the first tap to the last, three edges |
 | divider | Divider at ratio 16 from a 4.0 GHz clock, after a restart | | Clock-to-output delay, count checked |
+
+The corner's own band table serves as the end at its own temperature, so tt runs both end decks, ss runs bands_cold and ff runs bands_hot. The end decks run on threads of their own beside the corner's decks, and their fine DAC presets come from the table entries at the corner's process and supply at -40 and 125 C. The end tables are written to drift_bands.csv.
 
 The band of 4.0 GHz is the band whose fine code for 4.0 GHz lies at least 8 codes inside either end, the nearest to mid-scale if several do. If no band does, the bench stops with the span of the table.
 
@@ -17,7 +20,7 @@ The band of 4.0 GHz is the band whose fine code for 4.0 GHz lies at least 8 code
 
 | Model | Equation or behaviour |
 |---|---|
-| dco_model | f = scale (low[band] + (high[band] - low[band]) (shape(fine) + dither x shape(31)/31)), shape interpolated between the six measured codes |
+| dco_model | f = scale (low[band] + (high[band] - low[band]) (shape(fine) + dither x shape(31)/31)), shape interpolated between the six measured codes. In the drift case low and high of every band are interpolated linearly in temperature between the tables at -40 and 125 C |
 | divider_model | Count of the held ratio, restart sampled on the DCO edge, stop delayed by the divider delay plus the retimer phase times T/8 |
 | tdc_model | Level floor(t / LSB) of the stop time t after the reference edge, 16 levels |
 | sub_line_model | Pair error = offset + (trim - 32) x trim step, comparator offset added and swapped by the chopper, bit set at chop 0 when the replica is early |
@@ -37,31 +40,45 @@ The cases run in one simulation, from reset, at ratio 16 with calibration enable
 | Ratio changes | Every ordered pair of ratios 12 to 16, 1,000 cycles after each write | relock_ns, the worst time from the write until the stop error stays within 10 ps of its mean over the last 200 cycles, printed only when every change settles |
 | TDC step | The logic's own measurement at the first lock of the vernier case | tdc_step_lsb, the step of one main phase that the logic measured (tdc_scale over 128 times the ratio), against tdc_step_model_lsb, T/8 of the locked period over the model's TDC LSB. tdc_step_bias_pct is the error with its sign and tdc_step_error_pct its magnitude. Neither is printed when the measurement clipped |
 | Pull-in | The DCO moved 1% fast in lock | pull_in_ns until lock is held again. The bench fails if the loop does not lock within 60,000 cycles |
+| Drift | After the pull-in, from each end in turn (125 C, then -40 C): the logic disabled, scale 1.0 and the band table of that end, then enabled, so every ratio is calibrated there. Each ratio from 12 to 16 is written and locked, and the band table then moves linearly to the other end over 100,000 cycles (400 us), holds 2,000 cycles, moves back over 100,000 cycles and holds 2,000. Fine shape, TDC, divider and gains stay as they are | drift_lock_losses, the falling edges of locked after the ratio's first lock, summed over the ten cases. drift_hops counts band changes in lock and drift_saturated_cycles the cycles in lock with TDC level 0 or 16. drift_unlocked_at_end counts cases that end without lock, and drift_losses_without_hop the losses with no hop since the last lock. For the first loss the bench prints the end of calibration, the ratio, the band and the band it last hopped from, and the temperature of the band table |
+
+The drift runs far faster than temperature moves in use, so the loop follows it with a small constant error. Each case logs one record with its band at the start, the lowest and highest band reached in lock, its hops, losses and saturated cycles, and each loss of lock logs its own record. The bench fails if a case has no record, a malformed one, or a count of losses that does not match its loss records.
 
 The bandwidth and peaking come from the discrete Fourier transform of the step response, taken as an impulse response after normalising to its final value. The 3 dB point is interpolated in log frequency. A change that does not lock is marked in the log, and the bench then prints relock_failures with the first failed change and no relock_ns.
 
 ## Results
 
-From `signoff sim signoff/hanvern.toml model --corner CORNER` on this tree (schematic, with the models fitted at that corner).
+From `signoff sim signoff/hanvern.toml model --corner CORNER` on commit 0fd10b9 with the drift case added (schematic, with the models fitted at that corner). Up to the pull-in, the model log of each corner is the same as that of the bench without the drift case on the same package.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band of 4.0 GHz, fine code | 3, 46.99 | 1, 22.63 | 5, 32.02 |
-| Fine gain (MHz a code) | 7.93 | 6.85 | 8.82 |
+| Band of 4.0 GHz, fine code | 2, 21.12 | 2, 27.14 | 2, 32.91 |
+| Fine gain (MHz a code) | 8.29 | 6.80 | 8.52 |
 | TDC LSB (ps) | 6.211 | 7.957 | 5.153 |
-| Trim step (ps a code) | 0.809 | 0.870 | 0.719 |
+| Trim step (ps a code) | 0.861 | 0.807 | 0.869 |
 | Divider delay (ps) | 54.2 | 80.4 | 37.6 |
-| relock_ns | 654 (15 to 13) | 558 (13 to 12) | 538 (16 to 14) |
+| relock_ns | 670 (14 to 16) | 518 (13 to 12) | 314 (16 to 12) |
 | vernier_settle_ns | 248 | 248 | 248 |
-| vernier_residual_ps | 0.57 | 0.47 | 0.58 |
-| bandwidth_mhz | 10.03 | 10.60 | 10.12 |
-| peaking_db | 0.46 | 0.11 | 0.66 |
-| tdc_step_lsb against tdc_step_model_lsb | 5.000, 5.031 | 3.945, 3.927 | 6.188, 6.065 |
-| tdc_step_bias_pct | -0.63 | 0.46 | 2.02 |
-| pull_in_ns | 68,296 | 68,076 | 68,088 |
-| cpu_s | 373 | 391 | 390 |
+| vernier_residual_ps | 0.35 | 0.52 | 0.27 |
+| bandwidth_mhz | 10.10 | 10.55 | 9.72 |
+| peaking_db | 0.12 | 0.13 | 0.57 |
+| tdc_step_lsb against tdc_step_model_lsb | 5.078, 5.031 | 3.898, 3.927 | 6.070, 6.065 |
+| tdc_step_bias_pct | 0.93 | -0.73 | 0.09 |
+| pull_in_ns | 68,276 | 68,092 | 68,072 |
+| drift_lock_losses | 17 | 18 | 20 |
+| drift_hops | 17 | 21 | 12 |
+| drift_saturated_cycles | 539 | 545 | 413 |
+| drift_unlocked_at_end | 3 | 4 | 8 |
+| drift_losses_without_hop | 0 | 0 | 8 |
+| First loss (calibrated at, ratio, band, table at) | 125 C, 12, 8 to 7, -13.2 C | 125 C, 12, 7 to 6, 28.1 C | 125 C, 12, 12 to 11, 115.3 C |
+| drift_bands_cpu_s, the end band decks | 298 | 134 | 130 |
+| cpu_s | 581 | 399 | 402 |
 
-Every relock lies above the 500 ns of the relock_stretch row. The TDC step reads within 2.1% of the model's own step at every corner, so the loop gains no longer carry the corner-dependent bias of doc/notes/model_tdc_step_bias.md. The ff step has the least margin. A trial of the logic bench's cold start at the three corners' LSB gave errors between -1.1 and -0.5% with 64 frames and between -1.7 and -0.2% with 128, so the measurement keeps 64 frames.
+The relock at tt and ss lies above the 500 ns of the relock_stretch row. The TDC step reads within 1% of the model's own step at every corner, so the loop gains no longer carry the corner-dependent bias of doc/notes/model_tdc_step_bias.md. A trial of the logic bench's cold start at the three corners' LSB gave errors between -1.1 and -0.5% with 64 frames and between -1.7 and -0.2% with 128, so the measurement keeps 64 frames.
+
+The drift case loses lock at every corner, so hop_drift_lock fails at all three. The logic stores one band step for each ratio, counted at calibration from its band toward the slower neighbour at mid code, and uses it for hops both ways and at every temperature until the next search. At tt each of the 17 hops was followed by a loss of lock, and at ss 18 of the 21. In the tt tables at code 32, band 8 lies 28.2 codes of its own fine gain above band 9 and 30.7 below band 7 at 125 C, and 21.7 and 24.2 at -13.2 C, where the first loss came on a hop from band 8 to band 7 with the step counted at 125 C. At fine 0 the ff ring runs 28 to 30% faster at 125 C than at -40 C, and the fine range of each band is about half as wide. At 125 C each of bands 0 to 4 leaves a gap to its slower neighbour, bands 5 and 6 overlap by 3.5% of the narrower band, and 4.0 GHz lies at fine code 60 of band 6, below fine 0 of band 5. Ratio 16 calibrated there lost lock with no hop after the table had cooled by 4 C, and 8 of the 20 ff losses came with no hop since the last lock.
+
+On a copy of the bench that averaged the stop error in lock over blocks of 500 cycles, the ramp moved the mean error from its value in the holds by about 0.5 ps at tt and 0.6 ps at ss, and by about 5 ps at ff, which is one TDC LSB there. The end band decks ran beside the corner's own decks on a shared machine, so their CPU time, and cpu_s with it, varies from run to run (250, 121 and 107 s in an earlier run with the same decks).
 
 ## Fault
 
