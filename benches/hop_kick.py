@@ -17,8 +17,8 @@ RATIO = 16
 LONG_S = 4 * 1024 * REFERENCE_PERIOD
 
 # band_hop thresholds in 1/16 lsb
-LOW = 8 * 16
-HIGH = 56 * 16
+LOW = 6 * 16
+HIGH = 58 * 16
 MID = 512
 BEND_SHIFT = 10 + 11
 
@@ -74,34 +74,38 @@ def counts(frequency):
     return int(frequency * LONG_S / RATIO)
 
 
-def band_step(f_low, f_high, f_neighbour):
-    """Band step in 1/16 lsb and gain32 from the fine codes 16 and 48 and the slower neighbour
-    at 32, in the integer arithmetic of band_search."""
-    low, high, neighbour = counts(f_low), counts(f_high), counts(f_neighbour)
+def band_step(f_low, f_high, f_slower, f_faster):
+    """Band steps toward the slower and the faster neighbour in 1/16 lsb, and gain32, from the
+    fine codes 16 and 48 and both neighbours at 32, in the integer arithmetic of band_search."""
+    low, high = counts(f_low), counts(f_high)
+    slower, faster = counts(f_slower), counts(f_faster)
     gain32 = high - low
     if gain32 <= 0 or gain32 > 1023:
         raise BenchError(f"fine gain of {gain32} counts over 32 codes is out of range")
-    band_counts = abs(low + high - 2 * neighbour)
-    step = (band_counts << 8) // gain32
-    if step > 1023:
-        raise BenchError(f"band step of {step / 16:.1f} lsb does not fit the stored code")
-    return step, gain32
+    steps = []
+    for difference in (low + high - 2 * slower, 2 * faster - low - high):
+        step = (max(difference, 0) << 8) // gain32
+        if step > 1023:
+            raise BenchError(f"band step of {step / 16:.1f} lsb does not fit the stored code")
+        steps.append(step)
+    return steps[0], steps[1], gain32
 
 
 def landing(code, step, gain32, direction):
-    """Landing code of band_hop in 1/16 lsb; direction +1 is a hop to the faster band."""
+    """Landing code of band_hop in 1/16 lsb from the stored band, with the step of the pair
+    crossed; direction +1 is a hop to the faster band."""
     if direction not in (1, -1):
         raise BenchError(f"hop direction {direction} is not +1 or -1")
     if direction > 0:
-        return code - step - (((code - MID) * step * gain32) >> BEND_SHIFT)
+        return code - step - (((code - MID - step) * step * gain32) >> BEND_SHIFT)
     return code + step + (((code - MID + step) * step * gain32) >> BEND_SHIFT)
 
 
-def hysteresis(step, gain32):
+def hysteresis(step_down, step_up, gain32):
     """Least distance in lsb from a landing code to the opposite threshold, at the codes nearest
     that threshold from which a hop can start."""
-    up = landing(HIGH, step, gain32, 1) - LOW
-    down = HIGH - landing(LOW - 1, step, gain32, -1)
+    up = landing(HIGH, step_up, gain32, 1) - LOW
+    down = HIGH - landing(LOW - 1, step_down, gain32, -1)
     return min(up, down) / 16
 
 
@@ -242,10 +246,11 @@ def main():
                               power_up=PROBE_POWER_UP, measure=PROBE_MEASURE, first_step=first_step)
     band = band_holding(dict(zip(PROBE_BANDS, probes)))
     for attempt in range(3):
-        f_neighbour, f_low, f_high = held_frequencies(corner, f"step{band}", [
+        f_neighbour, f_low, f_high, f_faster = held_frequencies(corner, f"step{band}", [
             (deck.codes_for(band=band + 1, fine=32), 0.0),
             (deck.codes_for(band=band, fine=16), FINE_WINDOW),
             (deck.codes_for(band=band, fine=48), FINE_WINDOW),
+            (deck.codes_for(band=band - 1, fine=32), FINE_WINDOW),
         ], first_step=first_step)
         middle = (f_low + f_high) / 2
         if middle >= TARGET_HZ > f_neighbour:
@@ -256,31 +261,33 @@ def main():
         band = shifted
 
     # band step and landing codes as band_search and band_hop compute them
-    step, gain32 = band_step(f_low, f_high, f_neighbour)
-    up_code, down_code = 56 * 16, 7 * 16
-    up_landing = whole_code(landing(up_code, step, gain32, 1))
-    down_landing = whole_code(landing(down_code, step, gain32, -1))
+    step_down, step_up, gain32 = band_step(f_low, f_high, f_neighbour, f_faster)
+    up_code, down_code = HIGH, LOW - 16
+    up_landing = whole_code(landing(up_code, step_up, gain32, 1))
+    down_landing = whole_code(landing(down_code, step_down, gain32, -1))
 
     (kick_up, residual_up, skew_up), (kick_down, residual_down, skew_down) = hops(
         corner, "hops",
-        deck.codes_for(band=band, fine=56), deck.codes_for(band=band - 1, fine=up_landing),
-        deck.codes_for(band=band, fine=7), deck.codes_for(band=band + 1, fine=down_landing),
+        deck.codes_for(band=band, fine=up_code // 16), deck.codes_for(band=band - 1, fine=up_landing),
+        deck.codes_for(band=band, fine=down_code // 16), deck.codes_for(band=band + 1, fine=down_landing),
         first_step=first_step)
 
     with open(corner.folder / "hop_kick.csv", "w") as out:
         out.write("hop,band_from,fine_from,band_to,fine_to,kick_ps,residual_ppm,driver_skew_ps\n")
-        out.write(f"up,{band},56,{band - 1},{up_landing},{kick_up * 1e12:.3f},{residual_up:.1f},"
+        out.write(f"up,{band},{up_code // 16},{band - 1},{up_landing},{kick_up * 1e12:.3f},{residual_up:.1f},"
                   f"{skew_up * 1e12:.2f}\n")
-        out.write(f"down,{band},7,{band + 1},{down_landing},{kick_down * 1e12:.3f},"
+        out.write(f"down,{band},{down_code // 16},{band + 1},{down_landing},{kick_down * 1e12:.3f},"
                   f"{residual_down:.1f},{skew_down * 1e12:.2f}\n")
-        out.write(f"# f16 {f_low:.6e} f48 {f_high:.6e} neighbour {f_neighbour:.6e} gain32 {gain32}\n")
+        out.write(f"# f16 {f_low:.6e} f48 {f_high:.6e} slower {f_neighbour:.6e} faster {f_faster:.6e} "
+                  f"gain32 {gain32}\n")
 
     print(f"band = {band}")
     print(f"kick_ps = {worst_kick(kick_up, kick_down) * 1e12:.2f}")
     print(f"kick_up_ps = {abs(kick_up) * 1e12:.2f}")
     print(f"kick_down_ps = {abs(kick_down) * 1e12:.2f}")
-    print(f"hysteresis_codes = {hysteresis(step, gain32):.2f}")
-    print(f"band_step_lsb = {step / 16:.2f}")
+    print(f"hysteresis_codes = {hysteresis(step_down, step_up, gain32):.2f}")
+    print(f"band_step_lsb = {step_down / 16:.2f}")
+    print(f"band_step_up_lsb = {step_up / 16:.2f}")
     print(f"stalls = {corner.stalls}")
     print(f"simulated_ns = {corner.simulated_s * 1e9:.1f}")
     print(f"time_points = {corner.time_points}")

@@ -10,6 +10,7 @@ module oscillator_model #(
   input  logic [5:0] fine,
   input  logic       dither,
   input  real        scale,
+  input  real        taper,
   output logic       dco,
   output real        frequency,
   output real        period,
@@ -17,8 +18,9 @@ module oscillator_model #(
 );
 
   // The fine code reaches the ring through one pole (FINE_TAU in ps) and the band switches at
-  // once, so a band hop with its fine offset gives the kick of a real hop.
-  real settled_fine, target, half;
+  // once, so a band hop with its fine offset gives the kick of a real hop. The band ratio falls
+  // by taper a band, as the fixed loads of the ring weigh more in the slower bands.
+  real settled_fine, target, half, band_hz;
 
   initial begin
     dco          = 1'b0;
@@ -37,7 +39,10 @@ module oscillator_model #(
       target = real'(fine) + real'(dither);
     end
     settled_fine += (target - settled_fine) * (1.0 - $exp(-period / FINE_TAU));
-    frequency = scale * BAND0_HZ / (BAND_RATIO ** real'(band)) * (1.0 + FINE_GAIN * (settled_fine - 32.0));
+    band_hz = BAND0_HZ;
+    for (int k = 0; k < 16; k++)
+      if (k < int'(band)) band_hz /= BAND_RATIO - taper * k;
+    frequency = scale * band_hz * (1.0 + FINE_GAIN * (settled_fine - 32.0));
     if (frequency < 0.5e9 || frequency > 12e9) begin
       violations++;
       $display("oscillator: %0.3f GHz out of range at %0t", frequency / 1e9, $time);

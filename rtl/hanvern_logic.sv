@@ -105,7 +105,7 @@ module hanvern_logic #(
   logic        slot_valid;
   logic [3:0]  slot_band;
   logic [9:0]  slot_code;
-  logic [9:0]  slot_step, slot_gain;
+  logic [9:0]  slot_step_down, slot_step_up, slot_gain;
   logic [11:0] slot_kp, slot_ki;
   logic [13:0] tdc_scale;
   logic [3:0][5:0] vernier_code;
@@ -114,8 +114,8 @@ module hanvern_logic #(
     .ref_clk, .reset_n(ref_reset_n), .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
     .ratio(ratio_request), .enable, .fallback, .slot, .pair,
     .locked, .cal_fail, .vernier_fail, .searched, .tdc_measured,
-    .slot_valid, .slot_band, .slot_code, .slot_step, .slot_gain, .slot_kp, .slot_ki,
-    .pair_trim(trim[6*pair +: 6]), .tdc_scale
+    .slot_valid, .slot_band, .slot_code, .slot_step_down, .slot_step_up, .slot_gain, .slot_kp,
+    .slot_ki, .pair_trim(trim[6*pair +: 6]), .tdc_scale
   );
 
   if (CALIBRATE != 0) begin : calibrated
@@ -137,8 +137,8 @@ module hanvern_logic #(
       .band(band_code), .ratio, .restart, .retimer_phase(phase), .filter_load, .load_code,
       .filter_hold, .error_offset,
       .kp, .ki, .lock_active, .lock_restart, .running, .cal_fail, .tdc_measured, .tdc_scale,
-      .reg_slot(slot), .slot_valid, .slot_band, .slot_code, .slot_step, .slot_gain, .slot_kp,
-      .slot_ki
+      .reg_slot(slot), .slot_valid, .slot_band, .slot_code, .slot_step_down, .slot_step_up,
+      .slot_gain, .slot_kp, .slot_ki
     );
 
     assign filter_error = error2 + error_offset;
@@ -191,7 +191,8 @@ module hanvern_logic #(
     assign slot_valid     = 1'b0;
     assign slot_band      = 4'(BAND);
     assign slot_code      = 10'(PRESET);
-    assign slot_step      = '0;
+    assign slot_step_down = '0;
+    assign slot_step_up   = '0;
     assign slot_gain      = '0;
     assign slot_kp        = 12'(KP_Q8);
     assign slot_ki        = 12'(KI_Q12);

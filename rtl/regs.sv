@@ -22,7 +22,8 @@ module regs #(
   input  logic        slot_valid,
   input  logic [3:0]  slot_band,
   input  logic [9:0]  slot_code,
-  input  logic [9:0]  slot_step,
+  input  logic [9:0]  slot_step_down,
+  input  logic [9:0]  slot_step_up,
   input  logic [9:0]  slot_gain,
   input  logic [11:0] slot_kp,
   input  logic [11:0] slot_ki,
@@ -81,12 +82,13 @@ module regs #(
       4'd3:    reg_rdata = {2'd0, pair, 1'b0, slot};
       4'd4:    reg_rdata = {slot_valid, 3'd0, slot_band};
       4'd5:    reg_rdata = slot_code[9:2];
-      4'd6:    reg_rdata = slot_step[9:2];
+      4'd6:    reg_rdata = slot_step_down[9:2];
       4'd7:    reg_rdata = slot_gain[9:2];
       4'd8:    reg_rdata = slot_kp > 12'd255 ? 8'd255 : slot_kp[7:0];
       4'd9:    reg_rdata = slot_ki > 12'd255 ? 8'd255 : slot_ki[7:0];
       4'd10:   reg_rdata = {2'd0, pair_trim};
       4'd11:   reg_rdata = tdc_scale[13:6];
+      4'd12:   reg_rdata = slot_step_up[9:2];
       default: reg_rdata = 8'd0;
     endcase
   end

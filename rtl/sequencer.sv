@@ -40,7 +40,8 @@ module sequencer #(
   output logic              slot_valid,
   output logic [3:0]        slot_band,
   output logic [9:0]        slot_code,
-  output logic [9:0]        slot_step,
+  output logic [9:0]        slot_step_down,
+  output logic [9:0]        slot_step_up,
   output logic [9:0]        slot_gain,
   output logic [11:0]       slot_kp,
   output logic [11:0]       slot_ki
@@ -67,14 +68,15 @@ module sequencer #(
   logic [4:0]        stored_valid;
   logic [4:0][3:0]   stored_band;
   logic [4:0][9:0]   stored_code;
-  logic [4:0][9:0]   stored_step, stored_gain;
+  logic [4:0][9:0]   stored_step_down, stored_step_up, stored_gain;
   logic [4:0][11:0]  stored_kp, stored_ki;
 
   band_search #(.WINDOW_LOG2(WINDOW_LOG2)) search (
     .ref_clk, .reset_n, .start(search_start), .slot, .count,
     .busy(), .done(search_done), .band(search_band), .fine(search_fine),
     .gain_write, .gain_slot, .kp_in(gain_kp), .ki_in(gain_ki),
-    .stored_valid, .stored_band, .stored_code, .stored_step, .stored_gain, .stored_kp, .stored_ki
+    .stored_valid, .stored_band, .stored_code, .stored_step_down, .stored_step_up, .stored_gain,
+    .stored_kp, .stored_ki
   );
 
   loop_gain #(
@@ -104,15 +106,17 @@ module sequencer #(
   logic [9:0] hop_code;
 
   band_hop #(.WINDOW_LOG2(WINDOW_LOG2)) hopper (
-    .ref_clk, .reset_n, .enable(state == RUN && locked), .code, .band, .step(stored_step[active]),
-    .gain32(stored_gain[active]), .hop, .hop_band, .hop_code
+    .ref_clk, .reset_n, .enable(state == RUN && locked), .code, .band,
+    .stored_band(stored_band[active]), .step_down(stored_step_down[active]),
+    .step_up(stored_step_up[active]), .gain32(stored_gain[active]), .hop, .hop_band, .hop_code
   );
 
   // ratio change: the target's stored codes moved by the drift of the active ratio, measured
-  // as the present code at the stored band against the stored code
+  // as the present code, referred to the stored band by its measured steps, against the stored
+  // code
   logic [2:0]          target;
   logic                target_valid;
-  logic signed [15:0]  drift, moved;
+  logic signed [15:0]  referred, drift, moved;
   logic [3:0]          moved_band;
   logic [9:0]          moved_code;
 
@@ -120,17 +124,21 @@ module sequencer #(
   assign target_valid = ratio_request >= 5'd12 && ratio_request <= 5'd16 && stored_valid[target];
 
   always_comb begin
-    drift = 16'(code) - 16'(stored_code[active])
-            - (16'(signed'({1'b0, band})) - 16'(signed'({1'b0, stored_band[active]})))
-              * 16'(stored_step[active]);
+    if (band < stored_band[active])
+      referred = 16'(code) + (16'(signed'({1'b0, stored_band[active]})) - 16'(signed'({1'b0, band})))
+                             * 16'(stored_step_up[active]);
+    else
+      referred = 16'(code) - (16'(signed'({1'b0, band})) - 16'(signed'({1'b0, stored_band[active]})))
+                             * 16'(stored_step_down[active]);
+    drift      = referred - 16'(stored_code[active]);
     moved      = 16'(stored_code[target]) + drift;
     moved_band = stored_band[target];
     if (moved > 16'sd880 && moved_band != 0) begin
       moved_band = moved_band - 1'b1;
-      moved      = moved - 16'(stored_step[target]);
+      moved      = moved - 16'(stored_step_up[target]);
     end else if (moved < 16'sd128 && moved_band != 4'd15) begin
       moved_band = moved_band + 1'b1;
-      moved      = moved + 16'(stored_step[target]);
+      moved      = moved + 16'(stored_step_down[target]);
     end
     moved_code = moved < 0 ? 10'd0 : (moved > 16'sd1023 ? 10'd1023 : 10'(moved));
   end
@@ -159,7 +167,8 @@ module sequencer #(
   assign slot_valid = stored_valid[reg_slot];
   assign slot_band  = stored_band[reg_slot];
   assign slot_code  = stored_code[reg_slot];
-  assign slot_step  = stored_step[reg_slot];
+  assign slot_step_down = stored_step_down[reg_slot];
+  assign slot_step_up   = stored_step_up[reg_slot];
   assign slot_gain  = stored_gain[reg_slot];
   assign slot_kp    = stored_kp[reg_slot];
   assign slot_ki    = stored_ki[reg_slot];

@@ -70,22 +70,26 @@ def test_worst_kick_in_both_orders():
         hop_kick.worst_kick(float("nan"), 1e-12)
 
 
-# band step and landing codes in the logic's arithmetic
-def test_band_step_from_counts():
-    step, gain32 = hop_kick.band_step(3.90e9, 4.14e9, 3.76e9)
+# band steps and landing codes in the logic's arithmetic
+def test_band_steps_from_counts():
+    step_down, step_up, gain32 = hop_kick.band_step(3.90e9, 4.14e9, 3.76e9, 4.30e9)
     assert gain32 == 4239 - 3993
-    assert step == (532 << 8) // 246
-    assert step / 16 == pytest.approx(0.26e9 / (0.24e9 / 32), abs=0.3)
+    assert step_down == (532 << 8) // 246
+    assert step_up == (574 << 8) // 246
+    assert step_down / 16 == pytest.approx(0.26e9 / (0.24e9 / 32), abs=0.3)
+    assert step_up / 16 == pytest.approx(0.28e9 / (0.24e9 / 32), abs=0.3)
 
 
 def test_swapped_fine_codes_raise():
     with pytest.raises(BenchError):
-        hop_kick.band_step(4.14e9, 3.90e9, 3.76e9)
+        hop_kick.band_step(4.14e9, 3.90e9, 3.76e9, 4.30e9)
 
 
 def test_bad_frequency_raises():
     with pytest.raises(BenchError):
-        hop_kick.band_step(float("nan"), 4.14e9, 3.76e9)
+        hop_kick.band_step(float("nan"), 4.14e9, 3.76e9, 4.30e9)
+    with pytest.raises(BenchError):
+        hop_kick.band_step(3.90e9, 4.14e9, 3.76e9, float("nan"))
     with pytest.raises(BenchError):
         hop_kick.counts(-1.0)
 
@@ -93,16 +97,17 @@ def test_bad_frequency_raises():
 def test_landing_moves_against_the_band():
     assert hop_kick.landing(896, 528, 0, 1) == 368
     assert hop_kick.landing(112, 528, 0, -1) == 640
-    assert hop_kick.landing(896, 528, 245, 1) == 896 - 528 - 23
+    assert hop_kick.landing(896, 528, 245, 1) == 896 - 528 + 9
     assert hop_kick.landing(127, 528, 245, -1) == 127 + 528 + 8
     with pytest.raises(BenchError):
         hop_kick.landing(896, 528, 245, 0)
 
 
 def test_hysteresis_takes_the_nearer_threshold():
-    assert hop_kick.hysteresis(528, 0) == pytest.approx(15.0)
-    assert hop_kick.hysteresis(528, 245) == pytest.approx((345 - 128) / 16)
-    assert hop_kick.hysteresis(720, 245) < hop_kick.hysteresis(528, 245)
+    assert hop_kick.hysteresis(528, 528, 0) == pytest.approx(19.0)
+    assert hop_kick.hysteresis(528, 528, 245) == pytest.approx((928 - 629) / 16)
+    assert hop_kick.hysteresis(720, 528, 245) < hop_kick.hysteresis(528, 528, 245)
+    assert hop_kick.hysteresis(528, 720, 245) < hop_kick.hysteresis(528, 528, 245)
 
 
 def test_whole_code_rounds_and_clips():

@@ -28,6 +28,7 @@ module logic_bench;
 
   // model settings changed by the cases
   real        scale = 1.0;
+  real        taper = 0.0;
   real        pair_offset [4];
   real        comparator_offset [4];
   logic [3:0] stuck = '0;
@@ -45,7 +46,7 @@ module logic_bench;
   );
 
   oscillator_model oscillator (
-    .band, .fine, .dither, .scale, .dco, .frequency, .period, .violations(oscillator_violations)
+    .band, .fine, .dither, .scale, .taper, .dco, .frequency, .period, .violations(oscillator_violations)
   );
 
   divider_model divider (
@@ -79,10 +80,18 @@ module logic_bench;
                         dut.calibrated.control.state.name(), band, dut.code, tdc_level);
 
   int saturated_in_lock = 0;
+  int lowest_in_lock = 16;
+  int highest_in_lock = 0;
+  int hops_up = 0;
+  int hops_down = 0;
 
   always @(posedge ref_clk) begin
     if (locked && band != last_band) hops++;
+    if (locked && band < last_band) hops_up++;
+    if (locked && band > last_band) hops_down++;
     if (locked && (tdc_level == 0 || tdc_level == 16)) saturated_in_lock++;
+    if (locked && tdc_level < lowest_in_lock) lowest_in_lock = tdc_level;
+    if (locked && tdc_level > highest_in_lock) highest_in_lock = tdc_level;
     last_band <= band;
   end
 
@@ -135,6 +144,7 @@ module logic_bench;
     $display("case %s", name);
     case_failures = 0;
     scale = 1.0;
+    taper = 0.0;
     stuck = '0;
     pair_offset       = '{3.0, -2.0, 5.5, -4.5};
     comparator_offset = '{1.5, -2.0, 0.8, -1.2};
@@ -364,6 +374,50 @@ module logic_bench;
     check_lock(16, "after the drift");
   endtask
 
+  // Bands whose ratio falls from 7% to 5.5% over the first ten, so every pair has its own step:
+  // 8% slower over 160 us, back and 6% faster over 280 us, back to the start over 120 us. A hop
+  // that lands off by two codes takes the stop edge about 16 ps a cycle off the lock point.
+  task automatic uneven_hop_case();
+    int cycles;
+    logic [3:0] start_band;
+    logic [3:0] slowest_band, fastest_band;
+    taper = 0.0015;
+    cold_start(16, 120000, cycles);
+    check(cycles < 120000, "first lock");
+    start_band        = band;
+    slowest_band      = band;
+    fastest_band      = band;
+    losses            = 0;
+    hops_up           = 0;
+    hops_down         = 0;
+    saturated_in_lock = 0;
+    lowest_in_lock    = 16;
+    highest_in_lock   = 0;
+    for (int step = 0; step < 40000; step++) begin
+      scale = 1.0 - 0.08 * step / 40000.0;
+      @(posedge ref_clk);
+      if (band < fastest_band) fastest_band = band;
+    end
+    for (int step = 0; step < 70000; step++) begin
+      scale = 0.92 + 0.14 * step / 70000.0;
+      @(posedge ref_clk);
+      if (band > slowest_band) slowest_band = band;
+    end
+    for (int step = 0; step < 30000; step++) begin
+      scale = 1.06 - 0.06 * step / 30000.0;
+      @(posedge ref_clk);
+    end
+    repeat (200) @(posedge ref_clk);
+    $display("  band %0d, reached %0d and %0d, %0d hops up, %0d down, tdc levels %0d to %0d in lock",
+             start_band, fastest_band, slowest_band, hops_up, hops_down, lowest_in_lock, highest_in_lock);
+    check(fastest_band < start_band && slowest_band > start_band, "hops to both neighbours");
+    check(hops_up >= 2 && hops_down >= 2, "hops both ways from both neighbours");
+    check(losses == 0, $sformatf("%0d losses of lock during the drift", losses));
+    check(lowest_in_lock >= 3 && highest_in_lock <= 13,
+          $sformatf("tdc levels %0d to %0d in lock, within 3 to 13", lowest_in_lock, highest_in_lock));
+    check_lock(16, "after the drift");
+  endtask
+
   task automatic cal_fail_case();
     int cycles;
     logic [7:0] status;
@@ -569,6 +623,10 @@ module logic_bench;
     begin_case("band_hop");
     hop_case();
     end_case("band_hop");
+
+    begin_case("band_hop_uneven");
+    uneven_hop_case();
+    end_case("band_hop_uneven");
 
     begin_case("cal_fail");
     cal_fail_case();
