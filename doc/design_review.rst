@@ -379,7 +379,13 @@ The landed tree was read as a whole (every analog netlist, the withheld cells, t
      - Blocks hop_kick
      - Both neighbours' steps measured, a fine path as fast as the band switch, a thermometer bank (R16).
      - hop_kick at every corner.
-     - Not yet built; waits until the whole specification is built. With the present DAC the hop_kick bench gives 40.2, 24.0 and 24.1 ps at tt, ss and ff (own runs, schematic), listed in signoff/pending.
+     - Partly built. Both neighbours' steps are measured and each hop takes the step of the pair it crosses: 18.21, 19.65 and 16.40 ps at tt, ss and ff (hop_kick on commit 67ec540, schematic). The fine path's lag remains, listed in signoff/pending.
+   * - R17a
+     - Band hops under drift after calibration lose lock; the fine gain a code moves 30 to 140% over temperature.
+     - Blocks hop_drift_lock
+     - Fine gain measured in lock before hops.
+     - Model bench drift case.
+     - Not built; 12, 15, 13 losses (model, 67ec540).
 
 Review of the second work orders
 --------------------------------

@@ -5,12 +5,12 @@ The loop logic is synthesisable SystemVerilog in rtl/, one module a file, with h
 | Module | Function |
 |---|---|
 | sequencer | Start-up, calibration of every ratio, relock, loss-of-lock recovery, retimer alignment |
-| band_search | Band bisection by counts, fine gain and band step from the same counts, store of every ratio |
+| band_search | Band bisection by counts, fine gain and the band steps to both neighbours from the same counts, store of every ratio |
 | frequency_counter | Gray-coded counter on the stop edge, synchronised into ref_clk |
 | loop_gain | Proportional and integral gains scaled by the measured fine gain and TDC LSB |
 | tdc_gain | TDC LSB against one main phase step (T/8), averaged over 64 one-cycle steps about a swept lock point |
 | lock_detect | Lock after 32 cycles within 2 LSB, loss after 4 saturated cycles, blanking after a restart or a hop |
-| band_hop | Band step in lock with the stored band step as a fine offset |
+| band_hop | Band step in lock with the stored step of the pair crossed as a fine offset |
 | vernier | Chopped 6-step binary search of every pair, mean code, tracking with a dead band, vernier_fail |
 | mode_switch | Odd gates, comparator strobes and trim reload for fallback |
 | regs | Register block on ref_clk |
@@ -18,7 +18,7 @@ The loop logic is synthesisable SystemVerilog in rtl/, one module a file, with h
 
 ## Operation
 
-After reset the band sits at 8, the fine code at 32, every trim at 32, the odd gates are closed and the divider is held in restart. The sub line is powered throughout. Setting the enable bit starts the calibration. For each ratio from 12 to 16 the divider is restarted and the band is bisected at fine code 32 over windows of 1,024 reference cycles, keeping the slowest band whose count still reaches the window. The fine codes 16 and 48 of that band and fine code 32 of its slower neighbour are then counted over four windows. Their counts give the fine gain, the fine code of the target and the band step in 1/16 LSB, and the nearer of the two bands is stored. A ratio whose fine code falls outside 0 to 63 is stored as not calibrated.
+After reset the band sits at 8, the fine code at 32, every trim at 32, the odd gates are closed and the divider is held in restart. The sub line is powered throughout. Setting the enable bit starts the calibration. For each ratio from 12 to 16 the divider is restarted and the band is bisected at fine code 32 over windows of 1,024 reference cycles, keeping the slowest band whose count still reaches the window. The fine codes 16 and 48 of that band and fine code 32 of its slower neighbour are then counted over four windows. Their counts give the fine gain, the fine code of the target and the band step in 1/16 LSB, and the nearer of the two bands is stored. Fine code 32 of the stored band's other neighbour (the faster one, or the next slower one when the slower neighbour is stored) is counted last, so the step to each neighbour of the stored band is measured. For a stored slower neighbour, the fine gain is the searched band's gain scaled by the ratio of the two bands' counts, because the relative fine gain changes by only about 1% a band. A ratio whose fine code falls outside 0 to 63 is stored as not calibrated. The search takes 4 windows of 1,024 cycles and 4 of 4,096, about 20,700 reference cycles a ratio.
 
 The selected ratio is then loaded, the divider is restarted on a reference edge with the retimer on main phase 4, and the retimer is stepped toward the reference (two phases while the TDC is saturated, otherwise the nearest whole number of phases) before the loop closes. At the first lock after reset, the TDC step of one main phase is measured, the loop gains of every ratio are recomputed from it, and the vernier runs.
 
@@ -38,9 +38,11 @@ The sequencer moves the band one cycle before the filter takes the matching load
 
 ### Relock, loss of lock and band hop
 
-A write of a new ratio restarts the divider on the target's stored band and fine code, shifted by the drift of the active ratio (its present code, referred to its stored band, minus its stored code). A shifted code beyond 55 or below 8 moves one band. Loss of lock (4 saturated cycles when locked) and a pull-in that stays saturated for 128 cycles or does not lock within 1,023 cycles both start a new band search of the active ratio on the running divider.
+A write of a new ratio restarts the divider on the target's stored band and fine code, shifted by the drift of the active ratio (its present code, referred to its stored band by the stored steps, minus its stored code). A shifted code beyond 55 or below 8 moves one band by the target's step in that direction. Loss of lock (4 saturated cycles when locked) and a pull-in that stays saturated for 128 cycles or does not lock within 1,023 cycles both start a new band search of the active ratio on the running divider.
 
-In lock, a fine code at 56 or above moves to the next faster band and one below 8 to the next slower band. The filter is loaded with the code moved by the band step, bent by g x S for the fine gain's scaling with the band, on the same edge as the band. A hop is made only if its landing code lies at least 8 codes inside the opposite threshold, and 64 cycles must pass between hops. A hop blanks loss of lock for 32 cycles and keeps the lock flag.
+In lock, a fine code at 58 or above moves to the next faster band and one below 6 to the next slower band. The filter is loaded with the landing code on the same edge as the band. The landing code is the code moved by the step of the pair of bands that the hop crosses, bent for the fine gain's scaling with the band: with x the code from mid-scale, S the step and g the relative fine gain per code (gain32 over 2^17), a hop to the faster band lands at x - S - g(x - S)S, and one to the slower band at x + S + g(x + S)S, for a step counted in codes of the band left. A hop from the stored band takes the step measured toward the band it moves to. A hop back to the stored band crosses a measured pair from its far side, with the step in codes of the band reached, and lands at x -+ S -+ gxS. A pair beyond the two measured ones takes the stored step of the same direction, which is the step of its neighbouring pair. The band ratio of the ring falls from about 7.4% to 3.9% across the sixteen bands (model bench band table at tt), so adjacent steps differ by up to about 10%, and a hop across an unmeasured pair can land about 2 codes off. In the model bench's drift case (doc/model.md) the band table moves between -40 and 125 C after calibration, which brings at most one hop each way from the stored band. Those hops still lose lock, 12, 15 and 13 times at tt, ss and ff (model bench on commit 67ec540), because the fine gain a code changes by 30 to 140% over that range while the steps are counted in codes at calibration (doc/notes/hop_drift_fine_gain.md).
+
+A hop is made only if its landing code lies at least 8 codes inside the opposite threshold, and 64 cycles must pass between hops. The widest step, about 42 codes from band 2 to band 1 at ss (hop_kick bench), needs the thresholds 6 codes from either end to keep that margin. A hop blanks loss of lock for 32 cycles and keeps the lock flag.
 
 ### Vernier and fallback
 
@@ -88,11 +90,12 @@ With CALIBRATE at 0 (the default of hanvern_cosim) the codes come from the param
 | 3 | read, write | Bits 2:0 ratio slot (ratio minus 12, at most 4), bits 5:4 pair |
 | 4 | read | Slot: bit 7 calibrated, bits 3:0 band |
 | 5 | read | Slot: fine code in 1/4 LSB |
-| 6 | read | Slot: band step in 1/4 LSB |
+| 6 | read | Slot: band step to the slower neighbour in 1/4 LSB |
 | 7 | read | Slot: gain32 divided by 4 |
 | 8, 9 | read | Slot: proportional and integral gain, held at 255 |
 | 10 | read | Pair: trim code |
 | 11 | read | tdc_scale divided by 64 |
+| 12 | read | Slot: band step to the faster neighbour in 1/4 LSB |
 
 A write of a ratio outside 12 to 16, a select beyond slot 4, a control value with unused bits set, or any write to addresses 4 to 15 is refused. It sets bit 3 of the status and changes nothing else.
 
@@ -102,7 +105,7 @@ benches/logic.py builds benches/logic/logic_bench.sv with the logic and the real
 
 | Model | Values |
 |---|---|
-| Oscillator | 5.2 GHz at band 0 and fine 32, 7% a band, 0.19% a fine LSB, fine path through a 200 ps pole, band at once |
+| Oscillator | 5.2 GHz at band 0 and fine 32, 7% a band, 0.19% a fine LSB, fine path through a 200 ps pole, band at once. In band_hop_uneven the band ratio falls by 0.15% a band |
 | Divider | Restart sampled on the oscillator edge, ratio taken at each output edge, prescaler f/4 |
 | Retimer | Stop delayed by the selected phase times T/8 |
 | TDC | 6 ps LSB, 16 flops, a stop in the later half of the reference cycle reads zero |
@@ -112,20 +115,21 @@ The cases, each from reset, and their results from `signoff sim signoff/hanvern.
 
 | Case | Checks | Result |
 |---|---|---|
-| cold_start_16 | Lock with gates open, frequency within 0.01%, TDC levels 4 to 11, every pair within 1 ps, every ratio calibrated, TDC scale within 5% of 166 and the measured TDC step within 3% of the model's | pass, 84,161 cycles to open gates, TDC step 0.65% high |
-| cold_start_12 | As cold_start_16 at ratio 12 | pass, TDC step 0.24% high |
-| ratio_change | 0.4% drift, then 16 to 13 and back, each relock within 250 cycles (1 us) | pass, 74 cycles |
-| ratio_change_drift | 7% slower over 120 us with hops, then 16 to 12 from the shifted codes within 250 cycles | pass, 96 cycles, band 7 loaded |
-| loss_of_lock | 5% frequency step: lock lost within 100 cycles, new band, relock | pass, 17,012 cycles |
+| cold_start_16 | Lock with gates open, frequency within 0.01%, TDC levels 4 to 11, every pair within 1 ps, every ratio calibrated, TDC scale within 5% of 166 and the measured TDC step within 3% of the model's | pass, 105,328 cycles to open gates, TDC step 0.10% low |
+| cold_start_12 | As cold_start_16 at ratio 12 | pass, TDC step 0.01% high |
+| ratio_change | 0.4% drift, then 16 to 13 and back, each relock within 250 cycles (1 us) | pass, 78 cycles |
+| ratio_change_drift | 7% slower over 120 us with hops, then 16 to 12 from the shifted codes within 250 cycles | pass, 90 cycles, band 7 loaded |
+| loss_of_lock | 5% frequency step: lock lost within 100 cycles, new band, relock | pass, 21,162 cycles |
 | band_hop | 8% slower over 160 us: a hop to a faster band with no loss of lock and no saturated TDC code in lock | pass, band 4 to 3 |
+| band_hop_uneven | With the tapered bands, 8% slower over 160 us, then 6% faster than at the start over 280 us and back over 120 us: hops to both neighbours of the stored band and back from each, no loss of lock, TDC levels 3 to 13 in lock | pass, band 4 to 3, 4 and 5 and back, TDC levels 6 to 9 |
 | cal_fail | Oscillator at half frequency: cal_fail, codes parked, gates closed, loop open | pass |
 | vernier_fail | Comparator of pair 2 stuck high: vernier_fail, the other pairs trimmed | pass |
 | refused_write | Ratios 17 and 11, address 14 and a stored-code address refused and flagged, nothing stored lost, still locked | pass |
 | fallback | Gates closed and strobes stopped within 4 cycles, lock held, trims held, gates reopened only after the reload wait | pass |
-| integer_carry | A 0.8% drift and back in lock. At every integer carry or borrow of the code, the sum of fine and dither over the next four sd_clk edges lies within one LSB of four times the codes before and after | pass, 10 carries up and 10 down |
+| integer_carry | A 0.8% drift and back in lock. At every integer carry or borrow of the code, the sum of fine and dither over the next four sd_clk edges lies within one LSB of four times the codes before and after | pass, 26 carries up and 26 down |
 | vernier_track | In tracking after a cold start, the pair offsets step to balance codes of 40.5, 24.5, 36.5 and 27.5 with comparator offsets of 0.15, -0.1, 0.05 and -0.15 ps. Every trim must reach the two codes either side of its balance within 45 cycles a code of distance plus 45, and stay there for 360 cycles | pass, 434 to 614 cycles for 13 to 17 codes (36.1 cycles a code) |
 
-The bench printed failures = 0, cases = 12 and unknown_outputs = 0, with 11.4 s of simulation CPU and 16.8 s to build (commit 294a08b). On a copy of the tree with TRACK at 15 (a decision every 16 cycles), vernier_track failed 5 checks and every other case passed. With the fine code split as it was before the code word (code[9:4] on the reference edge, the fraction through the toggle), the integer_carry case flagged all 74 carries on a copy of the tree. The logic fault (tests/faults/hop_band_early.patch) moves the band of a hop one cycle before its fine offset. Before the code word a patched copy printed failures = 5. With the code word the band reaches the pins with the next toggle, so it shows early only if the code also moved in that cycle, and a patched copy printed failures = 0 (doc/notes/logic_code_word.md).
+The bench printed failures = 0, cases = 13 and unknown_outputs = 0, with 18.4 s of simulation CPU and 27.2 s to build (`signoff sim signoff/hanvern.toml logic` on commit 67ec540). On a copy of the tree with TRACK at 15 (a decision every 16 cycles), vernier_track failed 5 checks and every other case passed. With the fine code split as it was before the code word (code[9:4] on the reference edge, the fraction through the toggle), the integer_carry case flagged all 74 carries on a copy of the tree. With the logic of commit 0fd10b9, which used one band step for hops both ways, band_hop_uneven reached TDC levels 0 to 15 and failed. The logic fault (tests/faults/hop_band_early.patch) moves the band of a hop one cycle before its fine offset. On a patched copy of commit 67ec540 the bench printed failures = 6: band_hop lost lock with 36 saturated TDC codes, and band_hop_uneven failed its level check. tests/faults/fine_pins_early.patch gave failures = 3 (band_hop, band_hop_uneven and integer_carry).
 
 These figures hold for the logic around the stated model values above. The specification's relock, vernier, bandwidth and peaking rows come from the model bench (doc/model.md), which fits the models to block runs at each corner.
 

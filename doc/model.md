@@ -48,7 +48,7 @@ The bandwidth and peaking come from the discrete Fourier transform of the step r
 
 ## Results
 
-From `signoff sim signoff/hanvern.toml model --corner CORNER` on commit 0fd10b9 with the drift case added (schematic, with the models fitted at that corner). Up to the pull-in, the model log of each corner is the same as that of the bench without the drift case on the same package.
+From `signoff sim signoff/hanvern.toml model` at the three corners on commit 67ec540 (schematic, with the models fitted at each corner). The three corners ran side by side.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -57,28 +57,30 @@ From `signoff sim signoff/hanvern.toml model --corner CORNER` on commit 0fd10b9 
 | TDC LSB (ps) | 6.211 | 7.957 | 5.153 |
 | Trim step (ps a code) | 0.861 | 0.807 | 0.869 |
 | Divider delay (ps) | 54.2 | 80.4 | 37.6 |
-| relock_ns | 670 (14 to 16) | 518 (13 to 12) | 314 (16 to 12) |
+| relock_ns | 218 (14 to 16) | 358 (13 to 12) | 178 (14 to 13) |
 | vernier_settle_ns | 248 | 248 | 248 |
 | vernier_residual_ps | 0.35 | 0.52 | 0.27 |
-| bandwidth_mhz | 10.10 | 10.55 | 9.72 |
-| peaking_db | 0.12 | 0.13 | 0.57 |
-| tdc_step_lsb against tdc_step_model_lsb | 5.078, 5.031 | 3.898, 3.927 | 6.070, 6.065 |
-| tdc_step_bias_pct | 0.93 | -0.73 | 0.09 |
-| pull_in_ns | 68,276 | 68,092 | 68,072 |
-| drift_lock_losses | 17 | 18 | 20 |
-| drift_hops | 17 | 21 | 12 |
-| drift_saturated_cycles | 539 | 545 | 413 |
-| drift_unlocked_at_end | 3 | 4 | 8 |
-| drift_losses_without_hop | 0 | 0 | 8 |
-| First loss (calibrated at, ratio, band, table at) | 125 C, 12, 8 to 7, -13.2 C | 125 C, 12, 7 to 6, 28.1 C | 125 C, 12, 12 to 11, 115.3 C |
-| drift_bands_cpu_s, the end band decks | 298 | 134 | 130 |
-| cpu_s | 581 | 399 | 402 |
+| bandwidth_mhz | 9.03 | 10.78 | 8.99 |
+| peaking_db | 0.02 | 0.12 | 0.40 |
+| tdc_step_lsb against tdc_step_model_lsb | 5.258, 5.031 | 3.922, 3.927 | 6.078, 6.065 |
+| tdc_step_bias_pct | 4.50 | -0.13 | 0.22 |
+| pull_in_ns | 85,084 | 84,676 | 84,688 |
+| drift_lock_losses | 12 | 15 | 13 |
+| drift_hops | 12 | 16 | 6 |
+| drift_saturated_cycles | 389 | 472 | 217 |
+| drift_unlocked_at_end | 4 | 6 | 10 |
+| drift_losses_without_hop | 0 | 0 | 7 |
+| First loss (calibrated at, ratio, band, table at) | 125 C, 12, 8 to 7, -26.1 C | 125 C, 12, 7 to 6, 20.6 C | 125 C, 12, 12 to 11, 116.9 C |
+| drift_bands_cpu_s, the end band decks | 305 | 153 | 158 |
+| cpu_s | 607 | 422 | 474 |
 
-The relock at tt and ss lies above the 500 ns of the relock_stretch row. The TDC step reads within 1% of the model's own step at every corner, so the loop gains no longer carry the corner-dependent bias of doc/notes/model_tdc_step_bias.md. A trial of the logic bench's cold start at the three corners' LSB gave errors between -1.1 and -0.5% with 64 frames and between -1.7 and -0.2% with 128, so the measurement keeps 64 frames.
+Every relock lies within the 500 ns of the relock_stretch row. The pull-in takes about 17 us longer than with one neighbour counted, because its band search counts one more window of 4,096 cycles.
 
-The drift case loses lock at every corner, so hop_drift_lock fails at all three. The logic stores one band step for each ratio, counted at calibration from its band toward the slower neighbour at mid code, and uses it for hops both ways and at every temperature until the next search. At tt each of the 17 hops was followed by a loss of lock, and at ss 18 of the 21. In the tt tables at code 32, band 8 lies 28.2 codes of its own fine gain above band 9 and 30.7 below band 7 at 125 C, and 21.7 and 24.2 at -13.2 C, where the first loss came on a hop from band 8 to band 7 with the step counted at 125 C. At fine 0 the ff ring runs 28 to 30% faster at 125 C than at -40 C, and the fine range of each band is about half as wide. At 125 C each of bands 0 to 4 leaves a gap to its slower neighbour, bands 5 and 6 overlap by 3.5% of the narrower band, and 4.0 GHz lies at fine code 60 of band 6, below fine 0 of band 5. Ratio 16 calibrated there lost lock with no hop after the table had cooled by 4 C, and 8 of the 20 ff losses came with no hop since the last lock.
+The TDC step at tt reads 4.5% above the model's own step, against the 3% of tdc_step_agreement. The measurement spreads by about -2 to +4.5% with the moment of the first lock, which the longer calibration moved (doc/notes/tdc_step_spread.md). The loop gains follow the measured step, so the bandwidth spreads with it (9.0 to 10.8 MHz at tt over the same starts).
 
-On a copy of the bench that averaged the stop error in lock over blocks of 500 cycles, the ramp moved the mean error from its value in the holds by about 0.5 ps at tt and 0.6 ps at ss, and by about 5 ps at ff, which is one TDC LSB there. The end band decks ran beside the corner's own decks on a shared machine, so their CPU time, and cpu_s with it, varies from run to run (250, 121 and 107 s in an earlier run with the same decks).
+The drift case loses lock at every corner, so hop_drift_lock fails at all three. Each of the 12 hops at tt and 15 of the 16 at ss were followed by a loss of lock. The steps to both neighbours are counted at calibration, but the relative fine gain a code changes by 30 to 140% over the temperature range while the band ratios hold, so a step counted in codes at one end lands several codes off at the other (doc/notes/hop_drift_fine_gain.md). At ff the fine range at 125 C no longer spans the band step of bands 0 to 4, and 7 of the 13 ff losses came with no hop.
+
+On a copy of the bench that averaged the stop error in lock over blocks of 500 cycles, the ramp moved the mean error from its value in the holds by about 0.5 ps at tt and 0.6 ps at ss, and by about 5 ps at ff, which is one TDC LSB there (logic of commit 0fd10b9). The end band decks run beside the corner's own decks, so their CPU time, and cpu_s with it, varies with the load of the machine.
 
 ## Fault
 

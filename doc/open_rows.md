@@ -6,6 +6,20 @@ Each row of the specification or of the project's configuration that is not met 
 
 In the tree: 66.93% at ff, with 10.82% at tt and 18.72% at ss (whole run of commit 363ef2f, schematic, switched-capacitor fine DAC reference). With the former reference the ff figure was 18.03% with the codes held 7 ns and 66.1% with them held 11.5 ns (doc/notes/loop_hold_and_timing.md), although the ring is within 30 ppm of its end frequency from 5 ns at ff, so the figure crosses the limit with a setting that should not move it and agreement at ff is not shown. The ff loop drifted -0.73 ps a reference cycle in its held cycles. No attempt has been made on the ff figure with the present reference.
 
+## hop_drift_lock (at most 0 losses of lock)
+
+In the tree: 12, 15 and 13 losses at tt, ss and ff (model bench on commit 67ec540, models fitted at each corner). The drift case calibrates every ratio at one end of -40 to 125 C, locks each ratio and moves the band table to the other end and back (doc/model.md).
+
+1. As first built, band_search counted one step a ratio, toward the slower neighbour, and band_hop used it for hops both ways: 17, 18 and 20 losses (model bench on commit ece68c6). Every hop at tt was followed by a loss, 18 of 21 at ss.
+2. band_search counts the step to each neighbour of the stored band, band_hop takes the step of the pair it crosses, and the hop thresholds move to 6 and 58 to keep 8 codes of hysteresis with the larger step (commit 67ec540): 12, 15 and 13 losses. Each of the 12 hops at tt and 15 of the 16 at ss were still followed by a loss, because the relative fine gain a code changes by 36, 30 and 140% from 125 to -40 C at tt, ss and ff while the band ratios change by at most 7% (doc/notes/hop_drift_fine_gain.md). At ff 125 C bands 0 to 4 leave gaps, and 7 of the 13 losses came with no hop.
+3. Not in the tree: on a copy of commit 67ec540 whose band_hop scaled both steps and its bend by the fine gain of the present band at calibration over that at the present temperature, read from the bench's own tables (a perfect measurement of the fine gain in lock), the tt drift case still lost lock 7 times (own run of the Verilator part on the tt package of the run above). Two cycles after each first hop of a case, with the loop acting, the DCO ran 0.06 to 0.36% fast. Likely causes are the band ratios themselves, which move by up to 4% of a step at tt, and the steps taken at mid code while the hops start at codes 6 and 58; their parts were not separated.
+
+A measurement of the fine gain in lock against the retimer's phase step would take the landing to about what attempt 3 shows, which is not yet enough. The next attempt must also carry the change of the band ratio, for example by counting the landing band at the hop's own codes in lock through the frequency counter, or by letting the loop take up a hop more softly. The row stays listed in signoff/pending.
+
+## tdc_step_agreement at tt (at most 3%)
+
+In the tree: 4.50% at tt, 0.13% at ss and 0.22% at ff (model bench on commit 67ec540). The logic's TDC step measurement spreads by about -2 to +4.5% with the moment of the first lock, with this logic and with that of commit 0fd10b9, which gave 0.93% in the bench and 3.73% with its reset released two cycles later (doc/notes/tdc_step_spread.md). 128 frames in place of 64 gave 4.03% at tt (own run of the Verilator part on the same package). The row was met before by where the first lock happened to fall. The fix is a finer sweep of the lock point, not yet built.
+
 ## The crossing rows, met: crossing_ss_cold_high, crossing_tt_cold_high and crossing_ff_rc_high_high (at least 4.0 GHz), crossing_ff_hot_low, crossing_ff_hot_rc_low_low and crossing_ss_rc_low_low (at most 3.0 GHz)
 
 In the tree: attempt 5 meets all six rows (figures below). Before it, band 0 at fine 63 gave 2.817 GHz at ss_cold, 3.931 GHz at tt_cold and 3.146 GHz at ff_rc_high, and band 15 at fine 0 gave 4.109 GHz at ff_hot, 4.175 GHz at ff_hot_rc_low and 3.465 GHz at ss_rc_low (`signoff sim signoff/hanvern.toml crossing --corner tt`, own run on commit a9accb1, schematic). Attempts 1 to 3 were made on the first two rows; the other four came with the crossing bench's new conditions and share their cause, and attempts 4 and 5 cover all six.
@@ -21,13 +35,14 @@ Analysis (doc/notes/dac_reference_law.md): the ring's frequency goes as I/(cscal
 
 ## hop_kick (at most 10 ps)
 
-In the tree: 40.4, 44.1 and 31.9 ps at tt, ss and ff (whole run of commit 363ef2f, with the switched-capacitor fine DAC reference); 40.2, 24.0 and 24.1 ps with the vdd-independent fine DAC and the faster replica bias (`signoff sim signoff/hanvern.toml hop_kick` at each corner, own runs).
+In the tree: 18.21, 19.65 and 16.40 ps at tt, ss and ff, each on the hop up (`signoff sim signoff/hanvern.toml hop_kick` on commit 67ec540). Before it, with one step for both hops: 40.4, 44.1 and 31.9 ps (whole run of commit 363ef2f, with the switched-capacitor fine DAC reference) and 40.2, 24.0 and 24.1 ps with the vdd-independent fine DAC and the faster replica bias (`signoff sim signoff/hanvern.toml hop_kick` at each corner, own runs).
 
 1. As built, the band and fine codes change at one edge: 53.3, 56.3 and 21.3 ps with the divider-referenced DAC (sign-off run of commit 75bed78), and the figures above with the present DAC (doc/notes/hop_kick.md).
 2. Landing code of the hop up 4 codes lower, as a band step measured toward the faster neighbour would give (copy of the bench at tt): 23.4 ps.
 3. Landing code corrected and the band bits delayed 200 ps behind the fine bits (copy at tt): 9.3 ps. At ss the hop up with the band bits 800 ps late gave 2.0 ps with a 12.8 ps peak near 1 ns. A fixed delay cannot serve every corner, since the fine path lags about 0.3 ns at tt and 0.8 ns at ss.
+4. band_search counts the step to each neighbour and band_hop takes the step toward the band it moves to, with the hops from codes 58 and 5 (commit 67ec540): 18.21, 19.65 and 16.40 ps, the hops down 7.63, 12.28 and 4.69 ps. The hysteresis is 16.88, 11.06 and 18.69 codes. With the hops from 56 and 7 the same steps gave 16.66, 18.04 and 15.27 ps but only 7.19 codes of hysteresis at ss, where the step from band 2 to band 1 is 42.1 codes (own runs).
 
-With the faster replica bias the fine step settles within about 0.7 ns at every corner, and 5 to 13 ps arise in the first 250 to 400 ps after a hop. The rest is the short landing of the hop up, which leaves the ring 0.67%, 0.16% and 0.41% fast at tt, ss and ff. The repairs lie in band_search and band_hop (the step toward the band moved to) and in a band delay that tracks the fine path, or a fine path as fast as the band switch (design review R17). None is built, and the row waits until the whole specification is built. Taking the landing step toward the faster band would cost about 1 code of the hop hysteresis at ss, an estimate from the residual frequency that was not run, so that repair also needs a narrower band step at ss (R16).
+With the faster replica bias the fine step settles within about 0.7 ns at every corner, and 5 to 13 ps arise in the first 250 to 400 ps after a hop. With the landing step toward the band moved to (attempt 4) the rest is the trailing fine path and a landing on a whole code, up to half a code off (0.09, -0.08 and 0.12% at the end of the period of the hop up at tt, ss and ff). The remaining repair is a band delay that tracks the fine path, or a fine path as fast as the band switch (design review R17). It is not built, and the row waits until the whole specification is built.
 
 ## freq_step_agreement (at most 20%)
 

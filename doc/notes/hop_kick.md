@@ -1,33 +1,29 @@
 # Band hop kicks the ring past 10 ps
 
-The hop_kick bench (schematic, every DCO load) moves the band and the fine code together at one edge, as band_hop does, and compares the ring phase one reference period later with the phase it would have had at the frequency before the hop. With the vdd-independent fine DAC and the faster replica bias of commit 89ca313, the worst kick is 40.2 ps at tt, 24.0 ps at ss and 24.1 ps at ff, against 10 ps. The band step is 30.9, 38.3 and 24.3 LSB, which leaves a hysteresis of 15.6, 8.1 and 22.5 LSB against 8. All figures come from `signoff sim signoff/hanvern.toml hop_kick` at each corner on that tree. The ff run was repeated once the bench started its stall ladder at 3 ps and gave the same figures with two stalled transients instead of four.
-
-The bench now runs both hops in one deck after one power-up, and three decks a corner simulate 35.2 ns in place of four decks and 43.8 ns. Runs of that bench outside the sign-off run gave the same worst kicks (40.2, 24.0 and 24.1 ps at tt, ss and ff) and hysteresis (15.7, 8.1 and 22.5 LSB), with one count more of band step at tt. The kick of the ss hop down moved from 10.7 to 9.9 ps, because the hop down now comes 14.3 ns into the run instead of 7.5 ns and its fit holds less of the power-up drift. The ff runs start at 2 ps, where the 3 ps start stalled in all three decks.
+The hop_kick bench (schematic, every DCO load) moves the band and the fine code together at one edge, as band_hop does, and compares the ring phase one reference period later with the phase it would have had at the frequency before the hop. It counts the band of 4.0 GHz at fine 16 and 48 and both neighbours at fine 32 as band_search does, and lands the hop up from code 58 and the hop down from code 5 with the step toward the band moved to. The worst kick is 18.21 ps at tt, 19.65 ps at ss and 16.40 ps at ff, against 10 ps, and the hysteresis is 16.88, 11.06 and 18.69 LSB against 8 (`signoff sim signoff/hanvern.toml hop_kick` at each corner on commit 67ec540). The three decks of a corner simulate 37.0 ns.
 
 | Corner | Hop | Codes | Kick (ps) | Residual (ppm) | Driver skew (ps) |
 |---|---|---|---|---|---|
-| tt | up | band 2 to 1, code 56 to 24 | -40.2 | +6657 | 3.3 |
-| tt | down | band 2 to 3, code 7 to 38 | +8.7 | +79 | 1.8 |
-| ss | up | band 1 to 0, code 56 to 16 | -24.0 | +1623 | 2.4 |
-| ss | down | band 1 to 2, code 7 to 46 | +10.7 | -343 | 2.9 |
-| ff | up | band 5 to 4, code 56 to 31 | -24.1 | +4081 | 2.9 |
-| ff | down | band 5 to 6, code 7 to 31 | +5.1 | -63 | 2.7 |
+| tt | up | band 2 to 1, code 58 to 23 | -18.2 | +903 | 5.2 |
+| tt | down | band 2 to 3, code 5 to 36 | +7.6 | +383 | 1.8 |
+| ss | up | band 2 to 1, code 58 to 17 | -19.7 | -794 | 5.4 |
+| ss | down | band 2 to 3, code 5 to 41 | +12.3 | +185 | 1.6 |
+| ff | up | band 2 to 1, code 58 to 25 | -16.4 | +1160 | 4.8 |
+| ff | down | band 2 to 3, code 5 to 35 | +4.7 | +1024 | 1.6 |
 
-A negative kick is a ring that runs early. The residual is the frequency over the last nanosecond of the period against that before the hop.
+A negative kick is a ring that runs early. The residual is the frequency over the last nanosecond of the period against that before the hop. The band steps are 30.75, 35.88 and 29.44 LSB toward the slower band and 35.88, 42.12 and 33.94 LSB toward the faster one.
 
 ## Cause
 
-Two sources remain, and they separate in the traces of phase error against time after the hop.
+The fine step trails the band. The band capacitors switch at once, while the new fine code passes the vbp filter and the replica amplifier, so the error moves by about 13 ps for the hops up and by 8 to 9 ps for the hops down within the first 250 to 400 ps (runs of commit 89ca313 at tt and ss; 9 and 5 ps at ff). It changes slowly after that, so the fine path has settled within about 0.7 ns.
 
-The fine step still trails the band. The band capacitors switch at once, while the new fine code passes the vbp filter and the replica amplifier, so the error moves by about 13 ps for the hops up and by 8 to 9 ps for the hops down within the first 250 to 400 ps at tt and ss, and by 9 and 5 ps at ff. It changes slowly after that, so the fine path has settled within about 0.7 ns. With the divider-referenced DAC the error of the ss hop up was still growing at 3.3 ns.
+A hop lands on a whole code in the bench, up to half a code off the landing that band_hop computes in sixteenths, which leaves residuals of up to about 0.1% (4 ps a period).
 
-The hop up lands short. band_search measures the band step toward the slower neighbour only, and band_hop reuses it for a hop up, while the relative band step grows toward the faster bands. At tt the ring is still 0.67% fast at the end of the period, about 3.3 codes at the fine gain of band 2, and this drift makes up about 24 ps of the 40.2. At ss the ring is 0.16% fast (about 1 code) and at ff 0.41% fast (about 1.9 codes, 15 ps of the 24.1).
-
-The ff hops change one and two band bits with the code drivers 2.9 and 2.7 ps apart, and show no glitch of the kind that the four-bit hop from band 7 to band 8 gave with the divider-referenced DAC.
+With one step for both hops, measured toward the slower band, the worst kicks were 40.4, 44.1 and 31.9 ps at tt, ss and ff (whole run of commit 363ef2f), and in runs of commit 89ca313 the hop up landed about 3.3, 1.0 and 1.9 codes short. The step toward the faster band is 15 to 17% larger at every corner.
 
 ## Hysteresis
 
-The hysteresis is met at every corner, but at ss only by 0.12 codes, on the hop up from band 1 to band 0, which is the largest relative step of the binary bank. The bench takes the landing code from the step that band_hop uses. A hop up that lands where the ring keeps its frequency would land about 3.3, 1.0 and 1.9 codes lower at tt, ss and ff, as the residuals above show, which leaves about 12.3, 7.1 and 20.6 codes. This is an estimate from the residual, not a run. The landing fix below therefore takes the ss row under 8 codes unless the band step at ss is narrowed at the same time, for example by the thermometer bank of the design review (section "Review of the calibrated loop", R16).
+The step toward the faster band sets the hysteresis of the hop up. From the thresholds of 56 and 8 it left 7.19 codes at ss (own run of the bench with those thresholds), since the step from band 2 to band 1 is 42.1 codes there. band_hop therefore hops at 58 and below 6, which gives 11.06 codes at ss, about 4 codes more than the former thresholds at every corner.
 
 ## Runs with the divider-referenced DAC
 
@@ -52,9 +48,7 @@ With the landing code corrected and the band bits delayed 200 ps behind the fine
 
 ## Fix
 
-Not fixed, because the repairs lie outside the bench. The changes that the runs point to are these:
+The landing step toward the band moved to is built (band_search and band_hop). The changes still open are these:
 
-- band_search also counts the faster neighbour at mid code, and band_hop uses the step toward the band it moves to. This removes most of the drift of the hop up (about 24 ps at tt) and costs about 1 code of hysteresis at ss.
 - The band bits reach the bank through a delay that tracks the fine path, or the fine path is made as fast as the band switch. With the faster replica bias the lag is down to about 0.25 ns, which still leaves 8 to 13 ps.
 - The band code steps through one bit at a time when it carries over several bits, or a thermometer bank removes the multi-bit change, and the bias resistors of the bank are lowered so its capacitors settle within the first nanosecond.
-- The band step at ss is narrowed, so the landing fix keeps 8 codes of hysteresis.
