@@ -14,7 +14,9 @@ In the tree: 12, 15 and 13 losses at tt, ss and ff (model bench on commit 67ec54
 2. band_search counts the step to each neighbour of the stored band, band_hop takes the step of the pair it crosses, and the hop thresholds move to 6 and 58 to keep 8 codes of hysteresis with the larger step (commit 67ec540): 12, 15 and 13 losses. Each of the 12 hops at tt and 15 of the 16 at ss were still followed by a loss, because the relative fine gain a code changes by 36, 30 and 140% from 125 to -40 C at tt, ss and ff while the band ratios change by at most 7% (doc/notes/hop_drift_fine_gain.md). At ff 125 C bands 0 to 4 leave gaps, and 7 of the 13 losses came with no hop.
 3. Not in the tree: on a copy of commit 67ec540 whose band_hop scaled both steps and its bend by the fine gain of the present band at calibration over that at the present temperature, read from the bench's own tables (a perfect measurement of the fine gain in lock), the tt drift case still lost lock 7 times (own run of the Verilator part on the tt package of the run above). Two cycles after each first hop of a case, with the loop acting, the DCO ran 0.06 to 0.36% fast. Likely causes are the band ratios themselves, which move by up to 4% of a step at tt, and the steps taken at mid code while the hops start at codes 6 and 58; their parts were not separated.
 
-A measurement of the fine gain in lock against the retimer's phase step would take the landing to about what attempt 3 shows, which is not yet enough. The next attempt must also carry the change of the band ratio, for example by counting the landing band at the hop's own codes in lock through the frequency counter, or by letting the loop take up a hop more softly. The row stays listed in signoff/pending.
+4. Not in the tree: on a copy of commit 67ec540 whose band_hop took its landing codes from the bench, worked out each cycle from the present band table and fine shape so that the DCO keeps its frequency across the hop, the tt drift case lost lock 0 times, with no saturated TDC code in lock. With those landing codes moved by one code up or down it lost lock 5 and 4 times, with 22 to 38 saturated cycles in most cases (own runs of the Verilator part on the tt package of the run above). So the loop takes up less than one code (about 8 ps a reference cycle at the stop edge) of landing error after a hop.
+
+A measurement of the fine gain in lock against the retimer's phase step would take the landing to about what attempt 3 shows, which is not enough, since the loop takes up less than one code. The next attempt needs the landing well within a code at the temperature of the hop: the step scaled by the fine gain measured in lock, and then a trim of the landing code from the phase slope that the TDC shows in the cycles after the hop, or a loop that takes up more after a hop (a frequency-aided pull within the blanking). The row stays listed in signoff/pending.
 
 ## tdc_step_agreement at tt (at most 3%)
 

@@ -18,4 +18,4 @@ At ff the fine DAC's current falls behind the ring's as it warms: at 125 C, 0.73
 
 ## Fix
 
-Not fixed. A hop must land within about one code at the temperature where it happens, so the step in codes must follow the fine gain in lock. The step measured at calibration is a ratio of band frequencies times the fine gain of that moment, and the ratio holds. A measurement in lock of the fine gain against the retimer's phase step (T/8), both read by the TDC in frames like those of tdc_gain, gives the fine gain without the TDC LSB, which also moves with temperature; the stored step is then scaled by the fine gain at calibration over the fine gain now. The TDC step measurement already spreads by about 4% with the moment of the first lock (doc/notes/tdc_step_spread.md), which would leave about 1.5 codes on a step of 40, so that measurement needs a finer sweep of the lock point first. At ff hot the DCO itself needs a wider fine range before any logic can keep lock across the bands.
+Not fixed. A hop must land well within one code at the temperature where it happens: on the tt package of the run above, landing codes worked out from the present tables kept lock through every hop, and the same codes one code up or down lost lock 5 and 4 times (doc/open_rows.md). Hence the step in codes must follow the fine gain in lock. The step measured at calibration is a ratio of band frequencies times the fine gain of that moment, and the ratio holds. A measurement in lock of the fine gain against the retimer's phase step (T/8), both read by the TDC in frames like those of tdc_gain, gives the fine gain without the TDC LSB, which also moves with temperature; the stored step is then scaled by the fine gain at calibration over the fine gain now. The TDC step measurement already spreads by about 4% with the moment of the first lock (doc/notes/tdc_step_spread.md), which would leave about 1.5 codes on a step of 40, so that measurement needs a finer sweep of the lock point first. A perfect fine gain still left 7 losses at tt, since the band ratios themselves move by up to 4% of a step there (doc/open_rows.md), so the landing also needs a trim from the phase slope that the TDC shows in the cycles after the hop. At ff hot the DCO itself needs a wider fine range before any logic can keep lock across the bands.
