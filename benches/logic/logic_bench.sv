@@ -352,15 +352,24 @@ module logic_bench;
     check_lock(16, "after recovery");
   endtask
 
+  // lock, hop and tdc counters from this cycle on
+  task automatic clear_counts();
+    losses            = 0;
+    hops              = 0;
+    hops_up           = 0;
+    hops_down         = 0;
+    saturated_in_lock = 0;
+    lowest_in_lock    = 16;
+    highest_in_lock   = 0;
+  endtask
+
   task automatic hop_case();
     int cycles;
     logic [3:0] start_band;
     cold_start(16, 120000, cycles);
     check(cycles < 120000, "first lock");
-    start_band        = band;
-    losses            = 0;
-    hops              = 0;
-    saturated_in_lock = 0;
+    start_band = band;
+    clear_counts();
     // 8% slower over 160 us, more than the fine code can follow alone
     for (int step = 0; step < 40000; step++) begin
       scale = 1.0 - 0.08 * step / 40000.0;
@@ -384,15 +393,10 @@ module logic_bench;
     taper = 0.0015;
     cold_start(16, 120000, cycles);
     check(cycles < 120000, "first lock");
-    start_band        = band;
-    slowest_band      = band;
-    fastest_band      = band;
-    losses            = 0;
-    hops_up           = 0;
-    hops_down         = 0;
-    saturated_in_lock = 0;
-    lowest_in_lock    = 16;
-    highest_in_lock   = 0;
+    start_band   = band;
+    slowest_band = band;
+    fastest_band = band;
+    clear_counts();
     for (int step = 0; step < 40000; step++) begin
       scale = 1.0 - 0.08 * step / 40000.0;
       @(posedge ref_clk);
