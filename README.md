@@ -20,7 +20,7 @@ Hanvern is an integer-N all-digital PLL for the ASAP7 predictive kit that delive
 
 ## Results
 
-The figures below come from one whole `bash .ci/run` on a clean clone of commit 363ef2f; the later commits change documents and pending reasons only. That tree takes the fine DAC's current from the switched-capacitor reference (doc/notes/dac_reference_law.md), with the slow nodes of the reference preset and held through each deck's power-up (doc/notes/dac_reference_power_up.md), and runs the sub_line and comparator_sense benches on band 3, the band holding 4.0 GHz at every corner now. The frequency-step and fallback rows name figures of the loop bench (loop.freq_step_error_pct, loop.fallback_spread_ps and loop.fallback_glitches) that it does not print yet. The fstep bench that ran it before stays outside the sign-off run (signoff/outside.toml), and its last figures come from the sign-off run of commit 6279665, before the cells and logic of this tree. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench.
+The figures below come from one whole `bash .ci/run` on a clean clone of commit 4d3ea71; the later commits change documents, the model bench's time-out and the way the logic bench clears its counters. That tree takes the fine DAC's current from the switched-capacitor reference (doc/notes/dac_reference_law.md), with the slow nodes of the reference preset and held through each deck's power-up (doc/notes/dac_reference_power_up.md), and runs the sub_line and comparator_sense benches on band 3, the band holding 4.0 GHz at every corner now. The logic counts the band step to each neighbour of the stored band and hops at fine codes 58 and 6 (doc/logic.md). The model bench also carries every ratio through a drift of its band table between -40 and 125 C after calibration at either end, and the hops of that drift still lose lock, because the fine gain a code moves with temperature far more than the band ratios (doc/notes/hop_drift_fine_gain.md). The frequency-step and fallback rows name figures of the loop bench (loop.freq_step_error_pct, loop.fallback_spread_ps and loop.fallback_glitches) that it does not print yet. The fstep bench that ran it before stays outside the sign-off run (signoff/outside.toml), and its last figures come from the sign-off run of commit 6279665, before the cells and logic of this tree. Transistor figures are schematic (ngspice with 0.15 fF of estimated wire load on every net); nothing is drawn on this kit. The model rows come from the SystemVerilog real-number models with the real logic, fitted at each corner to short transistor runs of the same bench.
 
 The loop bench takes the two-run form at every corner, because the full transistor settle took 45 reference minutes at tt, over the 30 minutes at which the specification puts two runs in its place. It finds its band and fine code by short transistor runs, holds the codes until the ring has settled (7 ns at tt and ff, 11.5 ns at ss, where the bias still creeps), reads the TDC timing and the ring frequency on the loop deck held on the whole fine code of its preset, and sets its gains from the measured oscillator gain and TDC LSB. lock_spread_ps and start_error_ps come from the behavioural settling run fitted at that corner, which starts about 40 ps from lock. Ten reference cycles on transistors follow it: the first places the second on the lock point that its TDC count shows, the reference then moves two TDC steps earlier, and the model runs the same sequence (doc/notes/loop_cycles_step_aim.md). The cycles must keep every divider count and TDC code in range and correct the step, or the bench fails. The full transistor settle at tt runs with `make lock`. There the preset is interpolated between two held runs of the loop deck on the whole codes either side of 4.0 GHz, which also give the TDC timing (doc/notes/loop_held_pair.md), every figure comes from the transistor run, whose length the behavioural loop sets (24 reference cycles at most), and the settle is compared with the model started from the same state. Its last figures, with the former fine DAC reference, are a spread of 2.341 ps after a 39.2 ps start and 7.64% against the model (whole run of commit ee790d8, schematic, 78.7 CPU minutes on a machine 1.74 times slower than the reference); it has not been run with the switched-capacitor reference.
 
@@ -34,13 +34,14 @@ The loop bench takes the two-run form at every corner, because the full transist
 | lock_start_error (ps) | at least 30 | 40.37 (settling run) | 42.51 (settling run) | 44.53 (settling run) | loop |
 | phase_step_agreement (%) | at most 20 | 10.82 (transistor cycles against the model) | 18.72 (transistor cycles against the model) | 66.93 (transistor cycles against the model) | loop |
 | freq_step_agreement (%) | at most 20 | no value, the TDC saturated in the third cycle | 21.5 | no value, the TDC saturated in the fifth cycle | cycles (not built); figures of the fstep bench, sign-off run of commit 6279665 |
-| relock (ns) | at most 1000 | 670 | 518 | 314 | model |
-| relock_stretch (ns, stretch) | at most 500 | 670 | 518 | 314 | model |
+| relock (ns) | at most 1000 | 218 | 358.1 | 178 | model |
+| relock_stretch (ns, stretch) | at most 500 | 218 | 358.1 | 178 | model |
 | vernier_settle (ns) | at most 500 | 248 | 248 | 248 | model |
-| bandwidth (MHz) | 7 to 13 | 10.102 | 10.552 | 9.723 | model |
-| peaking (dB) | at most 2 | 0.115 | 0.129 | 0.570 | model |
-| tdc_step_agreement (%) | at most 3 | 0.928 | 0.731 | 0.089 | model |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 12, 0 | | | logic (no corner) |
+| bandwidth (MHz) | 7 to 13 | 9.030 | 10.783 | 8.986 | model |
+| peaking (dB) | at most 2 | 0.023 | 0.122 | 0.398 | model |
+| tdc_step_agreement (%) | at most 3 | 4.499 | 0.134 | 0.218 | model |
+| hop_drift_lock (losses of lock) | at most 0 | 12 | 15 | 13 | model (drift between -40 and 125 C after calibration) |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 6 cases, 0 unknown | 0, 13, 0 | | | logic (no corner) |
 | pushing (% of f for 1% of vdd) | at most 0.5 | 0.198 | 0.356 | 0.470 | pushing |
 | crossing_ss_cold_high, crossing_ff_hot_low (GHz) | at least 4.0, at most 3.0 | 4.584, 2.269 |  |  | crossing (sets SS at -40 C and FF at 125 C, 0.665 V) |
 | crossing_tt_cold_high, crossing_ff_rc_high_high (GHz) | at least 4.0 | 4.906, 5.125 |  |  | crossing (TT at 0.665 V and -40 C; FF at 0.735 V and -40 C with passives at 1.2) |
@@ -54,8 +55,8 @@ The loop bench takes the two-run form at every corner, because the full transist
 | trim_step_ratio | at most 2 | 1.044 | 1.044 | 1.063 | sub_line (codes 24 to 40 on the 4.0 GHz band) |
 | divider_ratio_errors, divider_restart_errors | 0 | 0, 0 | 0, 0 | 0, 0 | divider |
 | divider_fast_errors | 0 | 0 | 0 | 0 | divider_fast |
-| hop_kick (ps) | at most 10 | 40.4 | 44.1 | 31.9 | hop_kick |
-| hop_hysteresis (lsb) | at least 8 | 15.75 | 10.69 | 17.06 | hop_kick |
+| hop_kick (ps) | at most 10 | 18.21 | 19.65 | 16.40 | hop_kick |
+| hop_hysteresis (lsb) | at least 8 | 16.88 | 11.06 | 18.69 | hop_kick |
 | power (mW) | at most 32 | 5.17 |  |  | power |
 | power_fallback (mW, stretch) | none | 5.08 |  |  | power |
 
@@ -91,26 +92,26 @@ The spacing bench gives every transistor of the ring with its band banks and rep
 
 ![Spacings of the worst seed](doc/spacing.png)
 
-CPU minutes of each bench at each corner in the whole run of commit 363ef2f (`bash .ci/run` on a clean clone, empty HOME, CI=true, 8 cores, nothing else running), with reference minutes (60 over the comparator bench's 67.4 CPU seconds at tt in the same run) in parentheses. Every bench of the run shares the cores, so a bench takes more CPU than when run alone.
+CPU minutes of each bench at each corner in the whole run of commit 4d3ea71 (`bash .ci/run` on a clean clone, empty HOME, CI=true, 8 cores), with reference minutes (60 over the comparator bench's 77.2 CPU seconds at tt in the same run) in parentheses. Every bench of the run shares the cores, so a bench takes more CPU than when run alone. Short Verilator runs of the model bench went on beside the first minutes of the run.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 27.3 (24.3) | 26.0 (23.2) | 39.6 (35.2) |
-| spacing | 34.6 (30.8) | 35.2 (31.3) | 57.0 (50.7) |
-| oscillator | 11.5 (10.3) | 9.5 (8.5) | 13.6 (12.1) |
-| hop_kick | 10.4 (9.2) | 9.5 (8.5) | 13.7 (12.2) |
-| divider | 4.6 (4.1) | 4.4 (3.9) | 6.2 (5.6) |
-| divider_fast | 1.6 (1.4) | 1.8 (1.6) | 2.0 (1.8) |
-| sub_line | 5.1 (4.6) | 4.9 (4.4) | 5.9 (5.3) |
-| model | 4.6 (4.1) | 3.9 (3.5) | 4.4 (3.9) |
-| comparator_sense | 2.5 (2.2) | 2.4 (2.1) | 4.1 (3.6) |
-| power | 4.3 (3.8) |  |  |
-| comparator | 1.1 (1.0) | 0.1 (0.1) | 0.1 (0.1) |
-| pushing | 0.5 (0.4) | 0.4 (0.4) | 0.4 (0.4) |
-| crossing | 0.6 (0.6) |  |  |
-| logic | 0.2 (0.2) |  |  |
+| loop | 34.0 (26.4) | 32.6 (25.3) | 50.4 (39.2) |
+| spacing | 46.2 (35.9) | 46.3 (36.0) | 76.7 (59.6) |
+| oscillator | 15.6 (12.1) | 12.7 (9.9) | 17.8 (13.8) |
+| hop_kick | 13.1 (10.2) | 12.6 (9.8) | 17.9 (13.9) |
+| model | 13.7 (10.6) | 9.3 (7.3) | 9.8 (7.6) |
+| divider | 6.0 (4.7) | 6.0 (4.6) | 8.0 (6.2) |
+| divider_fast | 2.2 (1.7) | 2.6 (2.0) | 2.6 (2.0) |
+| sub_line | 7.3 (5.7) | 7.0 (5.5) | 7.8 (6.0) |
+| comparator_sense | 3.6 (2.8) | 3.1 (2.4) | 4.8 (3.7) |
+| power | 5.5 (4.3) |  |  |
+| comparator | 1.3 (1.0) | 0.1 (0.1) | 0.1 (0.1) |
+| pushing | 0.4 (0.3) | 0.4 (0.3) | 0.5 (0.4) |
+| crossing | 0.7 (0.5) |  |  |
+| logic | 0.4 (0.3) |  |  |
 
-The spec stage took 53.0 minutes of wall clock, and the benches 354 CPU minutes (315 reference minutes, against about 290 in the run budget). The spec stage ended with 32 of its 45 items passed, and every item that failed is on signoff/pending. Over their lines in reference minutes are the ff loop (35.2 against 28; 74.9 ns simulated in 36786 time points against 25137 for the 88.5 ns at ss, its cycles at a 2 ps step), the spacing bench at every corner (30.8, 31.3 and 50.7 against 18; a search deck of 19.75 ns and a measurement deck of about 6.4 ns a seed, the ff search at 1.5 ps because 2 ps stalled in two of four seeds), hop_kick with the oscillator (19.5, 17.0 and 24.3 against 12; one deck a corner each, 35.2 ns for hop_kick), and the divider benches together (5.5, 5.5 and 7.4 against 5), listed under run_budget in signoff/pending. The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665.
+The spec stage took 70.6 minutes of wall clock, the faults stage 9.6, and the benches 479 CPU minutes (372 reference minutes, against about 290 in the run budget). The spec stage ended with 31 of its 46 items passed, and every item that failed is on signoff/pending. The ff loop, which starts only when the first eight jobs free a core, ended 70 minutes into the stage. Over their lines in reference minutes are the ff loop (39.2 against 28; 74.9 ns simulated in 36786 time points, its cycles at a 2 ps step), the spacing bench at every corner (35.9, 36.0 and 59.6 against 18; a search deck of 19.75 ns and a measurement deck of about 6.4 ns a seed, the ff search at 1.5 ps), hop_kick with the oscillator (22.3, 19.7 and 27.7 against 12; 37.0 ns for hop_kick), the divider benches together (6.4, 6.6 and 8.2 against 5), the block rows (sub line, model, comparator, comparator sense and pushing: 20.4, 15.6 and 17.8 against 10, the model bench with its two band decks at -40 and 125 C at tt and one at ss and ff taking 10.6, 7.3 and 7.6) and power (4.3 against 4), listed under run_budget in signoff/pending. This run's comparator took 77.2 CPU seconds against 67.4 in the whole run of commit 363ef2f on the same machine, so the machine ran about 15% slower than in that run, and the CPU figures of the unchanged benches rose with it. The fstep bench took 71.3, 40.8 and 104.0 CPU minutes at tt, ss and ff in the sign-off run of commit 6279665.
 
 ![Lock transient](doc/lock_transient.png)
 

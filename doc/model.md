@@ -84,4 +84,4 @@ On a copy of the bench that averaged the stop error in lock over blocks of 500 c
 
 ## Fault
 
-tests/faults/fine_dac_msb_half.patch gives the top source of the fine DAC 16 of its 32 fins. The fine gain that the logic measures between codes 16 and 48 is then half the gain near most lock codes, so the loop gains double, and codes from 32 up fall by 16 LSB, so the DAC no longer rises from code 31 to 32. On a patched copy (schematic) the bench stopped at every corner, so every model row, bandwidth among them, gave no value and failed. At tt the cold start and the phase steps ran, 34 of the 37 ratio changes did not lock, and the bench stopped when the pull-in after the 1% step found no lock within 60,000 cycles. The phase steps in that log give 28.0 MHz and 1.88 dB when worked out as the bench does. At ss and ff the cold start found no lock and the bench stopped with no comparator strobe. The top source at 20, 56 and 64 fins stopped the bench in the same way at tt, ss and ff (doc/notes/model_fault_search.md), so no weight of it was found that moves the bandwidth out of its limits while the loop still locks, and the fault stays listed in signoff/pending as not caught.
+tests/faults/fine_dac_msb_half.patch gives the top source of the fine DAC 16 of its 32 fins. The fine gain that the logic measures between codes 16 and 48 is then half the gain near most lock codes, so the loop gains double, and codes from 32 up fall by 16 LSB, so the DAC no longer rises from code 31 to 32. On a patched copy (schematic) the bench stopped at every corner, so every model row, bandwidth among them, gave no value and failed. At tt the cold start and the phase steps ran, 34 of the 37 ratio changes did not lock, and the bench stopped when the pull-in after the 1% step found no lock within 60,000 cycles. The phase steps in that log give 28.0 MHz and 1.88 dB when worked out as the bench does. At ss and ff the cold start found no lock and the bench stopped with no comparator strobe. The top source at 20, 56 and 64 fins stopped the bench in the same way at tt, ss and ff (doc/notes/model_fault_search.md), so no weight of it was found that moves the bandwidth out of its limits while the loop still locks, and the fault stays listed in signoff/pending as not caught. In the whole run of commit 4d3ea71 the patched copy stopped at every corner with no comparator strobe after the cold start.
