@@ -40,9 +40,9 @@ The sequencer moves the band one cycle before the filter takes the matching load
 
 A write of a new ratio restarts the divider on the target's stored band and fine code, shifted by the drift of the active ratio (its present code, referred to its stored band by the stored steps, minus its stored code). A shifted code beyond 55 or below 8 moves one band by the target's step in that direction. Loss of lock (4 saturated cycles when locked) and a pull-in that stays saturated for 128 cycles or does not lock within 1,023 cycles both start a new band search of the active ratio on the running divider.
 
-In lock, a fine code at 58 or above moves to the next faster band and one below 6 to the next slower band. The filter is loaded with the landing code on the same edge as the band. The landing code is the code moved by the step of the pair of bands that the hop crosses, bent for the fine gain's scaling with the band: with x the code from mid-scale, S the step and g the relative fine gain per code (gain32 over 2^17), a hop to the faster band lands at x - S - g(x - S)S, and one to the slower band at x + S + g(x + S)S, for a step counted in codes of the band left. A hop from the stored band takes the step measured toward the band it moves to. A hop back to the stored band crosses a measured pair from its far side, with the step in codes of the band reached, and lands at x -+ S -+ gxS. A pair beyond the two measured ones takes the stored step of the same direction, which is the step of its neighbouring pair. The band ratio of the ring falls from about 7.4% to 3.9% across the sixteen bands (model bench band table at tt), so adjacent steps differ by up to about 10%, and a hop across an unmeasured pair can land about 2 codes off. In the model bench's drift case (doc/model.md) the band table moves between -40 and 125 C after calibration, which brings at most one hop each way from the stored band. Those hops still lose lock, 12, 15 and 13 times at tt, ss and ff (model bench on commit 67ec540), because the fine gain a code changes by 30 to 140% over that range while the steps are counted in codes at calibration (doc/notes/hop_drift_fine_gain.md).
+In lock, a fine code at 58 or above moves to the next faster band and one below 6 to the next slower band. The filter is loaded with the landing code on the same edge as the band. The landing code is the code moved by the step of the pair of bands that the hop crosses, bent for the fine gain's scaling with the band: with x the code from mid-scale, S the step and g the relative fine gain per code (gain32 over 2^17), a hop to the faster band lands at x - S - g(x - S)S, and one to the slower band at x + S + g(x + S)S, for a step counted in codes of the band left. A hop from the stored band takes the step measured toward the band it moves to. A hop back to the stored band crosses a measured pair from its far side, with the step in codes of the band reached, and lands at x -+ S -+ gxS. A pair beyond the two measured ones takes the stored step of the same direction, which is the step of its neighbouring pair. The band ratio of the ring falls from about 7.4% to 3.9% across the sixteen bands (band table of the model bench at tt in the whole run of commit 4d3ea71, schematic), so adjacent steps differ by up to about 10%, and a hop across an unmeasured pair can land about 2 codes off. In the model bench's drift case (doc/model.md) the band table moves between -40 and 125 C after calibration, which brings at most one hop each way from the stored band. Those hops still lose lock, 12, 15 and 13 times at tt, ss and ff (model bench on commit 67ec540), because the fine gain a code changes by 30 to 140% over that range while the steps are counted in codes at calibration (doc/notes/hop_drift_fine_gain.md).
 
-A hop is made only if its landing code lies at least 8 codes inside the opposite threshold, and 64 cycles must pass between hops. The widest step, about 42 codes from band 2 to band 1 at ss (hop_kick bench), needs the thresholds 6 codes from either end to keep that margin. A hop blanks loss of lock for 32 cycles and keeps the lock flag.
+A hop is made only if its landing code lies at least 8 codes inside the opposite threshold, and 64 cycles must pass between hops. The widest step, 42.1 codes from band 2 to band 1 at ss (hop_kick bench in the whole run of commit 4d3ea71, schematic), needs the thresholds 6 codes from either end to keep that margin. A hop blanks loss of lock for 32 cycles and keeps the lock flag.
 
 ### Vernier and fallback
 
