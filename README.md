@@ -28,7 +28,7 @@ The loop bench takes the two-run form at every corner, because the full transist
 |---|---|---|---|---|---|
 | range_low (GHz) | at most 3.0 | 2.010 | 1.999 | 1.978 | oscillator |
 | range_high (GHz) | at least 4.0 | 5.036 | 4.859 | 4.953 | oscillator |
-| band_overlap (%) | at least 10 | 44.9 | 36.6 | 45.2 | oscillator |
+| band_overlap (%) | at least 10 | 44.9 | 36.6 | 45.2 | oscillator; fails at ff_hot_rc_low (doc/crossings.md) |
 | lock_typical, lock_corners (ps) | at most 10 | 2.473 (settling run) | 4.434 (settling run) | 1.744 (settling run) | loop |
 | lock_typical_margin (ps) | at most 7 | 2.473 (settling run) |  |  | loop |
 | lock_start_error (ps) | at least 30 | 40.37 (settling run) | 42.51 (settling run) | 44.53 (settling run) | loop |
