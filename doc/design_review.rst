@@ -375,7 +375,7 @@ The landed tree was read as a whole (every analog netlist, the withheld cells, t
      - Crossing bench, six rows.
      - Built. After uic power-up its filtered gates and a ramp-kicked tune kept it off its settled current; now diode-branch gates, a sink on hold, its own clock port and switch-held presets. Six rows met (whole run of commit 363ef2f, schematic).
    * - R16b
-     - FF, 0.735 V, 125 C, passives 0.8: bands 6 and 7 overlap under 10% near 3.83 GHz.
+     - FF, 0.735 V, 125 C, passives 0.8: bands 6 and 7 overlap under 10% near 3.8 GHz.
      - Blocks band_overlap
      - Not yet chosen; a wider fine range.
      - Model bench's 125 C ff band table; no row.

@@ -53,7 +53,7 @@ The divider counts correctly at every crossing. Its clock-to-output delay follow
 
 The fine DAC sets its current with two capacitors switched at the reference across a replica of the ring's swing, so the ring's band extremes hold nearly still over process, supply, temperature and passives (doc/notes/dac_reference_law.md). Band 0 at fine 63 stays above 4.0 GHz and band 15 at fine 0 below 3.0 GHz at every row of the crossing bench: 4.584, 4.906 and 5.125 GHz at ss_cold, tt_cold and ff_rc_high, and 2.269, 2.544 and 2.024 GHz at ff_hot, ff_hot_rc_low and ss_rc_low (whole run of commit 363ef2f). With the former reference, whose current rose with temperature and fell with the resistor scale, the same rows gave 2.817, 3.931, 3.146, 4.109, 4.175 and 3.465 GHz, all six missed. The sub_line, pushing and model runs at the crossings in the table used the former reference and have not been run with the switched-capacitor one.
 
-The range holds there, but band overlap fails at ff_hot_rc_low inside 3.0 to 4.0 GHz: bands 6 and 7 meet near 3.83 GHz and overlap by less than 10% of the narrower band, because at 125 C and 0.735 V the fine DAC's current falls behind the ring's and the fine range of the faster bands shrinks toward their band step; band overlap is not judged at the other crossings.
+The range holds there, but band overlap fails at ff_hot_rc_low inside 3.0 to 4.0 GHz: bands 6 and 7 meet near 3.8 GHz and overlap by less than 10% of the narrower band (8.76% in the model bench's 125 C ff band table, whole run of commit c5d5bcd, schematic), because at 125 C and 0.735 V the fine DAC's current falls behind the ring's and the fine range of the faster bands shrinks toward their band step; band overlap is not judged at the other crossings.
 
 Where the sub line runs, it still trims. Its least span is 12.9% at ss_rc_low and ff_hot with the segmented trim bank (12.5% and 12.6% with the binary bank), both on band 15, and the balanced sub delay lies within 1.3 ps of 3T/16. The segmented bank steps evenly there too: its largest step around the balance is 1.04 times the mean step at both crossings, against at most 2 in the project row trim_step_ratio. The sub line draws about 5.9 mA at the hot crossings against 3.5 mA at tt, because its bias comes from the same replica bias as the ring.
 
