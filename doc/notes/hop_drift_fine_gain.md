@@ -14,7 +14,7 @@ The band ratios hold over temperature, but the relative fine gain a code does no
 
 A step counted in codes at one end is 25 to 35% off at the other end at tt and ss, several codes on a step of 20 to 40. One code moves the stop edge about 8 ps a reference cycle at 4 GHz, so a hop that lands 2 codes off or more saturates the TDC within a few cycles, and lock is declared lost when the 32 cycles of blanking after the hop end.
 
-At ff the fine DAC's current falls behind the ring's as it warms: at 125 C, 0.735 V and passives at 0.8 the fine range of bands 0 to 4 is narrower than their band step, so they leave gaps of up to 1.5% to their slower neighbours, and band 5 overlaps its neighbour by 0.2%. 4.0 GHz then lies near the top of band 6 and below the bottom of band 5, and 7 of the 13 ff losses come with no hop, as the fine code runs into its end. The band_overlap row is judged only at the sign-off corners (ff at -40 C), where the overlap is 45%. The tt and ss tables at 125 C overlap by 3.2 to 7.1% between adjacent bands.
+At ff the fine DAC's current falls behind the ring's as it warms: at 125 C, 0.735 V and passives at 0.8 the fine range of bands 0 to 4 is narrower than their band step, so they leave gaps of up to 1.5% to their slower neighbours, and band 5 overlaps its neighbour by 0.2%. 4.0 GHz then lies near the top of band 6 and below the bottom of band 5, and 7 of the 13 ff losses come with no hop, as the fine code runs into its end. The band_overlap row is judged only at the sign-off corners (ff at -40 C), where the overlap is 45%; at these hot conditions bands 6 and 7 overlap by less than 10% of the narrower band inside the range (doc/crossings.md). The tt and ss tables at 125 C overlap by 3.2 to 7.1% between adjacent bands.
 
 ## Fix
 
